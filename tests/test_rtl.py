@@ -1,0 +1,124 @@
+"""Icarus benches of the loop logic, its synthesis and the d_cosim wrapper in ngspice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from burtap import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCHES = ROOT / "tests" / "rtl"
+WRAPPER = ROOT / "benches" / "cosim" / "burtap_cosim.sv"
+
+HARNESS = ["apply_monitor.sv", "ctrl_harness.sv"]
+SUPPORT = {
+    "tb_reset": [],
+    "tb_filter": HARNESS,
+    "tb_codes": HARNESS,
+    "tb_lock": HARNESS,
+    "tb_apply": HARNESS,
+    "tb_loop": ["plant.sv", "apply_monitor.sv", "loop_case.sv"],
+}
+SUMMARY = re.compile(r"^SUMMARY checks=(\d+) failures=(\d+)$", re.MULTILINE)
+
+
+def compile_sources(sources, top, output):
+    done = subprocess.run(["iverilog", "-g2012", "-I", str(BENCHES), "-s", top, "-o", str(output)]
+                          + [str(source) for source in sources], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+@pytest.mark.parametrize("bench", sorted(SUPPORT))
+def test_bench(bench, tmp_path):
+    sources = RTL + [BENCHES / name for name in SUPPORT[bench]] + [BENCHES / f"{bench}.sv"]
+    compile_sources(sources, bench, tmp_path / f"{bench}.vvp")
+    done = subprocess.run(["vvp", "-n", f"{bench}.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    print(text)
+
+    failed = [line for line in text.splitlines() if "FAIL" in line]
+    summary = SUMMARY.findall(text)
+    assert not failed, "\n".join(failed)
+    assert done.returncode == 0, text
+    assert len(summary) == 1, "no summary line"
+    checks, failures = (int(value) for value in summary[0])
+    assert checks > 0 and failures == 0
+
+
+def test_synthesis(tmp_path):
+    env = dict(os.environ, TMPDIR="/tmp")
+    script = f"read_slang {' '.join(str(path) for path in RTL)} --top burtap_ctrl; synth -top burtap_ctrl; stat"
+    done = subprocess.run(["yosys", "-p", script], cwd=tmp_path, env=env, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, text[-3000:]
+    assert "Build succeeded: 0 errors" in text
+    assert not re.search(r"\$_?DLATCH", text, re.IGNORECASE), "latch inferred"
+    assert re.search(r"^\s+\d+ cells$", text, re.MULTILINE)
+
+
+SCHEDULE = """\
+# cycle event
+4 preset 5 6 19 9
+40 step 8 up
+60 step 3 down
+80 reselect
+"""
+
+OUTPUTS = "fn4 fn3 fn2 fn1 fn0 sn3 sn2 sn1 sn0 apply band2 band1 band0 lock".split()
+
+DECK = f"""\
+burtap_cosim in d_cosim
+.model logic d_cosim simulation="ivlng" sim_args=["burtap_cosim.vvp" "+schedule+schedule.txt" "+log+logic.log"] delay=10p
+.model to_digital adc_bridge (in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge (out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
+vclk clk 0 pulse(0 1.2 1n 50p 50p 3.7n 7.5n)
+vearly early 0 0
+vlong line_long 0 0
+abridge [clk early line_long] [dclk dearly dlong] to_digital
+alogic [dclk dearly dlong] [{' '.join(OUTPUTS)}] logic
+aout [{' '.join(OUTPUTS)}] [{' '.join('a' + name for name in OUTPUTS)}] to_analog
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 800n
+wrdata outputs.txt {' '.join(f'v(a{name})' for name in OUTPUTS)}
+.endc
+.end
+"""
+
+
+def bits(levels):
+    return sum(int(level) << (len(levels) - 1 - index) for index, level in enumerate(levels))
+
+
+def test_cosim_wrapper(tmp_path):
+    compile_sources([WRAPPER] + RTL, "burtap_cosim", tmp_path / "burtap_cosim.vvp")
+    (tmp_path / "schedule.txt").write_text(SCHEDULE)
+    kit.run(DECK, tmp_path, "cosim", minutes=10)
+
+    log = (tmp_path / "logic.log").read_text().splitlines()
+    events = [line for line in log if line.startswith("event")]
+    assert events == ["event 4 preset 5 6 19 9", "event 40 step 8 up", "event 60 step 3 down",
+                      "event 80 reselect"]
+    rows = [[float(field) for field in line.split()] for line in log if line[:1].isdigit()]
+    assert len(rows) > 100
+
+    # The outputs just before every edge equal the codes logged at that edge
+    data = np.loadtxt(tmp_path / "outputs.txt", skiprows=1)
+    for row in rows[1:]:
+        cycle, time_ps, _, band, coarse, fine, _, apply, lock = (int(value) for value in row[:9])
+        index = np.searchsorted(data[:, 0], time_ps * 1e-12 - 1e-9)
+        high = data[index, 1:] > 0.6
+        seen = (bits(high[0:5]), bits(high[5:9]), int(high[9]), bits(high[10:13]), int(high[13]))
+        assert seen == (fine, coarse ^ (coarse >> 1), apply, band, lock), f"cycle {cycle}"
+
+    # Reset codes until the preset, which is in place before tracking starts
+    codes = {int(row[0]): tuple(int(value) for value in row[3:6]) for row in rows}
+    assert codes[5] == (0, 0, 0)
+    assert codes[8] == (5, 6, 19)
+    assert codes[9] == (5, 6, 19)
