@@ -31,6 +31,8 @@ module burtap_cosim (
     localparam int KindStep = 2;
     localparam int KindReselect = 3;
 
+    // Two reversals, up then down then up, only come from the dither
+    logic [3:0] lock_reversals = 4'd2;
     logic       rst_n = 1'b1;
     logic       enable = 1'b0;
     logic       preset_load = 1'b0;
@@ -68,7 +70,7 @@ module burtap_cosim (
         .force_step_down   (force_step_down),
         .force_reselect    (force_reselect),
         .track_threshold   (4'd6),
-        .lock_reversals    (4'd4),
+        .lock_reversals    (lock_reversals),
         .fine_next         (fine_next),
         .select_next       (select_next),
         .apply_req         (apply_req),
@@ -91,6 +93,7 @@ module burtap_cosim (
     int    event_value [MaxEvents][4];
     int    log_file;
     string schedule_name;
+    int    reversals;
     string log_name;
 
     task automatic read_schedule(input string name);
@@ -147,6 +150,8 @@ module burtap_cosim (
         if (log_file == 0)
             $fatal(1, "cannot open log %s", log_name);
         $fdisplay(log_file, "# cycle time_ps early band coarse fine ratio_valid apply_req lock pinned reselect_refused");
+        if ($value$plusargs("lock_reversals+%d", reversals))
+            lock_reversals = 4'(reversals);
         if ($value$plusargs("schedule=%s", schedule_name)
             || $value$plusargs("schedule+%s", schedule_name))
             read_schedule(schedule_name);

@@ -1,0 +1,170 @@
+"""Short tap and fine runs of the delay path, for the line bench and the loop and swap presets."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from burtap import measure
+from benches import core
+
+WARMUP_CYCLES = 10
+CYCLES_PER_SETTING = 3
+BANDS = 8
+CODES = 32
+
+# LINE_LONG switches at this share of the period, so the band search stops on
+# the first band at least this long
+BAND_THRESHOLD = 1.067
+
+
+def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_fine, stop_ps, max_step_ps,
+              options):
+    """The receiver, line, tap buffers, multiplexer, fine cell and DAC with their real loads.
+
+    The codes come from kit buffers, as retime's register outputs drive them. retime
+    itself is left out, so its pins on CLK360 and MUXOUT are stood in for by the kit
+    cells that sit there: a clock gate on CLK360 and an inverter on MUXOUT.
+    """
+    period = core.period_ps(frequency_mhz)
+    taps = " ".join(f"tap{k}" for k in range(1, 17))
+    buffers = " ".join(f"tb{k}" for k in range(1, 17))
+    lines = [f"* burtap delay path at {frequency_mhz:g} MHz", setting.includes(["dline"]),
+             options, core.supply(), core.reference(frequency_mhz),
+             "xrx ext_clk rx_clk vdd 0 rx",
+             f"xline rx_clk {taps} b0 b1 b2 vdd 0 dline"]
+    lines += [f"xtapbuf{k} tap{k} tb{k} vdd 0 tapbuf" for k in range(1, 17)]
+    lines += [f"xmux {buffers} s0 s1 s2 s3 muxout vdd 0 mux16",
+              "xfine muxout vfine clk360 vdd 0 fine",
+              "xdac f0 f1 f2 f3 f4 vfine vdd 0 dac",
+              "xbandchk tap1 tap10 tap16 line_long vdd 0 bandchk",
+              "xbbpd rx_clk clk360 early vdd 0 bbpd",
+              "xdiv rx_clk clk_logic vdd 0 div4",
+              "xmonitor rx_clk clk360 mon_en mon_pulse vdd 0 mon_xor",
+              "xretime_clock gclk clk360 vss_tie vdd 0 sg13g2_lgcp_1",
+              "xretime_select clk_s muxout vdd 0 sg13g2_inv_1",
+              "vss_tie vss_tie 0 0",
+              core.bit_pwl("mon_en", "mon_en", [(0, 0)]),
+              core.code_bits("b", schedule_band, 3),
+              core.code_bits("s", [(time, core.gray(code)) for time, code in schedule_select], 4),
+              core.code_bits("f", schedule_fine, 5),
+              f".tran 2p {stop_ps:.0f}p 0 {max_step_ps}p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata path.txt v(rx_clk) v(clk360) v(line_long) {' '.join(f'v({tap})' for tap in taps.split())}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", period
+
+
+@dataclass
+class PathTables:
+    period: float
+    band_delays: np.ndarray        # RX_CLK to TAP16, ps, per band
+    band_taps: np.ndarray          # RX_CLK to TAPk, ps, per band and tap
+    line_long: np.ndarray          # bandchk output per band, 0 or 1
+    band: int                      # band the search would pick
+    select: int                    # coarse code held during the fine run
+    fine_codes: np.ndarray
+    fine_path: np.ndarray          # RX_CLK to CLK360 at each fine code, ps
+
+    @property
+    def fine_delays(self):
+        return self.fine_path - self.fine_path[0]
+
+    def path_at_code0(self):
+        """RX_CLK to CLK360 through every tap at fine code 0, from one measured tap and the tap times."""
+        taps = self.band_taps[self.band]
+        return self.fine_path[0] + taps - taps[self.select]
+
+    def coarse_step(self, coarse):
+        taps = self.band_taps[self.band]
+        return float(taps[min(coarse + 1, 15)] - taps[min(coarse, 14)])
+
+    def mean_fine_step(self):
+        return float((self.fine_path[-1] - self.fine_path[0]) / (self.fine_codes[-1] - self.fine_codes[0]))
+
+    def ratio(self, coarse):
+        return int(round(self.coarse_step(coarse) / self.mean_fine_step()))
+
+    def fine_at(self, wanted_delay):
+        """Fine code, as a real number, that adds wanted_delay over code 0."""
+        return float(np.interp(wanted_delay, self.fine_delays, self.fine_codes))
+
+    def locks(self):
+        """(coarse, fine) for every tap whose lock at one period falls inside the fine range."""
+        found = []
+        for coarse, base in enumerate(self.path_at_code0()):
+            wanted = self.period - base
+            if 0 <= wanted <= self.fine_delays[-1]:
+                found.append((coarse, self.fine_at(wanted)))
+        return found
+
+
+def _edge_after(edges, time):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise measure.MeasureError(f"no edge after {time:.0f} ps")
+    return float(later[0])
+
+
+def _tap_times(time, columns, rx_edge, vdd):
+    """RX_CLK to each tap, following the edge down the line so that taps past one period pair up."""
+    times, last = [], rx_edge
+    for k in range(1, 17):
+        edges = measure.crossings(time, columns[f"tap{k}"], vdd / 2, "rise", 0.02 * vdd)
+        last = _edge_after(edges, last)
+        times.append(last - rx_edge)
+    return np.array(times)
+
+
+def _run(setting, name, frequency_mhz, band_schedule, select_schedule, fine_schedule, stop, max_step_ps,
+         options):
+    text, period = path_deck(setting, frequency_mhz, band_schedule, select_schedule, fine_schedule, stop,
+                             max_step_ps, options)
+    setting.run(text, name)
+    names = ["rx_clk", "clk360", "line_long"] + [f"tap{k}" for k in range(1, 17)]
+    time, columns = measure.load_wrdata(setting.folder / "path.txt", [f"v({name})" for name in names])
+    columns = {name: columns[f"v({name})"] for name in names}
+    (setting.folder / "path.txt").rename(setting.folder / f"{name}.txt")
+    rx = measure.crossings(time, columns["rx_clk"], setting.vdd / 2, "rise", 0.02 * setting.vdd)
+    return period, time, columns, rx
+
+
+def characterize(setting, frequency_mhz=core.FREQUENCY_MHZ, codes=None, select=None, max_step_ps=10,
+                 options=".option method=trap"):
+    """Band sweep at fine code 0, then a fine sweep at the band the search would pick."""
+    codes = np.arange(CODES) if codes is None else np.asarray(codes)
+    period = core.period_ps(frequency_mhz)
+    hold = CYCLES_PER_SETTING * period
+    start = WARMUP_CYCLES * period
+
+    # band sweep
+    select = 9 if select is None else select
+    bands = [(0, 0)] + [(start + band * hold, band) for band in range(1, BANDS)]
+    stop = start + BANDS * hold + 2 * period
+    period, time, columns, rx = _run(setting, "bands", frequency_mhz, bands, [(0, select)], [(0, 0)], stop,
+                                max_step_ps, options)
+    band_taps, line_long = [], []
+    for band in range(BANDS):
+        edge = _edge_after(rx, start + band * hold + 0.5 * period)
+        band_taps.append(_tap_times(time, columns, edge, setting.vdd))
+        sample = np.searchsorted(time, start + (band + 1) * hold - 0.1 * period)
+        line_long.append(int(columns["line_long"][min(sample, len(time) - 1)] > setting.vdd / 2))
+    band_taps = np.array(band_taps)
+    band_delays = band_taps[:, 15]
+    long_enough = np.flatnonzero(band_delays >= BAND_THRESHOLD * period)
+    if long_enough.size == 0:
+        raise measure.MeasureError(f"no band reaches {BAND_THRESHOLD}T; longest {band_delays.max():.0f} ps")
+    band = int(long_enough[0])
+
+    # fine sweep
+    fine = [(0, int(codes[0]))] + [(start + index * hold, int(code)) for index, code in enumerate(codes) if index]
+    stop = start + len(codes) * hold + 2 * period
+    period, time, columns, rx = _run(setting, "fine", frequency_mhz, [(0, band)], [(0, select)], fine, stop,
+                                max_step_ps, options)
+    out = measure.crossings(time, columns["clk360"], setting.vdd / 2, "rise", 0.02 * setting.vdd)
+    fine_path = []
+    for index in range(len(codes)):
+        edge = _edge_after(rx, start + index * hold + 0.5 * period)
+        tap_edge = edge + _tap_times(time, columns, edge, setting.vdd)[select]
+        fine_path.append(_edge_after(out, tap_edge) - edge)
+    return PathTables(period, band_delays, band_taps, np.array(line_long), band, select, codes,
+                      np.array(fine_path))

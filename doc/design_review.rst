@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through the plan by hand and reported faults they
+could show. A second review of the plan and the specification added six cases
+(S1 to S6). Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. "Not built yet" means the
+part that carries the fix does not exist yet; its row stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff and 480 MHz band 0 is only 0.45T to 0.51T long. The TAP16
+       flip-flop alone reads low, so the band search stops on a line of half a
+       period and the loop never locks.
+     - High
+     - LINE_LONG needs TAP16 sampled low and TAP10 sampled high, which holds
+       only for D between 1.067T and 1.6T. Bands are spaced geometrically.
+     - bandchk block bench (``alias``) at three corners; line bench
+       ``cover_margin_pct``. Model lock time: not built yet.
+   * - R2
+     - The flip-flop samples 0.06 to 0.13 ns ahead of its clock, so LINE_LONG
+       goes true at 1.00T to 1.03T, below 1.05T.
+     - Medium
+     - TAP1 is delayed by a replica of the setup time before it clocks the
+       flip-flops. Threshold 1.067T within 0.01T.
+     - bandchk block bench (``threshold_t``) at three corners.
+   * - R3
+     - An up-swap at code 31 at ss: SEL was clocked by MUXOUT falling before
+       its data had settled, so the next rising edge left tap k with code
+       31-R, a coarse step early.
+     - High
+     - retime synchronises on CLK_S (MUXOUT falling plus d_s). The fine
+       register loads on the next CLK360 rising edge and SEL on the CLK_S
+       edge after that.
+     - swap bench with one swap up from code 31 and one down from code 0.
+   * - R4
+     - BIST forced two coarse steps, beyond the monitor's full scale, so a
+       comparator stuck high passed too.
+     - Medium
+     - BIST forces one coarse step and compares the difference of two
+       readings.
+     - Not built yet (monitor sweep and BIST logic).
+   * - R5
+     - The static phase error budget left out half a fine step, so it summed
+       to 23 ps against 20 ps.
+     - High
+     - Half a step is budgeted. Steps stay under 18 ps and the detector
+       offset under 5 ps.
+     - loop bench ``spe_ps`` and ``dither_pp_ps``. Model under mismatch: not
+       built yet.
+   * - R6
+     - A tracking threshold of 4 with a round trip of five decisions cycles
+       the code over three steps.
+     - High
+     - Tracking threshold 6, above the round trip.
+     - Logic bench ``tb_loop`` (codes visited); loop bench ``dither_pp_ps``;
+       swap bench ``pp_ps``.
+   * - R7
+     - A preset loop swaps with the default ratio and lands 75 ps off.
+     - High
+     - PRESET carries a ratio and sets ratio_valid. force_reselect is refused
+       while ratio_valid is low. The swap bench measures R first.
+     - swap bench; logic bench ``tb_codes`` (refusals).
+   * - R8
+     - After a failed calibration start-up never ends.
+     - High
+     - Calibration swaps count as the start-up's re-selection, a neighbouring
+       band is tried, R is refined after later swaps.
+     - Not built yet (start-up sequencer and calibration).
+   * - R9
+     - The ripple budget covered only part of the path and missed 45 ps.
+     - Medium
+     - The budget covers the whole path, and a higher VFINE slows the fine
+       cell.
+     - Not built yet (ripple bench).
+   * - R10
+     - Long decks and mismatch runs need two waves of CI, about 55 minutes.
+     - Medium
+     - About 300 cycles for the loop deck and 200 for the swap deck, each
+       within 15 minutes a corner.
+     - Run minutes printed by the loop and swap benches.
+   * - R11
+     - 1.067 x 1.22 puts a band at 1.301T, so the coarse step at 480 MHz is
+       169.4 ps and the fine ratio 1.098.
+     - Medium
+     - Every band step is at most 1.21.
+     - line bench ``fine_ratio`` and ``overlap_pct``.
+   * - R12
+     - The stage delay range of 110 to 170 ps cannot cover corners and bands.
+     - Medium
+     - The stage covers 60 to 350 ps.
+     - line bench band delays at three corners.

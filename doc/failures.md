@@ -1,0 +1,57 @@
+# Design failures
+
+Each entry gives what failed, why, and the fix. Figures are from schematic runs
+at the corner named.
+
+## Delay line
+
+**Band 0 too slow at ss.** The first stage sizing (0.5/1.0 um inverters with
+wide load switches) gave 148 ps a stage at ss against the 120 ps that band 0
+may take. The off-state switch drains and the tap load took most of it. Larger
+inverters (0.82/1.6 and 1.2/2.4 um) and narrower switches on the small loads
+brought it to 117 ps.
+
+**Rise and fall apart at ss, band 7.** A stronger inner nMOS (0.9 um) made each
+stage 41 ps slower on falling than on rising edges, and pulses nearly vanished
+at TAP16. Returning to 0.82 um leaves 2% between the edges at every corner.
+
+**Band check flip-flop holds its old state.** The kit flip-flop's slave kicks
+back into its master, so near the threshold it keeps its previous output over a
+23 to 55 ps window, more than the 0.01T (17 to 21 ps) the threshold allows. The
+TAP16 sample now uses a pair of kit latches, whose sample point lies within
+9 ps of TAP1.
+
+**Slow first edges after rest.** A switched-off load capacitor clamps below
+VSS on the first edges after power-up or after a band change that turns loads
+off, so at ss the first two wavefronts are 2.3 and 1.27 times slower. A bench
+that read the second edge found no threshold. Benches now settle at least two
+cycles after a start or a band change before they read a delay.
+
+## Logic
+
+**A step after tracking stopped.** A filter request made just before enable
+fell was still applied a cycle later, because the sequencer state is
+registered. The step request is now gated with tracking, so a waiting request
+is dropped.
+
+**Recovery mode in every dither cycle.** With the recovery run at eight
+decisions and a round trip of four logic cycles, the normal dither already
+makes runs of up to 15 decisions of one sign. Recovery mode then starts in
+every dither cycle, and the code wanders over six values (c-2 to c+3) instead
+of two. The recovery run is 24 decisions, above the longest normal run of 12,
+and the dither stays on two codes.
+
+## Tools
+
+**d_cosim arguments.** ngspice reads `=` inside a `sim_args` string as a
+parameter assignment. The logic wrapper takes its file names as
+`+schedule+NAME` and `+log+NAME`.
+
+**Unknown values on clock edges.** An adc_bridge with in_low below in_high
+puts out an unknown value while its input crosses the band, and Icarus takes
+0 to x and x to 1 as two rising edges. The divided clock then ran at half its
+period. Every bridge into the logic has in_low equal to in_high.
+
+**One Verilog simulation a deck.** A second d_cosim instance in one ngspice run
+stops with "This VVP simulation has already run". The debugging deck therefore
+compiles the logic and the behavioural plant into one top.
