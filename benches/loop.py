@@ -16,7 +16,7 @@ PRESET_OFFSET = 2            # fine steps from the lock point, toward the middle
 STEP_CODES = 8
 PRESET_CYCLE = 4             # logic cycles
 STEP_CYCLE = 62
-LOGIC_CYCLES = 104
+LOGIC_CYCLES = 110
 MIDDLE = 16
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 

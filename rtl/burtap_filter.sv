@@ -2,11 +2,14 @@
 // count by one, and when the count reaches the threshold we ask for one fine
 // step that way and clear it. After RECOVERY_RUN decisions of one sign the
 // threshold drops to one until the sign turns, which shortens recovery from a
-// phase step. A request is held until the code controller takes it, and the
-// decisions that arrive meanwhile are dropped. A request still waiting when
-// tracking stops is dropped too.
+// phase step. In that mode we step at most once a round trip: the decisions
+// that follow a step still see the old code, and acting on them overshoots.
+// A request is held until the code controller takes it, and the decisions that
+// arrive meanwhile are dropped. A request still waiting when tracking stops is
+// dropped too.
 module burtap_filter #(
-    parameter int RECOVERY_RUN = 24
+    parameter int RECOVERY_RUN = 24,
+    parameter int ROUND_TRIP = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,6 +29,7 @@ module burtap_filter #(
     logic signed [5:0] count_next;
     logic signed [5:0] limit;
     logic [RunBits-1:0] run;
+    logic [2:0] blank;
     logic last_early;
     logic recovery;
     logic same_sign;
@@ -50,7 +54,7 @@ module burtap_filter #(
     assign reach_up = count_next >= limit;
     assign reach_down = count_next <= -limit;
     assign step_request = request && active;
-    assign decide = !request || step_taken;
+    assign decide = (!request || step_taken) && blank == 3'd0;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -59,14 +63,18 @@ module burtap_filter #(
             last_early <= 1'b0;
             request <= 1'b0;
             step_up <= 1'b0;
+            blank <= '0;
         end else if (!active) begin
             count <= '0;
             run <= '0;
             last_early <= 1'b0;
             request <= 1'b0;
+            blank <= '0;
         end else begin
             if (step_taken)
                 request <= 1'b0;
+            if (blank != 3'd0)
+                blank <= blank - 3'd1;
 
             if (decide) begin
                 last_early <= early;
@@ -79,6 +87,8 @@ module burtap_filter #(
                     count <= '0;
                     request <= 1'b1;
                     step_up <= reach_up;
+                    if (recovery && same_sign)
+                        blank <= 3'(ROUND_TRIP - 1);
                 end else begin
                     count <= count_next;
                 end

@@ -59,7 +59,7 @@ module tb_apply;
         check(ok, "every forced step applied once and in order");
         check(h.code_fine == 5'(expected_fine), "fine code after 200 forced steps");
 
-        // Recovery steps every handshake, with a forced step and a preset in between
+        // Recovery steps once a round trip, with a forced step and a preset in between
         h.preset(0, 5, 0, 0);
         h.cycles(4);
         first = h.log_count;
@@ -68,7 +68,7 @@ module tb_apply;
         h.cycles(50);
         h.step(5, 1'b1);
         h.cycles(5);
-        h.preset(0, 5, 3, 0);
+        h.preset(0, 5, 30, 0);
         h.cycles(5);
         h.enable = 1'b0;
         h.cycles(4);
@@ -86,7 +86,7 @@ module tb_apply;
         $display("recovery steps %0d, forced steps %0d, others %0d", ups, downs, others);
         check(downs == 1, "forced step applied once among recovery steps");
         check(others == 1, "preset applied once among recovery steps");
-        check(ups >= 18, "recovery steps every other cycle");
+        check(ups >= 9, "recovery steps once a round trip");
         check(h.monitor.shortest_gap == 2, "shortest toggle gap is two cycles");
 
         check(h.monitor.silent_changes == 0, "codes change only with a toggle");

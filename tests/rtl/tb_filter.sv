@@ -49,7 +49,7 @@ module tb_filter;
         h.early = 1'b1;
         h.enable = 1'b1;
         h.cycles(40);
-        expect_edges(first, "7 13 19 25 27 29 31 33 ", "steps every 6 decisions, then every handshake after 24");
+        expect_edges(first, "7 13 19 25 27 30 34 38 ", "steps every 6 decisions, then once a round trip after 24");
         ok = 1;
         for (int i = first; i < h.log_count; i++)
             if (h.log_fine[i] != (i == first ? 1 : h.log_fine[i - 1] + 1))
