@@ -27,16 +27,14 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
     """
     period = core.period_ps(frequency_mhz)
     taps = " ".join(f"tap{k}" for k in range(1, 17))
-    buffers = " ".join(f"tb{k}" for k in range(1, 17))
-    lines = [f"* burtap delay path at {frequency_mhz:g} MHz", setting.includes(["dline"]),
+    lines = [f"* burtap delay path at {frequency_mhz:g} MHz", setting.includes(["dline", "path"]),
              options, core.supply(), core.reference(frequency_mhz),
              "xrx ext_clk rx_clk vdd 0 rx",
-             f"xline rx_clk {taps} b0 b1 b2 vdd 0 dline"]
-    lines += [f"xtapbuf{k} tap{k} tb{k} vdd 0 tapbuf" for k in range(1, 17)]
-    lines += [f"xmux {buffers} s0 s1 s2 s3 muxout vdd 0 mux16",
-              "xfine muxout vfine clk360 vdd 0 fine",
-              "xdac f0 f1 f2 f3 f4 vfine vdd 0 dac",
-              "xbandchk tap1 tap10 tap16 line_long vdd 0 bandchk",
+             f"xpath rx_clk {taps} s0 s1 s2 s3 f0 f1 f2 f3 f4 b0 b1 b2 muxout clk360 vdd 0 path"]
+    # the top-level wires as burtap_core draws them
+    lines += ["xwire_rx rx_clk 0 cparasitic c=30f", "xwire_clk360 clk360 0 cparasitic c=20f"]
+    lines += [f"xwire_{name} {name} 0 cparasitic c=6f" for name in ("s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3", "f4")]
+    lines += ["xbandchk tap1 tap10 tap16 line_long vdd 0 bandchk",
               "xbbpd rx_clk clk360 early vdd 0 bbpd",
               "xdiv rx_clk clk_logic vdd 0 div4",
               "xmonitor rx_clk clk360 mon_en mon_pulse vdd 0 mon_xor",
@@ -64,6 +62,7 @@ class PathTables:
     select: int                    # coarse code held during the fine run
     fine_codes: np.ndarray
     fine_path: np.ndarray          # RX_CLK to CLK360 at each fine code, ps
+    fine_path_fall: np.ndarray     # the same for falling edges
 
     @property
     def fine_delays(self):
@@ -78,11 +77,26 @@ class PathTables:
         taps = self.band_taps[self.band]
         return float(taps[min(coarse + 1, 15)] - taps[min(coarse, 14)])
 
+    def rise_fall_ps(self):
+        """Worst difference of the rising and falling path delays over the fine codes."""
+        return float(np.max(np.abs(self.fine_path - self.fine_path_fall)))
+
     def mean_fine_step(self):
         return float((self.fine_path[-1] - self.fine_path[0]) / (self.fine_codes[-1] - self.fine_codes[0]))
 
     def ratio(self, coarse):
         return int(round(self.coarse_step(coarse) / self.mean_fine_step()))
+
+    def calibrated_ratio(self, coarse, fine):
+        """R as calibration finds it in lock at (coarse, fine): the window of fine codes that matches the
+        neighbouring tap, upward where the range reaches and downward otherwise."""
+        step = self.coarse_step(coarse)
+        codes = np.arange(32)
+        delays = np.interp(codes, self.fine_codes, self.fine_delays)
+        here = float(np.interp(fine, self.fine_codes, self.fine_delays))
+        if delays[-1] - here >= step:
+            return int(round(np.argmin(np.abs(delays - here - step)) - fine))
+        return int(round(fine - np.argmin(np.abs(here - delays - step))))
 
     def fine_at(self, wanted_delay):
         """Fine code, as a real number, that adds wanted_delay over code 0."""
@@ -161,10 +175,17 @@ def characterize(setting, frequency_mhz=core.FREQUENCY_MHZ, codes=None, select=N
     period, time, columns, rx = _run(setting, "fine", frequency_mhz, [(0, band)], [(0, select)], fine, stop,
                                 max_step_ps, options)
     out = measure.crossings(time, columns["clk360"], setting.vdd / 2, "rise", 0.02 * setting.vdd)
-    fine_path = []
+    out_fall = measure.crossings(time, columns["clk360"], setting.vdd / 2, "fall", 0.02 * setting.vdd)
+    rx_fall = measure.crossings(time, columns["rx_clk"], setting.vdd / 2, "fall", 0.02 * setting.vdd)
+    fine_path, fine_path_fall = [], []
     for index in range(len(codes)):
         edge = _edge_after(rx, start + index * hold + 0.5 * period)
         tap_edge = edge + _tap_times(time, columns, edge, setting.vdd)[select]
         fine_path.append(_edge_after(out, tap_edge) - edge)
+
+        # the falling edge that travels with this rising one lies near the same delay
+        fall = _edge_after(rx_fall, edge)
+        nearest = out_fall[np.argmin(np.abs(out_fall - fall - fine_path[-1]))]
+        fine_path_fall.append(float(nearest - fall))
     return PathTables(period, band_delays, band_taps, np.array(line_long), band, select, codes,
-                      np.array(fine_path))
+                      np.array(fine_path), np.array(fine_path_fall))

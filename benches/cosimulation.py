@@ -29,7 +29,7 @@ def deck(setting, cycles, frequency_mhz=core.FREQUENCY_MHZ, title="burtap closed
     vdd = setting.vdd
     period = core.period_ps(frequency_mhz)
     bridged = [f"{name}_logic" for name in FROM_LOGIC]
-    lines = [f"* {title} at {frequency_mhz:g} MHz", setting.includes(["dline", "burtap_core"]),
+    lines = [f"* {title} at {frequency_mhz:g} MHz", setting.includes(["dline", "path", "burtap_core"]),
              OPTIONS, core.supply(), core.reference(frequency_mhz),
              "xcore ext_clk rx_clk clk360 early clk_logic line_long b0 b1 b2 fn0 fn1 fn2 fn3 fn4 sn0 sn1 sn2 sn3 "
              "apply_req mon_en mon_pulse vdd 0 burtap_core",

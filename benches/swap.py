@@ -33,7 +33,12 @@ def presets(tables):
     lock = max(inside, key=lambda item: item[1])
     top = max(locks, key=lambda item: item[1])
     bottom = min((item for item in locks if item[0] > 0), key=lambda item: item[1])
-    return {"lock": (lock[0], int(round(lock[1]))), "top": (top[0], 31), "bottom": (bottom[0], 0)}
+
+    # each tap keeps the ratio calibration finds at its own lock, then drifts to the end it swaps from
+    points = {}
+    for name, (coarse, fine), code in (("lock", lock, int(round(lock[1]))), ("top", top, 31), ("bottom", bottom, 0)):
+        points[name] = (coarse, code, tables.calibrated_ratio(coarse, fine))
+    return points
 
 
 def main(argv):
@@ -48,8 +53,8 @@ def main(argv):
     points = presets(tables)
     schedule = ""
     for name, preset_cycle, reselect_cycle, _ in SEGMENTS:
-        coarse, fine = points[name]
-        schedule += f"{preset_cycle} preset {tables.band} {coarse} {fine} {tables.ratio(coarse)}\n"
+        coarse, fine, ratio = points[name]
+        schedule += f"{preset_cycle} preset {tables.band} {coarse} {fine} {ratio}\n"
         schedule += f"{reselect_cycle} reselect\n"
     run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="swap")
     minutes = (time.monotonic() - started) / 60
@@ -64,7 +69,7 @@ def main(argv):
         edges = measure.missing_edges(run.out, run.rx, run.period, start, stop)
         refused = run.log.column("reselect_refused")[end_cycle]
         coarse_after = run.log.column("coarse")[end_cycle]
-        print(f"# {name}: preset {points[name]} ratio {tables.ratio(points[name][0])}, "
+        print(f"# {name}: preset coarse, fine and ratio {points[name]}, "
               f"coarse after {coarse_after}, refused {refused}, pp {pp:.1f} ps, runts {clock.total}, "
               f"missing {edges.missing}, extra {edges.extra}")
         if refused or coarse_after == points[name][0]:

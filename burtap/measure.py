@@ -424,6 +424,40 @@ def window_error(delays, coarse_step):
     return WindowError(ratio, float(np.max(np.abs(delays[ratio:] - delays[:-ratio] - coarse_step))))
 
 
+class SwapError(NamedTuple):
+    worst: float
+    ratio_low: int
+    ratio_high: int
+
+
+def swap_error(delays, coarse_step):
+    """Worst jump of a swap at either end of the fine range, with each ratio that calibration can find.
+
+    Calibration at code g takes the R whose window delay(g+R) - delay(g) lies nearest the coarse step. A swap
+    up from 31 then lands at 31-R, and one down from 0 at R; each moves CLK360 by the window's miss there.
+    """
+    fine_figures(delays)
+    delays = np.asarray(delays, dtype=float)
+    coarse_step = _positive("coarse step", coarse_step)
+    if delays[-1] - delays[0] < coarse_step:
+        raise MeasureError(f"fine range {delays[-1] - delays[0]:.1f} ps is under the coarse step {coarse_step:.1f} ps")
+
+    ratios = set()
+    for start in range(31):
+        if delays[-1] - delays[start] < coarse_step:
+            break
+        windows = delays[start + 1:] - delays[start]
+        ratios.add(int(np.argmin(np.abs(windows - coarse_step))) + 1)
+
+    def jump(ratio):
+        up = coarse_step - (delays[31] - delays[31 - ratio])
+        down = delays[ratio] - delays[0] - coarse_step
+        return max(abs(up), abs(down))
+
+    worst = max(ratios, key=jump)
+    return SwapError(float(jump(worst)), min(ratios), max(ratios))
+
+
 def cover_margin_pct(band_delays, f_low=F_LOW_MHZ, f_high=F_HIGH_MHZ, f_step=1.0):
     """Worst over frequency of the best band's margin to 1.05T..1.3T, in % of T.
 

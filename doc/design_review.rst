@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it.
-They worked concrete cases through the plan by hand and reported faults they
-could show. A second review of the plan and the specification added six cases
-(S1 to S6). Each row gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. "Not built yet" means the
-part that carries the fix does not exist yet; its row stands in
+Faults found in the plan before design work, by working concrete cases
+through it by hand at the worst corner, with real loads and the logic's
+sequences. A second reading of the plan against the specification added six
+more cases (S1 to S6). Each row gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. "Not built yet"
+means the part that carries the fix does not exist yet, and its item stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -100,3 +100,60 @@ part that carries the fix does not exist yet; its row stands in
      - Medium
      - The stage covers 60 to 350 ps.
      - line bench band delays at three corners.
+   * - S1
+     - One ratio R is measured at one fine code, but the fine delay is not a
+       straight line. With 8 ps steps below code 16 and 16 ps above, R = 16
+       found near code 0 lands an up-swap from 31 at code 15, and CLK360 jumps
+       by over 100 ps.
+     - High
+     - The fine delay's curvature is bounded so that every ratio calibration
+       can find matches a coarse step within the 25 ps swap budget at both
+       ends of the range.
+     - line bench ``swap_error_ps`` (goal, max 25 ps) and ``ratio_spread``;
+       ``measure.swap_error`` has this case as a known answer. The swap bench
+       takes its ratio from the measured tables as calibration would.
+   * - S2
+     - BIST compares a monitor reading with R fine steps, whose size in
+       picoseconds nothing measures, so it fails good weak and strong parts.
+     - Medium
+     - BIST compares the difference of two readings with the 17 to 21 ladder
+       codes that one coarse step gives, widened by 30 ps.
+     - Not built yet (monitor sweep and BIST logic). Logic bench cases with a
+       weak part, a strong part and a faulty coarse step come with it.
+   * - S3
+     - With recovery mode after eight decisions of one sign and a round trip
+       of four logic cycles, every normal dither cycle enters recovery mode,
+       and the code cycles over four values instead of two.
+     - High
+     - Recovery mode starts after 24 decisions of one sign, above the longest
+       run of 12 in normal dither. Recovery steps are paced at the round trip,
+       so the loop does not overshoot.
+     - Logic bench ``tb_loop`` (two codes in normal dither, recovery within
+       40 logic cycles); loop bench ``dither_pp_ps``.
+   * - S4
+     - The lock-time budget leaves out calibration in a neighbouring band. At
+       480 MHz on a weak part both neighbours pin, and start-up reaches 1,160
+       cycles against 1,024.
+     - High
+     - Each neighbour is tried at its end code first, one extra band and the
+       return are budgeted, calibration is capped, and lock time is swept over
+       frequency in the model.
+     - Not built yet (start-up sequencer and model).
+   * - S5
+     - The monitor's XOR reads the mean of the rising and falling edge
+       errors, so a rise-to-fall delay difference along the path reads as
+       phase error. A bench with two equal clocks misses it.
+     - Medium
+     - The rise-to-fall delay difference of the whole path is budgeted, and
+       the monitor bench drives CLK360 with the worst duty error measured on
+       the line, multiplexer and fine cell at that corner.
+     - Not built yet (monitor bench).
+   * - S6
+     - The exported codes change on a CLK_LOGIC edge with no valid signal, so
+       a controller sampling them on its own clock can read tap k+1 with the
+       old fine code during a swap.
+     - Medium
+     - Band, coarse, fine and ratio are exported as one held snapshot with an
+       update toggle and a stated hold time, and CODES and RATIO load in PCLK
+       through the same handshake.
+     - Not built yet (register block and exports).

@@ -515,3 +515,34 @@ def test_fine_ratio_window_edges(delays, expected):
 def test_fine_ratio_bad_input_raises(fine_range, delays, spacings):
     with pytest.raises(MeasureError):
         measure.fine_ratio(fine_range, delays, spacings)
+
+
+# steps of 8 ps up to code 16 and 16 ps above, a 135 ps coarse step
+UNEVEN = np.concatenate([8.0 * np.arange(17), 128.0 + 16.0 * np.arange(1, 16)])
+
+
+def test_swap_error_linear_line_is_exact():
+    result = measure.swap_error(9.0 * np.arange(32), 135.0)
+    assert result == (0.0, 15, 15)
+
+
+def test_swap_error_rounds_ratio():
+    result = measure.swap_error(9.0 * np.arange(32), 140.0)
+    assert result.ratio_low == result.ratio_high == 16
+    assert result.worst == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("delays", [UNEVEN, UNEVEN[-1] - UNEVEN[::-1]], ids=["slow_first", "fast_first"])
+def test_swap_error_uneven_line_in_both_orders(delays):
+    # R = 16 found near code 0 lands a swap up from 31 at code 15, and the fine cell gives back 248 ps
+    result = measure.swap_error(delays, 135.0)
+    assert (result.ratio_low, result.ratio_high) == (8, 16)
+    assert result.worst == pytest.approx(113.0)
+
+
+@pytest.mark.parametrize("delays, coarse", [(9.0 * np.arange(32), 300.0), (9.0 * np.arange(31), 135.0),
+                                            (np.r_[9.0 * np.arange(31), 0.0], 135.0),
+                                            (9.0 * np.arange(32), -135.0)])
+def test_swap_error_bad_input_raises(delays, coarse):
+    with pytest.raises(MeasureError):
+        measure.swap_error(delays, coarse)

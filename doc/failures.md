@@ -41,6 +41,13 @@ every dither cycle, and the code wanders over six values (c-2 to c+3) instead
 of two. The recovery run is 24 decisions, above the longest normal run of 12,
 and the dither stays on two codes.
 
+**Overshoot after the phase step.** On transistors the loop overshot the
+eight-step phase step by one code and came back late. In recovery mode the
+filter stepped on every decision, but a step only reaches the detector four
+logic cycles later, so it kept stepping on stale decisions. Recovery-mode steps
+are now paced at that round trip, and the logic bench shows the step recovered
+in 36 to 40 logic cycles with no overshoot.
+
 ## Tools
 
 **d_cosim arguments.** ngspice reads `=` inside a `sim_args` string as a
