@@ -29,6 +29,14 @@ def choose_lock(tables):
     return min(locks, key=lambda lock: abs(lock[1] - MIDDLE))
 
 
+def preset_landed(times, position, ratio, coarse, fine, scheduled):
+    """Just after the log first shows the preset codes, so that the preset's own jump is no step of the approach."""
+    landed = np.flatnonzero((times >= scheduled) & (position == coarse * ratio + fine))
+    if landed.size == 0:
+        raise measure.MeasureError(f"the preset ({coarse}, {fine}) never reached the logic's codes")
+    return float(times[landed[0]]) + 1.0
+
+
 def held_lock(log, start, stop):
     """1 when the lock flag rose after start and stayed asserted up to stop."""
     times, lock = log.column("time_ps"), log.column("lock")
@@ -80,7 +88,8 @@ def main(argv):
 
     step_time = run.log.event_time("step")
     times, position = run.log.position(ratio)
-    start = logiclog.dither_start(times, position, run.log.event_time("preset"))
+    start = logiclog.dither_start(times, position, preset_landed(times, position, ratio, coarse, preset,
+                                                                 run.log.event_time("preset")))
     before = run.out < step_time
     spe = measure.static_phase_error(run.out[before], run.rx, times, position, run.period, start)
     fine_step = tables.mean_fine_step()

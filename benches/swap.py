@@ -16,10 +16,12 @@ from burtap import bench, measure
 from benches import characterize, cosimulation
 
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-# logic cycles: preset, re-selection, end of the window
-SEGMENTS = (("lock", 4, 20, 30), ("top", 32, 35, 39), ("bottom", 41, 44, 48))
-LOGIC_CYCLES = 50
-WINDOW_BEFORE = 2
+# logic cycles: preset, re-selection, end of the window. A preset reaches CLK360
+# about three logic cycles after it is scheduled, so the window opens one cycle
+# before the re-selection, with the preset's own jump left out.
+SEGMENTS = (("lock", 4, 20, 30), ("top", 32, 37, 42), ("bottom", 44, 49, 54))
+LOGIC_CYCLES = 56
+WINDOW_BEFORE = 1
 
 
 def presets(tables):
@@ -62,6 +64,11 @@ def main(argv):
     logic_times = run.log.column("time_ps")
     worst_pp, runts, missing, extra = 0.0, 0, 0, 0
     for index, (name, preset_cycle, reselect_cycle, end_cycle) in enumerate(SEGMENTS):
+        # the loop may dither the fine code of the lock segment, never its tap
+        held = (run.log.column("coarse")[reselect_cycle], run.log.column("fine")[reselect_cycle])
+        if held[0] != points[name][0] or name != "lock" and held[1] != points[name][1]:
+            raise measure.MeasureError(f"the {name} preset {points[name][:2]} was not in place at the "
+                                       f"re-selection, the logic held {held}")
         start = logic_times[reselect_cycle - WINDOW_BEFORE]
         stop = logic_times[end_cycle]
         pp = measure.peak_to_peak(run.out, run.errors, start, stop)

@@ -48,6 +48,22 @@ logic cycles later, so it kept stepping on stale decisions. Recovery-mode steps
 are now paced at that round trip, and the logic bench shows the step recovered
 in 36 to 40 logic cycles with no overshoot.
 
+## Benches
+
+**Swap window held the preset's jump.** The first swap bench at tt printed
+108 ps peak to peak for the swap down from code 0, while the swap itself moved
+CLK360 by 3 ps. A preset reaches CLK360 about three logic cycles after it is
+scheduled, and the window opened two cycles before a re-selection placed three
+cycles after the preset, so it held the preset's own jump of 13 codes. The
+re-selection now comes five cycles after the preset, the window opens one cycle
+before it, and the bench fails if the preset codes are not in place by then.
+
+**Dither taken from the preset.** The loop bench looked for the first reversal
+after the preset was scheduled, and took the preset's own jump as the first
+move of the approach, so the static error window started in the approach
+(1.9 ps mean, 38 ps peak to peak, where the dither itself is 11 ps). The search
+now starts once the log shows the preset codes.
+
 ## Tools
 
 **d_cosim arguments.** ngspice reads `=` inside a `sim_args` string as a
