@@ -36,7 +36,7 @@ swap: venv rtl
 	$(PYTHON) -m benches.swap $(CORNER)
 
 line: venv
-	$(PYTHON) -m benches.line $(CORNER)
+	$(PYTHON) -m benches.line $(CORNER) --plot doc/plots/tuning_$(CORNER).png
 
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests

@@ -91,12 +91,11 @@ class PathTables:
         """R as calibration finds it in lock at (coarse, fine): the window of fine codes that matches the
         neighbouring tap, upward where the range reaches and downward otherwise."""
         step = self.coarse_step(coarse)
-        codes = np.arange(32)
-        delays = np.interp(codes, self.fine_codes, self.fine_delays)
-        here = float(np.interp(fine, self.fine_codes, self.fine_delays))
-        if delays[-1] - here >= step:
-            return int(round(np.argmin(np.abs(delays - here - step)) - fine))
-        return int(round(fine - np.argmin(np.abs(here - delays - step))))
+        fine = int(round(fine))
+        delays = np.interp(np.arange(32), self.fine_codes, self.fine_delays)
+        if delays[-1] - delays[fine] >= step:
+            return int(np.argmin(np.abs(delays - delays[fine] - step))) - fine
+        return fine - int(np.argmin(np.abs(delays[fine] - delays - step)))
 
     def fine_at(self, wanted_delay):
         """Fine code, as a real number, that adds wanted_delay over code 0."""

@@ -60,6 +60,11 @@ def run(setting, schedule, cycles, name="loop", frequency_mhz=core.FREQUENCY_MHZ
     (setting.folder / "schedule.txt").write_text(schedule)
     text, period = deck(setting, cycles, frequency_mhz)
     setting.run(text, name, minutes)
+    return load(setting, period)
+
+
+def load(setting, period=core.period_ps()):
+    """Edges, phase errors and the logic log of the deck last run in the setting's folder."""
     time, columns = measure.load_wrdata(setting.folder / "loop.txt", ["v(rx_clk)", "v(clk360)"])
     columns = {"rx_clk": columns["v(rx_clk)"], "clk360": columns["v(clk360)"]}
     vdd = setting.vdd

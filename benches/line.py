@@ -3,6 +3,7 @@
     python3 -m benches.line [CORNER]
 """
 
+import argparse
 import sys
 
 import numpy as np
@@ -13,9 +14,33 @@ from benches import characterize
 CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "fine", "dac", "bbpd", "div4", "mon_xor"]
 
 
+def plot(path, tables, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
+    left.plot(tables.fine_codes, tables.fine_delays, ".-")
+    left.set_xlabel("fine code")
+    left.set_ylabel("fine delay over code 0 (ps)")
+    right.plot(np.arange(len(tables.band_delays)), tables.band_delays / tables.period, "o-")
+    right.axhspan(1.05, 1.3, color="grey", alpha=0.2)
+    right.set_xlabel("band")
+    right.set_ylabel("line delay (T at 533 MHz)")
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
 def main(argv):
-    setting = bench.Setting("line", CELLS, argv[:1])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner", nargs="?")
+    parser.add_argument("--plot")
+    arguments = parser.parse_args(argv)
+    setting = bench.Setting("line", CELLS, [arguments.corner] if arguments.corner else [])
     tables = characterize.characterize(setting)
+    if arguments.plot:
+        plot(arguments.plot, tables, f"tuning curves, {setting.corner.name} (schematic)")
 
     spacings = np.array([measure.tap_spacings(taps) for taps in tables.band_taps])
     fine = measure.fine_figures(tables.fine_path)

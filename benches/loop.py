@@ -47,19 +47,23 @@ def held_lock(log, start, stop):
     return int(np.all(lock[inside][asserted[0]:] == 1))
 
 
-def plot(path, run, ratio, step_time, title):
+def plot(path, run, ratio, landed, step_time, title):
+    """Phase error and code from the preset's landing on, the code in fine steps from where it settled."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    cycles = np.arange(run.out.size)
+    shown = run.out > landed
+    cycles = np.arange(run.out.size)[shown]
     times, position = run.log.position(ratio)
+    settled = position[np.searchsorted(times, step_time) - 1]
+    after = times > landed
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
-    top.plot(cycles, run.errors, ".", markersize=2)
-    top.set_ylabel("CLK360 phase error (ps)")
+    top.plot(cycles, run.errors[shown], ".", markersize=2)
+    top.set_ylabel("CLK360 - RX_CLK - T (ps)")
     top.axvline(np.searchsorted(run.out, step_time), color="grey", linestyle=":")
-    bottom.step(np.searchsorted(run.out, times), position, where="post")
-    bottom.set_ylabel("code (fine steps)")
+    bottom.step(np.searchsorted(run.out, times[after]), position[after] - settled, where="post")
+    bottom.set_ylabel("code - lock (fine steps)")
     bottom.set_xlabel("reference cycle")
     top.set_title(title)
     figure.tight_layout()
@@ -70,9 +74,20 @@ def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("corner", nargs="?")
     parser.add_argument("--plot")
+    parser.add_argument("--replot", action="store_true", help="plot the last run in the folder, simulating nothing")
     arguments = parser.parse_args(argv)
     setting = bench.Setting("loop", cosimulation.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
+    title = f"closed loop on transistors, {setting.corner.name}, 533 MHz (schematic)"
+
+    if arguments.replot:
+        run = cosimulation.load(setting)
+        _, coarse, preset, ratio = (int(word) for word in
+                                       (setting.folder / "schedule.txt").read_text().split("\n")[0].split()[2:])
+        times, position = run.log.position(ratio)
+        landed = preset_landed(times, position, ratio, coarse, preset, run.log.event_time("preset"))
+        plot(arguments.plot, run, ratio, landed, run.log.event_time("step"), title)
+        return
 
     tables = characterize.characterize(setting, codes=FINE_CODES, max_step_ps=cosimulation.MAX_STEP_PS,
                                           options=cosimulation.OPTIONS)
@@ -88,17 +103,16 @@ def main(argv):
 
     step_time = run.log.event_time("step")
     times, position = run.log.position(ratio)
-    start = logiclog.dither_start(times, position, preset_landed(times, position, ratio, coarse, preset,
-                                                                 run.log.event_time("preset")))
+    landed = preset_landed(times, position, ratio, coarse, preset, run.log.event_time("preset"))
+    start = logiclog.dither_start(times, position, landed)
     before = run.out < step_time
     spe = measure.static_phase_error(run.out[before], run.rx, times, position, run.period, start)
     fine_step = tables.mean_fine_step()
-    recovery = measure.recovery_cycles(run.out, run.errors, step_time, spe.mean, fine_step)
     locked = held_lock(run.log, start, step_time)
-
     if arguments.plot:
-        plot(arguments.plot, run, ratio, step_time,
-             f"closed loop on transistors, {setting.corner.name}, 533 MHz (schematic)")
+        plot(arguments.plot, run, ratio, landed, step_time, title)
+    recovery = measure.recovery_cycles(run.out, run.errors, step_time, spe.mean, fine_step)
+
     print(f"# band {tables.band} coarse {coarse} lock fine {lock_fine:.1f} preset {preset} ratio {ratio} "
           f"fine step {fine_step:.2f} ps, spe window {spe.cycles} cycles")
     bench.report({"locked": locked, "spe_ps": abs(spe.mean), "spe_signed_ps": spe.mean,

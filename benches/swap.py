@@ -1,7 +1,8 @@
 """Edge re-selection on transistors with the logic in d_cosim.
 
-Three forced re-selections with the ratio measured at this corner: one in lock
-from a code inside the overlap, one up from code 31 and one down from code 0.
+Three forced re-selections with the ratio calibration finds at this corner: one
+in lock from a code inside the overlap, one up from code 31 and one down from
+code 0, each end code held pinned by the loop.
 
     python3 -m benches.swap [CORNER]
 """
@@ -16,31 +17,45 @@ from burtap import bench, measure
 from benches import characterize, cosimulation
 
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-# logic cycles: preset, re-selection, end of the window. A preset reaches CLK360
-# about three logic cycles after it is scheduled, so the window opens one cycle
-# before the re-selection, with the preset's own jump left out.
-SEGMENTS = (("lock", 4, 20, 30), ("top", 32, 37, 42), ("bottom", 44, 49, 54))
+# logic cycles: preset, re-selection, end of the window
+SEGMENTS = (("lock", 4, 20, 30), ("top", 32, 36, 42), ("bottom", 44, 48, 54))
 LOGIC_CYCLES = 56
-WINDOW_BEFORE = 1
 
 
 def presets(tables):
+    """(coarse, fine, ratio) for a swap in lock and for swaps from codes pinned at 31 and at 0.
+
+    Each ratio is the one calibration finds at that tap's lock. The end presets sit on a tap whose lock
+    lies beyond the end, so the loop holds the code pinned there until the re-selection.
+    """
     locks = tables.locks()
     if not locks:
         raise measure.MeasureError("no tap locks inside the fine range")
-    inside = [(coarse, fine) for coarse, fine in locks
-              if tables.ratio(coarse) <= fine <= 31 and coarse < 15]
+    ratios = {coarse: tables.calibrated_ratio(coarse, fine) for coarse, fine in locks}
+    inside = [(coarse, fine) for coarse, fine in locks if ratios[coarse] <= fine <= 31 and coarse < 15]
     if not inside:
         raise measure.MeasureError(f"no lock lies in the overlap for an up swap: {locks}")
     lock = max(inside, key=lambda item: item[1])
-    top = max(locks, key=lambda item: item[1])
-    bottom = min((item for item in locks if item[0] > 0), key=lambda item: item[1])
 
-    # each tap keeps the ratio calibration finds at its own lock, then drifts to the end it swaps from
-    points = {}
-    for name, (coarse, fine), code in (("lock", lock, int(round(lock[1]))), ("top", top, 31), ("bottom", bottom, 0)):
-        points[name] = (coarse, code, tables.calibrated_ratio(coarse, fine))
-    return points
+    # tap k-1 would lock at f+R past 31, and tap k+1 at f-R below 0
+    above = [(coarse, fine) for coarse, fine in locks if coarse > 0 and fine + ratios[coarse] > 31]
+    below = [(coarse, fine) for coarse, fine in locks if coarse < 15 and fine - ratios[coarse] < 0]
+    if not above or not below:
+        raise measure.MeasureError(f"no tap pins at both ends: {locks}")
+    top = min(above, key=lambda item: item[1] + ratios[item[0]])
+    bottom = max(below, key=lambda item: item[1] - ratios[item[0]])
+    return {"lock": (lock[0], int(round(lock[1])), ratios[lock[0]]),
+            "top": (top[0] - 1, 31, ratios[top[0]]),
+            "bottom": (bottom[0] + 1, 0, ratios[bottom[0]])}
+
+
+def landed(log, coarse, fine, after, before):
+    """First logic cycle from after that shows the preset codes; its start follows the preset's own jump."""
+    for cycle in range(after, before + 1):
+        if log.column("coarse")[cycle] == coarse and (fine is None or log.column("fine")[cycle] == fine):
+            return cycle
+    raise measure.MeasureError(f"the preset ({coarse}, {fine}) was not in place by the re-selection at "
+                               f"logic cycle {before}")
 
 
 def main(argv):
@@ -63,13 +78,11 @@ def main(argv):
 
     logic_times = run.log.column("time_ps")
     worst_pp, runts, missing, extra = 0.0, 0, 0, 0
-    for index, (name, preset_cycle, reselect_cycle, end_cycle) in enumerate(SEGMENTS):
+    for name, preset_cycle, reselect_cycle, end_cycle in SEGMENTS:
         # the loop may dither the fine code of the lock segment, never its tap
-        held = (run.log.column("coarse")[reselect_cycle], run.log.column("fine")[reselect_cycle])
-        if held[0] != points[name][0] or name != "lock" and held[1] != points[name][1]:
-            raise measure.MeasureError(f"the {name} preset {points[name][:2]} was not in place at the "
-                                       f"re-selection, the logic held {held}")
-        start = logic_times[reselect_cycle - WINDOW_BEFORE]
+        coarse, fine, _ = points[name]
+        first = landed(run.log, coarse, None if name == "lock" else fine, preset_cycle, reselect_cycle)
+        start = logic_times[max(first, reselect_cycle - 1)]
         stop = logic_times[end_cycle]
         pp = measure.peak_to_peak(run.out, run.errors, start, stop)
         clock = measure.runts(run.time, run.columns["clk360"], setting.vdd, run.period, start, stop)

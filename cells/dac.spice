@@ -6,21 +6,21 @@ XBN0 F0B F0 VSS VSS sg13_lv_nmos w=4u l=0.13u ; F0B drives 16 switch gates of 3u
 XBP0 F0B F0 VDD VDD sg13_lv_pmos w=8u l=0.13u ; 2:1, settles the gates within 250 ps at ss
 XCN0 G0 F0B VSS VSS sg13_lv_nmos w=8u l=0.13u ; G0 drives the other 16 gates
 XCP0 G0 F0B VDD VDD sg13_lv_pmos w=16u l=0.13u ; 2:1, FO2 on F0B
-XBN1 F1B F1 VSS VSS sg13_lv_nmos w=3u l=0.13u ; F1B drives 8 switch gates of 4u
+XBN1 F1B F1 VSS VSS sg13_lv_nmos w=3u l=0.13u ; F1B drives 8 switch gates of 3u
 XBP1 F1B F1 VDD VDD sg13_lv_pmos w=6u l=0.13u ; 2:1, settles the gates within 250 ps at ss
 XCN1 G1 F1B VSS VSS sg13_lv_nmos w=5u l=0.13u ; G1 drives the other 8 gates
 XCP1 G1 F1B VDD VDD sg13_lv_pmos w=10u l=0.13u ; 2:1, FO2 on F1B
-XBN2 F2B F2 VSS VSS sg13_lv_nmos w=2u l=0.13u ; F2B drives 4 switch gates of 5u
+XBN2 F2B F2 VSS VSS sg13_lv_nmos w=2u l=0.13u ; F2B drives 4 switch gates of 3u
 XBP2 F2B F2 VDD VDD sg13_lv_pmos w=4u l=0.13u ; 2:1, settles the gates within 250 ps at ss
 XCN2 G2 F2B VSS VSS sg13_lv_nmos w=3.5u l=0.13u ; G2 drives the other 4 gates
 XCP2 G2 F2B VDD VDD sg13_lv_pmos w=7u l=0.13u ; 2:1, FO2 on F2B
-XBN3 F3B F3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; F3B drives 2 switch gates of 6u
+XBN3 F3B F3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; F3B drives 2 switch gates of 4u
 XBP3 F3B F3 VDD VDD sg13_lv_pmos w=3u l=0.13u ; 2:1, settles the gates within 250 ps at ss
 XCN3 G3 F3B VSS VSS sg13_lv_nmos w=2.5u l=0.13u ; G3 drives the other 2 gates
 XCP3 G3 F3B VDD VDD sg13_lv_pmos w=5u l=0.13u ; 2:1, FO2 on F3B
-XBN4 F4B F4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; F4B drives 1 switch gates of 8u
+XBN4 F4B F4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ; F4B drives one switch gate of 4u
 XBP4 F4B F4 VDD VDD sg13_lv_pmos w=3u l=0.13u ; 2:1, settles the gates within 250 ps at ss
-XCN4 G4 F4B VSS VSS sg13_lv_nmos w=2u l=0.13u ; G4 drives the other 1 gates
+XCN4 G4 F4B VSS VSS sg13_lv_nmos w=2u l=0.13u ; G4 drives the other gate
 XCP4 G4 F4B VDD VDD sg13_lv_pmos w=4u l=0.13u ; 2:1, FO2 on F4B
 
 * string, tap 31 is VDD and the steps give equal fine delay steps
@@ -91,36 +91,36 @@ XS0_28 L1_14 G0 T28 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; PMOS only, every tap li
 XS0_29 L1_14 F0B T29 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; PMOS only, every tap lies above 0.84 V
 XS0_30 L1_15 G0 T30 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; PMOS only, every tap lies above 0.84 V
 XS0_31 L1_15 F0B VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; PMOS only, every tap lies above 0.84 V
-XS1_0 L2_0 G1 L1_0 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_1 L2_0 F1B L1_1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_2 L2_1 G1 L1_2 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_3 L2_1 F1B L1_3 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_4 L2_2 G1 L1_4 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_5 L2_2 F1B L1_5 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_6 L2_3 G1 L1_6 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_7 L2_3 F1B L1_7 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_8 L2_4 G1 L1_8 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_9 L2_4 F1B L1_9 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_10 L2_5 G1 L1_10 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_11 L2_5 F1B L1_11 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_12 L2_6 G1 L1_12 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_13 L2_6 F1B L1_13 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_14 L2_7 G1 L1_14 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS1_15 L2_7 F1B L1_15 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS2_0 L3_0 G2 L2_0 VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS2_1 L3_0 F2B L2_1 VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS2_2 L3_1 G2 L2_2 VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS2_3 L3_1 F2B L2_3 VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS2_4 L3_2 G2 L2_4 VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS2_5 L3_2 F2B L2_5 VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS2_6 L3_3 G2 L2_6 VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS2_7 L3_3 F2B L2_7 VDD sg13_lv_pmos w=5u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS3_0 L4_0 G3 L3_0 VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS3_1 L4_0 F3B L3_1 VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS3_2 L4_1 G3 L3_2 VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS3_3 L4_1 F3B L3_3 VDD sg13_lv_pmos w=6u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS4_0 VSEL G4 L4_0 VDD sg13_lv_pmos w=8u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
-XS4_1 VSEL F4B L4_1 VDD sg13_lv_pmos w=8u l=0.13u ng=2 ; wider toward VSEL, settles 31 codes in 600 ps at tt
+XS1_0 L2_0 G1 L1_0 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_1 L2_0 F1B L1_1 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_2 L2_1 G1 L1_2 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_3 L2_1 F1B L1_3 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_4 L2_2 G1 L1_4 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_5 L2_2 F1B L1_5 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_6 L2_3 G1 L1_6 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_7 L2_3 F1B L1_7 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_8 L2_4 G1 L1_8 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_9 L2_4 F1B L1_9 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_10 L2_5 G1 L1_10 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_11 L2_5 F1B L1_11 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_12 L2_6 G1 L1_12 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_13 L2_6 F1B L1_13 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_14 L2_7 G1 L1_14 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS1_15 L2_7 F1B L1_15 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS2_0 L3_0 G2 L2_0 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS2_1 L3_0 F2B L2_1 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS2_2 L3_1 G2 L2_2 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS2_3 L3_1 F2B L2_3 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS2_4 L3_2 G2 L2_4 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS2_5 L3_2 F2B L2_5 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS2_6 L3_3 G2 L2_6 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS2_7 L3_3 F2B L2_7 VDD sg13_lv_pmos w=3u l=0.13u ng=2 ; as narrow as the leaves, a wider switch adds more junction than it saves in resistance
+XS3_0 L4_0 G3 L3_0 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 4u at the top two levels settles a 31-code step fastest at ss
+XS3_1 L4_0 F3B L3_1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 4u at the top two levels settles a 31-code step fastest at ss
+XS3_2 L4_1 G3 L3_2 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 4u at the top two levels settles a 31-code step fastest at ss
+XS3_3 L4_1 F3B L3_3 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 4u at the top two levels settles a 31-code step fastest at ss
+XS4_0 VSEL G4 L4_0 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 4u at the top two levels settles a 31-code step fastest at ss
+XS4_1 VSEL F4B L4_1 VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; 4u at the top two levels settles a 31-code step fastest at ss
 
 * follower
 XF VDD VSEL VFINE VSS sg13_lv_nmos w=20u l=0.13u ng=4 ; 5 uA/um, gm/ID 15 in the tt table, so 670 ohm against the fine cell's kicks

@@ -147,7 +147,10 @@ means the part that carries the fix does not exist yet, and its item stands in
      - The rise-to-fall delay difference of the whole path is budgeted, and
        the monitor bench drives CLK360 with the worst duty error measured on
        the line, multiplexer and fine cell at that corner.
-     - Not built yet (monitor bench).
+     - line bench ``rise_fall_ps`` (goal, max 10 ps), still open. At tt
+       the fine cell tunes only the rising edge, so the falling edge of
+       CLK360 stays put and the difference reaches 244 ps at code 31. Monitor
+       bench: not built yet.
    * - S6
      - The exported codes change on a CLK_LOGIC edge with no valid signal, so
        a controller sampling them on its own clock can read tap k+1 with the

@@ -32,3 +32,23 @@ def test_mean_ratio_differs_from_calibration_on_a_curve():
 @pytest.mark.parametrize("shift", [12.0, -12.0])
 def test_rise_fall_takes_magnitude(shift):
     assert tables(UNEVEN, shift).rise_fall_ps() == pytest.approx(12.0)
+
+
+def test_swap_presets_pin_both_ends():
+    from benches import swap
+
+    # taps 150 ps apart and 9 ps fine steps: R = 17, tap 9 locks at code 22.2 and tap 10 at 5.6
+    delays = 9.0 * np.arange(32)
+    taps = 150.0 * np.arange(16)
+    period = 500.0 + taps[9] + 200.0
+    tables = PathTables(period, np.full(8, taps[15]), np.tile(taps, (8, 1)), np.zeros(8), 0, 0,
+                        np.arange(32), 500.0 + delays, 500.0 + delays)
+    locks = dict(tables.locks())
+    assert set(locks) == {9, 10}
+    assert locks[9] == pytest.approx(200.0 / 9.0)
+    points = swap.presets(tables)
+    assert tables.calibrated_ratio(9, locks[9]) == 17
+    # up from 31 on the tap below the one whose lock plus R passes 31, down from 0 on the tap above
+    assert points["top"] == (8, 31, 17)
+    assert points["bottom"] == (11, 0, 17)
+    assert points["lock"] == (9, 22, 17)

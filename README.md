@@ -49,7 +49,7 @@ failing item is listed in `signoff/pending` with its reason.
 
 | Folder | Contents |
 | --- | --- |
-| `cells/` | One leaf block a file, plus the parent levels `dline`, `burtap_core` and `monitor` |
+| `cells/` | One leaf block a file, plus the parent levels `dline`, `path` (line to CLK360 with its wires), `burtap_core` and `monitor` |
 | `rtl/` | Loop logic: decision filter, code controller with the edge swap, apply handshake, lock detector |
 | `benches/` | Sign-off benches (`line`, `bandchk`, `loop`, `swap`), the d_cosim wrapper, and a behavioural debugging deck |
 | `burtap/` | Kit corners and ngspice runs, measurement code, device tables |
