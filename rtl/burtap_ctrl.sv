@@ -67,6 +67,7 @@ module burtap_ctrl #(
         .clk             (clk),
         .rst_n           (rst_n),
         .active          (tracking),
+        .clear           (preset_done),
         .early           (early),
         .track_threshold (track_threshold),
         .step_taken      (step_taken),

@@ -5,8 +5,8 @@
 // phase step. In that mode we step at most once a round trip: the decisions
 // that follow a step still see the old code, and acting on them overshoots.
 // A request is held until the code controller takes it, and the decisions that
-// arrive meanwhile are dropped. A request still waiting when tracking stops is
-// dropped too.
+// arrive meanwhile are dropped. A request still waiting when tracking stops,
+// or when a preset replaces the codes it was decided on, is dropped too.
 module burtap_filter #(
     parameter int RECOVERY_RUN = 24,
     parameter int ROUND_TRIP = 4
@@ -14,6 +14,7 @@ module burtap_filter #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       active,
+    input  logic       clear,
     input  logic       early,
     input  logic [3:0] track_threshold,
     input  logic       step_taken,
@@ -64,7 +65,7 @@ module burtap_filter #(
             request <= 1'b0;
             step_up <= 1'b0;
             blank <= '0;
-        end else if (!active) begin
+        end else if (!active || clear) begin
             count <= '0;
             run <= '0;
             last_early <= 1'b0;

@@ -120,6 +120,24 @@ module tb_filter;
         end
         check(h.log_count == first, "runs of five take no step");
 
+        // A preset drops the request decided on the old codes
+        h.enable = 1'b0;
+        h.preset(0, 5, 20, 0);
+        h.cycles(4);
+        h.early = 1'b0;
+        h.enable = 1'b1;
+        while (h.dut.filter.count != -4)
+            @(negedge clk);
+        h.preset(0, 5, 20, 0);
+        first = h.log_count;
+        h.early = 1'b1;
+        h.cycles(12);
+        ok = 1;
+        for (int i = first; i < h.log_count; i++)
+            if (h.log_fine[i] < 20)
+                ok = 0;
+        check(ok, "no down step after a preset that met a waiting down request");
+
         // Disabled: no decisions
         h.enable = 1'b0;
         h.early = 1'b1;

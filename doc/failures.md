@@ -27,6 +27,28 @@ off, so at ss the first two wavefronts are 2.3 and 1.27 times slower. A bench
 that read the second edge found no threshold. Benches now settle at least two
 cycles after a start or a band change before they read a delay.
 
+## Multiplexer, fine cell and DAC
+
+**Slow multiplexer tree.** The first mux16 was a tree of four transmission
+gates in series with an output inverter. From the tap buffer's input to MUXOUT
+it took 287 to 290 ps at tt and 417 to 421 ps at ss, with 3 ps between inputs,
+so MUXOUT fell too late for the retime window at ss. Each input now has its own
+one-hot gate into one of four group nodes, and an output stage with a PMOS and
+an enabled NMOS pair a group. The same bench gives 168 ps at tt, 246 ps at ss
+and 120 ps at ff, with 0.3 ps between inputs. The plan's 120 ps at tt is not
+met; the tap buffer and one selecting stage are already about 2.5 FO4.
+
+**DAC too slow at ss.** A 31-code change missed the 2 ps settling rule by
+0.7 ps at ss. The selector tree was widened toward VSEL, which added more
+junction capacitance than it saved in resistance. A tree 3, 3, 3, 4 and 4 um
+wide from the leaves settles within 1.6 ps.
+
+**Only the rising edge is tuned.** The fine cell's switched load acts on the
+rising edge of CLK360 alone, so the falling edge stays put and the high time
+shrinks by the whole fine range (244 ps at code 31 at tt). The loop uses only
+rising edges, but the monitor's XOR averages both, so its reading would move by
+half of that. This is open, and the line bench prints it as ``rise_fall_ps``.
+
 ## Logic
 
 **A step after tracking stopped.** A filter request made just before enable
@@ -40,6 +62,13 @@ makes runs of up to 15 decisions of one sign. Recovery mode then starts in
 every dither cycle, and the code wanders over six values (c-2 to c+3) instead
 of two. The recovery run is 24 decisions, above the longest normal run of 12,
 and the dither stays on two codes.
+
+**A step decided on the old codes after a preset.** The swap bench preset
+code 31 on a tap where the loop wanted more delay, yet the code went to 30
+before the re-selection. The filter had counted late decisions at the previous
+codes, and its down request waited while the preset took priority, then was
+applied to the new codes. A preset now clears the filter, and the filter bench
+has the case.
 
 **Overshoot after the phase step.** On transistors the loop overshot the
 eight-step phase step by one code and came back late. In recovery mode the
