@@ -104,8 +104,8 @@ def sample(setting, band, period, name, previous=True):
     return delay, line_long(time, waves["line_long"], vdd, stop, period)
 
 
-def main():
-    setting = Setting("bandchk", CELLS)
+def threshold(setting):
+    """Band, D/T at which LINE_LONG switches, and 1 if a line shorter than T reads long."""
     band = BAND.get(setting.corner.process, 3)
     delay, _ = sample(setting, band, START_PERIOD_PS, "start")
 
@@ -129,8 +129,11 @@ def main():
     measured, long = sample(setting, band, delay / ALIAS_RATIO, "half", previous=False)
     visits.append((measured * ALIAS_RATIO / delay, long))
     alias = int(any(long for ratio, long in visits if ratio < 1.0))
+    return {"band": band, "threshold_t": (low + high) / 2, "alias": alias}
 
-    report({"band": band, "threshold_t": (low + high) / 2, "alias": alias})
+
+def main():
+    report(threshold(Setting("bandchk", CELLS)))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from burtap import bench, measure
-from benches import characterize
+from benches import bandchk, characterize
 
 CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "fine", "dac", "bbpd", "div4", "mon_xor"]
 
@@ -55,7 +55,9 @@ def main(argv):
     print(f"# band {tables.band} taps ps: {' '.join(f'{time:.1f}' for time in tables.band_taps[tables.band])}")
     print(f"# line_long by band: {' '.join(map(str, tables.line_long))}")
     print(f"# fine delays ps: {' '.join(f'{delay:.1f}' for delay in tables.fine_delays)}")
-    figures = {}
+    # the band check on the same line, as the search reads it
+    check = bandchk.threshold(setting)
+    figures = {"bandchk_threshold_t": check["threshold_t"], "bandchk_alias": check["alias"]}
     if swaps:
         figures["swap_error_ps"] = max(swap.worst for swap in swaps)
         figures["ratio_spread"] = max(swap.ratio_high for swap in swaps) - min(swap.ratio_low for swap in swaps)

@@ -25,15 +25,15 @@ means the part that carries the fix does not exist yet, and its item stands in
      - High
      - LINE_LONG needs TAP16 sampled low and TAP10 sampled high, which holds
        only for D between 1.067T and 1.6T. Bands are spaced geometrically.
-     - bandchk block bench (``alias``) at three corners; line bench
-       ``cover_margin_pct``. Model lock time: not built yet.
+     - Row ``band_check_alias`` from the line bench at three corners; row
+       ``band_cover``. Model lock time: not built yet.
    * - R2
      - The flip-flop samples 0.06 to 0.13 ns ahead of its clock, so LINE_LONG
        goes true at 1.00T to 1.03T, below 1.05T.
      - Medium
      - TAP1 is delayed by a replica of the setup time before it clocks the
        flip-flops. Threshold 1.067T within 0.01T.
-     - bandchk block bench (``threshold_t``) at three corners.
+     - Row ``band_check_threshold`` from the line bench at three corners.
    * - R3
      - An up-swap at code 31 at ss: SEL was clocked by MUXOUT falling before
        its data had settled, so the next rising edge left tap k with code
@@ -42,7 +42,10 @@ means the part that carries the fix does not exist yet, and its item stands in
      - retime synchronises on CLK_S (MUXOUT falling plus d_s). The fine
        register loads on the next CLK360 rising edge and SEL on the CLK_S
        edge after that.
-     - swap bench with one swap up from code 31 and one down from code 0.
+     - swap bench with one swap up from code 31 and one down from code 0,
+       each held pinned by the loop. Met at tt and ff. Still open at ss,
+       where the edge after the swap down comes 82 ps late because the select
+       path is too slow for a swap to an earlier tap.
    * - R4
      - BIST forced two coarse steps, beyond the monitor's full scale, so a
        comparator stuck high passed too.
@@ -88,7 +91,8 @@ means the part that carries the fix does not exist yet, and its item stands in
      - Medium
      - About 300 cycles for the loop deck and 200 for the swap deck, each
        within 15 minutes a corner.
-     - Run minutes printed by the loop and swap benches.
+     - Run minutes printed by the loop and swap benches. Still open: the
+       loop deck takes 44 to 52 minutes a corner and the swap deck 25 to 30.
    * - R11
      - 1.067 x 1.22 puts a band at 1.301T, so the coarse step at 480 MHz is
        169.4 ps and the fine ratio 1.098.
@@ -109,7 +113,8 @@ means the part that carries the fix does not exist yet, and its item stands in
      - The fine delay's curvature is bounded so that every ratio calibration
        can find matches a coarse step within the 25 ps swap budget at both
        ends of the range.
-     - line bench ``swap_error_ps`` (goal, max 25 ps) and ``ratio_spread``;
+     - Row ``swap_window`` (line bench ``swap_error_ps``, max 25 ps, 12.3 ps
+       worst) and ``ratio_spread``;
        ``measure.swap_error`` has this case as a known answer. The swap bench
        takes its ratio from the measured tables as calibration would.
    * - S2
@@ -147,7 +152,7 @@ means the part that carries the fix does not exist yet, and its item stands in
      - The rise-to-fall delay difference of the whole path is budgeted, and
        the monitor bench drives CLK360 with the worst duty error measured on
        the line, multiplexer and fine cell at that corner.
-     - line bench ``rise_fall_ps`` (goal, max 10 ps), still open. At tt
+     - Row ``rise_fall`` (line bench ``rise_fall_ps``, max 10 ps), still open. At tt
        the fine cell tunes only the rising edge, so the falling edge of
        CLK360 stays put and the difference reaches 244 ps at code 31. Monitor
        bench: not built yet.

@@ -22,7 +22,36 @@ EXT_CLK -> rx -> RX_CLK -+-> dline (16 dstage, band) -> tapbuf x16 -> mux16 (S) 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is extracted yet) and
+from one run of `signoff run signoff/burtap.toml` on 2026-12-20, at 533 MHz,
+except the band check, which comes from `python -m benches.bandchk` runs on the
+same day. Worst is the worst of the three corners (tt 1.2 V 27 °C, ss 1.14 V
+125 °C, ff 1.26 V -40 °C); the other columns give each corner.
+
+| Figure | Limit | tt | ss | ff | Met |
+| --- | --- | --- | --- | --- | --- |
+| Band cover margin (% of T) | ≥ 0 | 3.65 | 2.83 | 4.03 | yes |
+| Band overlap (%) | ≥ 0 | 6.20 | 3.36 | 7.16 | yes |
+| Fine range over largest coarse step | ≥ 1.1 | 1.58 | 2.07 | 1.45 | yes |
+| Fine range (ps) | ≥ 186 | 262 | 336 | 215 | yes |
+| Largest fine step (ps) | ≤ 20 | 9.3 | 12.3 | 7.5 | yes |
+| Lock on transistors, logic in d_cosim | 1 | 1 | 1 | 1 | yes |
+| Static phase error (ps) | ≤ 20 | 2.0 | 3.2 | 3.5 | yes |
+| Dither, peak to peak (ps) | | 10.8 | 16.3 | 8.8 | |
+| Recovery from an eight-step phase step (reference cycles) | | 167 | 159 | 167 | |
+| Re-selection, CLK360 peak to peak (ps) | ≤ 80 | 13.0 | 82.4 | 10.2 | no, ss |
+| Re-selection runts | 0 | 0 | 0 | 0 | yes |
+| Re-selection missing edges | 0 | 0 | 0 | 0 | yes |
+| Swap jump with any calibrated ratio (ps, own row) | ≤ 25 | 11.3 | 12.3 | 4.2 | yes |
+| Rise less fall path delay (ps, own row) | ≤ 10 | 244 | 353 | 214 | no |
+| Band check threshold (T, own row) | 1.057 to 1.077 | 1.068 | 1.068 | 1.063 | yes |
+| Band check alias (own row) | 0 | 0 | 0 | 0 | yes |
+| Loop deck run time (minutes, one thread) | 15 planned | 49 | 44 | 52 | no |
+
+The rows for supply ripple, edge spacing under mismatch, power, lock time,
+the model, the monitor, the logic's own bench and the flow have no bench yet.
+They and every unmet row stand in `signoff/pending` with their reasons. The
+lock transient at tt is in `doc/plots/lock_transient_tt.png`.
 
 ## Use
 
@@ -51,7 +80,7 @@ failing item is listed in `signoff/pending` with its reason.
 | --- | --- |
 | `cells/` | One leaf block a file, plus the parent levels `dline`, `path` (line to CLK360 with its wires), `burtap_core` and `monitor` |
 | `rtl/` | Loop logic: decision filter, code controller with the edge swap, apply handshake, lock detector |
-| `benches/` | Sign-off benches (`line`, `bandchk`, `loop`, `swap`), the d_cosim wrapper, and a behavioural debugging deck |
+| `benches/` | Sign-off benches (`line`, which runs the band check too, `loop` and `swap`), the d_cosim wrapper, and a behavioural debugging deck |
 | `burtap/` | Kit corners and ngspice runs, measurement code, device tables |
 | `tests/` | pytest cases and Icarus benches |
 | `signoff/` | Sign-off configuration, the specification's locked limits, the pending list |
