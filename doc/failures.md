@@ -38,6 +38,16 @@ an enabled NMOS pair a group. The same bench gives 168 ps at tt, 246 ps at ss
 and 120 ps at ff, with 0.3 ps between inputs. The plan's 120 ps at tt is not
 met; the tap buffer and one selecting stage are already about 2.5 FO4.
 
+**Late select on a swap down at ss.** In the swap bench at ss, the first
+CLK360 edge after a swap down from code 0 came 82 ps late, so the swap read
+82.4 ps peak to peak against 80 ps. A swap down moves to the earlier tap and
+raises the fine code. The fine code reached that edge, but the select did not
+switch before the earlier tap's edge arrived, so the edge still came from the
+old tap. The select path runs from CLK_S through the latch, the select wires
+and the multiplexer's two-level decode. It holds at tt (13 ps) and ff (10 ps).
+This is open. The decode can be taken out of the timed path by registering a
+one-hot select in retime.
+
 **DAC too slow at ss.** A 31-code change missed the 2 ps settling rule by
 0.7 ps at ss. The selector tree was widened toward VSEL, which added more
 junction capacitance than it saved in resistance. A tree 3, 3, 3, 4 and 4 um
