@@ -41,10 +41,10 @@ met; the tap buffer and one selecting stage are already about 2.5 FO4.
 **Late select on a swap down at ss.** In the swap bench at ss, the first
 CLK360 edge after a swap down from code 0 came 82 ps late, so the swap read
 82.4 ps peak to peak against 80 ps. A swap down moves to the earlier tap and
-raises the fine code. The fine code reached that edge, but the select did not
-switch before the earlier tap's edge arrived, so the edge still came from the
-old tap. The select path runs from CLK_S through the latch, the select wires
-and the multiplexer's two-level decode. It holds at tt (13 ps) and ff (10 ps).
+raises the fine code. The late edge fits the new fine code on the old tap,
+so the select most likely switched after the earlier tap's edge had passed.
+The internal nodes were not probed. The select path runs from CLK_S through
+the latch, the select wires and the multiplexer's two-level decode. It holds at tt (13 ps) and ff (10 ps).
 This is open. The decode can be taken out of the timed path by registering a
 one-hot select in retime.
 
