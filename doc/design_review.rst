@@ -44,8 +44,8 @@ means the part that carries the fix does not exist yet, and its item stands in
        edge after that.
      - swap bench with one swap up from code 31 and one down from code 0,
        each held pinned by the loop. Met at tt and ff. Still open at ss,
-       where the edge after the swap down comes 82 ps late, most likely because the select
-       path is too slow for a swap to an earlier tap.
+       where the edge after the swap down comes 82 ps late, most likely
+       because the select path is too slow for a swap to an earlier tap.
    * - R4
      - BIST forced two coarse steps, beyond the monitor's full scale, so a
        comparator stuck high passed too.
