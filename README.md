@@ -23,10 +23,10 @@ EXT_CLK -> rx -> RX_CLK -+-> dline (16 dstage, band) -> tapbuf x16 -> mux16 (S) 
 ## Results
 
 Every figure below comes from the schematic (no layout is extracted yet) and
-from one run of `signoff run signoff/burtap.toml` on 2026-12-20, at 533 MHz,
-except the band check, which comes from `python -m benches.bandchk` runs on the
-same day. Worst is the worst of the three corners (tt 1.2 V 27 °C, ss 1.14 V
-125 °C, ff 1.26 V -40 °C); the other columns give each corner.
+from one run of `.ci/run` (that is, `signoff run signoff/burtap.toml`) on a
+clean clone on 2026-12-20, at 533 MHz. The columns give each corner: tt is
+1.2 V and 27 °C, ss 1.14 V and 125 °C, ff 1.26 V and -40 °C. That run took 53
+minutes on eight cores.
 
 | Figure | Limit | tt | ss | ff | Met |
 | --- | --- | --- | --- | --- | --- |
