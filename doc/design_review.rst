@@ -92,7 +92,7 @@ means the part that carries the fix does not exist yet, and its item stands in
      - About 300 cycles for the loop deck and 200 for the swap deck, each
        within 15 minutes a corner.
      - Run minutes printed by the loop and swap benches. Still open: the
-       loop deck takes 44 to 52 minutes a corner and the swap deck 25 to 30.
+       loop deck takes 45 to 53 minutes a corner and the swap deck 25 to 31.
    * - R11
      - 1.067 x 1.22 puts a band at 1.301T, so the coarse step at 480 MHz is
        169.4 ps and the fine ratio 1.098.

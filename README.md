@@ -46,7 +46,7 @@ minutes on eight cores.
 | Rise less fall path delay (ps, own row) | ≤ 10 | 244 | 353 | 214 | no |
 | Band check threshold (T, own row) | 1.057 to 1.077 | 1.068 | 1.068 | 1.063 | yes |
 | Band check alias (own row) | 0 | 0 | 0 | 0 | yes |
-| Loop deck run time (minutes, one thread) | 15 planned | 49 | 44 | 52 | no |
+| Loop deck run time (minutes, one thread) | 15 planned | 49 | 45 | 53 | no |
 
 The rows for supply ripple, edge spacing under mismatch, power, lock time,
 the model, the monitor, the logic's own bench and the flow have no bench yet.
