@@ -22,8 +22,9 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
     """The receiver, line, tap buffers, multiplexer, fine cell and DAC with their real loads.
 
     The codes come from kit buffers, as retime's register outputs drive them. retime
-    itself is left out, so its pins on CLK360 and MUXOUT are stood in for by the kit
-    cells that sit there: a clock gate on CLK360 and an inverter on MUXOUT.
+    itself is left out, and a kit clock gate on CLK360 and a kit inverter on MUXOUT
+    stand in for its inputs there. They are lighter than retime's own gates, about
+    3.1 against 4.1 um of gate width on CLK360 and 1.9 against 3.8 um on MUXOUT.
     """
     period = core.period_ps(frequency_mhz)
     taps = " ".join(f"tap{k}" for k in range(1, 17))

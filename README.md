@@ -51,7 +51,10 @@ minutes on eight cores.
 The rows for supply ripple, edge spacing under mismatch, power, lock time,
 the model, the monitor, the logic's own bench and the flow have no bench yet.
 They and every unmet row stand in `signoff/pending` with their reasons. The
-lock transient at tt is in `doc/plots/lock_transient_tt.png`.
+lock transient at tt (`doc/plots/lock_transient_tt.png`) is written by
+`make loop` from the same schematic deck, and the tuning curves at ff
+(`doc/plots/tuning_ff.png`) by `python -m benches.line ff --plot FILE`, both on
+2026-12-20.
 
 ## Use
 

@@ -1,7 +1,10 @@
 # Design failures
 
 Each entry gives what failed, why, and the fix. Figures are from schematic runs
-at the corner named.
+at the corner named. Those of the loop, swap and line come from the benches in
+`benches/`. The block figures of the line, band check, multiplexer and DAC come
+from block testbenches run while each block was designed, which are not kept in
+the repository.
 
 ## Delay line
 
