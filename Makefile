@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells tables rtl loop swap line test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl loop swap line test pytest signoff pending clean
 
 all: venv rtl
 
@@ -19,8 +19,12 @@ build/venv/.installed: requirements.txt
 	touch $@
 
 # gm/ID and delay tables that the cell sizes come from
-cells tables: venv
+gmid: venv
 	$(PYTHON) -m burtap.tables
+
+# block testbenches in benches/blocks at tt, ss and ff
+cells: venv gmid
+	$(PYTHON) -m burtap.blocks -j 8
 
 rtl: build/rtl/burtap_cosim.vvp
 
