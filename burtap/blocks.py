@@ -5,8 +5,9 @@
 A block deck is a plain ngspice deck: a title line, instances of the cells by
 name fed from {vdd}, and `.meas` lines. We add the corner's model header, the
 kit's standard cells, every leaf cell and the parent levels after its title.
-A line `* corners: ss ff` restricts a deck to those corners. Every `.meas`
-must yield a value, or the run fails.
+A line `* corners: ss ff` restricts a deck to those corners. Every `.meas`, every
+`meas` of a `.control` section and every scalar it prints must yield a value, or
+the run fails.
 """
 
 import argparse
@@ -35,7 +36,8 @@ CROSSINGS = {
     "fs_cold_high": kit.Corner("fs_cold_high", "fs", 1.26, -40, "bcs", "bcs", "bcs"),
 }
 
-MEAS = re.compile(r"^\s*\.meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+MEAS = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+PRINT = re.compile(r"^\s*print\s+(\w+(?:[ \t]+\w+)*)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 CORNERS_LINE = re.compile(r"^\*\s*corners:\s*(.+)$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -60,17 +62,32 @@ def expand(text, point):
     return "\n".join(lines) + "\n" + body
 
 
+def wanted(text):
+    """Names of the measures and printed scalars a deck must yield, in deck order."""
+    found = [(match.start(), 0, match[1].lower()) for match in MEAS.finditer(text)]
+    found += [(match.start(), index, name.lower()) for match in PRINT.finditer(text)
+              for index, name in enumerate(match[1].split())]
+    names = []
+    for _, _, name in sorted(found):
+        if name not in names:
+            names.append(name)
+    return names
+
+
+def pick(values, names, where):
+    """The values of names, or SimulationError naming those the log lacks."""
+    missing = [name for name in names if name not in values]
+    if missing or not names:
+        raise kit.SimulationError(f"{where}: measure {', '.join(missing) or 'none'} failed")
+    return {name: values[name] for name in names}
+
+
 def run_one(deck, point):
     """Run one deck at one corner; returns (deck name, corner name, measures) or raises."""
     text = deck.read_text()
     folder = OUT / point.name / deck.stem
     log = kit.run(expand(text, point), folder, deck.stem, minutes=30)
-    values = kit.measures(log)
-    wanted = [name.lower() for name in MEAS.findall(text)]
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise kit.SimulationError(f"{deck.name} at {point.name}: measure {', '.join(missing)} failed")
-    return deck.stem, point.name, {name: values[name] for name in wanted}
+    return deck.stem, point.name, pick(kit.measures(log), wanted(text), f"{deck.name} at {point.name}")
 
 
 def main(argv):
