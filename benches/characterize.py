@@ -16,6 +16,9 @@ CODES = 32
 # the first band at least this long
 BAND_THRESHOLD = 1.067
 
+# retime's registered leaf and group enables
+SELECT = [f"k{leaf}" for leaf in range(16)] + [f"g{group}" for group in range(4)]
+
 
 def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_fine, stop_ps, max_step_ps,
               options):
@@ -31,10 +34,10 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
     lines = [f"* burtap delay path at {frequency_mhz:g} MHz", setting.includes(["dline", "path"]),
              options, core.supply(), core.reference(frequency_mhz),
              "xrx ext_clk rx_clk vdd 0 rx",
-             f"xpath rx_clk {taps} s0 s1 s2 s3 f0 f1 f2 f3 f4 b0 b1 b2 muxout clk360 vdd 0 path"]
+             f"xpath rx_clk {taps} {' '.join(SELECT)} f0 f1 f2 f3 f4 b0 b1 b2 muxout clk360 vdd 0 path"]
     # the top-level wires as burtap_core draws them
     lines += ["xwire_rx rx_clk 0 cparasitic c=30f", "xwire_clk360 clk360 0 cparasitic c=20f"]
-    lines += [f"xwire_{name} {name} 0 cparasitic c=6f" for name in ("s0", "s1", "s2", "s3", "f0", "f1", "f2", "f3", "f4")]
+    lines += [f"xwire_{name} {name} 0 cparasitic c=6f" for name in SELECT + ["f0", "f1", "f2", "f3", "f4"]]
     lines += ["xbandchk tap1 tap10 tap16 line_long vdd 0 bandchk",
               "xbbpd rx_clk clk360 early vdd 0 bbpd",
               "xdiv rx_clk clk_logic vdd 0 div4",
@@ -44,7 +47,7 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
               "vss_tie vss_tie 0 0",
               core.bit_pwl("mon_en", "mon_en", [(0, 0)]),
               core.code_bits("b", schedule_band, 3),
-              core.code_bits("s", [(time, core.gray(code)) for time, code in schedule_select], 4),
+              core.select_enables(schedule_select),
               core.code_bits("f", schedule_fine, 5),
               f".tran 2p {stop_ps:.0f}p 0 {max_step_ps}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",

@@ -53,6 +53,20 @@ def gray(code):
     return code ^ (code >> 1)
 
 
+def select_enables(schedule):
+    """Leaf enables k0 to k15 and group enables g0 to g3 for a coarse code that follows schedule.
+
+    schedule is a list of (time_ps, coarse) with coarse the binary code of the tap less one.
+    The enabled leaf is the Gray code of coarse and its group the leaf's upper two bits, as
+    retime's select latches hold them.
+    """
+    if not schedule or any(not 0 <= code <= 15 for _, code in schedule):
+        raise ValueError(f"coarse codes must lie in 0 to 15: {schedule}")
+    leaves = [(time, 1 << gray(code)) for time, code in schedule]
+    groups = [(time, 1 << (gray(code) >> 2)) for time, code in schedule]
+    return code_bits("k", leaves, 16) + code_bits("g", groups, 4)
+
+
 def nearest_lock(path_at_code0, tap_times, fine_delays, period):
     """Tap and fine code that put RX_CLK to CLK360 closest to one period.
 
