@@ -14,7 +14,7 @@ XNS CLK_S MUXOUT VSS VSS sg13_lv_nmos w=1u l=0.13u $ 2:1, light on MUXOUT
 * before the enable latch opens.
 XPB1 CLKB CLK_S VDD VDD sg13_lv_pmos w=1u l=0.13u $ buffer input, light on CLK_S
 XNB1 CLKB CLK_S VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ 2:1
-XPB2 CLK_F CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u $ three flip-flop clocks
+XPB2 CLK_F CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u $ three flip-flop clocks and the stall check
 XNB2 CLK_F CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u $ 2:1
 XF1 SYNC1 CLK_F APPLY_REQ VDD VDD VSS sg13g2_dfrbpq_1
 XF2 SYNC2 CLK_F SYNC1 VDD VDD VSS sg13g2_dfrbpq_1
@@ -28,8 +28,8 @@ XPES1 PES1 LOAD VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ enable latch, no speed nee
 XPES2 XES CLK_S PES1 VDD sg13_lv_pmos w=0.5u l=0.13u $ enable latch clock
 XNES2 XES MUXOUT NES1 VSS sg13_lv_nmos w=0.5u l=0.13u $ enable latch clock
 XNES1 NES1 LOAD VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ enable latch, no speed need
-XPES3 ENS XES VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ one NAND input and the keeper
-XNES3 ENS XES VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ one NAND input and the keeper
+XPES3 ENS XES VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ one AOI input and the keeper
+XNES3 ENS XES VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ one AOI input and the keeper
 XPES4 PES4 ENS VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ keeper, only holds the node
 XPES5 XES MUXOUT PES4 VDD sg13_lv_pmos w=0.3u l=0.13u $ keeper clock
 XNES5 XES CLK_S NES4 VSS sg13_lv_nmos w=0.3u l=0.13u $ keeper clock
@@ -238,10 +238,10 @@ XNDK15B DK15 HL3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ same as XNDK0B
 * weak pull-down while the enable is high.
 XPK0_1 K0X DK0 VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ precharges X, D settles two periods ahead
 XNK0_1 K0X GS K0N1 VSS sg13_lv_nmos w=0.8u l=0.13u $ clocked discharge of X
-XNK0_2 K0N1 DK0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ 1+1 um stack pulls X down in one stage
+XNK0_2 K0N1 DK0 VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ 0.8+0.8 um stack pulls X down in one stage
 XPK0_2 K0 K0X VDD VDD sg13_lv_pmos w=2u l=0.13u $ rising enable, wire and a leaf or a group, about 9 fF
 XNK0_3 K0 GS K0N3 VSS sg13_lv_nmos w=1.2u l=0.13u $ clocked pull-down of the enable
-XNK0_4 K0N3 K0X VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ 1.5+1.5 um stack for the falling enable
+XNK0_4 K0N3 K0X VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ 1.2+1.2 um stack for the falling enable
 XPK0_5 K0B K0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ keeper inverter
 XNK0_5 K0B K0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ keeper inverter
 XPK0_6 K0 K0B VDD VDD sg13_lv_pmos w=0.3u l=0.4u $ weak feedback, long so that both stacks win
@@ -460,17 +460,13 @@ XNG3_7 G3X G3 VSS VSS sg13_lv_nmos w=0.15u l=0.4u $ same as XNK0_7
 * stalled select clock
 * The select latches have no reset, so they may power up with no leaf or several enabled.
 * MUXOUT and CLK_S can then stop, and no load would ever clear that. Every CLK_F edge
-* empties SLOW, which a weak PMOS refills in about 30 ns, so DEAD rises only when the
-* clock has stopped, and it holds the latches open on the decoded SN until edges return.
-* At the operating point there are no edges, so every bench starts with a legal select.
-XPW1 W1 CLK_F VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter, sets the pulse width
-XNW1 W1 CLK_F VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
-XPW2 W2 W1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ same as XPW1
-XNW2 W2 W1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ same as XNW1
-XPW3 W3 W2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ same as XPW1
-XNW3 W3 W2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ same as XNW1
-XNWA SLOW CLK_F NWA VSS sg13_lv_nmos w=1u l=0.13u $ empties SLOW while CLK_F is high and W3 still high
-XNWB NWA W3 VSS VSS sg13_lv_nmos w=1u l=0.13u $ pulse stack, off at any operating point
+* empties SLOW through a coupling capacitor, and a weak PMOS refills it in about 30 ns, so
+* DEAD rises only when the clock has stopped. It then holds the latches open on the decoded
+* SN until edges return. The coupling keeps DEAD high at any operating point, whatever level
+* CLK_F settles at, so no bench starts from a select that the clock loop picked.
+XCW1 CLK_F PULSE cap_cmim w=2.5u l=2.5u $ about 10 fF, couples each CLK_F edge onto PULSE
+XNW1 PULSE VDD VSS VSS sg13_lv_nmos w=0.15u l=2u $ bleeds PULSE back to VSS within a period
+XNW2 SLOW PULSE VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties SLOW on every rising CLK_F edge
 XPWC SLOW VSS VDD VDD sg13_lv_pmos w=0.15u l=8u $ refill near 0.5 uA, a tenth of what one pulse takes out
 XCW SLOW VSS cap_cmim w=4u l=4u $ about 25 fF, sets the 30 ns
 XPWD SLOWB SLOW VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter

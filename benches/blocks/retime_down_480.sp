@@ -50,7 +50,7 @@ xsn2 sn2 sn2_src vdd 0 sg13g2_buf_1
 xsn3 sn3 sn3_src vdd 0 sg13g2_buf_1
 xapply apply_req apply_src vdd 0 sg13g2_buf_1
 
-.option method=trap
+.option klu method=trap
 .tran 2p 26n 0 10p
 
 .control
