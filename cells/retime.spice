@@ -460,15 +460,15 @@ XNG3_7 G3X G3 VSS VSS sg13_lv_nmos w=0.15u l=0.4u $ same as XNK0_7
 * stalled select clock
 * The select latches have no reset, so they may power up with no leaf or several enabled.
 * MUXOUT and CLK_S can then stop, and no load would ever clear that. Every CLK_F edge
-* empties SLOW through a coupling capacitor, and a weak PMOS refills it in about 30 ns, so
+* empties SLOW through a coupling capacitor, and a weak PMOS refills it in 14 to 43 ns, so
 * DEAD rises only when the clock has stopped. It then holds the latches open on the decoded
 * SN until edges return. The coupling keeps DEAD high at any operating point, whatever level
 * CLK_F settles at, so no bench starts from a select that the clock loop picked.
 XCW1 CLK_F PULSE cap_cmim w=2.5u l=2.5u $ about 10 fF, couples each CLK_F edge onto PULSE
 XNW1 PULSE VDD VSS VSS sg13_lv_nmos w=0.15u l=2u $ bleeds PULSE back to VSS within a period
 XNW2 SLOW PULSE VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties SLOW on every rising CLK_F edge
-XPWC SLOW VSS VDD VDD sg13_lv_pmos w=0.15u l=8u $ refill near 0.5 uA, a tenth of what one pulse takes out
-XCW SLOW VSS cap_cmim w=4u l=4u $ about 25 fF, sets the 30 ns
+XPWC SLOW VSS VDD VDD sg13_lv_pmos w=0.15u l=8u $ weak refill, a small part of what one pulse takes out
+XCW SLOW VSS cap_cmim w=4u l=4u $ about 25 fF, sets the stall time with XPWC
 XPWD SLOWB SLOW VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 XNWD SLOWB SLOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
 XPWE DEAD SLOWB VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one AOI input
