@@ -92,7 +92,9 @@ def main(argv):
         print(f"# {name}: preset coarse, fine and ratio {points[name]}, "
               f"coarse after {coarse_after}, refused {refused}, pp {pp:.1f} ps, runts {clock.total}, "
               f"missing {edges.missing}, extra {edges.extra}")
-        if refused or coarse_after == points[name][0]:
+        # the loop may swap back on its own when the new code pins, which still counts
+        moved = any(coarse != points[name][0] for coarse in run.log.column("coarse")[reselect_cycle:end_cycle + 1])
+        if refused or not moved:
             raise measure.MeasureError(f"the {name} re-selection did not take place")
         worst_pp = max(worst_pp, pp)
         runts += clock.total
