@@ -1,0 +1,201 @@
+"""The closed loop: the behavioural logic around the sampled plant, and the runs the benches ask for."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from burtap import logiclog, measure
+
+from .controller import Config, Controller
+from .plant import Plant
+
+DIVIDE = 4
+
+# the loop bench's schedule on transistors, in logic cycles
+PRESET_CYCLE = 4
+ENABLE_CYCLE = 8
+STEP_CYCLE = 62
+STEP_LOGIC_CYCLES = 110
+LOCK_LIMIT_CYCLES = 4096
+
+
+@dataclass
+class Trace:
+    """One row per reference cycle, and the logic's codes at each of its edges."""
+    period_ps: float
+    errors: np.ndarray          # CLK360 less the RX_CLK edge that samples it, ps
+    early: np.ndarray
+    logic_cycles: np.ndarray    # reference cycle of each logic edge
+    band: np.ndarray
+    coarse: np.ndarray
+    fine: np.ndarray
+    lock: np.ndarray
+    state: list
+
+    def edge_times(self):
+        """Times of the CLK360 edges, with RX_CLK rising at whole periods from zero."""
+        cycles = np.arange(self.errors.size)
+        return cycles * self.period_ps + self.errors
+
+    def rx_times(self):
+        return np.arange(-1, self.errors.size + 1) * self.period_ps
+
+    def logic_times(self):
+        return self.logic_cycles * self.period_ps
+
+    def position(self, ratio):
+        return self.coarse * ratio + self.fine
+
+
+class Loop:
+    """The logic clocked once every four RX_CLK edges around the plant."""
+
+    def __init__(self, tables, frequency_mhz, config=None, seed=1):
+        self.plant = Plant(tables, frequency_mhz, seed)
+        self.controller = Controller(config or Config())
+        self.decision = False
+        self.cycle = 0
+        self._rows = []
+        self._logic = []
+
+    def run(self, cycles, actions=None):
+        """Run a number of reference cycles; actions maps a logic cycle to a call made before that edge."""
+        actions = actions or {}
+        plant, controller = self.plant, self.controller
+        for _ in range(cycles):
+            if self.cycle % DIVIDE == 0:
+                action = actions.get(controller.cycle)
+                if action:
+                    action(self)
+
+                # the logic reads the decision registered on the last falling edge of RX_CLK
+                controller.clock(self.decision, plant.line_long(plant.band))
+                codes = controller.codes
+                self._logic.append((self.cycle, codes.band, codes.coarse, codes.fine, controller.lock,
+                                    controller.state))
+            self.decision = plant.reference_cycle(*controller.outputs)
+            self._rows.append((plant.phase_error_ps, self.decision))
+            self.cycle += 1
+        return self.trace()
+
+    def trace(self):
+        rows = np.array(self._rows, dtype=float).reshape(-1, 2)
+        logic = self._logic
+        return Trace(self.plant.period_ps, rows[:, 0], rows[:, 1].astype(bool),
+                     np.array([row[0] for row in logic]), np.array([row[1] for row in logic]),
+                     np.array([row[2] for row in logic]), np.array([row[3] for row in logic]),
+                     np.array([row[4] for row in logic], dtype=bool), [row[5] for row in logic])
+
+
+# Start-up
+
+@dataclass
+class StartUp:
+    frequency_mhz: float
+    lock_cycles: int           # reference cycles from the start command to lock
+    locktime_register: int     # LOCKTIME as the logic counts it, in reference cycles
+    band: int
+    coarse: int
+    fine: int
+    ratio: int
+    calibration: str           # "relock" or "cal_fail"
+    cal_fail: bool
+    reselections: int
+    trace: Trace
+
+
+def initial_codes(plant, error_t):
+    """Codes whose phase error lies nearest error_t periods, for the analog registers before reset."""
+    wanted = error_t * plant.period_ps
+    best = None
+    for band in range(8):
+        for coarse in range(16):
+            for fine in (0, 16, 31):
+                miss = abs(plant.error_ps(band, coarse, fine) - wanted)
+                if best is None or miss < best[0]:
+                    best = (miss, band, coarse, fine)
+    return best[1:]
+
+
+def lock_from_reset(tables, frequency_mhz, error_t=0.4, config=None, seed=1, limit=LOCK_LIMIT_CYCLES):
+    """Start command at the first logic edge after reset, run until lock or the limit."""
+    loop = Loop(tables, frequency_mhz, config, seed)
+    loop.plant.preset(*initial_codes(loop.plant, error_t))
+    loop.controller.start()
+    while loop.cycle < limit:
+        loop.run(DIVIDE * 16)
+        if loop.controller.sequencer.lock_cycles_valid:
+            break
+    trace = loop.trace()
+    sequencer, codes = loop.controller.sequencer, loop.controller.codes
+    if not sequencer.lock_cycles_valid:
+        raise measure.MeasureError(f"no lock within {limit} reference cycles at {frequency_mhz:g} MHz "
+                                   f"(state {loop.controller.state})")
+    locked = np.flatnonzero(trace.lock)
+    lock_cycles = int(trace.logic_cycles[locked[0]])
+    calibrations = sequencer.calibrations
+    if not calibrations:
+        raise measure.MeasureError(f"lock at {frequency_mhz:g} MHz without a calibration")
+    return StartUp(frequency_mhz, lock_cycles, DIVIDE * sequencer.lock_cycles, codes.band, codes.coarse,
+                   codes.fine, codes.ratio, calibrations[-1][0], sequencer.cal_fail, codes.reselections, trace)
+
+
+# Tracking from a preset
+
+def preset_run(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles, step=None, config=None, seed=1):
+    """The loop bench's schedule: preset at logic cycle 4, tracking from 8, and an optional forced step.
+
+    step is (logic cycle, amount, "up" or "down").
+    """
+    loop = Loop(tables, frequency_mhz, config, seed)
+    actions = {PRESET_CYCLE: lambda run: run.controller.preset(band, coarse, fine, ratio),
+               ENABLE_CYCLE: lambda run: setattr(run.controller, "enable", True)}
+    if step:
+        cycle, amount, direction = step
+        if direction not in ("up", "down"):
+            raise ValueError(f"direction must be up or down, got {direction!r}")
+        actions[cycle] = lambda run: run.controller.force_step(amount, direction == "down")
+    return loop.run(DIVIDE * logic_cycles, actions)
+
+
+def landed(trace, ratio, band, coarse, fine):
+    """Time just after the logic first shows the preset codes."""
+    position = trace.position(ratio)
+    times = trace.logic_times()
+    found = np.flatnonzero((times >= PRESET_CYCLE * DIVIDE * trace.period_ps) & (trace.band == band)
+                           & (position == coarse * ratio + fine))
+    if found.size == 0:
+        raise measure.MeasureError(f"the preset ({band}, {coarse}, {fine}) never reached the logic's codes")
+    return float(times[found[0]]) + 1.0
+
+
+def static_phase_error(trace, ratio, after_ps, stop_ps=None, minimum_cycles=64):
+    """Mean phase error over whole dither periods from the first reversal after after_ps."""
+    times, position = trace.logic_times(), trace.position(ratio)
+    start = logiclog.dither_start(times, position, after_ps)
+    edges = trace.edge_times()
+    keep = edges < stop_ps if stop_ps is not None else np.ones(edges.size, dtype=bool)
+    return measure.static_phase_error(edges[keep], trace.rx_times(), times, position, trace.period_ps, start,
+                                      minimum_cycles)
+
+
+def track(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles=160, config=None, seed=1):
+    """Static phase error and dither of the loop preset to (band, coarse, fine)."""
+    trace = preset_run(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles, config=config, seed=seed)
+    return static_phase_error(trace, ratio, landed(trace, ratio, band, coarse, fine))
+
+
+def recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=8, direction="up",
+                    step_cycle=STEP_CYCLE, logic_cycles=STEP_LOGIC_CYCLES, config=None, seed=1):
+    """Reference cycles to recover from a forced fine step, as the loop bench measures it on transistors.
+
+    The loop is preset to (band, coarse, fine) with the ratio, tracks, and takes a jump of the fine code by
+    step through force_step at logic cycle step_cycle. Recovery ends when CLK360 is back within one mean fine
+    step of the phase it held before the step and stays there, by burtap.measure.recovery_cycles.
+    """
+    trace = preset_run(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles,
+                       step=(step_cycle, step, direction), config=config, seed=seed)
+    step_time = step_cycle * DIVIDE * trace.period_ps
+    spe = static_phase_error(trace, ratio, landed(trace, ratio, band, coarse, fine), stop_ps=step_time)
+    return measure.recovery_cycles(trace.edge_times(), trace.errors, step_time, spe.mean,
+                                   tables.mean_fine_step_ps())
