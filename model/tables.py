@@ -34,7 +34,7 @@ class Tables:
     band_taps_ps: list
     fixed_ps: float
     fine_ps: list
-    bandchk_threshold_t: float
+    bandchk_threshold_t: float   # None where the run left the band check out
     detector_offset_ps: float
     metastable_ps: float
     latency_cycles: int
@@ -67,9 +67,10 @@ class Tables:
         self.fixed_ps = _number("fixed_ps", self.fixed_ps)
         if self.fixed_ps <= 0:
             raise TablesError(f"fixed_ps must be positive, got {self.fixed_ps}")
-        self.bandchk_threshold_t = _number("bandchk_threshold_t", self.bandchk_threshold_t)
-        if not 0.9 < self.bandchk_threshold_t < 1.3:
-            raise TablesError(f"bandchk_threshold_t {self.bandchk_threshold_t} is no line delay over period")
+        if self.bandchk_threshold_t is not None:
+            self.bandchk_threshold_t = _number("bandchk_threshold_t", self.bandchk_threshold_t)
+            if not 0.9 < self.bandchk_threshold_t < 1.3:
+                raise TablesError(f"bandchk_threshold_t {self.bandchk_threshold_t} is no line delay over period")
         self.detector_offset_ps = _number("detector_offset_ps", self.detector_offset_ps)
         self.metastable_ps = _number("metastable_ps", self.metastable_ps)
         if self.metastable_ps < 0:

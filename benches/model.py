@@ -1,0 +1,181 @@
+"""Model bench: the model's tables measured at this corner, then the sampled loop from reset and in tracking.
+
+    python3 -m benches.model [CORNER] [--seed N] [--tables FILE]
+"""
+
+import argparse
+import os
+import sys
+import time
+
+import numpy as np
+
+from burtap import bench, kit, measure
+from model import characterize, loop
+from model.controller import Config
+from model.plant import Plant
+from model.tables import Tables
+
+CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "retime", "fine", "dac", "bbpd", "div4", "mon_xor"]
+FREQUENCIES_MHZ = (480.0, 533.0, 600.0)
+SWEEP_MHZ = np.arange(480.0, 600.1, 1.0)
+ERRORS_T = (0.4, -0.4)
+# the search window must keep every reading this far inside T/2 and 3T/2
+READING_MARGIN_T = 0.05
+THRESHOLD_TOLERANCE_T = 0.01
+
+
+def chosen_bands(plant):
+    """Bands the search can stop at, with the band check's threshold anywhere within its tolerance."""
+    threshold = plant.tables.bandchk_threshold_t
+    found = set()
+    for shift in (-THRESHOLD_TOLERANCE_T, 0.0, THRESHOLD_TOLERANCE_T):
+        for band in range(8):
+            ratio = plant.tables.line_delay_ps(band) / plant.period_ps
+            if threshold + shift <= ratio <= 1.6:
+                found.add(band)
+                break
+    return sorted(found)
+
+
+def search_margin(tables, frequencies, config):
+    """Worst margin of a searched tap's code-0 path inside T/2 + 0.05T to 3T/2 - 0.05T, in periods."""
+    worst = None
+    for frequency in frequencies:
+        plant = Plant(tables, frequency)
+        period = plant.period_ps
+        bands = chosen_bands(plant)
+        if not bands:
+            raise measure.MeasureError(f"no band reads long at {frequency:g} MHz")
+        for band in bands:
+            for coarse in range(config.search_low, config.search_high + 1):
+                path = plant.path_ps(band, coarse, 0)
+                margin = min(path / period - 0.5 - READING_MARGIN_T, 1.5 - READING_MARGIN_T - path / period)
+                if worst is None or margin < worst[0]:
+                    worst = (margin, frequency, band, coarse)
+    return worst
+
+
+def lock_point(plant, band, config):
+    """Codes that the coarse search, fine acquisition and calibration find on a noiseless plant."""
+    offset = plant.tables.detector_offset_ps
+    early = [plant.error_ps(band, coarse, 0) < offset for coarse in range(config.search_low, config.search_high + 1)]
+    coarse = config.search_low + max([index for index, value in enumerate(early) if value], default=0)
+
+    def acquire(tap):
+        codes = [fine for fine in range(32) if plant.error_ps(band, tap, fine) < offset]
+        return max(codes, default=0)
+
+    fine = acquire(coarse)
+    relock = acquire(coarse - 1)
+    if relock == 31 or relock <= fine:
+        return coarse, fine, config.ratio_default, "cal_fail"
+    return coarse, fine, relock - fine, "relock"
+
+
+def startups(tables, frequencies, config):
+    """lock_from_reset at each frequency and initial error; returns the runs."""
+    return [loop.lock_from_reset(tables, frequency, error, config)
+            for frequency in frequencies for error in ERRORS_T]
+
+
+def summary(runs):
+    """Calibration paths over the sweep as ranges of frequency."""
+    lines, start = [], None
+    for index, run in enumerate(runs):
+        key = run.calibration
+        if start is None or key != runs[start].calibration:
+            if start is not None:
+                lines.append((runs[start].frequency_mhz, runs[index - 1].frequency_mhz, runs[start].calibration))
+            start = index
+    lines.append((runs[start].frequency_mhz, runs[-1].frequency_mhz, runs[start].calibration))
+    return "; ".join(f"{low:g} to {high:g} MHz {path}" for low, high, path in lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("corner", nargs="?")
+    parser.add_argument("--seed", type=int, help="a mismatch sample by hand, with the kit's mismatch models")
+    parser.add_argument("--tables", help="run the model on saved tables and simulate nothing")
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    config = Config()
+
+    setting = bench.Setting("model", CELLS, [arguments.corner] if arguments.corner else [])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0) if setting.signoff else (arguments.seed or 0)
+    if arguments.seed and not setting.signoff:
+        setting.folder = setting.folder / f"seed{arguments.seed}"
+        setting.folder.mkdir(parents=True, exist_ok=True)
+        setting.header_file = setting.folder / "header.spice"
+        setting.header_file.write_text(kit.header(setting.corner, arguments.seed))
+
+    # A mismatch sample measures what moves the static phase error and leaves the band check out
+    sample = seed != 0
+    if arguments.tables:
+        tables, notes = Tables.load(arguments.tables), None
+    else:
+        tables, notes = characterize.characterize(setting, threshold=not sample)
+        tables.save(setting.folder / "model_tables.json")
+    print(f"# tables: fixed {tables.fixed_ps:.1f} ps, fine range {tables.fine_ps[-1]:.1f} ps, "
+          f"offset {tables.detector_offset_ps:.2f} ps, metastable {tables.metastable_ps:.2f} ps, "
+          f"latency {tables.latency_cycles} cycles, threshold {tables.bandchk_threshold_t}")
+    if notes:
+        print(f"# LINE_LONG by band at {tables.frequency_mhz:g} MHz: {notes['line_long_at_frequency']}; "
+              f"latency run at codes {notes['latency_codes']}, {notes['latency_error_ps']:.1f} ps from lock")
+
+    # static phase error at the band the band check picks at the tables' frequency
+    figures = {}
+    plant = Plant(tables, tables.frequency_mhz)
+    if notes:
+        long = notes["line_long_at_frequency"]
+        if 1 not in long:
+            raise measure.MeasureError(f"no band reads long at {tables.frequency_mhz:g} MHz")
+        band = long.index(1)
+    else:
+        band = chosen_bands(plant)[0]
+    coarse, fine, ratio, path = lock_point(plant, band, config)
+    spe = loop.track(tables, tables.frequency_mhz, band, coarse, fine, ratio, config=config)
+    print(f"# tracking at {tables.frequency_mhz:g} MHz from band {band}, coarse {coarse}, fine {fine}, ratio {ratio} "
+          f"({path}): dither {spe.dither_pp:.1f} ps pp over {spe.cycles} cycles")
+    figures["spe_signed_ps"] = spe.mean
+    figures["spe_ps"] = abs(spe.mean)
+
+    if not sample:
+        # lock from reset, worst of the three frequencies and both signs of the initial error
+        runs = startups(tables, FREQUENCIES_MHZ, config)
+        for run in runs:
+            print(f"# {run.frequency_mhz:g} MHz: lock in {run.lock_cycles} cycles (LOCKTIME {run.locktime_register}), "
+                  f"band {run.band}, coarse {run.coarse}, fine {run.fine}, ratio {run.ratio}, {run.calibration}, "
+                  f"{run.reselections} re-selection")
+        figures["lock_cycles"] = max(run.lock_cycles for run in runs)
+        figures["reselections_min"] = min(run.reselections for run in runs)
+
+        # the same over the whole range, for the calibration's path
+        sweep = [loop.lock_from_reset(tables, frequency, ERRORS_T[0], config) for frequency in SWEEP_MHZ]
+        print(f"# calibration from 480 to 600 MHz: {summary(sweep)}; ratios "
+              f"{min(run.ratio for run in sweep)} to {max(run.ratio for run in sweep)}")
+        figures["lock_cycles_sweep"] = max(run.lock_cycles for run in sweep)
+        figures["cal_fail_count"] = sum(run.cal_fail for run in sweep)
+
+        # every static phase error of the three frequencies
+        worst = 0.0
+        for frequency in FREQUENCIES_MHZ:
+            at = Plant(tables, frequency)
+            band = chosen_bands(at)[0]
+            coarse, fine, ratio, _ = lock_point(at, band, config)
+            error = loop.track(tables, frequency, band, coarse, fine, ratio, config=config).mean
+            print(f"# static phase error at {frequency:g} MHz: {error:.2f} ps")
+            worst = max(worst, abs(error))
+        figures["spe_worst_ps"] = worst
+
+        margin, frequency, band, coarse = search_margin(tables, SWEEP_MHZ, config)
+        print(f"# search window {config.search_low} to {config.search_high}: worst reading margin "
+              f"{margin:.3f}T at {frequency:g} MHz, band {band}, coarse {coarse}")
+        figures["search_margin_pct"] = 100 * margin
+
+    figures["minutes"] = (time.monotonic() - started) / 60
+    bench.report(figures)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

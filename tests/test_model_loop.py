@@ -1,0 +1,126 @@
+"""Known-answer cases for the behavioural logic and the closed loop."""
+
+import pytest
+
+from model import loop
+from model.controller import Config, Controller
+from model_cases import straight_tables
+
+
+def state_spans(states):
+    spans, start = [], 0
+    for index in range(1, len(states) + 1):
+        if index == len(states) or states[index] != states[start]:
+            spans.append((states[start], index - start))
+            start = index
+    return spans
+
+
+def lock_frequency(tables, band, coarse, fine, error=0.0):
+    """The frequency at which (band, coarse, fine) puts CLK360 error ps after RX_CLK."""
+    period = tables.band_taps_ps[band][coarse] + tables.fixed_ps + tables.fine_ps[fine] - error
+    return 1e6 / period
+
+
+@pytest.mark.parametrize("offset", [6.0, -6.0])
+def test_tracking_settles_at_the_detector_offset(offset):
+    # 2 ps steps, so the dither's mean lies within a step of the offset
+    tables = straight_tables(step=2.0, offset=offset, latency=5)
+    spe = loop.track(tables, lock_frequency(tables, 3, 10, 16), 3, 10, 16, 0)
+    assert spe.mean == pytest.approx(offset, abs=2.0)
+    assert spe.cycles >= 64
+
+
+@pytest.mark.parametrize("offset, mean", [(3.0, 5.0), (-3.0, -5.0)])
+def test_dither_averages_to_the_middle_of_its_step(offset, mean):
+    # codes 16 and 17 lie at 0 and 10 ps; an offset inside that step or the one below sets the mean
+    tables = straight_tables(step=10.0, offset=offset, latency=5)
+    spe = loop.track(tables, lock_frequency(tables, 3, 10, 16), 3, 10, 16, 13)
+    assert spe.mean == pytest.approx(mean, abs=0.5)
+    assert spe.dither_pp == pytest.approx(10.0)
+
+
+def test_start_up_follows_the_sequence():
+    tables = straight_tables(step=10.0, latency=5)
+    run = loop.lock_from_reset(tables, 533.0)
+    spans = dict(state_spans(run.trace.state)[:4])
+    assert spans["start"] == 5
+    assert spans["band"] == 4 * (run.band + 1)
+    assert run.calibration == "relock"
+    assert run.reselections == 1
+    assert run.lock_cycles == run.locktime_register
+
+
+def test_start_up_picks_the_first_long_band():
+    tables = straight_tables(step=10.0, latency=5)
+    # D = 16 tau: band 2 is 1.023T and band 3 1.109T at 533 MHz, band 1 1.056T and band 2 1.152T at 600 MHz
+    assert loop.lock_from_reset(tables, 533.0).band == 3
+    assert loop.lock_from_reset(tables, 600.0).band == 2
+
+
+def uneven(step_low, step_high, knee=16):
+    return [step_low * code if code <= knee else step_low * knee + step_high * (code - knee) for code in range(32)]
+
+
+@pytest.mark.parametrize("fine, ratio", [(uneven(8.0, 12.0), 14), (uneven(8.0, 8.0), 16)])
+def test_calibration_measures_the_ratio_on_the_curve(fine, ratio):
+    # tap k locks at code 4 (32 ps), and tap k-1 needs 130 ps more
+    tables = straight_tables(tau=tuple(130.0 + 0.5 * band for band in range(8)), fixed=400.0, fine=fine, latency=5, threshold=1.0)
+    period = 130.0 * 11 + 400.0 + 32.0 + 1.0
+    run = loop.lock_from_reset(tables, 1e6 / period)
+    assert (run.coarse, run.ratio) == (10, ratio)
+
+
+def test_pinned_relock_sets_cal_fail():
+    # 4 ps steps reach 124 ps, short of the 130 ps coarse step
+    tables = straight_tables(tau=tuple(130.0 + 0.5 * band for band in range(8)), step=4.0, latency=5, threshold=1.0)
+    period = 130.0 * 11 + 400.0 + 20.0 + 1.0
+    run = loop.lock_from_reset(tables, 1e6 / period)
+    assert run.calibration == "cal_fail"
+    assert run.ratio == Config().ratio_default
+
+
+def test_larger_step_recovers_later():
+    tables = straight_tables(step=10.0, latency=5)
+    frequency = lock_frequency(tables, 3, 9, 16)
+    small = loop.recovery_cycles(tables, frequency, 3, 9, 16, 13, step=4)
+    large = loop.recovery_cycles(tables, frequency, 3, 9, 16, 13, step=8)
+    assert small < large
+
+
+@pytest.mark.parametrize("direction", ["up", "down"])
+def test_recovery_from_an_eight_step_jump(direction):
+    tables = straight_tables(step=10.0, latency=5)
+    cycles = loop.recovery_cycles(tables, lock_frequency(tables, 3, 9, 16), 3, 9, 16, 13, direction=direction)
+    # eight steps back at one per round trip of four logic cycles, after the run of 24 decisions
+    assert 100 < cycles < 250
+
+
+def test_bad_direction_fails():
+    with pytest.raises(ValueError):
+        loop.recovery_cycles(straight_tables(), 533.0, 3, 9, 16, 13, direction="sideways")
+
+
+def test_filter_steps_after_threshold_decisions():
+    controller = Controller()
+    controller.enable = True
+    controller.preset(2, 8, 10, 12)
+    for _ in range(3):
+        controller.clock(False, False)
+    assert (controller.codes.coarse, controller.codes.fine) == (8, 10)
+    # six early decisions ask for one step up
+    for _ in range(6):
+        controller.clock(True, False)
+    controller.clock(True, False)
+    assert controller.codes.fine == 11
+
+
+def test_swap_at_the_top_keeps_the_phase():
+    controller = Controller()
+    controller.enable = True
+    controller.preset(2, 8, 31, 12)
+    for _ in range(3):
+        controller.clock(False, False)
+    for _ in range(8):
+        controller.clock(True, False)
+    assert (controller.codes.coarse, controller.codes.fine) == (9, 19)
