@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl loop swap line test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl loop swap line model tables test pytest signoff pending clean
 
 all: venv rtl
 
@@ -41,6 +41,14 @@ swap: venv rtl
 
 line: venv
 	$(PYTHON) -m benches.line $(CORNER) --plot doc/plots/tuning_$(CORNER).png
+
+# loop model at one corner: tables from block runs, then start-ups, tracking and the search window
+model: venv
+	$(PYTHON) -m benches.model $(CORNER)
+
+# typical tables for the logic's bench around the model
+tables: venv
+	$(PYTHON) -m model.tables tt --out tests/cases/model_tables_tt.json
 
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests

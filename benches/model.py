@@ -16,7 +16,7 @@ from model.controller import Config
 from model.plant import Plant
 from model.tables import Tables
 
-CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "retime", "fine", "dac", "bbpd", "div4", "mon_xor"]
+CELLS = characterize.CELLS
 FREQUENCIES_MHZ = (480.0, 533.0, 600.0)
 SWEEP_MHZ = np.arange(480.0, 600.1, 1.0)
 ERRORS_T = (0.4, -0.4)
@@ -92,6 +92,58 @@ def summary(runs):
     return "; ".join(f"{low:g} to {high:g} MHz {path}" for low, high, path in lines)
 
 
+def report_tables(tables, notes):
+    print(f"# tables: fixed {tables.fixed_ps:.1f} ps, fine range {tables.fine_ps[-1]:.1f} ps, "
+          f"offset {tables.detector_offset_ps:.2f} ps, metastable {tables.metastable_ps:.2f} ps, "
+          f"latency {tables.latency_cycles} cycles, threshold {tables.bandchk_threshold_t:.4f}T")
+    if notes:
+        print(f"# LINE_LONG by band at {tables.frequency_mhz:g} MHz: {notes['line_long_at_frequency']}; "
+              f"latency run at codes {notes['latency_codes']}, {notes['latency_error_ps']:.1f} ps from lock")
+
+
+def placed_error(fine, offset, metastable, frequency_mhz, config):
+    error, code, place, latency = loop.placed_static_error(fine, offset, metastable, frequency_mhz, config=config)
+    print(f"# static phase error over the lock's place: worst {error:.2f} ps with the lock {place:.1f} ps above "
+          f"code {code}, latency {latency}")
+    return error
+
+
+def full_run(tables, notes, config, figures):
+    """Start-ups, the search window and the calibration's path over the range, and tracking at each lock."""
+    report_tables(tables, notes)
+
+    # tracking at the band the band check picked on transistors at the tables' frequency
+    plant = Plant(tables, tables.frequency_mhz)
+    band = notes["line_long_at_frequency"].index(1) if notes and 1 in notes["line_long_at_frequency"] \
+        else chosen_bands(plant)[0]
+    coarse, fine, ratio, path = lock_point(plant, band, config)
+    spe = loop.track(tables, tables.frequency_mhz, band, coarse, fine, ratio, config=config)
+    print(f"# tracking at {tables.frequency_mhz:g} MHz from band {band}, coarse {coarse}, fine {fine}, "
+          f"ratio {ratio} ({path}): {spe.mean:.2f} ps, dither {spe.dither_pp:.1f} ps pp over {spe.cycles} cycles")
+    figures["spe_lock_ps"] = spe.mean
+
+    # lock from reset, worst of the three frequencies and both signs of the initial error
+    runs = startups(tables, FREQUENCIES_MHZ, config)
+    for run in runs:
+        print(f"# {run.frequency_mhz:g} MHz: lock in {run.lock_cycles} cycles (LOCKTIME {run.locktime_register}), "
+              f"band {run.band}, coarse {run.coarse}, fine {run.fine}, ratio {run.ratio}, {run.calibration}, "
+              f"{run.reselections} re-selection")
+    figures["lock_cycles"] = max(run.lock_cycles for run in runs)
+    figures["reselections_min"] = min(run.reselections for run in runs)
+
+    # the same over the whole range, for the calibration's path
+    sweep = [loop.lock_from_reset(tables, frequency, ERRORS_T[0], config) for frequency in SWEEP_MHZ]
+    print(f"# calibration from 480 to 600 MHz in 1 MHz steps: {summary(sweep)}; ratios "
+          f"{min(run.ratio for run in sweep)} to {max(run.ratio for run in sweep)}")
+    figures["lock_cycles_sweep"] = max(run.lock_cycles for run in sweep)
+    figures["cal_fail_count"] = sum(run.cal_fail for run in sweep)
+
+    margin, frequency, band, coarse = search_margin(tables, SWEEP_MHZ, config)
+    print(f"# search window {config.search_low} to {config.search_high}: worst reading margin "
+          f"{margin:.3f}T at {frequency:g} MHz, band {band}, coarse {coarse}")
+    figures["search_margin_pct"] = 100 * margin
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("corner", nargs="?")
@@ -100,6 +152,15 @@ def main(argv):
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     config = Config()
+    figures = {}
+
+    if arguments.tables:
+        tables = Tables.load(arguments.tables)
+        figures["spe_signed_ps"] = placed_error(tables.fine_ps, tables.detector_offset_ps, tables.metastable_ps,
+                                                tables.frequency_mhz, config)
+        full_run(tables, None, config, figures)
+        bench.report(figures)
+        return
 
     setting = bench.Setting("model", CELLS, [arguments.corner] if arguments.corner else [])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0) if setting.signoff else (arguments.seed or 0)
@@ -109,70 +170,20 @@ def main(argv):
         setting.header_file = setting.folder / "header.spice"
         setting.header_file.write_text(kit.header(setting.corner, arguments.seed))
 
-    # A mismatch sample measures what moves the static phase error and leaves the band check out
-    sample = seed != 0
-    if arguments.tables:
-        tables, notes = Tables.load(arguments.tables), None
+    if seed:
+        # a mismatch sample measures only what moves the static phase error
+        fine, _, offset, metastable = characterize.characterize_detector(setting)
+        print(f"# sample {seed}: offset {offset:.2f} ps, metastable {metastable:.2f} ps, "
+              f"fine range {fine[-1]:.1f} ps, steps {np.min(np.diff(fine)):.1f} to {np.max(np.diff(fine)):.1f} ps")
+        figures["spe_signed_ps"] = placed_error(fine, offset, metastable, characterize.FREQUENCY_MHZ, config)
+        figures["offset_ps"] = offset
     else:
-        tables, notes = characterize.characterize(setting, threshold=not sample)
+        tables, notes = characterize.characterize(setting)
         tables.save(setting.folder / "model_tables.json")
-    print(f"# tables: fixed {tables.fixed_ps:.1f} ps, fine range {tables.fine_ps[-1]:.1f} ps, "
-          f"offset {tables.detector_offset_ps:.2f} ps, metastable {tables.metastable_ps:.2f} ps, "
-          f"latency {tables.latency_cycles} cycles, threshold {tables.bandchk_threshold_t}")
-    if notes:
-        print(f"# LINE_LONG by band at {tables.frequency_mhz:g} MHz: {notes['line_long_at_frequency']}; "
-              f"latency run at codes {notes['latency_codes']}, {notes['latency_error_ps']:.1f} ps from lock")
-
-    # static phase error at the band the band check picks at the tables' frequency
-    figures = {}
-    plant = Plant(tables, tables.frequency_mhz)
-    if notes:
-        long = notes["line_long_at_frequency"]
-        if 1 not in long:
-            raise measure.MeasureError(f"no band reads long at {tables.frequency_mhz:g} MHz")
-        band = long.index(1)
-    else:
-        band = chosen_bands(plant)[0]
-    coarse, fine, ratio, path = lock_point(plant, band, config)
-    spe = loop.track(tables, tables.frequency_mhz, band, coarse, fine, ratio, config=config)
-    print(f"# tracking at {tables.frequency_mhz:g} MHz from band {band}, coarse {coarse}, fine {fine}, ratio {ratio} "
-          f"({path}): dither {spe.dither_pp:.1f} ps pp over {spe.cycles} cycles")
-    figures["spe_signed_ps"] = spe.mean
-    figures["spe_ps"] = abs(spe.mean)
-
-    if not sample:
-        # lock from reset, worst of the three frequencies and both signs of the initial error
-        runs = startups(tables, FREQUENCIES_MHZ, config)
-        for run in runs:
-            print(f"# {run.frequency_mhz:g} MHz: lock in {run.lock_cycles} cycles (LOCKTIME {run.locktime_register}), "
-                  f"band {run.band}, coarse {run.coarse}, fine {run.fine}, ratio {run.ratio}, {run.calibration}, "
-                  f"{run.reselections} re-selection")
-        figures["lock_cycles"] = max(run.lock_cycles for run in runs)
-        figures["reselections_min"] = min(run.reselections for run in runs)
-
-        # the same over the whole range, for the calibration's path
-        sweep = [loop.lock_from_reset(tables, frequency, ERRORS_T[0], config) for frequency in SWEEP_MHZ]
-        print(f"# calibration from 480 to 600 MHz: {summary(sweep)}; ratios "
-              f"{min(run.ratio for run in sweep)} to {max(run.ratio for run in sweep)}")
-        figures["lock_cycles_sweep"] = max(run.lock_cycles for run in sweep)
-        figures["cal_fail_count"] = sum(run.cal_fail for run in sweep)
-
-        # every static phase error of the three frequencies
-        worst = 0.0
-        for frequency in FREQUENCIES_MHZ:
-            at = Plant(tables, frequency)
-            band = chosen_bands(at)[0]
-            coarse, fine, ratio, _ = lock_point(at, band, config)
-            error = loop.track(tables, frequency, band, coarse, fine, ratio, config=config).mean
-            print(f"# static phase error at {frequency:g} MHz: {error:.2f} ps")
-            worst = max(worst, abs(error))
-        figures["spe_worst_ps"] = worst
-
-        margin, frequency, band, coarse = search_margin(tables, SWEEP_MHZ, config)
-        print(f"# search window {config.search_low} to {config.search_high}: worst reading margin "
-              f"{margin:.3f}T at {frequency:g} MHz, band {band}, coarse {coarse}")
-        figures["search_margin_pct"] = 100 * margin
-
+        figures["spe_signed_ps"] = placed_error(tables.fine_ps, tables.detector_offset_ps, tables.metastable_ps,
+                                                tables.frequency_mhz, config)
+        figures["offset_ps"] = tables.detector_offset_ps
+        full_run(tables, notes, config, figures)
     figures["minutes"] = (time.monotonic() - started) / 60
     bench.report(figures)
 

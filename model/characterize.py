@@ -7,27 +7,34 @@ from benches import bandchk, core
 
 from .tables import BANDS, CODES, TAPS, Tables
 
+CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "retime", "fine", "dac", "bbpd", "div4", "mon_xor"]
 FREQUENCY_MHZ = core.FREQUENCY_MHZ
 BAND_HOLD_CYCLES = 3
 LINE_WARMUP_CYCLES = 3
 RX_WARMUP_CYCLES = 6
+# The fine cell's input rises this long after EXT_CLK, so that CLK360 meets RX_CLK near code 16
+START_PS = 1850.0
+MAX_STEP_PS = 10
+HOLD_CODE = 16
 THRESHOLD_STEPS = 4
 THRESHOLD_LOW = 1.02
 THRESHOLD_HIGH = 1.12
 # The code changes this share of a period after the fine cell's input rises, once its edge is out
 CODE_CHANGE_T = 0.55
-HOLD_CODE = 16
+CYCLES_PER_CODE = 2
 
-# Skews of CLK360 after RX_CLK at the detector, ps: wide and sparse, dense about zero
-SKEWS_WIDE = np.arange(-96.0, 97.0, 12.0)
-SKEWS_DENSE = np.arange(-8.0, 8.01, 0.5)
-DENSE_STEP = 0.5
+# Skew ramps of CLK360 against RX_CLK at the detector, ps
+RAMP_WIDE_PS = 120.0
+RAMP_WIDE_STEP_PS = 8.0
+RAMP_DENSE_STEP_PS = 0.5
+MISFIT_SHARE = 0.1
+METASTABLE_SEARCH_PS = 4.0
 SOURCE_OHMS = 200
 SOURCE_EDGE_PS = 50.0
 
 LATENCY_STEP_CODES = 8
-LATENCY_TOGGLE_CYCLE = 10
-LATENCY_CYCLES = 18
+LATENCY_TOGGLE_CYCLE = 9
+LATENCY_CYCLES = 22
 LOCK_WINDOW_T = 0.1
 
 
@@ -100,18 +107,27 @@ def measure_threshold(setting, band_delays):
 
 # Fine cell and detector
 
-def detector_deck(setting, frequency_mhz, rising, codes, stop):
-    """RX_CLK from the receiver with its loads, and the fine cell and DAC driving CLK360 into the detector.
-
-    A kit inverter pair fed through a resistor from a PWL source stands in for the multiplexer's
-    output stage, with its rising edges at `rising`. codes is the fine schedule, (time, code).
-    """
-    period = core.period_ps(frequency_mhz)
+def _edges_pwl(rising, period):
     points = ["0 0"]
     for edge in rising:
         fall = edge + period / 2
         points += [f"{edge:.3f}p 0", f"{edge + SOURCE_EDGE_PS:.3f}p {{vdd}}",
                    f"{fall:.3f}p {{vdd}}", f"{fall + SOURCE_EDGE_PS:.3f}p 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def _run_wrdata(setting, text, name, nodes):
+    setting.run(text, name)
+    time, waves = measure.load_wrdata(setting.folder / "bench.txt", [f"v({node})" for node in nodes])
+    (setting.folder / "bench.txt").rename(setting.folder / f"{name}.txt")
+    return time, {node: waves[f"v({node})"] for node in nodes}
+
+
+def detector_deck(setting, frequency_mhz, rising, codes, stop):
+    """RX_CLK from the receiver and CLK360 from the fine cell and DAC, into the detector, with their loads
+    as in burtap_core. Two kit inverters fed through a resistor stand in for the multiplexer's output stage,
+    with the rising edges at `rising`; codes is the fine schedule, (time, code)."""
+    period = core.period_ps(frequency_mhz)
     lines = [f"* burtap fine cell and detector at {frequency_mhz:g} MHz", setting.includes(),
              ".option method=trap klu", core.supply(), core.reference(frequency_mhz),
              "xrx ext_clk rx_clk vdd 0 rx",
@@ -122,10 +138,10 @@ def detector_deck(setting, frequency_mhz, rising, codes, stop):
              "xwire_line1 line1 0 cparasitic c=8f",
              "xmonitor rx_clk clk360 mon_en mon_pulse vdd 0 mon_xor",
              core.bit_pwl("mon_en", "mon_en", [(0, 0)]),
-             f"vmux mux_source 0 pwl({' '.join(points)})",
+             f"vmux mux_source 0 {_edges_pwl(rising, period)}",
              f"rmux mux_source mux_in {SOURCE_OHMS}",
-             "xmux_driver1 mux_b mux_in vdd 0 sg13g2_inv_1",
-             "xmux_driver2 muxout mux_b vdd 0 sg13g2_inv_2",
+             "xmux_first mux_b mux_in vdd 0 sg13g2_inv_1",
+             "xmux_driver muxout mux_b vdd 0 sg13g2_inv_2",
              "xwire_muxout muxout 0 cparasitic c=2f",
              "xretime_select clk_s muxout vdd 0 sg13g2_inv_1",
              "xfine muxout vfine clk360 vdd 0 fine",
@@ -138,18 +154,10 @@ def detector_deck(setting, frequency_mhz, rising, codes, stop):
              "xwire_early early 0 cparasitic c=10f",
              "xlogic early_b early vdd 0 sg13g2_inv_1",
              core.code_bits("f", codes, 5),
-             f".tran 2p {stop:.0f}p 0 10p",
+             f".tran 2p {stop:.0f}p 0 {MAX_STEP_PS}p",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata detector.txt v(rx_clk) v(muxout) v(clk360) v(early)", "quit", ".endc", ".end"]
+             "wrdata bench.txt v(rx_clk) v(muxout) v(clk360) v(early)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def _detector_run(setting, name, frequency_mhz, rising, codes, stop):
-    setting.run(detector_deck(setting, frequency_mhz, rising, codes, stop), name)
-    names = ["v(rx_clk)", "v(muxout)", "v(clk360)", "v(early)"]
-    time, waves = measure.load_wrdata(setting.folder / "detector.txt", names)
-    (setting.folder / "detector.txt").rename(setting.folder / f"{name}.txt")
-    return time, {name[2:-1]: values for name, values in waves.items()}
 
 
 def _skews_and_decisions(time, waves, vdd, period, rising):
@@ -171,65 +179,84 @@ def _skews_and_decisions(time, waves, vdd, period, rising):
     return np.array(skews), np.array(decisions)
 
 
-def measure_fine(setting, frequency_mhz=FREQUENCY_MHZ):
-    """Fine delay at all 32 codes, one code a cycle, and the skew at the detector that the sweep gives."""
-    period = core.period_ps(frequency_mhz)
-    base = core.period_ps(frequency_mhz) + 200.0
-    cycles = RX_WARMUP_CYCLES + CODES
-    rising = [base + cycle * period for cycle in range(cycles)]
-    codes = [(0, 0)] + [(rising[RX_WARMUP_CYCLES + code - 1] + CODE_CHANGE_T * period, code)
-                        for code in range(1, CODES)]
-    stop = rising[-1] + 2 * period
-    time, waves = _detector_run(setting, "model_fine", frequency_mhz, rising, codes, stop)
-    vdd = setting.vdd
+def measure_fine(setting, frequency_mhz=FREQUENCY_MHZ, cycles_per_code=CYCLES_PER_CODE):
+    """Fine delay at all 32 codes over code 0, read on the last edge of each code, and the code-0 delay.
 
-    mux = _crossings(time, waves["muxout"], vdd)
-    out = _crossings(time, waves["clk360"], vdd)
+    The skew of CLK360 against RX_CLK sweeps with the code, so every cycle's decision of the detector is
+    returned as well, with the skew at code 16 that the offset's dense ramp starts from.
+    """
+    period = core.period_ps(frequency_mhz)
+    cycles = RX_WARMUP_CYCLES + CODES * cycles_per_code
+    rising = [START_PS + cycle * period for cycle in range(cycles)]
+    read = [RX_WARMUP_CYCLES + (code + 1) * cycles_per_code - 1 for code in range(CODES)]
+    codes = [(0, 0)] + [(rising[read[code - 1]] + CODE_CHANGE_T * period, code) for code in range(1, CODES)]
+    text = detector_deck(setting, frequency_mhz, rising, codes, rising[-1] + 2 * period)
+    time, waves = _run_wrdata(setting, text, "model_fine", ["rx_clk", "muxout", "clk360", "early"])
+    mux = _crossings(time, waves["muxout"], setting.vdd)
+    out = _crossings(time, waves["clk360"], setting.vdd)
     delays = []
-    for code in range(CODES):
-        edge = _first_after(mux, rising[RX_WARMUP_CYCLES + code], "MUXOUT")
+    for cycle in read:
+        edge = _first_after(mux, rising[cycle], "MUXOUT")
         delays.append(_first_after(out, edge, "CLK360") - edge)
     delays = np.array(delays)
-    skews, _ = _skews_and_decisions(time, waves, vdd, period, rising[RX_WARMUP_CYCLES:])
-    return delays - delays[0], delays[0], skews, base
+    skews, decisions = _skews_and_decisions(time, waves, setting.vdd, period, rising[RX_WARMUP_CYCLES:])
+    held = skews[read[HOLD_CODE] - RX_WARMUP_CYCLES]
+    return delays - delays[0], float(delays[0]), (skews, decisions, held)
 
 
 def offset_from(skews, decisions):
-    """(offset, metastable width, bracket width) from decisions at skews: EARLY while CLK360 is early."""
+    """(offset, metastable width, bracket width) from decisions at skews: EARLY while CLK360 is early.
+
+    The turn is the cut that leaves fewest early readings above it and late ones below, and any
+    misfit within METASTABLE_SEARCH_PS of it counts as the metastable window.
+    """
     order = np.argsort(skews)
-    skews, decisions = np.asarray(skews)[order], np.asarray(decisions)[order]
+    skews, decisions = np.asarray(skews, dtype=float)[order], np.asarray(decisions, dtype=bool)[order]
     if decisions.all() or not decisions.any():
         raise measure.MeasureError(f"EARLY reads {bool(decisions[0])} at every skew from {skews[0]:.1f} to "
                                    f"{skews[-1]:.1f} ps")
-    last_early = skews[np.flatnonzero(decisions)[-1]]
-    first_late = skews[np.flatnonzero(~decisions)[0]]
-    if last_early < first_late:
-        above = skews[skews > last_early]
-        return (last_early + above[0]) / 2, 0.0, above[0] - last_early
-    return (last_early + first_late) / 2, last_early - first_late, 0.0
+    misfits = np.array([np.count_nonzero(~decisions[:cut]) + np.count_nonzero(decisions[cut:])
+                        for cut in range(1, skews.size)])
+    if misfits.min() > MISFIT_SHARE * skews.size:
+        raise measure.MeasureError(f"EARLY does not turn off as CLK360 comes later: {misfits.min()} of "
+                                   f"{skews.size} readings disagree with the best turn")
+    cuts = np.flatnonzero(misfits == misfits.min()) + 1
+    cut = int(cuts[cuts.size // 2])
+    offset = (skews[cut - 1] + skews[cut]) / 2
+    near = np.abs(skews - offset) <= METASTABLE_SEARCH_PS
+    early, late = skews[near & decisions], skews[near & ~decisions]
+    metastable = max(0.0, float(early.max() - late.min())) if early.size and late.size else 0.0
+    return float(offset), metastable, float(skews[cut] - skews[cut - 1])
 
 
-def measure_offset(setting, skew_at_hold, base, frequency_mhz=FREQUENCY_MHZ):
-    """Detector offset from a slow ramp of the CLK360 skew at fine code 16, widened where it lies far out."""
+def _ramp(setting, name, shifts, frequency_mhz):
+    """CLK360 skews stepped cycle by cycle at fine code 16 after the warm-up; returns the skews and EARLY."""
     period = core.period_ps(frequency_mhz)
-    wanted = np.union1d(SKEWS_WIDE, SKEWS_DENSE)
-    skews, decisions = _ramp(setting, "model_offset", wanted, skew_at_hold, base, period, frequency_mhz)
-    offset, metastable, bracket = offset_from(skews, decisions)
-    if bracket > 2 * DENSE_STEP:
-        wanted = offset + np.arange(-bracket / 2 - 2, bracket / 2 + 2.01, DENSE_STEP)
-        more, more_decisions = _ramp(setting, "model_offset_dense", wanted, skew_at_hold, base, period,
-                                     frequency_mhz)
-        skews, decisions = np.concatenate([skews, more]), np.concatenate([decisions, more_decisions])
-        offset, metastable, bracket = offset_from(skews, decisions)
-    return offset, max(metastable, bracket)
-
-
-def _ramp(setting, name, wanted, skew_at_hold, base, period, frequency_mhz):
-    shifts = np.concatenate([np.zeros(RX_WARMUP_CYCLES), np.sort(wanted) - skew_at_hold])
-    rising = [base + cycle * period + shift for cycle, shift in enumerate(shifts)]
-    stop = rising[-1] + 2 * period
-    time, waves = _detector_run(setting, name, frequency_mhz, rising, [(0, HOLD_CODE)], stop)
+    # the warm-up already sits at the first skew, since a jump upsets the first decision after it
+    shifts = np.concatenate([np.full(RX_WARMUP_CYCLES, shifts[0]), shifts])
+    rising = [START_PS + cycle * period + shift for cycle, shift in enumerate(shifts)]
+    text = detector_deck(setting, frequency_mhz, rising, [(0, HOLD_CODE)], rising[-1] + 2 * period)
+    time, waves = _run_wrdata(setting, text, name, ["rx_clk", "muxout", "clk360", "early"])
     return _skews_and_decisions(time, waves, setting.vdd, period, rising[RX_WARMUP_CYCLES:])
+
+
+def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
+    """Detector offset: the fine sweep's decisions place the turn, and a dense ramp at code 16 across it
+    measures it. Where the sweep holds no turn, a wide ramp finds it first."""
+    skews, decisions, held = sweep
+    try:
+        offset, _, bracket = offset_from(skews, decisions)
+    except measure.MeasureError:
+        shifts = np.arange(-RAMP_WIDE_PS, RAMP_WIDE_PS + 0.1, RAMP_WIDE_STEP_PS)
+        skews, decisions = _ramp(setting, "model_offset_wide", shifts, frequency_mhz)
+        offset, _, bracket = offset_from(skews, decisions)
+    wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
+                                RAMP_DENSE_STEP_PS)
+    dense, dense_decisions = _ramp(setting, "model_offset_dense", wanted - held, frequency_mhz)
+    offset, metastable, bracket = offset_from(dense, dense_decisions)
+    if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
+        raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")
+    return offset, metastable
 
 
 # Fixed path and latency on the whole analog part
@@ -237,8 +264,9 @@ def _ramp(setting, name, wanted, skew_at_hold, base, period, frequency_mhz):
 def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, stop):
     """burtap_core with its codes from kit buffers and APPLY_REQ from a kit flip-flop on CLK_LOGIC.
 
-    The flip-flop toggles APPLY_REQ at the first CLK_LOGIC edge after cycle 1, which loads the first codes,
-    and again after LATENCY_TOGGLE_CYCLE, which loads the second fine code.
+    The flip-flop is reset for the first cycle and toggles APPLY_REQ at the first CLK_LOGIC edge after
+    cycle 1, which loads the first codes, and again at the first after LATENCY_TOGGLE_CYCLE, two logic
+    cycles later, which loads the second fine code.
     """
     period = core.period_ps(frequency_mhz)
     toggle = LATENCY_TOGGLE_CYCLE * period
@@ -253,7 +281,8 @@ def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, sto
              core.code_bits("sn", [(0, select)], 4),
              core.code_bits("fn", [(0, first_fine), (toggle - period, second_fine)], 5),
              core.bit_pwl("apply_d", "apply_d", [(0, 0), (period, 1), (toggle, 0)]),
-             "xapply apply_req clk_logic apply_d vdd vdd 0 sg13g2_dfrbpq_1",
+             core.bit_pwl("apply_reset", "apply_reset", [(0, 0), (0.8 * period, 1)]),
+             "xapply apply_req clk_logic apply_d apply_reset vdd 0 sg13g2_dfrbpq_1",
              "xwire_apply apply_req 0 cparasitic c=10f",
              f".tran 2p {stop:.0f}p 0 20p",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -278,8 +307,7 @@ def measure_latency(setting, taps, fine, band, coarse, first_fine, frequency_mhz
     logic = _crossings(time, waves["v(clk_logic)"], vdd)
     toggles = np.sort(np.concatenate([_crossings(time, waves["v(apply_req)"], vdd, "rise"),
                                       _crossings(time, waves["v(apply_req)"], vdd, "fall")]))
-    # the flip-flop powers up either way, so the step is the last of two or three toggles
-    if not 2 <= toggles.size <= 3 or toggles[-1] < (LATENCY_TOGGLE_CYCLE - 1) * period:
+    if toggles.size != 2 or toggles[-1] < LATENCY_TOGGLE_CYCLE * period:
         raise measure.MeasureError(f"APPLY_REQ toggled {toggles.size} times, last at {toggles[-1]:.0f} ps")
     clock = logic[logic < toggles[-1]]
     if clock.size == 0:
@@ -317,16 +345,24 @@ def lock_codes(taps, fixed, fine, period):
 
 # All tables
 
-def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, fixed_estimate_ps=None):
-    """Measure every table at the setting's corner; returns (Tables, notes)."""
+def characterize_detector(setting, frequency_mhz=FREQUENCY_MHZ):
+    """What moves the static phase error: the fine delays and the detector's offset and window."""
+    fine, fine_code0, sweep = measure_fine(setting, frequency_mhz)
+    offset, metastable = measure_offset(setting, sweep, frequency_mhz)
+    return fine, fine_code0, offset, metastable
+
+
+def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True):
+    """Measure every table at the setting's corner; returns (Tables, notes).
+
+    Without threshold the band check is left out, which tracking and recovery runs do not need.
+    """
     period = core.period_ps(frequency_mhz)
     taps, long = measure_taps(setting, frequency_mhz)
-    fine, fine_code0, skews, base = measure_fine(setting, frequency_mhz)
-    offset, metastable = measure_offset(setting, skews[HOLD_CODE], base, frequency_mhz)
+    fine, fine_code0, offset, metastable = characterize_detector(setting, frequency_mhz)
 
     # first guess: the fine cell and about 1.3 coarse steps for the tap buffer and the multiplexer
-    spacing = float(np.mean(np.diff(taps, axis=1)))
-    fixed = fine_code0 + 1.3 * spacing if fixed_estimate_ps is None else fixed_estimate_ps
+    fixed = fine_code0 + 1.3 * float(np.mean(np.diff(taps, axis=1)))
     for attempt in range(2):
         band, coarse, code = lock_codes(taps, fixed, fine, period)
         latency, fixed, error = measure_latency(setting, taps, fine, band, coarse, code, frequency_mhz)
@@ -336,15 +372,17 @@ def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, fixed_est
         raise measure.MeasureError(f"the latency run sat {error:.0f} ps from lock twice")
 
     if threshold:
-        threshold_t, threshold_band = measure_threshold(setting, TAPS / (TAPS - 1) * (taps[:, -1] - taps[:, 0]))
-        threshold_note = f"band check bisected on band {threshold_band}"
+        delays = TAPS / (TAPS - 1) * (taps[:, -1] - taps[:, 0])
+        threshold, threshold_band = measure_threshold(setting, delays)
+        check = f"band check threshold bisected on band {threshold_band}"
     else:
-        threshold_t, threshold_note = None, "band check not measured"
-    source = (f"{setting.corner.name} corner, schematic: line and band check (taps, {threshold_note}), "
-              f"fine cell and DAC with the detector (fine codes, offset), burtap_core (fixed path, latency) "
-              f"at {frequency_mhz:g} MHz")
+        threshold, check = None, "no band check threshold"
+    source = (f"{setting.corner.name} corner, schematic, {frequency_mhz:g} MHz: taps from the line with its "
+              f"tap buffers and band check, {check}, fine delays "
+              f"from the fine cell and DAC, detector offset from skew ramps at the detector, fixed path and "
+              f"latency from burtap_core")
     notes = {"line_long_at_frequency": long.astype(int).tolist(), "fine_code0_ps": fine_code0,
              "latency_codes": (band, coarse, code), "latency_error_ps": error}
-    tables = Tables(setting.corner.name, taps.tolist(), fixed, fine.tolist(),
-                    threshold_t, offset, metastable, latency, source, frequency_mhz)
+    tables = Tables(setting.corner.name, taps.tolist(), fixed, fine.tolist(), threshold, offset, metastable,
+                    latency, source, frequency_mhz)
     return tables, notes

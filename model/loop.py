@@ -199,3 +199,63 @@ def recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=8, di
     spe = static_phase_error(trace, ratio, landed(trace, ratio, band, coarse, fine), stop_ps=step_time)
     return measure.recovery_cycles(trace.edge_times(), trace.errors, step_time, spe.mean,
                                    tables.mean_fine_step_ps())
+
+
+# Static phase error over the lock's place within a fine step
+
+@dataclass
+class FineTables:
+    """What a tracking loop away from the swap sees: the fine delays and the detector."""
+    fine_ps: list
+    detector_offset_ps: float
+    metastable_ps: float
+    latency_cycles: int
+
+
+class FinePlant(Plant):
+    """The plant about one lock code: CLK360 sits place_ps early at code lock_code, and only the fine
+    code moves it. The taps and the fixed path then set nothing but the place."""
+
+    def __init__(self, tables, frequency_mhz, lock_code, place_ps, seed=1):
+        super().__init__(tables, frequency_mhz, seed)
+        self.reference_ps = self.period_ps - tables.fine_ps[lock_code] - place_ps
+
+    def path_ps(self, band, coarse, fine):
+        if not 0 <= fine < len(self.tables.fine_ps):
+            raise ValueError(f"fine code {fine} out of range")
+        return self.reference_ps + self.tables.fine_ps[fine]
+
+    def line_long(self, band):
+        return True
+
+
+PLACE_CODES = range(4, 28)
+PLACES = 4
+LATENCIES = range(2, 9)
+PLACE_LOGIC_CYCLES = 120
+
+
+def placed_static_error(fine_ps, offset_ps, metastable_ps, frequency_mhz, latencies=LATENCIES,
+                        codes=PLACE_CODES, places=PLACES, config=None, seed=1):
+    """Signed static phase error of largest size over every place of the lock within a fine step.
+
+    The lock is placed at each of `places` points across the step above every code in `codes`, and the loop
+    tracks there with each loop latency in `latencies`. The error is the mean over whole dither periods,
+    as the loop bench takes it. Returns (error, code, place, latency) of the worst.
+    """
+    worst = None
+    for latency in latencies:
+        tables = FineTables(list(fine_ps), offset_ps, metastable_ps, latency)
+        for code in codes:
+            step = fine_ps[code + 1] - fine_ps[code]
+            for index in range(places):
+                place = step * index / places
+                loop = Loop(tables, frequency_mhz, config, seed)
+                loop.plant = FinePlant(tables, frequency_mhz, code, place, seed)
+                actions = {PRESET_CYCLE: lambda run, code=code: run.controller.preset(0, 8, code, 0),
+                           ENABLE_CYCLE: lambda run: setattr(run.controller, "enable", True)}
+                trace = loop.run(DIVIDE * PLACE_LOGIC_CYCLES, actions)
+                error = static_phase_error(trace, 1, landed(trace, 1, 0, 8, code)).mean
+                if worst is None or abs(error) > abs(worst[0]):
+                    worst = (error, code, place, latency)
+    return worst

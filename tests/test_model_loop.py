@@ -124,3 +124,25 @@ def test_swap_at_the_top_keeps_the_phase():
     for _ in range(8):
         controller.clock(True, False)
     assert (controller.codes.coarse, controller.codes.fine) == (9, 19)
+
+
+@pytest.mark.parametrize("offset, worst", [(1.0, 5.0), (-1.0, -5.0), (3.0, 7.5)])
+def test_placed_error_is_the_farthest_step_middle(offset, worst):
+    # the two-code dither averages to the middle of the 10 ps step that holds the offset
+    fine = [10.0 * code for code in range(32)]
+    error, code, place, latency = loop.placed_static_error(fine, offset, 0.0, 533.0, latencies=[5])
+    assert error == pytest.approx(worst, abs=0.01)
+
+
+def test_placed_error_takes_the_widest_step():
+    fine = [8.0 * code if code <= 12 else 96.0 + 16.0 * (code - 12) for code in range(32)]
+    # half of a 16 ps step, where the 8 ps steps give only 4 ps
+    error, code, _, _ = loop.placed_static_error(fine, 1.0, 0.0, 533.0, latencies=[5])
+    assert error == pytest.approx(8.0, abs=0.01)
+    assert code >= 12
+
+
+def test_placed_error_does_not_depend_on_the_latency():
+    fine = [9.0 * code for code in range(32)]
+    errors = {loop.placed_static_error(fine, 2.0, 0.0, 533.0, latencies=[latency])[0] for latency in (2, 5, 8)}
+    assert len(errors) == 1
