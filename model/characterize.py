@@ -128,8 +128,9 @@ def detector_deck(setting, frequency_mhz, rising, codes, stop):
     as in burtap_core. Two kit inverters fed through a resistor stand in for the multiplexer's output stage,
     with the rising edges at `rising`; codes is the fine schedule, (time, code)."""
     period = core.period_ps(frequency_mhz)
+    # KLU loses the operating point of some mismatch samples, which the default solver finds
     lines = [f"* burtap fine cell and detector at {frequency_mhz:g} MHz", setting.includes(),
-             ".option method=trap klu", core.supply(), core.reference(frequency_mhz),
+             ".option method=trap", core.supply(), core.reference(frequency_mhz),
              "xrx ext_clk rx_clk vdd 0 rx",
              "xwire_rx rx_clk 0 cparasitic c=30f",
              "xdiv rx_clk clk_logic vdd 0 div4",

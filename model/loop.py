@@ -11,11 +11,11 @@ from .plant import Plant
 
 DIVIDE = 4
 
-# the loop bench's schedule on transistors, in logic cycles
+# the step bench's schedule on transistors, in logic cycles: tracking from cycle 9
 PRESET_CYCLE = 4
 ENABLE_CYCLE = 8
-STEP_CYCLE = 62
-STEP_LOGIC_CYCLES = 110
+STEP_CYCLE = 9
+STEP_LOGIC_CYCLES = 54
 LOCK_LIMIT_CYCLES = 4096
 
 
@@ -185,19 +185,40 @@ def track(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles=160, co
     return static_phase_error(trace, ratio, landed(trace, ratio, band, coarse, fine))
 
 
+def locked_phase(trace, ratio, band, coarse, fine, stop_ps, tables):
+    """Phase the loop preset to one code will dither about: midway between that code and the neighbour its
+    decisions point to, from the edges between the preset's landing on CLK360 and stop_ps. The codes
+    reach CLK360 a logic cycle or the plant's latency after the logic shows them, whichever is later."""
+    delay = max(DIVIDE, tables.latency_cycles + 1)
+    start = landed(trace, ratio, band, coarse, fine) + delay * trace.period_ps
+    edges = trace.edge_times()
+    inside = (edges >= start) & (edges < stop_ps)
+    if np.count_nonzero(inside) < 4:
+        raise measure.MeasureError(f"{np.count_nonzero(inside)} edges at the preset code before the step")
+    seen = trace.logic_cycles[(trace.logic_times() > start) & (trace.logic_times() <= stop_ps)] - 1
+    early = int(np.count_nonzero(trace.early[seen]))
+    if 2 * early == seen.size:
+        raise measure.MeasureError("as many early as late decisions at the preset code, so its side is unknown")
+    mean = float(np.mean(trace.errors[inside]))
+    if 2 * early > seen.size:
+        return mean + (tables.fine_ps[fine + 1] - tables.fine_ps[fine]) / 2
+    return mean - (tables.fine_ps[fine] - tables.fine_ps[fine - 1]) / 2
+
+
 def recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=8, direction="up",
                     step_cycle=STEP_CYCLE, logic_cycles=STEP_LOGIC_CYCLES, config=None, seed=1):
-    """Reference cycles to recover from a forced fine step, as the loop bench measures it on transistors.
+    """Reference cycles to recover from a forced fine step, as the step bench measures it on transistors.
 
-    The loop is preset to (band, coarse, fine) with the ratio, tracks, and takes a jump of the fine code by
-    step through force_step at logic cycle step_cycle. Recovery ends when CLK360 is back within one mean fine
-    step of the phase it held before the step and stays there, by burtap.measure.recovery_cycles.
+    The loop is preset to (band, coarse, fine) with the ratio at logic cycle 4, tracks from cycle 9, and
+    takes a jump of the fine code by step through force_step at step_cycle. Recovery ends when CLK360 is back
+    within one mean fine step of its locked phase and stays there, by burtap.measure.recovery_cycles. The
+    locked phase lies midway between the preset code and the neighbour the detector points to.
     """
     trace = preset_run(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles,
                        step=(step_cycle, step, direction), config=config, seed=seed)
     step_time = step_cycle * DIVIDE * trace.period_ps
-    spe = static_phase_error(trace, ratio, landed(trace, ratio, band, coarse, fine), stop_ps=step_time)
-    return measure.recovery_cycles(trace.edge_times(), trace.errors, step_time, spe.mean,
+    locked = locked_phase(trace, ratio, band, coarse, fine, step_time, tables)
+    return measure.recovery_cycles(trace.edge_times(), trace.errors, step_time, locked,
                                    tables.mean_fine_step_ps())
 
 

@@ -1,0 +1,83 @@
+# Loop model
+
+The model is the loop reduced to what the logic sees, one reference cycle at a
+time. It lets us run start-up, calibration and long tracking runs in seconds,
+which the transistor decks can't afford, and it closes the logic's own bench.
+Every number it runs on is measured at the bench's corner, in the same run, by
+short block runs.
+
+## The plant
+
+Each RX_CLK rising edge the path from RX_CLK to CLK360 is
+
+    P = t_tap(band, k) + t_fixed + t_fine(f)
+
+and the detector reads the CLK360 edge nearest that RX_CLK edge. Its error
+e = P - T, folded into half a period either side, gives EARLY when e lies
+below the detector's offset. Inside the metastable window around the offset
+the decision is drawn from a seeded generator. EARLY is registered on the
+falling edge of RX_CLK, so the logic sees it at its first clock after the next
+RX_CLK edge.
+
+A toggle of APPLY_REQ at the logic edge after RX_CLK edge n reaches the CLK360
+edge that is sampled at edge n + L, with the fine and select codes together,
+where L is the measured latency. The band drives the line directly and acts
+from the next edge. The monitor compares the average of |e| over the last 53
+edges with the ladder code in steps of T/256.
+
+Note that the plant takes both taps of a swap as perfect. The swap's own error
+is what the swap bench measures on transistors.
+
+## The logic
+
+`model/controller.py` follows `rtl/` register for register: the decision
+filter, the code controller with the swap and its command priorities, the apply
+handshake, the lock detector and the sequencer's start-up, calibration,
+tracking and loss of lock, with the counts of `doc/startup.md`. The monitor
+sweep and BIST are not modelled. A new RTL change must be mirrored here, and
+the logic's bench compares the lock cycles of both.
+
+## Tables
+
+| Field | Meaning | Measured by |
+| --- | --- | --- |
+| `band_taps_ps` | RX_CLK rising to TAP(k+1) rising, per band, fine code 0 | line with tap buffers and band check, bands stepped upward, three cycles each |
+| `fixed_ps` | TAP(k+1) to CLK360 at fine code 0 | `burtap_core` near lock, less the tap and fine delays |
+| `fine_ps` | delay added by each fine code over code 0 | fine cell and DAC behind two kit inverters, two cycles a code, second edge read |
+| `bandchk_threshold_t` | D/T at which LINE_LONG turns true | four bisection steps of `bandchk.sample`, each entered from the band below |
+| `detector_offset_ps` | CLK360 - RX_CLK - T at which EARLY turns | receiver and fine cell into the detector, with the fine sweep's decisions and then a 0.5 ps ramp across the turn |
+| `metastable_ps` | width of mixed decisions at the turn | same ramp |
+| `latency_cycles` | APPLY_REQ toggle to the first CLK360 edge with the new codes | `burtap_core` with APPLY_REQ from a kit flip-flop on CLK_LOGIC, a step of eight fine codes near lock |
+
+The fine cell needs more than half a period to settle after a code change
+across several DAC bits: read one cycle after the change, single steps came out
+between 2 and 15 ps at tt, against 7.2 to 9.2 ps after two or three cycles.
+That is why the sweep holds each code for two cycles.
+
+KLU loses the operating point of some mismatch samples (seed 7 at tt), so the
+detector decks use the default solver.
+
+## Figures of the model bench
+
+`python3 -m benches.model CORNER` (`make model`) prints:
+
+| Figure | Meaning |
+| --- | --- |
+| `spe_signed_ps` | static phase error, signed, the worst over every place of the lock within a fine step from code 4 to 28 and every latency from 2 to 8 cycles |
+| `spe_lock_ps` | static phase error at the lock the start-up finds at 533 MHz |
+| `lock_cycles` | reference cycles from the start command to lock, worst of 480, 533 and 600 MHz with a 0.4T error either way |
+| `lock_cycles_sweep`, `cal_fail_count` | the same from 480 to 600 MHz in 1 MHz steps, and the frequencies where calibration failed |
+| `search_margin_pct` | worst margin of a searched tap's code-0 path inside T/2 + 0.05T to 3T/2 - 0.05T, over 480 to 600 MHz and every band the search can stop at |
+
+The static phase error of a two-code dither is the middle of the fine step
+that holds the detector's offset, whatever the latency (a pytest case shows
+this). Where the lock sits within the step depends on the path and the
+frequency, so we take the worst place rather than the one place that the
+typical path gives at 533 MHz.
+
+A mismatch sample (`--seed N`, or `$SIGNOFF_SEED` under the sign-off command)
+measures only the fine delays and the detector, with its own devices, and
+prints `spe_signed_ps`. Nothing else moves that figure.
+
+The 0.4T error at the start is put into the analog registers before reset.
+The reset's own apply overwrites it, so it does not change the lock time.
