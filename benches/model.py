@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import resource
 import sys
 import time
 
@@ -185,6 +186,8 @@ def main(argv):
         figures["offset_ps"] = tables.detector_offset_ps
         full_run(tables, notes, config, figures)
     figures["minutes"] = (time.monotonic() - started) / 60
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
     bench.report(figures)
 
 

@@ -16,9 +16,9 @@ RX_WARMUP_CYCLES = 6
 START_PS = 1850.0
 MAX_STEP_PS = 10
 HOLD_CODE = 16
-THRESHOLD_STEPS = 4
-THRESHOLD_LOW = 1.02
-THRESHOLD_HIGH = 1.12
+THRESHOLD_STEPS = 3
+THRESHOLD_LOW = 1.03
+THRESHOLD_HIGH = 1.11
 # The code changes this share of a period after the fine cell's input rises, once its edge is out
 CODE_CHANGE_T = 0.55
 CYCLES_PER_CODE = 2

@@ -44,7 +44,7 @@ the logic's bench compares the lock cycles of both.
 | `band_taps_ps` | RX_CLK rising to TAP(k+1) rising, per band, fine code 0 | line with tap buffers and band check, bands stepped upward, three cycles each |
 | `fixed_ps` | TAP(k+1) to CLK360 at fine code 0 | `burtap_core` near lock, less the tap and fine delays |
 | `fine_ps` | delay added by each fine code over code 0 | fine cell and DAC behind two kit inverters, two cycles a code, second edge read |
-| `bandchk_threshold_t` | D/T at which LINE_LONG turns true | four bisection steps of `bandchk.sample`, each entered from the band below |
+| `bandchk_threshold_t` | D/T at which LINE_LONG turns true | three bisection steps from 1.03T to 1.11T of `bandchk.sample`, each entered from the band below |
 | `detector_offset_ps` | CLK360 - RX_CLK - T at which EARLY turns | receiver and fine cell into the detector, with the fine sweep's decisions and then a 0.5 ps ramp across the turn |
 | `metastable_ps` | width of mixed decisions at the turn | same ramp |
 | `latency_cycles` | APPLY_REQ toggle to the first CLK360 edge with the new codes | `burtap_core` with APPLY_REQ from a kit flip-flop on CLK_LOGIC, a step of eight fine codes near lock |
