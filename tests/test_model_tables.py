@@ -71,3 +71,11 @@ def test_unreadable_file_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(TablesError):
         Tables.load(tmp_path / "none.json")
+
+
+def test_committed_typical_tables_load():
+    from pathlib import Path
+
+    tables = Tables.load(Path(__file__).parent / "cases" / "model_tables_tt.json")
+    assert tables.corner == "tt"
+    assert tables.bandchk_threshold_t is not None
