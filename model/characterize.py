@@ -9,7 +9,8 @@ from .tables import BANDS, CODES, TAPS, Tables
 
 CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "retime", "fine", "dac", "bbpd", "div4", "mon_xor"]
 FREQUENCY_MHZ = core.FREQUENCY_MHZ
-BAND_HOLD_CYCLES = 3
+# a band's wavefront must reach TAP16 before the next band is set: band 6 takes 3.6T at ss
+BAND_HOLD_CYCLES = 4
 LINE_WARMUP_CYCLES = 3
 RX_WARMUP_CYCLES = 6
 # The fine cell's input rises this long after EXT_CLK, so that CLK360 meets RX_CLK near code 16
@@ -67,17 +68,21 @@ def measure_taps(setting, frequency_mhz=FREQUENCY_MHZ):
     hold = BAND_HOLD_CYCLES * period
     start = LINE_WARMUP_CYCLES * period
     schedule = [(0, 0)] + [(start + band * hold, band) for band in range(1, BANDS)]
-    stop = start + BANDS * hold
+    stop = start + BANDS * hold + 1.5 * period
     setting.run(bandchk.deck(setting, period, schedule, stop), "model_taps")
     names = ["rx_clk"] + [f"tap{k}" for k in range(1, TAPS + 1)] + ["line_long"]
     time, waves = measure.load_wrdata(setting.folder / "waves.txt", names)
     (setting.folder / "waves.txt").rename(setting.folder / "model_taps.txt")
 
     taps, long = [], []
+    rx = _crossings(time, waves["rx_clk"], setting.vdd)
     for band in range(BANDS):
         changed = start + band * hold
         taps.append(tap_times(time, waves, setting.vdd, changed + 0.5 * period))
         long.append(bandchk.line_long(time, waves["line_long"], setting.vdd, changed + hold, period))
+        arrival = _first_after(rx, changed + 0.5 * period, "RX_CLK") + taps[-1][-1]
+        if arrival > (changed + hold if band < BANDS - 1 else stop - period / 2):
+            raise measure.MeasureError(f"band {band} reaches TAP16 at {arrival:.0f} ps, after the next band is set")
     return np.array(taps), np.array(long)
 
 

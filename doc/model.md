@@ -41,7 +41,7 @@ the logic's bench compares the lock cycles of both.
 
 | Field | Meaning | Measured by |
 | --- | --- | --- |
-| `band_taps_ps` | RX_CLK rising to TAP(k+1) rising, per band, fine code 0 | line with tap buffers and band check, bands stepped upward, three cycles each |
+| `band_taps_ps` | RX_CLK rising to TAP(k+1) rising, per band, fine code 0 | line with tap buffers and band check, bands stepped upward, four cycles each |
 | `fixed_ps` | TAP(k+1) to CLK360 at fine code 0 | `burtap_core` near lock, less the tap and fine delays |
 | `fine_ps` | delay added by each fine code over code 0 | fine cell and DAC behind two kit inverters, two cycles a code, second edge read |
 | `bandchk_threshold_t` | D/T at which LINE_LONG turns true | three bisection steps from 1.03T to 1.11T of `bandchk.sample`, each entered from the band below |
