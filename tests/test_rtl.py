@@ -52,7 +52,7 @@ def test_bench(bench, tmp_path):
 
 def test_synthesis(tmp_path):
     env = dict(os.environ, TMPDIR="/tmp")
-    script = f"read_slang {' '.join(str(path) for path in RTL)} --top burtap_ctrl; synth -top burtap_ctrl; stat"
+    script = f"read_slang {' '.join(str(path) for path in RTL)} --top burtap_logic; synth -top burtap_logic; stat"
     done = subprocess.run(["yosys", "-p", script], cwd=tmp_path, env=env, capture_output=True, text=True)
     text = done.stdout + done.stderr
     assert done.returncode == 0, text[-3000:]
@@ -117,8 +117,9 @@ def test_cosim_wrapper(tmp_path):
         seen = (bits(high[0:5]), bits(high[5:9]), int(high[9]), bits(high[10:13]), int(high[13]))
         assert seen == (fine, coarse ^ (coarse >> 1), apply, band, lock), f"cycle {cycle}"
 
-    # Reset codes until the preset, which is in place before tracking starts
+    # Reset codes until the preset, which goes through the register block and
+    # is in place before tracking starts
     codes = {int(row[0]): tuple(int(value) for value in row[3:6]) for row in rows}
-    assert codes[5] == (0, 0, 0)
-    assert codes[8] == (5, 6, 19)
-    assert codes[9] == (5, 6, 19)
+    assert codes[9] == (0, 0, 0)
+    assert codes[10] == (5, 6, 19)
+    assert codes[11] == (5, 6, 19)

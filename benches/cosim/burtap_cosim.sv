@@ -8,8 +8,9 @@
 
 `timescale 1ps / 1ps
 
-// burtap_ctrl for d_cosim, with its reset, enable and register commands
-// driven from a schedule file
+// burtap_logic for d_cosim. An APB master on CLK_LOGIC (PCLK is CLK_LOGIC
+// here) writes the schedule's commands into the register block, so the codes
+// on the transistors come from the product's own registers and sequencer.
 module burtap_cosim (
     input  logic       clk_logic,
     input  logic       early,
@@ -21,69 +22,73 @@ module burtap_cosim (
     output logic       lock
 );
 
-    // Reset for cycles 0 to 3 and enable from cycle 8, so that a preset
-    // scheduled at cycle 4 is applied before tracking starts
-    localparam int ResetCycles = 4;
+    // A command written at cycle C - Lead reaches the code controller at
+    // cycle C: two cycles of APB transfer and three of the toggle synchroniser.
+    localparam int Lead = 5;
+    localparam int ResetCycles = 1;
     localparam int EnableCycle = 8;
     localparam int MaxEvents = 256;
+    localparam int MaxWrites = MaxEvents + 4;
 
     localparam int KindPreset = 1;
     localparam int KindStep = 2;
     localparam int KindReselect = 3;
+    localparam int KindStart = 4;
+    localparam int KindEnable = 5;
+    localparam int KindConfig = 6;
+    localparam int KindPresetEnable = 7;
 
-    // Two reversals, up then down then up, only come from the dither
-    logic [3:0] lock_reversals = 4'd2;
-    logic       rst_n = 1'b1;
-    logic       enable = 1'b0;
-    logic       preset_load = 1'b0;
-    logic [2:0] preset_band = '0;
-    logic [3:0] preset_coarse = '0;
-    logic [4:0] preset_fine = '0;
-    logic [4:0] preset_ratio = '0;
-    logic       force_step = 1'b0;
-    logic [4:0] force_step_amount = '0;
-    logic       force_step_down = 1'b0;
-    logic       force_reselect = 1'b0;
+    localparam logic [4:0] CtrlAddress = 5'h00;
+    localparam logic [4:0] PresetAddress = 5'h04;
+    localparam logic [4:0] ConfigAddress = 5'h08;
 
-    logic [2:0] code_band;
-    logic [3:0] code_coarse;
-    logic [4:0] code_fine;
-    logic [4:0] code_ratio;
-    logic       ratio_valid;
-    logic       pinned;
-    logic       reselect_refused;
-    logic [2:0] state;
+    logic        rst_n = 1'b1;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [4:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
+    logic        mon_en;
+    logic [4:0]  mon_ladder;
+    logic [2:0]  code_band;
+    logic [3:0]  code_coarse;
+    logic [4:0]  code_fine;
+    logic [4:0]  code_ratio;
+    logic        code_update;
+    logic        lol;
 
-    burtap_ctrl dut (
-        .clk               (clk_logic),
-        .rst_n             (rst_n),
-        .enable            (enable),
-        .early             (early),
-        .line_long         (line_long),
-        .preset_load       (preset_load),
-        .preset_band       (preset_band),
-        .preset_coarse     (preset_coarse),
-        .preset_fine       (preset_fine),
-        .preset_ratio      (preset_ratio),
-        .force_step        (force_step),
-        .force_step_amount (force_step_amount),
-        .force_step_down   (force_step_down),
-        .force_reselect    (force_reselect),
-        .track_threshold   (4'd6),
-        .lock_reversals    (lock_reversals),
-        .fine_next         (fine_next),
-        .select_next       (select_next),
-        .apply_req         (apply_req),
-        .band              (band),
-        .code_band         (code_band),
-        .code_coarse       (code_coarse),
-        .code_fine         (code_fine),
-        .code_ratio        (code_ratio),
-        .ratio_valid       (ratio_valid),
-        .lock              (lock),
-        .pinned            (pinned),
-        .reselect_refused  (reselect_refused),
-        .state             (state)
+    burtap_logic dut (
+        .pclk        (clk_logic),
+        .presetn     (rst_n),
+        .psel        (psel),
+        .penable     (penable),
+        .pwrite      (pwrite),
+        .paddr       (paddr),
+        .pwdata      (pwdata),
+        .prdata      (prdata),
+        .pready      (pready),
+        .pslverr     (pslverr),
+        .clk_logic   (clk_logic),
+        .rst_n       (rst_n),
+        .early       (early),
+        .line_long   (line_long),
+        .mon_high    (1'b0),
+        .fine_next   (fine_next),
+        .select_next (select_next),
+        .apply_req   (apply_req),
+        .band        (band),
+        .mon_en      (mon_en),
+        .mon_ladder  (mon_ladder),
+        .code_band   (code_band),
+        .code_coarse (code_coarse),
+        .code_fine   (code_fine),
+        .code_ratio  (code_ratio),
+        .code_update (code_update),
+        .lock        (lock),
+        .lol         (lol)
     );
 
     // Schedule
@@ -93,8 +98,11 @@ module burtap_cosim (
     int    event_value [MaxEvents][4];
     int    log_file;
     string schedule_name;
-    int    reversals;
     string log_name;
+    // CONFIG is written only when a plusarg moves it from its reset value
+    int    reversals = 2;
+    int    lol_run = 16;
+    bit    cold_start = 0;
 
     task automatic read_schedule(input string name);
         int    file;
@@ -108,13 +116,15 @@ module burtap_cosim (
         file = $fopen(name, "r");
         if (file == 0)
             $fatal(1, "cannot open schedule %s", name);
-        while (!$feof(file) && event_count < MaxEvents) begin
+        while (!$feof(file)) begin
             line = "";
             if ($fgets(line, file) == 0)
                 break;
             fields = $sscanf(line, "%d %s", cycle, kind);
             if (fields < 2)
                 continue;
+            if (event_count == MaxEvents)
+                $fatal(1, "more than %0d schedule events", MaxEvents);
             event_cycle[event_count] = cycle;
             if (kind == "preset") begin
                 fields = $sscanf(line, "%d %s %d %d %d %d", cycle, kind,
@@ -133,12 +143,48 @@ module burtap_cosim (
                 event_value[event_count][1] = direction == "down";
             end else if (kind == "reselect") begin
                 event_kind[event_count] = KindReselect;
+            end else if (kind == "start") begin
+                event_kind[event_count] = KindStart;
+                cold_start = 1;
             end else begin
                 $fatal(1, "unknown schedule event: %s", line);
             end
+            if (event_count > 0 && cycle < event_cycle[event_count - 1])
+                $fatal(1, "schedule out of order: %s", line);
             event_count++;
         end
         $fclose(file);
+    endtask
+
+    // Register writes in the order they go out
+    int write_count = 0;
+    int write_due [MaxWrites];
+    int write_kind [MaxWrites];
+    int write_event [MaxWrites];
+
+    task automatic queue(input int due, input int kind, input int source);
+        int slot;
+        slot = write_count;
+        while (slot > 0 && write_due[slot - 1] > due) begin
+            write_due[slot] = write_due[slot - 1];
+            write_kind[slot] = write_kind[slot - 1];
+            write_event[slot] = write_event[slot - 1];
+            slot--;
+        end
+        write_due[slot] = due;
+        write_kind[slot] = kind;
+        write_event[slot] = source;
+        write_count++;
+    endtask
+
+    task automatic plan_writes();
+        if (reversals != 2 || lol_run != 16)
+            queue(-Lead - 1, KindConfig, -1);
+        queue(-Lead - 1, KindPresetEnable, -1);
+        if (!cold_start)
+            queue(EnableCycle - Lead, KindEnable, -1);
+        for (int i = 0; i < event_count; i++)
+            queue(event_cycle[i] - Lead, event_kind[i], i);
     endtask
 
     // The reset is asserted by an edge at 1 ps, so that the asynchronous
@@ -150,11 +196,14 @@ module burtap_cosim (
         if (log_file == 0)
             $fatal(1, "cannot open log %s", log_name);
         $fdisplay(log_file, "# cycle time_ps early band coarse fine ratio_valid apply_req lock pinned reselect_refused");
-        if ($value$plusargs("lock_reversals+%d", reversals))
-            lock_reversals = 4'(reversals);
+        if ($value$plusargs("lock_reversals+%d", reversals) && (reversals < 1 || reversals > 15))
+            $fatal(1, "lock_reversals must lie within 1 to 15");
+        if ($value$plusargs("lol_run+%d", lol_run) && (lol_run < 0 || lol_run > 63))
+            $fatal(1, "lol_run must lie within 0 to 63");
         if ($value$plusargs("schedule=%s", schedule_name)
             || $value$plusargs("schedule+%s", schedule_name))
             read_schedule(schedule_name);
+        plan_writes();
         #1 rst_n = 1'b0;
     end
 
@@ -164,49 +213,97 @@ module burtap_cosim (
 
     always @(posedge clk_logic) begin
         $fdisplay(log_file, "%0d %0.1f %b %0d %0d %0d %b %b %b %b %b", cycle, $realtime, early,
-                  code_band, code_coarse, code_fine, ratio_valid, apply_req, lock, pinned,
-                  reselect_refused);
+                  dut.control.code_band, dut.control.code_coarse, dut.control.code_fine,
+                  dut.control.ratio_valid, apply_req, lock, dut.control.pinned,
+                  dut.control.reselect_refused);
         $fflush(log_file);
     end
 
     always @(posedge clk_logic) begin
-        cycle <= cycle + 1;
-        rst_n <= cycle + 1 >= ResetCycles;
-        enable <= cycle + 1 >= EnableCycle;
-        preset_load <= 1'b0;
-        force_step <= 1'b0;
-        force_reselect <= 1'b0;
-
         for (int i = 0; i < event_count; i++) begin
             if (event_cycle[i] == cycle + 1) begin
                 case (event_kind[i])
-                    KindPreset: begin
-                        preset_load <= 1'b1;
-                        preset_band <= 3'(event_value[i][0]);
-                        preset_coarse <= 4'(event_value[i][1]);
-                        preset_fine <= 5'(event_value[i][2]);
-                        preset_ratio <= 5'(event_value[i][3]);
+                    KindPreset:
                         $fdisplay(log_file, "event %0d preset %0d %0d %0d %0d", cycle + 1,
                                   event_value[i][0], event_value[i][1], event_value[i][2],
                                   event_value[i][3]);
-                    end
-                    KindStep: begin
-                        force_step <= 1'b1;
-                        force_step_amount <= 5'(event_value[i][0]);
-                        force_step_down <= event_value[i][1] != 0;
+                    KindStep:
                         if (event_value[i][1] != 0)
                             $fdisplay(log_file, "event %0d step %0d down", cycle + 1,
                                       event_value[i][0]);
                         else
                             $fdisplay(log_file, "event %0d step %0d up", cycle + 1,
                                       event_value[i][0]);
-                    end
-                    default: begin
-                        force_reselect <= 1'b1;
+                    KindReselect:
                         $fdisplay(log_file, "event %0d reselect", cycle + 1);
-                    end
+                    default:
+                        $fdisplay(log_file, "event %0d start", cycle + 1);
                 endcase
             end
+        end
+    end
+
+    // APB master: setup at one edge, access at the next, and the register
+    // takes the write at the third, where the next setup can start
+    int next_write = 0;
+    bit enabled = 0;
+
+    function automatic logic [31:0] ctrl_word(input bit enable, input bit start, input bit reselect,
+                                              input bit step, input int amount, input bit down);
+        return {18'd0, down, 5'(amount), 1'b0, step, 1'b0, 1'b1, reselect, 1'b0, start, enable};
+    endfunction
+
+    always @(posedge clk_logic) begin
+        int source;
+        cycle <= cycle + 1;
+        rst_n <= cycle + 1 >= ResetCycles;
+
+        if (psel && !penable) begin
+            penable <= 1'b1;
+        end else if (rst_n && next_write < write_count && write_due[next_write] <= cycle) begin
+            source = write_event[next_write];
+            psel <= 1'b1;
+            penable <= 1'b0;
+            pwrite <= 1'b1;
+            case (write_kind[next_write])
+                KindConfig: begin
+                    paddr <= ConfigAddress;
+                    pwdata <= {3'd0, 5'd12, 4'd0, 4'd6, 2'd0, 6'(lol_run), 4'd0, 4'(reversals)};
+                end
+                KindPresetEnable: begin
+                    paddr <= CtrlAddress;
+                    pwdata <= ctrl_word(0, 0, 0, 0, 0, 0);
+                end
+                KindEnable: begin
+                    enabled = 1;
+                    paddr <= CtrlAddress;
+                    pwdata <= ctrl_word(1, 0, 0, 0, 0, 0);
+                end
+                KindStart: begin
+                    enabled = 1;
+                    paddr <= CtrlAddress;
+                    pwdata <= ctrl_word(1, 1, 0, 0, 0, 0);
+                end
+                KindPreset: begin
+                    paddr <= PresetAddress;
+                    pwdata <= {11'd0, 5'(event_value[source][3]), 3'd0, 5'(event_value[source][2]),
+                               4'(event_value[source][1]), 1'b0, 3'(event_value[source][0])};
+                end
+                KindStep: begin
+                    paddr <= CtrlAddress;
+                    pwdata <= ctrl_word(enabled, 0, 0, 1, event_value[source][0],
+                                        event_value[source][1] != 0);
+                end
+                default: begin
+                    paddr <= CtrlAddress;
+                    pwdata <= ctrl_word(enabled, 0, 1, 0, 0, 0);
+                end
+            endcase
+            next_write++;
+        end else begin
+            psel <= 1'b0;
+            penable <= 1'b0;
+            pwrite <= 1'b0;
         end
     end
 

@@ -34,7 +34,7 @@ module loop_case #(
     logic       lock;
     logic       pinned;
     logic       reselect_refused;
-    logic [2:0] state;
+    logic [3:0] state;
 
     burtap_ctrl #(
         .RECOVERY_RUN (RUN)
@@ -42,8 +42,12 @@ module loop_case #(
         .clk               (clk),
         .rst_n             (rst_n),
         .enable            (enable),
+        .start             (1'b0),
+        .bist_start        (1'b0),
+        .mon_start         (1'b0),
         .early             (early),
         .line_long         (1'b0),
+        .mon_high          (1'b0),
         .preset_load       (preset_load),
         .preset_band       (3'd3),
         .preset_coarse     (preset_coarse),
@@ -55,19 +59,34 @@ module loop_case #(
         .force_reselect    (1'b0),
         .track_threshold   (4'd6),
         .lock_reversals    (4'd4),
+        .lol_run           (6'd0),
+        .ratio_default     (5'd12),
         .fine_next         (fine_next),
         .select_next       (select_next),
         .apply_req         (apply_req),
         .band              (band),
+        .mon_en            (),
+        .mon_ladder        (),
         .code_band         (code_band),
         .code_coarse       (code_coarse),
         .code_fine         (code_fine),
         .code_ratio        (code_ratio),
         .ratio_valid       (ratio_valid),
         .lock              (lock),
+        .lol               (),
+        .cal_fail          (),
         .pinned            (pinned),
         .reselect_refused  (reselect_refused),
-        .state             (state)
+        .reselections      (),
+        .state             (state),
+        .bist_done         (),
+        .bist_pass         (),
+        .bist_up           (),
+        .bist_down         (),
+        .mon_code          (),
+        .mon_valid         (),
+        .lock_cycles       (),
+        .lock_cycles_valid ()
     );
 
     plant #(
