@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl loop swap line test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl logic loop swap line test pytest signoff pending clean
 
 all: venv rtl
 
@@ -26,11 +26,20 @@ gmid: venv
 cells: venv gmid
 	$(PYTHON) -m burtap.blocks -j 8
 
-rtl: build/rtl/burtap_cosim.vvp
+# d_cosim image of the logic and a gate netlist of its top, burtap_logic
+rtl: build/rtl/burtap_cosim.vvp build/rtl/burtap_logic.v
 
 build/rtl/burtap_cosim.vvp: $(wildcard rtl/*.sv) benches/cosim/burtap_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s burtap_cosim -o $@ $^
+
+build/rtl/burtap_logic.v: $(wildcard rtl/*.sv)
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -p "read_slang $^ --top burtap_logic; synth -top burtap_logic; write_verilog -noattr $@"
+
+# reset test and cocotb cases of the logic around the model's plant
+logic: venv rtl
+	$(PYTHON) -m benches.logic
 
 # closed loop on transistors, logic in d_cosim, lock transient plotted
 loop: venv rtl
