@@ -88,3 +88,12 @@ def test_dither_start_without_reversal_fails():
 def test_garbled_log_fails(name):
     with pytest.raises(MeasureError):
         logiclog.read(CASES / name)
+
+
+def test_start_event():
+    log = logiclog.read(CASES / "logic_start.txt")
+    assert log.events == [(2, "start", [])]
+    assert log.event_time("start") == 22500.0
+    assert log.column("coarse")[4] == 6
+    with pytest.raises(MeasureError):
+        log.event_time("preset")

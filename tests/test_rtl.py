@@ -71,7 +71,7 @@ SCHEDULE = """\
 
 OUTPUTS = "fn4 fn3 fn2 fn1 fn0 sn3 sn2 sn1 sn0 apply band2 band1 band0 lock".split()
 
-DECK = f"""\
+DECK = """\
 burtap_cosim in d_cosim
 .model logic d_cosim simulation="ivlng" sim_args=["burtap_cosim.vvp" "+schedule+schedule.txt" "+log+logic.log"] delay=10p
 .model to_digital adc_bridge (in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p)
@@ -80,16 +80,21 @@ vclk clk 0 pulse(0 1.2 1n 50p 50p 3.7n 7.5n)
 vearly early 0 0
 vlong line_long 0 0
 abridge [clk early line_long] [dclk dearly dlong] to_digital
-alogic [dclk dearly dlong] [{' '.join(OUTPUTS)}] logic
-aout [{' '.join(OUTPUTS)}] [{' '.join('a' + name for name in OUTPUTS)}] to_analog
+alogic [dclk dearly dlong] [{outputs}] logic
+aout [{outputs}] [{analog}] to_analog
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 800n
-wrdata outputs.txt {' '.join(f'v(a{name})' for name in OUTPUTS)}
+tran 10p {stop}
+wrdata outputs.txt {probes}
 .endc
 .end
 """
+
+
+def deck(stop):
+    return DECK.format(outputs=" ".join(OUTPUTS), analog=" ".join("a" + name for name in OUTPUTS),
+                       probes=" ".join(f"v(a{name})" for name in OUTPUTS), stop=stop)
 
 
 def bits(levels):
@@ -99,7 +104,7 @@ def bits(levels):
 def test_cosim_wrapper(tmp_path):
     compile_sources([WRAPPER] + RTL, "burtap_cosim", tmp_path / "burtap_cosim.vvp")
     (tmp_path / "schedule.txt").write_text(SCHEDULE)
-    kit.run(DECK, tmp_path, "cosim", minutes=10)
+    kit.run(deck("800n"), tmp_path, "cosim", minutes=10)
 
     log = (tmp_path / "logic.log").read_text().splitlines()
     events = [line for line in log if line.startswith("event")]
@@ -123,3 +128,27 @@ def test_cosim_wrapper(tmp_path):
     assert codes[9] == (0, 0, 0)
     assert codes[10] == (5, 6, 19)
     assert codes[11] == (5, 6, 19)
+
+
+def test_cosim_cold_start(tmp_path):
+    """A start event through the register block. With EARLY and LINE_LONG held low the band search
+    ends at band 7 and every probe reads late, so the relock at tap k-1 ends at code 0, at or below
+    f, and calibration fails. Tracking from (7, 6, 0) with the default ratio then steps down and
+    swaps, and after 16 steps one way the loss of lock relocks from the coarse search."""
+    compile_sources([WRAPPER] + RTL, "burtap_cosim", tmp_path / "burtap_cosim.vvp")
+    (tmp_path / "schedule.txt").write_text("# cycle event\n6 start\n")
+    kit.run(deck("1600n"), tmp_path, "cosim", minutes=10)
+
+    log = (tmp_path / "logic.log").read_text().splitlines()
+    assert [line for line in log if line.startswith("event")] == ["event 6 start"]
+    rows = [[int(float(field)) for field in line.split()] for line in log if line[:1].isdigit()]
+    codes = [tuple(row[3:6]) for row in rows]
+    bands = [band for band, _, _ in codes]
+    assert bands.index(1) < bands.index(2) < bands.index(7)
+    search = codes.index((7, 9, 0))
+    calibration = codes.index((7, 5, 16))
+    back = next(index for index, row in enumerate(rows) if codes[index] == (7, 6, 0) and row[6] == 1)
+    swapped = codes.index((7, 4, 12))
+    relock = codes.index((7, 9, 0), swapped)
+    assert search < calibration < back < swapped < relock
+    assert all(row[8] == 0 for row in rows)
