@@ -10,12 +10,16 @@ import cocotb
 from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from benches.logic import true_ratio
+from model.loop import initial_codes, lock_from_reset
 from benches.logic_env import BIST_START, FORCE_RESELECT, HOLD_CYCLES, MONITOR, Bench, load_tables, record
 
 LADDER_STEPS = 256
 # Controller clock of the snapshot case, unrelated to CLK_LOGIC and above the 30 MHz the hold allows
 READER_PS = 23_456
 RATIO_DEFAULT = 12
+INITIAL_ERROR_T = 0.4
+# Reference cycles between the RTL's LOCKTIME and the model's: four logic cycles
+MODEL_TOLERANCE_CYCLES = 16
 
 
 def finish(name, bench, checks):
@@ -312,3 +316,43 @@ async def snapshot_async_reader(dut):
         "held for the stated time": bool(gaps) and min(gaps) >= HOLD_CYCLES,
         "last capture held by the loop within two hold times": bool(captures) and captures[-1] in recent,
     })
+
+
+# Agreement with the model's behavioural controller
+
+async def model_case(dut, name, frequency_mhz):
+    """Lock from reset with a 0.4T phase error, in the RTL and in model.loop on the same tables."""
+    tables = load_tables()
+    model = lock_from_reset(load_tables(), frequency_mhz, error_t=INITIAL_ERROR_T)
+    bench = Bench(dut, tables, frequency_mhz)
+    bench.plant.preset(*initial_codes(bench.plant, INITIAL_ERROR_T))
+    await bench.begin()
+    cycles = await bench.cold_start()
+    await bench.settled_status()
+    lock_time, lock_time_valid = await bench.lock_time()
+    band, coarse, fine = await bench.codes()
+    ratio, _ = await bench.ratio()
+    difference = lock_time - model.locktime_register if lock_time_valid else None
+    bench.note(frequency_mhz=frequency_mhz, locktime_register=lock_time, model_locktime=model.locktime_register,
+               difference=difference, codes=(band, coarse, fine), model_codes=(model.band, model.coarse, model.fine),
+               ratio=ratio, model_ratio=model.ratio, tolerance=MODEL_TOLERANCE_CYCLES)
+    finish(name, bench, {
+        "locked": cycles is not None and lock_time_valid == 1,
+        "same band, tap and ratio": (band, coarse, ratio) == (model.band, model.coarse, model.ratio),
+        "lock cycles within the tolerance": difference is not None and abs(difference) <= MODEL_TOLERANCE_CYCLES,
+    })
+
+
+@cocotb.test()
+async def model_lock_480(dut):
+    await model_case(dut, "model_lock_480", 480.0)
+
+
+@cocotb.test()
+async def model_lock_533(dut):
+    await model_case(dut, "model_lock_533", 533.0)
+
+
+@cocotb.test()
+async def model_lock_600(dut):
+    await model_case(dut, "model_lock_600", 600.0)

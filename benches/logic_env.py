@@ -109,14 +109,15 @@ class Bench:
             state = int(dut.control.state.value)
             self.trace.append((self.cycle, codes, lock, lol, state))
 
-            # The logic reads at its next edge the decision registered after the third
-            # of these reference edges; the fourth coincides with that logic edge.
+            # CLK_LOGIC rises just after RX_CLK, so these outputs act from the RX_CLK edge
+            # of this logic edge on, and the next logic edge reads the decision that the
+            # detector registered on the falling edge after the last of the four.
             decisions = [plant.reference_cycle(band, apply_req, fine_next, select_next) for _ in range(4)]
             long = plant.line_long(band)
             high = bool(mon_en) and plant.monitor(ladder)
 
             await FallingEdge(dut.clk_logic)
-            dut.early.value = int(decisions[2])
+            dut.early.value = int(decisions[-1])
             dut.line_long.value = int(long)
             dut.mon_high.value = int(high)
 
