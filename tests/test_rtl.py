@@ -23,6 +23,7 @@ SUPPORT = {
     "tb_lock": HARNESS,
     "tb_apply": HARNESS,
     "tb_loop": ["plant.sv", "apply_monitor.sv", "loop_case.sv"],
+    "tb_start": ["plant.sv"],
 }
 SUMMARY = re.compile(r"^SUMMARY checks=(\d+) failures=(\d+)$", re.MULTILINE)
 

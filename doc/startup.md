@@ -16,14 +16,18 @@ the logic's in the logic bench.
 
 | Step | What the logic does | Logic cycles |
 | --- | --- | --- |
-| Start | Codes go to band 0, coarse `SEARCH_LOW`, fine 0 | 4 |
-| Band search | From band 0 upward, apply the band, wait four cycles, read LINE_LONG through a two-flop synchroniser; stop at the first band that reads long | 4 a band, up to 32 |
+| Start | Codes go to band 0, coarse `SEARCH_LOW`, fine 0, loaded on the cycle after the start command, then a wait | 1 + 4 |
+| Band search | From band 0 upward, apply the band, wait four cycles, read LINE_LONG through a two-flop synchroniser; stop at the first band that reads long, or at band 7 | 4 a band, up to 32 |
 | Coarse search | Fine code 0. Binary search over the coarse codes `SEARCH_LOW` to `SEARCH_HIGH` for the last code k whose path is early. Each probe applies the code, waits the round trip and takes two decisions, and reads early only when both are early | 6 a probe, 3 probes |
 | Fine acquisition | At code k, a binary search over the five fine bits, most significant first, keeps a bit when the probe reads early. The result f is the last early fine code | 6 a probe, 5 probes |
 | Calibration | Move to k-1 and acquire again, giving f'. The ratio is R = f' - f. A relock that ends at 31 pins, and one that ends at or below f can't come from a working line. In both cases `cal_fail` is set, R is taken from CONFIG.ratio_default and the codes go back to (k, f) for a settling wait of 8 cycles | 6 a probe, 5 probes |
 | Start-up re-selection | Load (k-1, f'), then two cycles later re-select up to tap k at f' - R with the measured R, counted as a re-selection, then a settling wait of 8 cycles | 10 |
 | Tracking | Decision filter with the tracking threshold (CONFIG.track_threshold, 6). After 24 decisions of one sign the threshold drops to one, with steps paced at the round trip, until the sign turns | |
 | Lock | The lock detector counts direction reversals of the fine steps. Lock is asserted at CONFIG.lock_reversals reversals, and LOCKTIME holds the reference cycles from start to lock | |
+
+From the start command to tracking this takes 1 + 4 + 4n + 13 x 6 + 10 logic
+cycles for n bands searched, so 109 cycles (436 reference cycles) when band 3
+is the first long one.
 
 The search window `SEARCH_LOW` to `SEARCH_HIGH` holds the coarse codes whose
 path at fine code 0 lies between T/2 + 0.05T and 3T/2 - 0.05T for every band
