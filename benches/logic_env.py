@@ -81,6 +81,8 @@ class Bench:
         await FallingEdge(dut.clk_logic)
         dut.rst_n.value = 1
         cocotb.start_soon(self._plant_loop())
+        # both domains leave reset on their second edge after the later release
+        await Timer(3 * PCLK_PS, unit="ps")
 
     async def _plant_loop(self):
         dut = self.dut

@@ -54,12 +54,24 @@ module burtap_logic #(
     localparam int CommandPreset = 5;
     localparam logic [3:0] BistState = 4'd9;
 
+    // Either reset clears both domains. A command toggle left set on PCLK while
+    // CLK_LOGIC alone was reset would otherwise be taken again after release.
+    logic any_rst_n;
     logic logic_rst_n;
+    logic register_rst_n;
 
-    burtap_reset_sync reset_synchroniser (
+    assign any_rst_n = rst_n && presetn;
+
+    burtap_reset_sync logic_reset (
         .clk        (clk_logic),
-        .rst_n      (rst_n),
+        .rst_n      (any_rst_n),
         .rst_n_sync (logic_rst_n)
+    );
+
+    burtap_reset_sync register_reset (
+        .clk        (pclk),
+        .rst_n      (any_rst_n),
+        .rst_n_sync (register_rst_n)
     );
 
     // Register block on PCLK
@@ -83,7 +95,7 @@ module burtap_logic #(
 
     burtap_regs registers (
         .pclk            (pclk),
-        .presetn         (presetn),
+        .presetn         (register_rst_n),
         .psel            (psel),
         .penable         (penable),
         .pwrite          (pwrite),

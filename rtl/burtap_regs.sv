@@ -186,7 +186,8 @@ module burtap_regs (
     assign status_word = {16'd0, status[13:6], 1'b0, busy, status[5:0]};
     assign codes_word = {19'd0, codes[11:3], 1'b0, codes[2:0]};
     assign ratio_word = {23'd0, codes[17], 3'd0, codes[16:12]};
-    assign monitor_word = {3'd0, status[29:25], 3'd0, status[24:20], 7'd0, status[19:14]};
+    assign monitor_word = {3'd0, status[29:25], 3'd0, status[24:20], 7'd0, status[19], 3'd0,
+                           status[18:14]};
     assign lock_time_word = {status[46], 15'd0, status[45:30]};
 
     always_comb begin

@@ -169,6 +169,7 @@ module tb_reset;
         @(negedge clk_logic);
         rst_n = 1'b1;
         counting = 1;
+        repeat (3) @(negedge pclk);
         apb_write(5'h08, 32'h0c06_1002);
         apb_write(5'h00, 32'h0000_0013);
         apb_write(5'h04, 32'h000a_1b96);

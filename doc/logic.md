@@ -26,7 +26,7 @@ has its own document, Start-up and tracking sequence.
 | Port | Direction | Meaning |
 | --- | --- | --- |
 | `pclk`, `presetn`, `psel`, `penable`, `pwrite`, `paddr[4:0]`, `pwdata`, `prdata`, `pready`, `pslverr` | APB | Register access. `pready` is always high and `pslverr` always low |
-| `clk_logic`, `rst_n` | in | CLK_LOGIC and an asynchronous reset, released on the second CLK_LOGIC edge |
+| `clk_logic`, `rst_n` | in | CLK_LOGIC and an asynchronous reset. Either reset (`rst_n` or `presetn`) clears both clock domains, and each domain leaves reset on its second clock edge after both are released |
 | `early`, `line_long`, `mon_high` | in | Detector decision, band check (synchronised inside) and monitor comparator (synchronised inside) |
 | `fine_next[4:0]`, `select_next[3:0]`, `apply_req` | out | Next codes for retime, the select in Gray code |
 | `band[2:0]` | out | Band of the line |
