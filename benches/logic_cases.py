@@ -32,9 +32,11 @@ def finish(name, bench, checks):
     assert not failed, f"{name}: {', '.join(failed)}"
 
 
-async def locked_bench(dut, frequency_mhz, tables=None):
+async def locked_bench(dut, frequency_mhz, tables=None, lol_run=16):
     bench = Bench(dut, tables or load_tables(), frequency_mhz)
     await bench.begin()
+    if lol_run != 16:
+        await bench.configure(lol_run=lol_run)
     cycles = await bench.cold_start()
     bench.note(frequency_mhz=frequency_mhz, lock_reference_cycles=None if cycles is None else 4 * cycles)
     return bench, cycles
@@ -224,7 +226,8 @@ async def lol_frequency_step(dut):
 @cocotb.test()
 async def reselect_without_ratio(dut):
     name = "reselect_without_ratio"
-    bench, cycles = await locked_bench(dut, 533.0)
+    # Without a ratio a step past either end pins, so loss of lock is turned off here
+    bench, cycles = await locked_bench(dut, 533.0, lol_run=0)
     band, coarse, fine = await bench.codes()
     ratio, _ = await bench.ratio()
     await bench.preset(band, coarse, fine, 0)

@@ -196,6 +196,9 @@ class Bench:
         word = await self.read(LOCKTIME)
         return word & 0xFFFF, (word >> 31) & 1
 
+    async def configure(self, lock_reversals=2, lol_run=16, track_threshold=6, ratio_default=12):
+        await self.write(CONFIG, lock_reversals | (lol_run << 8) | (track_threshold << 16) | (ratio_default << 24))
+
     async def preset(self, band, coarse, fine, ratio):
         await self.write(PRESET, band | (coarse << 4) | (fine << 8) | (ratio << 16))
 

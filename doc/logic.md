@@ -120,7 +120,7 @@ reads the decision of the last of them.
 | bist_offset_plus15_533, minus15_533, plus15_600, minus15_600 | Detector offset of +15 or -15 ps: BIST done and passed, each reading within two codes of the plant's averaged error, lock again afterwards |
 | bist_faulty_coarse_step | Tap k+1 only 10% of a coarse step after tap k: BIST done and failed |
 | lol_frequency_step | Locked at 533 MHz, the reference steps to 600 MHz: lol set, lock again on another tap without cal_fail |
-| reselect_without_ratio | force_reselect after a preset with ratio 0 is refused with the tap unchanged, and accepted once a preset brings the ratio back |
+| reselect_without_ratio | With loss of lock turned off (CONFIG.lol_run 0), force_reselect after a preset with ratio 0 is refused with the tap unchanged, and accepted once a preset brings the ratio back |
 | snapshot_async_reader | A reader on a 42.6 MHz clock takes the exported codes through swaps and two forced re-selections: every capture is a set the loop held, the exported codes change only with code_update and hold 16 cycles |
 | model_lock_480, _533, _600 | Lock from a 0.4T phase error in the RTL and in `model.loop.lock_from_reset`: same band, tap and ratio, and LOCKTIME within 16 reference cycles of the model's |
 
