@@ -319,8 +319,9 @@ class Sequencer:
         config = self.config
         waiting = self._waiting()
         load_request, reselect_request = self.load_request, self.reselect_request
-        first_decision = not waiting and self.timer == config.probe_wait - 1
-        second_decision = not waiting and self.timer == config.probe_wait
+        timer = self.timer
+        first_decision = not waiting and timer == config.probe_wait - 1
+        second_decision = not waiting and timer == config.probe_wait
         probe_early = self.first_early and early
         band_read = self._band_read()
         band_done = line_long or codes.band == BAND_TOP
@@ -377,7 +378,7 @@ class Sequencer:
             self.state = TRACK
             self.have_last, self.run = False, 0
         elif state == START:
-            if not waiting and self.timer == config.start_wait - 1:
+            if not waiting and timer == config.start_wait - 1:
                 self.state = BAND
                 self.timer = 0
         elif state == BAND:
@@ -432,7 +433,7 @@ class Sequencer:
             elif reselect_request and act.seq_taken:
                 self.state = SETTLE
         elif state == SETTLE:
-            if not waiting and self.timer == config.settle_wait - 1:
+            if not waiting and timer == config.settle_wait - 1:
                 self.state = TRACK
                 self.relock, self.have_last, self.run = False, False, 0
         elif state == TRACK:

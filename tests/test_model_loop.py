@@ -44,7 +44,9 @@ def test_start_up_follows_the_sequence():
     tables = straight_tables(step=10.0, latency=5)
     run = loop.lock_from_reset(tables, 533.0)
     spans = dict(state_spans(run.trace.state)[:4])
-    assert spans["start"] == 5
+    # the start command's cycle, the cycle its load is taken, then the wait of four
+    assert spans["start"] == 6
+    assert dict(state_spans(run.trace.state))["settle"] == 8
     assert spans["band"] == 4 * (run.band + 1)
     assert run.calibration == "relock"
     assert run.reselections == 1
