@@ -94,9 +94,9 @@ async def calibration_pins(dut):
     step = tables.band_taps_ps[band][coarse] - tables.band_taps_ps[band][coarse - 1]
     scale = 0.8 * step / tables.fine_ps[-1]
     tables.fine_ps = [value * scale for value in tables.fine_ps]
-    # the lock point halfway between fine codes 12 and 13 at tap 10
+    # the lock point halfway between fine codes 12 and 13 at tap 10, where the error equals the detector's offset
     target = bench.plant.path_ps(band, coarse, 0) + (tables.fine_ps[12] + tables.fine_ps[13]) / 2
-    bench.plant.shift_ps(bench.plant.period_ps - target)
+    bench.plant.shift_ps(bench.plant.period_ps + tables.detector_offset_ps - target)
     await bench.begin()
     cycles = await bench.cold_start()
     status = await bench.settled_status()
