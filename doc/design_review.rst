@@ -4,7 +4,10 @@ Design review
 Faults found in the plan before design work, by working concrete cases
 through it by hand at the worst corner, with real loads and the logic's
 sequences. A second reading of the plan against the specification added six
-more cases (S1 to S6). Each row gives the failing case, its severity, the fix
+more cases (S1 to S6). After the first loop landed, its netlists, benches and
+the swap waveform at ss were read again (L1 to L5), and the revised plan was
+read against the measured figures, with cases worked by hand through start-up
+and calibration (V1 to V4). Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. "Not built yet"
 means the part that carries the fix does not exist yet, and its item stands in
 ``signoff/pending``.
@@ -26,7 +29,7 @@ means the part that carries the fix does not exist yet, and its item stands in
      - LINE_LONG needs TAP16 sampled low and TAP10 sampled high, which holds
        only for D between 1.067T and 1.6T. Bands are spaced geometrically.
      - Row ``band_check_alias`` from the line bench at three corners; row
-       ``band_cover``. Model lock time: not built yet.
+       ``band_cover``; model bench ``lock_cycles`` at ff and 480 MHz.
    * - R2
      - The flip-flop samples 0.06 to 0.13 ns ahead of its clock, so LINE_LONG
        goes true at 1.00T to 1.03T, below 1.05T.
@@ -43,24 +46,25 @@ means the part that carries the fix does not exist yet, and its item stands in
        register loads on the next CLK360 rising edge and SEL on the CLK_S
        edge after that.
      - swap bench with one swap up from code 31 and one down from code 0,
-       each held pinned by the loop. Met at tt and ff. Still open at ss,
-       where the edge after the swap down comes 82 ps late, most likely
-       because the select path is too slow for a swap to an earlier tap.
+       each held pinned by the loop, at every corner. The late edge of a swap
+       down at ss is finding L1.
    * - R4
      - BIST forced two coarse steps, beyond the monitor's full scale, so a
        comparator stuck high passed too.
      - Medium
      - BIST forces one coarse step and compares the difference of two
        readings.
-     - Not built yet (monitor sweep and BIST logic).
+     - Superseded by V3: logic bench ``bist_faulty_coarse_step`` must fail
+       BIST.
    * - R5
      - The static phase error budget left out half a fine step, so it summed
        to 23 ps against 20 ps.
      - High
      - Half a step is budgeted. Steps stay under 18 ps and the detector
        offset under 5 ps.
-     - loop bench ``spe_ps`` and ``dither_pp_ps``. Model under mismatch: not
-       built yet.
+     - loop bench ``spe_ps`` and ``dither_pp_ps``; model bench
+       ``spe_signed_ps`` under 20 mismatch samples (row
+       ``static_phase_error_mismatch``).
    * - R6
      - A tracking threshold of 4 with a round trip of five decisions cycles
        the code over three steps.
@@ -73,13 +77,17 @@ means the part that carries the fix does not exist yet, and its item stands in
      - High
      - PRESET carries a ratio and sets ratio_valid. force_reselect is refused
        while ratio_valid is low. The swap bench measures R first.
-     - swap bench; logic bench ``tb_codes`` (refusals).
+     - swap bench; logic bench ``tb_codes`` (refusals) and case
+       ``reselect_without_ratio``.
    * - R8
      - After a failed calibration start-up never ends.
      - High
      - Calibration swaps count as the start-up's re-selection, a neighbouring
-       band is tried, R is refined after later swaps.
-     - Not built yet (start-up sequencer and calibration).
+       band is tried, R is refined after later swaps. Replaced by V1: a
+       relock that pins sets ``cal_fail``, takes the default ratio and goes
+       on to lock.
+     - Logic bench case ``calibration_pins`` (ends in lock with ``cal_fail``
+       set); ``tb_start``.
    * - R9
      - The ripple budget covered only part of the path and missed 45 ps.
      - Medium
@@ -91,8 +99,7 @@ means the part that carries the fix does not exist yet, and its item stands in
      - Medium
      - About 300 cycles for the loop deck and 200 for the swap deck, each
        within 15 minutes a corner.
-     - Run minutes printed by the loop and swap benches. Still open: the
-       loop deck takes 45 to 53 minutes a corner and the swap deck 25 to 31.
+     - Superseded by L3.
    * - R11
      - 1.067 x 1.22 puts a band at 1.301T, so the coarse step at 480 MHz is
        169.4 ps and the fine ratio 1.098.
@@ -123,8 +130,7 @@ means the part that carries the fix does not exist yet, and its item stands in
      - Medium
      - BIST compares the difference of two readings with the 17 to 21 ladder
        codes that one coarse step gives, widened by 30 ps.
-     - Not built yet (monitor sweep and BIST logic). Logic bench cases with a
-       weak part, a strong part and a faulty coarse step come with it.
+     - Superseded by V3, whose cases cover it.
    * - S3
      - With recovery mode after eight decisions of one sign and a round trip
        of four logic cycles, every normal dither cycle enters recovery mode,
@@ -143,7 +149,9 @@ means the part that carries the fix does not exist yet, and its item stands in
      - Each neighbour is tried at its end code first, one extra band and the
        return are budgeted, calibration is capped, and lock time is swept over
        frequency in the model.
-     - Not built yet (start-up sequencer and model).
+     - Replaced by V1: with R at most 15 calibration is one relock at tap
+       k-1, and the neighbouring band leaves the common path. Model bench
+       ``lock_cycles`` and ``cal_fail_count`` from 480 to 600 MHz.
    * - S5
      - The monitor's XOR reads the mean of the rising and falling edge
        errors, so a rise-to-fall delay difference along the path reads as
@@ -152,10 +160,8 @@ means the part that carries the fix does not exist yet, and its item stands in
      - The rise-to-fall delay difference of the whole path is budgeted, and
        the monitor bench drives CLK360 with the worst duty error measured on
        the line, multiplexer and fine cell at that corner.
-     - Row ``rise_fall`` (line bench ``rise_fall_ps``, max 10 ps), still open. At tt
-       the fine cell tunes only the rising edge, so the falling edge of
-       CLK360 stays put and the difference reaches 244 ps at code 31. Monitor
-       bench: not built yet.
+     - Row ``rise_fall`` (line bench ``rise_fall_ps``, max 10 ps), with the
+       fix of L2. Monitor bench: not built yet.
    * - S6
      - The exported codes change on a CLK_LOGIC edge with no valid signal, so
        a controller sampling them on its own clock can read tap k+1 with the
@@ -164,4 +170,82 @@ means the part that carries the fix does not exist yet, and its item stands in
      - Band, coarse, fine and ratio are exported as one held snapshot with an
        update toggle and a stated hold time, and CODES and RATIO load in PCLK
        through the same handshake.
-     - Not built yet (register block and exports).
+     - Logic bench case ``snapshot_async_reader``, a reader on a clock
+       asynchronous to CLK_LOGIC through swaps.
+   * - L1
+     - At ss and 533 MHz a swap down from tap 8 at code 0 to tap 7 at code 13
+       puts one CLK360 edge 80 ps late, so the swap reads 82.4 ps peak to
+       peak against 80 ps.
+     - High
+     - The select is decoded ahead of retime's latches, which now hold a
+       one-hot leaf and group select, so no decode follows the register and
+       t_s stays inside its window.
+     - swap bench ``pp_ps`` at every corner (row ``reselect_pp``); block decks
+       ``retime_*`` for t_s at 480 and 600 MHz at ss and ff, and the loop deck
+       at ss and 600 MHz, both in ``make sweep``.
+   * - L2
+     - The fine cell tunes only the rising edge, so CLK360's high time shrinks
+       by up to 353 ps at ss, and the monitor's XOR reads half of it as phase.
+     - High
+     - Both edges of CLK360 are tuned alike.
+     - Row ``rise_fall`` (line bench ``rise_fall_ps``) at every corner; the
+       fine block deck's rise and fall step table at the crossings in
+       ``make sweep``. Monitor bench: not built yet.
+   * - L3
+     - The loop deck ran lock, tracking and the phase step in 440 cycles,
+       45 to 53 minutes a corner, and CI took 61 minutes on eight cores.
+     - Medium
+     - The transistor decks are split into ``loop``, ``step`` and ``swap``,
+       each started next to its event, with KLU.
+     - Each bench prints ``minutes``; CI's wall time and CPU-minutes stand in
+       the README.
+   * - L4
+     - The fixed path reaches 0.38T at ss and 600 MHz, so on the longest band
+       P(14) reads 1.51T, past the 1.5T where the detector's reading turns.
+     - Medium
+     - The searched coarse codes come from the measured tables, with every P
+       between T/2 + 0.05T and 3T/2 - 0.05T.
+     - model bench ``search_margin_pct`` at every corner, from 480 to
+       600 MHz.
+   * - L5
+     - Failure notes quoted block figures from testbenches that were not kept.
+     - Low
+     - Block testbenches are plain ngspice decks in ``benches/blocks``, run
+       by ``make cells``.
+     - ``make cells`` from a clean clone.
+   * - V1
+     - With a fine range of 1.45 to 2.07 coarse steps R reaches 20 to 24, and
+       tap k-1 can't relock for up to 72% of start-ups.
+     - High
+     - The fine range is at least 2.1 times the largest coarse step at every
+       corner, so R is at most 15 and calibration is one relock.
+     - Row ``fine_over_coarse_calibration`` (line bench ``fine_ratio``, min
+       2.1); model bench ``cal_fail_count`` at every corner from 480 to
+       600 MHz.
+   * - V2
+     - After a calibration on a neighbouring band the start-up re-selection
+       is refused, because f lies in neither overlap.
+     - High
+     - Calibration relocks at tap k-1 at f + R, and the start-up
+       re-selection goes back to tap k at f with the measured R.
+     - Logic bench cases ``cold_start_480``, ``cold_start_533`` and
+       ``cold_start_600``, each ending in lock with one re-selection and no
+       refusal; ``tb_start``.
+   * - V3
+     - BIST counts the static phase error twice, so a good part with an
+       error opposing the forced step fails.
+     - Medium
+     - The fine code and the filter are held, the monitor is read with the
+       tap moved up one and down one, and half the sum is checked against 17
+       to 21 codes widened by 30 ps.
+     - Logic bench cases ``bist_offset_plus15_533``,
+       ``bist_offset_minus15_533``, ``bist_offset_plus15_600`` and
+       ``bist_offset_minus15_600`` (pass) and ``bist_faulty_coarse_step``
+       (fail).
+   * - V4
+     - The lock detector's budget was a quarter of one dither period.
+     - Medium
+     - The lock-time table budgets two reversals at the measured dither
+       period.
+     - model bench ``lock_cycles`` at every corner, worst of 480, 533 and
+       600 MHz.
