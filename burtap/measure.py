@@ -228,6 +228,7 @@ class StaticPhase(NamedTuple):
     mean: float
     cycles: int
     dither_pp: float
+    codes: tuple
 
 
 def static_phase_error(clk360, rx_clk, code_times, codes, period, start, minimum_cycles=64):
@@ -236,7 +237,8 @@ def static_phase_error(clk360, rx_clk, code_times, codes, period, start, minimum
     code_times and codes give the fine code (for example the per-cycle log).
     The window runs from the first upward code change at or after start to the
     last one inside the run, and takes the CLK360 edges from its start up to
-    but not including its end.
+    but not including its end. The codes logged inside the window are returned
+    too, so that a dither over more than two neighbours shows.
     """
     edges = _increasing("CLK360 edges", clk360, 2)
     code_times = _increasing("code times", code_times, 2)
@@ -257,7 +259,9 @@ def static_phase_error(clk360, rx_clk, code_times, codes, period, start, minimum
     if cycles < minimum_cycles:
         raise MeasureError(f"whole dither periods after {start} span {cycles} cycles, fewer than {minimum_cycles}")
     errors = phase_errors(edges[inside], rx_clk, period)
-    return StaticPhase(float(np.mean(errors)), cycles, float(np.ptp(errors)))
+    logged = codes[(code_times >= ups[0]) & (code_times < ups[-1])]
+    return StaticPhase(float(np.mean(errors)), cycles, float(np.ptp(errors)),
+                       tuple(int(code) for code in np.unique(logged)))
 
 
 def peak_to_peak(edge_times, errors, start, stop):
@@ -383,6 +387,50 @@ def recovery_cycles(edge_times, errors, step_time, locked, fine_step, hold=8):
     if settled < hold:
         raise MeasureError(f"the phase error holds within one fine step for only the last {settled} edges")
     return int(outside[-1]) + 2
+
+
+def locked_phase(edge_times, errors, start, stop, decisions, step_up, step_down):
+    """Phase at which a loop preset to one code will dither, from the edges at that code.
+
+    The edges from start to stop all run at the preset code. The detector's
+    decisions taken there say on which side the lock lies (1 for CLK360 early,
+    so the loop steps up), and the loop will dither between the preset code and
+    that neighbour. The result is the phase midway between the two, with the
+    neighbour step_up (or step_down) from the preset code.
+    """
+    edge_times = _increasing("edge times", edge_times, 1)
+    errors = _vector("errors", errors, 1)
+    if errors.size != edge_times.size:
+        raise MeasureError(f"{edge_times.size} edge times but {errors.size} errors")
+    start, stop = _window(start, stop)
+    step_up, step_down = _positive("step up", step_up), _positive("step down", step_down)
+    decisions = _vector("decisions", decisions, 1)
+    if np.any((decisions != 0) & (decisions != 1)):
+        raise MeasureError("decisions must be 0 or 1")
+
+    inside = errors[(edge_times >= start) & (edge_times < stop)]
+    if inside.size < 4:
+        raise MeasureError(f"{inside.size} edges between {start} and {stop}, fewer than 4")
+    if np.ptp(inside) > min(step_up, step_down):
+        raise MeasureError(f"the phase moves {np.ptp(inside):.1f} ps between {start} and {stop}, "
+                           f"more than a fine step, so the preset had not settled")
+
+    # a tie leaves the side of the lock, and with it the dither, undecided
+    early = int(np.count_nonzero(decisions))
+    late = decisions.size - early
+    if early == late:
+        raise MeasureError(f"{early} early and {late} late decisions, so the side of the lock is unknown")
+    mean = float(np.mean(inside))
+    return mean + step_up / 2 if early > late else mean - step_down / 2
+
+
+def agreement_pct(model, reference):
+    """|model - reference| / reference, in percent."""
+    model = _scalar("model", model)
+    reference = _positive("reference", reference)
+    if model < 0:
+        raise MeasureError(f"model must not be negative, got {model}")
+    return 100 * abs(model - reference) / reference
 
 
 # Delay line

@@ -196,6 +196,14 @@ def test_static_phase_error_whole_periods(up_error, down_error, mean):
     assert result.mean == pytest.approx(mean, abs=1e-9)
     assert result.cycles == 176
     assert result.dither_pp == pytest.approx(16.0, abs=1e-9)
+    assert result.codes == (10, 11)
+
+
+def test_static_phase_error_codes_show_a_wide_dither():
+    edges, reference, log_times, codes = dither_run(12.0, -4.0)
+    codes[60] = 12
+    result = measure.static_phase_error(edges, reference, log_times, codes, T, start=reference[20] - 10.0)
+    assert result.codes == (10, 11, 12)
 
 
 def test_static_phase_error_short_run():
@@ -387,6 +395,57 @@ def test_recovery_cycles(after_step, expected):
 def test_recovery_bad_input_raises(errors, step_time, fine_step):
     with pytest.raises(MeasureError):
         measure.recovery_cycles(STEP_EDGES, errors, step_time, 5.0, fine_step)
+
+
+# Locked phase of a preset loop
+
+PRESET_EDGES = 500.0 + T * np.arange(20)
+PRESET_ERRORS = np.where(np.arange(20) < 5, 90.0, -6.0)
+PRESET_WINDOW = (PRESET_EDGES[6] - 10.0, PRESET_EDGES[14] + 10.0)
+
+
+@pytest.mark.parametrize("decisions, step_up, step_down, expected", [
+    ([1, 1, 1], 8.0, 12.0, -2.0),
+    ([0, 0, 0], 8.0, 12.0, -12.0),
+    ([1, 0, 1], 12.0, 8.0, 0.0),
+    ([0, 1, 0], 12.0, 8.0, -10.0),
+])
+def test_locked_phase(decisions, step_up, step_down, expected):
+    phase = measure.locked_phase(PRESET_EDGES, PRESET_ERRORS, *PRESET_WINDOW, decisions, step_up, step_down)
+    assert phase == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, window, decisions, step_up", [
+    (PRESET_ERRORS, PRESET_WINDOW, [1, 0], 8.0),
+    (PRESET_ERRORS, PRESET_WINDOW, [], 8.0),
+    (PRESET_ERRORS, PRESET_WINDOW, [1, 2, 1], 8.0),
+    (PRESET_ERRORS, (PRESET_EDGES[2], PRESET_EDGES[9]), [1], 8.0),
+    (PRESET_ERRORS, (PRESET_EDGES[7] - 10.0, PRESET_EDGES[9] + 10.0), [1], 8.0),
+    (PRESET_ERRORS, PRESET_WINDOW[::-1], [1], 8.0),
+    (PRESET_ERRORS, PRESET_WINDOW, [1], 0.0),
+    (np.where(np.arange(20) == 10, np.nan, PRESET_ERRORS), PRESET_WINDOW, [1], 8.0),
+    (PRESET_ERRORS[:-1], PRESET_WINDOW, [1], 8.0),
+])
+def test_locked_phase_bad_input_raises(errors, window, decisions, step_up):
+    with pytest.raises(MeasureError):
+        measure.locked_phase(PRESET_EDGES, errors, *window, decisions, step_up, 8.0)
+
+
+@pytest.mark.parametrize("model, reference, expected", [
+    (150.0, 125.0, 20.0),
+    (100.0, 125.0, 20.0),
+    (125.0, 100.0, 25.0),
+    (0.0, 80.0, 100.0),
+])
+def test_agreement_pct(model, reference, expected):
+    assert measure.agreement_pct(model, reference) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("model, reference", [(100.0, 0.0), (100.0, -50.0), (-10.0, 100.0), (np.nan, 100.0),
+                                              ("many", 100.0)])
+def test_agreement_bad_input_raises(model, reference):
+    with pytest.raises(MeasureError):
+        measure.agreement_pct(model, reference)
 
 
 # Delay line
