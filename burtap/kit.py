@@ -122,3 +122,23 @@ def measures(text):
     for match in re.finditer(r"(?m)^(\w+)\s+=\s+([-+]?[\d.]+(?:[eE][-+]?\d+)?)", text):
         values[match[1].lower()] = float(match[2])
     return values
+
+
+RUSAGE = {"analysis": "Total analysis time (seconds)", "transient": "Transient analysis time",
+          "points": "Transient timepoints", "iterations": "Transient iterations", "load": "Transient load time"}
+
+
+def run_statistics(text):
+    """Seconds, time points and iterations from the lines of ngspice's `rusage all` in a log."""
+    found = {}
+    for name, label in RUSAGE.items():
+        values = re.findall(rf"(?m)^{re.escape(label)} = (\S+)\s*$", text)
+        if len(values) != 1:
+            raise SimulationError(f"{len(values)} lines of {label!r} in the log, expected one")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise SimulationError(f"{label} is not a number: {values[0]!r}") from None
+    if found["points"] <= 0 or found["transient"] <= 0 or found["transient"] > found["analysis"]:
+        raise SimulationError("the statistics show no transient")
+    return found
