@@ -14,7 +14,8 @@ FROM_LOGIC = ["fn4", "fn3", "fn2", "fn1", "fn0", "sn3", "sn2", "sn1", "sn0", "ap
 # A 20 ps ceiling halves the time points of a 10 ps one; tap times moved by 0.8 ps a stage (1%).
 MAX_STEP_PS = 20
 # Looser tolerances take 44% fewer iterations; CLK360 moved by 4 ps of a 1.9 ns path (0.2%).
-OPTIONS = ".option method=trap reltol=4e-3 abstol=1e-9 vntol=1e-4"
+# KLU takes the operating point in two thirds of SPARSE's time; the transient runs alike.
+OPTIONS = ".option method=trap reltol=4e-3 abstol=1e-9 vntol=1e-4\n.option klu"
 
 
 def compile_logic(folder):
@@ -48,7 +49,8 @@ def deck(setting, cycles, frequency_mhz=core.FREQUENCY_MHZ, title="burtap closed
     for name in FROM_LOGIC:
         target = name if name != "lock" else "lock_out"
         lines.append(f"xcell_{name} {target} {name}_logic vdd 0 sg13g2_buf_1")
-    lines += [f".tran 2p {cycles * period:.0f}p 0 {MAX_STEP_PS}p",
+    # only the written vectors are kept, which holds a long run to a few megabytes
+    lines += [".save v(rx_clk) v(clk360)", f".tran 2p {cycles * period:.0f}p 0 {MAX_STEP_PS}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata loop.txt v(rx_clk) v(clk360)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", period
