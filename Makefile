@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl loop swap line test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl loop step swap line test pytest signoff pending clean
 
 all: venv rtl
 
@@ -35,6 +35,10 @@ build/rtl/burtap_cosim.vvp: $(wildcard rtl/*.sv) benches/cosim/burtap_cosim.sv
 # closed loop on transistors, logic in d_cosim, lock transient plotted
 loop: venv rtl
 	$(PYTHON) -m benches.loop $(CORNER) --plot doc/plots/lock_transient_$(CORNER).png
+
+# eight-step phase step on transistors against the model
+step: venv rtl
+	$(PYTHON) -m benches.step $(CORNER)
 
 swap: venv rtl
 	$(PYTHON) -m benches.swap $(CORNER)

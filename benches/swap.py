@@ -17,9 +17,12 @@ from burtap import bench, measure
 from benches import characterize, cosimulation
 
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-# logic cycles: preset, re-selection, end of the window
-SEGMENTS = (("lock", 4, 20, 30), ("top", 32, 36, 42), ("bottom", 44, 48, 54))
-LOGIC_CYCLES = 56
+WARMUP_CYCLES = 4
+# Logic cycles: preset, re-selection, end of the window. A preset reaches CLK360 three cycles after it is
+# scheduled, so each window opens a cycle before its re-selection and the next preset comes a cycle before
+# the window closes. The swap in lock comes as tracking starts.
+SEGMENTS = (("lock", 4, 9, 14), ("top", 13, 17, 22), ("bottom", 21, 25, 30))
+LOGIC_CYCLES = 31
 
 
 def presets(tables):
@@ -66,7 +69,7 @@ def main(argv):
     started = time.monotonic()
 
     tables = characterize.characterize(setting, codes=FINE_CODES, max_step_ps=cosimulation.MAX_STEP_PS,
-                                          options=cosimulation.OPTIONS)
+                                          options=cosimulation.OPTIONS, warmup_cycles=WARMUP_CYCLES)
     points = presets(tables)
     schedule = ""
     for name, preset_cycle, reselect_cycle, _ in SEGMENTS:

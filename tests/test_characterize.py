@@ -52,3 +52,31 @@ def test_swap_presets_pin_both_ends():
     assert points["top"] == (8, 31, 17)
     assert points["bottom"] == (11, 0, 17)
     assert points["lock"] == (9, 22, 17)
+
+
+def test_loop_presets_below_the_lock_nearest_the_middle():
+    from benches import loop
+
+    # taps 150 ps apart and 9 ps fine steps: tap 9 locks at code 22.2 and tap 10 at 5.6
+    delays = 9.0 * np.arange(32)
+    taps = 150.0 * np.arange(16)
+    tables = PathTables(500.0 + taps[9] + 200.0, np.full(8, taps[15]), np.tile(taps, (8, 1)), np.zeros(8), 0, 0,
+                        np.arange(32), 500.0 + delays, 500.0 + delays)
+    coarse, fine = loop.choose_lock(tables)
+    assert coarse == 9
+    assert fine == pytest.approx(200.0 / 9.0)
+
+
+@pytest.mark.parametrize("shift, expected", [(0.0, (10, 5)), (40.0, (9, 17)), (-50.0, (10, 11))])
+def test_step_presets_with_room_for_the_step(shift, expected):
+    from benches import step
+
+    # taps 150 ps apart and 9 ps fine steps. Unshifted, tap 9 locks at 22.2 and tap 10 at 5.6, which lies
+    # nearer the middle of a step; 40 ps earlier they lock at 17.8 and 1.1. 50 ps later tap 9 locks at 27.8,
+    # which leaves no room for the step, so tap 10 at 11.1 is taken.
+    delays = 9.0 * np.arange(32)
+    taps = 150.0 * np.arange(16)
+    tables = PathTables(500.0 + taps[9] + 200.0 - shift, np.full(8, taps[15]), np.tile(taps, (8, 1)),
+                        np.zeros(8), 0, 0, np.arange(32), 500.0 + delays, 500.0 + delays)
+    coarse, _, preset = step.choose_lock(tables)
+    assert (coarse, preset) == expected
