@@ -17,7 +17,7 @@ from benches import characterize, core, cosimulation
 # the first whole dither period starts where the approach ends.
 PRESET_BELOW = 1
 PRESET_CYCLE = 4             # logic cycles
-LOGIC_CYCLES = 46
+LOGIC_CYCLES = 41
 MIDDLE = 16
 FINE_CODES = [0, 8, 16, 24, 31]
 WARMUP_CYCLES = 4
@@ -95,6 +95,14 @@ def main(argv):
     start = logiclog.dither_start(times, position, landed)
     spe = measure.static_phase_error(run.out, run.rx, times, position, run.period, start)
     locked = held_lock(run.log, start)
+
+    # phase error at the preset codes, from a logic cycle after they show to the first step of the approach
+    logic_period = 4 * run.period
+    moved = times[(times > landed) & (np.concatenate([[0], np.diff(position)]) != 0)]
+    held = (run.out >= landed + logic_period) & (run.out < moved[0])
+    if not np.any(held):
+        raise measure.MeasureError("no edge at the preset codes before the approach")
+    preset_error = float(np.mean(run.errors[held])) - spe.mean
     if arguments.plot:
         title = f"closed loop on transistors, {setting.corner.name}, {arguments.frequency:g} MHz (schematic)"
         plot(arguments.plot, run, ratio, landed, min(spe.codes), title)
@@ -103,7 +111,8 @@ def main(argv):
           f"{arguments.frequency:g} MHz, spe window {spe.cycles} cycles over codes "
           f"{' '.join(str(code - coarse * ratio) for code in spe.codes)}")
     bench.report({"locked": locked, "spe_ps": abs(spe.mean), "spe_signed_ps": spe.mean,
-                  "dither_pp_ps": spe.dither_pp, "dither_codes": len(spe.codes), "minutes": minutes})
+                  "dither_pp_ps": spe.dither_pp, "dither_codes": len(spe.codes), "preset_error_ps": preset_error,
+                  "minutes": minutes})
 
 
 if __name__ == "__main__":

@@ -18,11 +18,13 @@ from benches import characterize, cosimulation
 
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 WARMUP_CYCLES = 4
-# Logic cycles: preset, re-selection, end of the window. A preset reaches CLK360 three cycles after it is
-# scheduled, so each window opens a cycle before its re-selection and the next preset comes a cycle before
-# the window closes. The swap in lock comes as tracking starts.
-SEGMENTS = (("lock", 4, 9, 14), ("top", 13, 17, 22), ("bottom", 21, 25, 30))
-LOGIC_CYCLES = 31
+# Logic cycles of each preset and re-selection. Codes reach CLK360 three to four reference cycles after the
+# log first shows them, so each window opens a logic cycle after the preset shows and closes AFTER_CYCLES
+# after the re-selection shows. A preset shows three cycles after it is scheduled, so the next one comes
+# four cycles after a re-selection. The swap in lock comes as tracking starts.
+SEGMENTS = (("lock", 4, 9), ("top", 13, 17), ("bottom", 21, 25))
+AFTER_CYCLES = 3
+LOGIC_CYCLES = 32
 
 
 def presets(tables):
@@ -52,13 +54,39 @@ def presets(tables):
             "bottom": (bottom[0] + 1, 0, ratios[bottom[0]])}
 
 
-def landed(log, coarse, fine, after, before):
-    """First logic cycle from after that shows the preset codes; its start follows the preset's own jump."""
-    for cycle in range(after, before + 1):
-        if log.column("coarse")[cycle] == coarse and (fine is None or log.column("fine")[cycle] == fine):
-            return cycle
-    raise measure.MeasureError(f"the preset ({coarse}, {fine}) was not in place by the re-selection at "
-                               f"logic cycle {before}")
+def windows(log, points):
+    """(first, last) log lines of each segment's window, from the line after its preset shows to AFTER_CYCLES
+    after its re-selection shows."""
+    coarse_log, fine_log = log.column("coarse"), log.column("fine")
+    events = [int(np.searchsorted(log.column("cycle"), cycle)) for cycle, kind, _ in log.events
+              if kind in ("preset", "reselect")]
+    if len(events) != 2 * len(SEGMENTS):
+        raise measure.MeasureError(f"the log holds {len(events)} presets and re-selections, expected "
+                                   f"{2 * len(SEGMENTS)}")
+    presets_at, reselects_at = events[0::2] + [coarse_log.size], events[1::2]
+
+    landings = []
+    for index, (name, _, _) in enumerate(SEGMENTS):
+        coarse, fine, _ = points[name]
+        shown = [line for line in range(presets_at[index], presets_at[index + 1])
+                 if coarse_log[line] == coarse and fine_log[line] == fine]
+        if not shown:
+            raise measure.MeasureError(f"the {name} preset ({coarse}, {fine}) never shows in the log")
+        landings.append(shown[0])
+    landings.append(coarse_log.size)
+
+    found = []
+    for index, (name, _, _) in enumerate(SEGMENTS):
+        coarse = points[name][0]
+        moved = [line for line in range(landings[index], landings[index + 1]) if coarse_log[line] != coarse]
+        if not moved or moved[0] < reselects_at[index]:
+            raise measure.MeasureError(f"the {name} tap did not move at its re-selection")
+        last = moved[0] + AFTER_CYCLES
+        if last >= landings[index + 1]:
+            raise measure.MeasureError(f"the {name} window ends at logic cycle {last}, past the next preset "
+                                       f"or the log")
+        found.append((landings[index] + 1, last))
+    return found
 
 
 def main(argv):
@@ -72,7 +100,7 @@ def main(argv):
                                           options=cosimulation.OPTIONS, warmup_cycles=WARMUP_CYCLES)
     points = presets(tables)
     schedule = ""
-    for name, preset_cycle, reselect_cycle, _ in SEGMENTS:
+    for name, preset_cycle, reselect_cycle in SEGMENTS:
         coarse, fine, ratio = points[name]
         schedule += f"{preset_cycle} preset {tables.band} {coarse} {fine} {ratio}\n"
         schedule += f"{reselect_cycle} reselect\n"
@@ -81,22 +109,14 @@ def main(argv):
 
     logic_times = run.log.column("time_ps")
     worst_pp, runts, missing, extra = 0.0, 0, 0, 0
-    for name, preset_cycle, reselect_cycle, end_cycle in SEGMENTS:
-        # the loop may dither the fine code of the lock segment, never its tap
-        coarse, fine, _ = points[name]
-        first = landed(run.log, coarse, None if name == "lock" else fine, preset_cycle, reselect_cycle)
-        start = logic_times[max(first, reselect_cycle - 1)]
-        stop = logic_times[end_cycle]
+    for (name, _, _), (first, last) in zip(SEGMENTS, windows(run.log, points)):
+        start, stop = logic_times[first], logic_times[last]
         pp = measure.peak_to_peak(run.out, run.errors, start, stop)
         clock = measure.runts(run.time, run.columns["clk360"], setting.vdd, run.period, start, stop)
         edges = measure.missing_edges(run.out, run.rx, run.period, start, stop)
-        refused = run.log.column("reselect_refused")[end_cycle]
-        coarse_after = run.log.column("coarse")[end_cycle]
-        print(f"# {name}: preset coarse, fine and ratio {points[name]}, "
-              f"coarse after {coarse_after}, refused {refused}, pp {pp:.1f} ps, runts {clock.total}, "
+        print(f"# {name}: preset coarse, fine and ratio {points[name]}, logic cycles {first} to {last}, "
+              f"coarse after {run.log.column('coarse')[last]}, pp {pp:.1f} ps, runts {clock.total}, "
               f"missing {edges.missing}, extra {edges.extra}")
-        if refused or coarse_after == points[name][0]:
-            raise measure.MeasureError(f"the {name} re-selection did not take place")
         worst_pp = max(worst_pp, pp)
         runts += clock.total
         missing += edges.missing

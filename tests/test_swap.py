@@ -1,0 +1,59 @@
+"""Windows of the swap bench, on logic logs written here."""
+
+import numpy as np
+import pytest
+
+from burtap.logiclog import COLUMNS, LogicLog
+from burtap.measure import MeasureError
+from benches import swap
+
+POINTS = {"lock": (8, 22, 17), "top": (7, 31, 17), "bottom": (11, 0, 17)}
+
+
+def swap_log(lines=31, landing=3, swapping=2, skip=None, late=None):
+    """A log of the bench's schedule: each preset shows `landing` lines after its event (the top one `late`
+    lines where given) and each re-selection `swapping` lines after its own, moving to the neighbour at the
+    same phase."""
+    coarse = np.zeros(lines, dtype=int)
+    fine = np.zeros(lines, dtype=int)
+    events = []
+    for name, preset_cycle, reselect_cycle in swap.SEGMENTS:
+        tap, code, ratio = POINTS[name]
+        events += [(preset_cycle, "preset", []), (reselect_cycle, "reselect", [])]
+        landed = preset_cycle + (late if name == "top" and late else landing)
+        coarse[landed:], fine[landed:] = tap, code
+        if name != skip:
+            after = tap + 1 if code >= ratio else tap - 1
+            coarse[reselect_cycle + swapping:] = after
+            fine[reselect_cycle + swapping:] = code - ratio if after > tap else code + ratio
+    cycles = {name: np.zeros(lines, dtype=int) for name in COLUMNS}
+    cycles["cycle"] = np.arange(lines)
+    cycles["time_ps"] = 7504.0 * (np.arange(lines) + 1)
+    cycles["coarse"], cycles["fine"] = coarse, fine
+    return LogicLog(cycles, events)
+
+
+def test_windows_follow_the_log():
+    assert swap.windows(swap_log(), POINTS) == [(8, 14), (17, 22), (25, 30)]
+
+
+def test_windows_follow_a_slower_log():
+    assert swap.windows(swap_log(lines=33, landing=4, swapping=4), POINTS) == [(9, 16), (18, 24), (26, 32)]
+
+
+@pytest.mark.parametrize("log", [
+    swap_log(skip="top"),
+    swap_log(lines=30),
+    swap_log(late=1),
+    swap_log(landing=2, swapping=-1),
+    swap_log(swapping=5, lines=36),
+])
+def test_windows_bad_log_raises(log):
+    with pytest.raises(MeasureError):
+        swap.windows(log, POINTS)
+
+
+def test_windows_need_every_event():
+    log = swap_log()
+    with pytest.raises(MeasureError):
+        swap.windows(LogicLog(log.cycles, log.events[:-1]), POINTS)
