@@ -143,12 +143,12 @@ def _run(setting, name, frequency_mhz, band_schedule, select_schedule, fine_sche
 
 
 def characterize(setting, frequency_mhz=core.FREQUENCY_MHZ, codes=None, select=None, max_step_ps=10,
-                 options=".option method=trap", warmup_cycles=WARMUP_CYCLES):
+                 options=".option method=trap"):
     """Band sweep at fine code 0, then a fine sweep at the band the search would pick."""
     codes = np.arange(CODES) if codes is None else np.asarray(codes)
     period = core.period_ps(frequency_mhz)
     hold = CYCLES_PER_SETTING * period
-    start = warmup_cycles * period
+    start = WARMUP_CYCLES * period
 
     # band sweep
     select = 9 if select is None else select
