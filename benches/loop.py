@@ -11,7 +11,7 @@ import time
 import numpy as np
 
 from burtap import bench, logiclog, measure
-from benches import characterize, core, cosimulation
+from benches import core, cosimulation, pathtables
 
 # The preset sits this many codes below the code under the lock, so the loop walks up into its dither and
 # the first whole dither period starts where the approach ends.
@@ -20,7 +20,6 @@ PRESET_CYCLE = 4             # logic cycles
 LOGIC_CYCLES = 41
 MIDDLE = 16
 FINE_CODES = [0, 8, 16, 24, 31]
-WARMUP_CYCLES = 4
 
 
 def choose_lock(tables):
@@ -80,9 +79,8 @@ def main(argv):
     setting = bench.Setting(folder, cosimulation.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
 
-    tables = characterize.characterize(setting, arguments.frequency, codes=FINE_CODES,
-                                          max_step_ps=cosimulation.MAX_STEP_PS, options=cosimulation.OPTIONS,
-                                          warmup_cycles=WARMUP_CYCLES)
+    tables = pathtables.measure_tables(setting, arguments.frequency, FINE_CODES, cosimulation.MAX_STEP_PS,
+                                       cosimulation.OPTIONS)
     coarse, lock_fine = choose_lock(tables)
     ratio = tables.calibrated_ratio(coarse, lock_fine)
     preset = math.floor(lock_fine) - PRESET_BELOW

@@ -11,7 +11,7 @@ import time
 import numpy as np
 
 from burtap import bench, measure
-from benches import characterize, core, cosimulation
+from benches import core, cosimulation, pathtables
 
 STEP_CODES = 8
 DIRECTION = "up"
@@ -20,7 +20,6 @@ PRESET_CYCLE = 4
 STEP_CYCLE = 9
 LOGIC_CYCLES = 51
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-WARMUP_CYCLES = 4
 
 
 def choose_lock(tables):
@@ -74,9 +73,8 @@ def main(argv):
     setting = bench.Setting(folder, cosimulation.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
 
-    tables = characterize.characterize(setting, arguments.frequency, codes=FINE_CODES,
-                                          max_step_ps=cosimulation.MAX_STEP_PS, options=cosimulation.OPTIONS,
-                                          warmup_cycles=WARMUP_CYCLES)
+    tables = pathtables.measure_tables(setting, arguments.frequency, FINE_CODES, cosimulation.MAX_STEP_PS,
+                                       cosimulation.OPTIONS)
     coarse, lock_fine, preset = choose_lock(tables)
     ratio = tables.calibrated_ratio(coarse, lock_fine)
     schedule = (f"{PRESET_CYCLE} preset {tables.band} {coarse} {preset} {ratio}\n"

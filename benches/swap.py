@@ -14,10 +14,9 @@ import time
 import numpy as np
 
 from burtap import bench, measure
-from benches import characterize, cosimulation
+from benches import core, cosimulation, pathtables
 
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
-WARMUP_CYCLES = 4
 # Logic cycles of each preset and re-selection. Codes reach CLK360 three to four reference cycles after the
 # log first shows them, so each window opens a logic cycle after the preset shows and closes AFTER_CYCLES
 # after the re-selection shows. A preset shows three cycles after it is scheduled, so the next one comes
@@ -96,8 +95,8 @@ def main(argv):
     setting = bench.Setting("swap", cosimulation.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
 
-    tables = characterize.characterize(setting, codes=FINE_CODES, max_step_ps=cosimulation.MAX_STEP_PS,
-                                          options=cosimulation.OPTIONS, warmup_cycles=WARMUP_CYCLES)
+    tables = pathtables.measure_tables(setting, core.FREQUENCY_MHZ, FINE_CODES, cosimulation.MAX_STEP_PS,
+                                       cosimulation.OPTIONS)
     points = presets(tables)
     schedule = ""
     for name, preset_cycle, reselect_cycle in SEGMENTS:
