@@ -36,9 +36,11 @@ def choose_lock(tables):
     return coarse, fine, math.floor(fine)
 
 
-def model_recovery(tables, frequency_mhz, coarse, fine, ratio):
-    from model import loop
-    return loop.recovery_cycles(tables, frequency_mhz, tables.band, coarse, fine, ratio, step=STEP_CODES,
+def model_recovery(setting, frequency_mhz, band, coarse, fine, ratio):
+    """The model's recovery from the same preset, on tables it measures at this corner."""
+    from model import characterize, loop
+    tables, _ = characterize.characterize(setting, frequency_mhz, threshold=False)
+    return loop.recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=STEP_CODES,
                                 direction=DIRECTION)
 
 
@@ -82,16 +84,16 @@ def main(argv):
     run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="step", frequency_mhz=arguments.frequency)
 
     recovery, locked = recovery_from(run, tables, coarse, preset, ratio)
-    minutes = (time.monotonic() - started) / 60
 
     print(f"# band {tables.band} coarse {coarse} lock fine {lock_fine:.2f} preset {preset} ratio {ratio} "
           f"locked phase {locked:.1f} ps, fine step {tables.mean_fine_step():.2f} ps, {arguments.frequency:g} MHz")
-    bench.report({"recovery_cycles": recovery, "minutes": minutes})
+    bench.report({"recovery_cycles": recovery, "deck_minutes": (time.monotonic() - started) / 60})
 
     # a missing model fails the bench here, after the transistor figures
-    predicted = model_recovery(tables, arguments.frequency, coarse, preset, ratio)
+    predicted = model_recovery(setting, arguments.frequency, tables.band, coarse, preset, ratio)
     bench.report({"model_recovery_cycles": predicted,
-                  "recovery_error_pct": measure.agreement_pct(predicted, recovery)})
+                  "recovery_error_pct": measure.agreement_pct(predicted, recovery),
+                  "minutes": (time.monotonic() - started) / 60})
 
 
 if __name__ == "__main__":
