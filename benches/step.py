@@ -15,7 +15,8 @@ from benches import core, cosimulation, pathtables
 
 STEP_CODES = 8
 DIRECTION = "up"
-# logic cycles; tracking starts at cycle 9, so the step lands on a cleared filter
+# Logic cycles. Tracking starts at cycle 9, so the step lands on a cleared filter. Eight codes take 36 to
+# 38 cycles to come back, and the recovery must then hold for eight reference cycles.
 PRESET_CYCLE = 4
 STEP_CYCLE = 9
 LOGIC_CYCLES = 51
