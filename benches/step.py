@@ -20,7 +20,7 @@ DIRECTION = "up"
 PRESET_CYCLE = 4
 STEP_CYCLE = 9
 LOGIC_CYCLES = 51
-FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
+FINE_CODES = [0, 8, 16, 24, 31]
 
 
 def choose_lock(tables):
