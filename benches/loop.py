@@ -17,9 +17,10 @@ from benches import core, cosimulation, pathtables
 # the first whole dither period starts where the approach ends.
 PRESET_BELOW = 1
 PRESET_CYCLE = 4             # logic cycles
-# A dither period takes sixteen logic cycles (64 reference cycles, just what the window needs). An approach
-# of two steps ends near cycle 22, its whole period near 38, and lock shows a cycle later.
-LOGIC_CYCLES = 41
+# The preset shows in the log at cycle 10 and tracking starts a cycle later. A dither period takes sixteen
+# logic cycles (64 reference cycles, just what the window needs). An approach of two steps ends near
+# cycle 24, its whole period near 40, and lock shows a cycle later.
+LOGIC_CYCLES = 43
 MIDDLE = 16
 FINE_CODES = [0, 8, 16, 24, 31]
 

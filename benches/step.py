@@ -15,11 +15,13 @@ from benches import core, cosimulation, pathtables
 
 STEP_CODES = 8
 DIRECTION = "up"
-# Logic cycles. Tracking starts at cycle 9, so the step lands on a cleared filter. Eight codes take 36 to
-# 38 cycles to come back, and the recovery must then hold for eight reference cycles.
+# Logic cycles. The preset shows in the log at cycle 10 and tracking starts a cycle later, since the
+# wrapper's register writes queue behind each other, and the step shows at 14 after three decisions at the
+# preset code. Eight codes take 36 to 38 cycles to come back, and the recovery must then hold for eight
+# reference cycles.
 PRESET_CYCLE = 4
 STEP_CYCLE = 9
-LOGIC_CYCLES = 51
+LOGIC_CYCLES = 55
 FINE_CODES = [0, 8, 16, 24, 31]
 
 
@@ -40,7 +42,7 @@ def choose_lock(tables):
 def model_recovery(setting, frequency_mhz, band, coarse, fine, ratio):
     """The model's recovery from the same preset, on tables it measures at this corner."""
     from model import characterize, loop
-    tables, _ = characterize.characterize(setting, frequency_mhz, threshold=False)
+    tables, _ = characterize.characterize(setting, frequency_mhz)
     return loop.recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=STEP_CODES,
                                 direction=DIRECTION)
 

@@ -19,11 +19,12 @@ from benches import core, cosimulation, pathtables
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 # Logic cycles of each preset and re-selection. Codes reach CLK360 three to four reference cycles after the
 # log first shows them, so each window opens a logic cycle after the preset shows and closes AFTER_CYCLES
-# after the re-selection shows. A preset shows three cycles after it is scheduled, so the next one comes
-# four cycles after a re-selection. The swap in lock comes as tracking starts.
-SEGMENTS = (("lock", 4, 9), ("top", 13, 17), ("bottom", 21, 25))
+# after the re-selection shows. A command shows in the log about two cycles after the cycle it is
+# scheduled for, but the first ones queue behind the wrapper's own register writes: the preset at 4 shows
+# at 10 and the swap in lock, which comes as tracking starts, at 14.
+SEGMENTS = (("lock", 4, 9), ("top", 16, 19), ("bottom", 23, 26))
 AFTER_CYCLES = 3
-LOGIC_CYCLES = 32
+LOGIC_CYCLES = 34
 
 
 def presets(tables):

@@ -8,6 +8,12 @@ from burtap.measure import MeasureError
 from benches import swap
 
 POINTS = {"lock": (8, 22, 17), "top": (7, 31, 17), "bottom": (11, 0, 17)}
+SEGMENTS = (("lock", 4, 9), ("top", 13, 17), ("bottom", 21, 25))
+
+
+@pytest.fixture(autouse=True)
+def schedule(monkeypatch):
+    monkeypatch.setattr(swap, "SEGMENTS", SEGMENTS)
 
 
 def swap_log(lines=31, landing=3, swapping=2, skip=None, late=None):
@@ -17,7 +23,7 @@ def swap_log(lines=31, landing=3, swapping=2, skip=None, late=None):
     coarse = np.zeros(lines, dtype=int)
     fine = np.zeros(lines, dtype=int)
     events = []
-    for name, preset_cycle, reselect_cycle in swap.SEGMENTS:
+    for name, preset_cycle, reselect_cycle in SEGMENTS:
         tap, code, ratio = POINTS[name]
         events += [(preset_cycle, "preset", []), (reselect_cycle, "reselect", [])]
         landed = preset_cycle + (late if name == "top" and late else landing)
