@@ -49,17 +49,19 @@ def model_recovery(setting, frequency_mhz, band, coarse, fine, ratio):
 
 def recovery_from(run, tables, coarse, preset, ratio):
     """Reference cycles of the recovery and the locked phase it is measured against."""
-    # phase at the preset codes, from the logic cycle after they reach CLK360 to the one that loads the step
-    step_time = run.log.event_time("step")
+    # The step counts from the logic edge that loads it, since commands queue in the register block.
+    # The phase at the preset codes is taken from the cycle after they show to that edge.
     log_times, codes = run.log.position(ratio)
     preset_code = coarse * ratio + preset
     after_preset = log_times > run.log.event_time("preset")
     landed = np.flatnonzero(after_preset & (codes == preset_code))
-    stepped = np.flatnonzero(after_preset & (log_times >= step_time) & (codes == preset_code + STEP_CODES))
+    stepped = np.flatnonzero(after_preset & (log_times >= run.log.event_time("step"))
+                             & (codes == preset_code + STEP_CODES))
     if landed.size == 0 or stepped.size == 0 or stepped[0] - landed[0] < 3:
         raise measure.MeasureError(f"the preset ({coarse}, {preset}) and the step did not reach the codes "
                                    f"two logic cycles apart")
     first, last = landed[0] + 1, stepped[0] - 1
+    step_time = log_times[last]
     delays = np.interp(np.arange(32), tables.fine_codes, tables.fine_delays)
     step_up = delays[preset + 1] - delays[preset]
     step_down = delays[preset] - delays[preset - 1] if preset > 0 else step_up
