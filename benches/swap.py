@@ -4,7 +4,7 @@ Three forced re-selections with the ratio calibration finds at this corner: one
 in lock from a code inside the overlap, one up from code 31 and one down from
 code 0, each end code held pinned by the loop.
 
-    python3 -m benches.swap [CORNER]
+    python3 -m benches.swap [CORNER] [--frequency MHZ]
 """
 
 import argparse
@@ -92,11 +92,13 @@ def windows(log, points):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("corner", nargs="?")
+    parser.add_argument("--frequency", type=float, default=core.FREQUENCY_MHZ, help="reference, MHz")
     arguments = parser.parse_args(argv)
-    setting = bench.Setting("swap", cosimulation.CELLS, [arguments.corner] if arguments.corner else [])
+    folder = "swap" if arguments.frequency == core.FREQUENCY_MHZ else f"swap_{arguments.frequency:g}"
+    setting = bench.Setting(folder, cosimulation.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
 
-    tables = pathtables.measure_tables(setting, core.FREQUENCY_MHZ, FINE_CODES, cosimulation.MAX_STEP_PS,
+    tables = pathtables.measure_tables(setting, arguments.frequency, FINE_CODES, cosimulation.MAX_STEP_PS,
                                        cosimulation.OPTIONS)
     points = presets(tables)
     schedule = ""
@@ -104,7 +106,7 @@ def main(argv):
         coarse, fine, ratio = points[name]
         schedule += f"{preset_cycle} preset {tables.band} {coarse} {fine} {ratio}\n"
         schedule += f"{reselect_cycle} reselect\n"
-    run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="swap")
+    run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="swap", frequency_mhz=arguments.frequency)
     minutes = (time.monotonic() - started) / 60
 
     logic_times = run.log.column("time_ps")
