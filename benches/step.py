@@ -42,6 +42,8 @@ def choose_lock(tables):
 def model_recovery(setting, frequency_mhz, band, coarse, fine, ratio):
     """The model's recovery from the same preset, on tables it measures at this corner."""
     from model import characterize, loop
+
+    # the band check's threshold is measured too, since the model's plant reads LINE_LONG in every run
     tables, _ = characterize.characterize(setting, frequency_mhz)
     return loop.recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=STEP_CODES,
                                 direction=DIRECTION)
