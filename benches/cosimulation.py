@@ -14,7 +14,7 @@ FROM_LOGIC = ["fn4", "fn3", "fn2", "fn1", "fn0", "sn3", "sn2", "sn1", "sn0", "ap
 # A 20 ps ceiling halves the time points of a 10 ps one; tap times moved by 0.8 ps a stage (1%).
 MAX_STEP_PS = 20
 # Looser tolerances take 44% fewer iterations; CLK360 moved by 4 ps of a 1.9 ns path (0.2%).
-# KLU takes the operating point in two thirds of SPARSE's time; the transient runs alike.
+# KLU takes the operating point in 60% of SPARSE's time and the transient in 92% (benches.runtime).
 OPTIONS = ".option method=trap reltol=4e-3 abstol=1e-9 vntol=1e-4\n.option klu"
 
 
