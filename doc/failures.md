@@ -1,10 +1,11 @@
 # Design failures
 
 Each entry gives what failed, why, and the fix. Figures are from schematic runs
-at the corner named. Those of the loop, swap and line come from the benches in
-`benches/`. The block figures of the line, band check, multiplexer and DAC come
-from block testbenches run while each block was designed, which are not kept in
-the repository.
+at the corner named. Those of the loop, step, swap, line and model come from the
+benches in `benches/`, and block figures from the decks in `benches/blocks/`
+(`make cells`). The older entries on the line, the band check and the DAC quote
+block testbenches that were run while those blocks were designed and were not
+kept. Their figures have no deck in the repository.
 
 ## Delay line
 
@@ -42,14 +43,36 @@ and 120 ps at ff, with 0.3 ps between inputs. The plan's 120 ps at tt is not
 met; the tap buffer and one selecting stage are already about 2.5 FO4.
 
 **Late select on a swap down at ss.** In the swap bench at ss, the first
-CLK360 edge after a swap down from code 0 came 82 ps late, so the swap read
-82.4 ps peak to peak against 80 ps. A swap down moves to the earlier tap and
-raises the fine code. The late edge fits the new fine code on the old tap,
-so the select most likely switched after the earlier tap's edge had passed.
-The internal nodes were not probed. The select path runs from CLK_S through
-the latch, the select wires and the multiplexer's two-level decode. It holds at tt (13 ps) and ff (10 ps).
-This is open. The decode can be taken out of the timed path by registering a
-one-hot select in retime.
+CLK360 edge after a swap down from tap 9 at code 0 to tap 8 at code 13 came
+80 ps late, so the swap read 82.4 ps peak to peak against 80 ps. A run of the
+same deck with the select nodes written out showed why. The old tap fell at its
+leaf at 379.84 ns, CLK_S rose at 380.23 ns, the select latches' gate at
+380.35 ns and S3 fell at 380.47 ns. The two-level decode inside mux16 then
+raised the new leaf's enable only at 380.74 ns, a t_s of about 900 ps against a
+window that closes at T/2 - tau - 50 ps, 750 ps there. The decode alone took
+270 ps. The new tap's rising edge had reached its leaf 63 ps earlier, so MUXOUT
+rose about 160 ps late, while the fine code 13 was already in place. We now
+decode SN0 to SN3 ahead of retime's latches, which hold the sixteen leaf enables
+and four group enables and drive mux16 directly, so only the leaf PMOS's
+complement follows a latch. The leaf PMOS (0.6 um) and the output pull-down
+(2 um) were widened so that MUXOUT falls sooner, which costs 13.8 ps on the
+timed rising edge at tt and gains about 40 ps of t_s at ss. The swap bench
+then read 19.1, 20.8 and 13.8 ps at tt, ss and ff (swap bench as it stood
+before the decks were split), and the `retime_*` block decks put t_s at 577 ps
+(ss) and 295 ps (ff) with at least 58 ps to either end of the window at 480 and
+600 MHz.
+
+**Select latches that stall MUXOUT.** Without a reset, the one-hot latches can
+come up with no enable or with several. At ss the operating point left four
+enables high, MUXOUT stopped, CLK_S stopped with it, and retime could never
+load a new select, so the loop was dead. A first check for a group with no
+enabled leaf missed the states with several enables, and its loop through the
+latches broke the operating point. retime now has a timed stall check (DEAD),
+which holds the latches open on the decoded SN whenever CLK_S has had no edge
+for 14 to 43 ns. Its clock pulse is coupled through a capacitor, so that DEAD
+is defined at any operating point. The `retime_stall` deck shows the time-out
+at 23.4, 43.3 and 13.5 ns at tt, ss and ff, and a new select through a stopped
+clock in 188 to 369 ps.
 
 **DAC too slow at ss.** A 31-code change missed the 2 ps settling rule by
 0.7 ps at ss. The selector tree was widened toward VSEL, which added more
@@ -90,6 +113,21 @@ logic cycles later, so it kept stepping on stale decisions. Recovery-mode steps
 are now paced at that round trip, and the logic bench shows the step recovered
 in 36 to 40 logic cycles with no overshoot.
 
+**The first preset never landed.** When the d_cosim wrapper began to write
+the schedule into the register block, its queue sorted the PRESET write ahead
+of the CTRL write that sets preset_en, so the preset was dropped. Set-up writes
+now go first.
+
+**BIST readings read back as 2 codes.** The MONITOR read word was assembled
+29 bits wide, which shifted its fields. The widths are fixed.
+
+**The model locked two logic cycles early.** The behavioural controller
+compared its wait timer after counting it up in the same cycle, where the RTL
+compares the registered value, so the start and settling waits were one cycle
+short each and the model locked 8 reference cycles before LOCKTIME. The
+controller now compares the timer as registered, and the logic bench's
+comparison reads a difference of 0 at 480, 533 and 600 MHz.
+
 ## Benches
 
 **Swap window held the preset's jump.** The first swap bench at tt printed
@@ -105,6 +143,37 @@ after the preset was scheduled, and took the preset's own jump as the first
 move of the approach, so the static error window started in the approach
 (1.9 ps mean, 38 ps peak to peak, where the dither itself is 11 ps). The search
 now starts once the log shows the preset codes.
+
+**Stale decision in the logic bench.** The cocotb loop handed the logic the
+third of the four reference decisions of a logic cycle. The plant registers
+EARLY on each RX_CLK edge, so the logic sees the last one, and the bench now
+passes that.
+
+**Detector offset from stand-in drivers.** Driving the detector from kit
+inverters instead of the receiver and the fine cell gave an offset of -0.7 ps
+at tt instead of -5.6 ps. The model's detector runs use the real cells.
+
+**Fine steps read before they settled.** With one cycle per fine code the
+model's sweep read steps of 2 to 15 ps at tt, against 7.2 to 9.2 ps after two or
+three cycles, even with 0.6T to settle. The sweep holds each code long enough
+for its settling, and the loop's first CLK360 edge after a code change across
+several DAC bits is not settled either.
+
+**Pinned-calibration case placed its lock without the offset.** The logic
+bench's case for a relock that pins put the lock point at fine code 12.5 but
+left out the detector's offset, so the loop settled near code 10 and the case
+failed its own check. The plant locks where the error equals the offset, and
+the case now places the lock point there.
+
+**Swap window past the log.** A fixed window end at logic cycle 30 lay past a
+31-cycle log, and commands queued through the register block would have put a
+preset's jump inside a window. The windows now follow the log, from the line
+after each preset shows to three cycles after its re-selection.
+
+**Recovery counted from the schedule.** Under the register-block wrapper a
+step lands three cycles after its scheduled cycle, which added 17 reference
+cycles to the recovery (160 against 143 at tt). Recovery is now counted from
+the logic edge that loads the step.
 
 ## Tools
 
