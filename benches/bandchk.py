@@ -22,14 +22,18 @@ SOURCE_OHMS = 200
 EDGE_PS = 50.0
 
 
-def deck(setting, period, schedule, stop):
+def deck(setting, period, schedule, stop, source=None, options=".option method=trap"):
     """RX_CLK from a pulse source through a resistor and kit inverters, the line with every tap
-    loaded by its tap buffer, and the band code from kit buffers as the logic drives it."""
+    loaded by its tap buffer, and the band code from kit buffers as the logic drives it.
+
+    source, when given, replaces the pulse by another waveform of ref_source, such as a PWL.
+    """
     taps = " ".join(f"tap{k}" for k in range(1, 17))
     high = period / 2 - EDGE_PS
+    source = source or f"pulse(0 {{vdd}} 100p {EDGE_PS}p {EDGE_PS}p {high:.3f}p {period:.3f}p)"
     lines = [f"* band check at a period of {period:.1f} ps", setting.includes(["dline"]),
-             ".option method=trap", core.supply(),
-             f"vref ref_source 0 pulse(0 {{vdd}} 100p {EDGE_PS}p {EDGE_PS}p {high:.3f}p {period:.3f}p)",
+             options, core.supply(),
+             f"vref ref_source 0 {source}",
              f"rref ref_source ref {SOURCE_OHMS}",
              "xdriver1 ref_b ref vdd 0 sg13g2_inv_1",
              "xdriver2 rx_clk ref_b vdd 0 sg13g2_inv_2",
