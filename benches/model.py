@@ -1,6 +1,6 @@
 """Model bench: the model's tables measured at this corner, then the sampled loop from reset and in tracking.
 
-    python3 -m benches.model [CORNER] [--seed N] [--tables FILE]
+    python3 -m benches.model [CORNER] [--seed N [--all-codes]] [--tables FILE]
 """
 
 import argparse
@@ -98,8 +98,14 @@ def report_tables(tables, notes):
           f"offset {tables.detector_offset_ps:.2f} ps, metastable {tables.metastable_ps:.2f} ps, "
           f"latency {tables.latency_cycles} cycles, threshold {tables.bandchk_threshold_t:.4f}T")
     if notes:
-        print(f"# LINE_LONG by band at {tables.frequency_mhz:g} MHz: {notes['line_long_at_frequency']}; "
-              f"latency run at codes {notes['latency_codes']}, {notes['latency_error_ps']:.1f} ps from lock")
+        band, coarse, first, second = notes["latency_codes"]
+        print(f"# latency run on band {band}, coarse {coarse}, fine {first} to {second}, "
+              f"{notes['latency_error_ps']:.1f} ps from lock at fine {first}")
+
+
+def report_parts(clock):
+    parts = ", ".join(f"{part} {minutes:.2f}" for part, minutes in clock.minutes().items())
+    print(f"# simulator CPU minutes: {parts}")
 
 
 def placed_error(fine, offset, metastable, frequency_mhz, config):
@@ -113,10 +119,10 @@ def full_run(tables, notes, config, figures):
     """Start-ups, the search window and the calibration's path over the range, and tracking at each lock."""
     report_tables(tables, notes)
 
-    # tracking at the band the band check picked on transistors at the tables' frequency
+    # tracking at the first band the band check reads long at the tables' frequency
     plant = Plant(tables, tables.frequency_mhz)
-    band = notes["line_long_at_frequency"].index(1) if notes and 1 in notes["line_long_at_frequency"] \
-        else chosen_bands(plant)[0]
+    long = [band for band in range(8) if plant.line_long(band)]
+    band = long[0] if long else chosen_bands(plant)[0]
     coarse, fine, ratio, path = lock_point(plant, band, config)
     spe = loop.track(tables, tables.frequency_mhz, band, coarse, fine, ratio, config=config)
     print(f"# tracking at {tables.frequency_mhz:g} MHz from band {band}, coarse {coarse}, fine {fine}, "
@@ -150,6 +156,8 @@ def main(argv):
     parser.add_argument("corner", nargs="?")
     parser.add_argument("--seed", type=int, help="a mismatch sample by hand, with the kit's mismatch models")
     parser.add_argument("--tables", help="run the model on saved tables and simulate nothing")
+    parser.add_argument("--all-codes", action="store_true",
+                        help="a mismatch sample sweeps all 32 fine codes with the settling check, as the corners do")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     config = Config()
@@ -171,15 +179,22 @@ def main(argv):
         setting.header_file = setting.folder / "header.spice"
         setting.header_file.write_text(kit.header(setting.corner, arguments.seed))
 
+    clock = characterize.PartClock()
     if seed:
         # a mismatch sample measures only what moves the static phase error
-        fine, _, offset, metastable = characterize.characterize_detector(setting)
-        print(f"# sample {seed}: offset {offset:.2f} ps, metastable {metastable:.2f} ps, "
-              f"fine range {fine[-1]:.1f} ps, steps {np.min(np.diff(fine)):.1f} to {np.max(np.diff(fine)):.1f} ps")
+        codes = tuple(range(32)) if arguments.all_codes else characterize.SAMPLE_CODES
+        fine, _, offset, metastable = characterize.characterize_detector(setting, codes=codes,
+                                                                         check_settling=arguments.all_codes, clock=clock)
+        steps = np.diff(fine[list(codes[1:])])
+        print(f"# sample {seed}: offset {offset:.2f} ps, metastable {metastable:.2f} ps, fine codes {codes[1]} to "
+              f"{codes[-1]} span {fine[codes[-1]] - fine[codes[1]]:.1f} ps in steps of {np.min(steps):.1f} to "
+              f"{np.max(steps):.1f} ps")
+        report_parts(clock)
         figures["spe_signed_ps"] = placed_error(fine, offset, metastable, characterize.FREQUENCY_MHZ, config)
         figures["offset_ps"] = offset
     else:
-        tables, notes = characterize.characterize(setting)
+        tables, notes = characterize.characterize(setting, clock=clock)
+        report_parts(clock)
         tables.save(setting.folder / "model_tables.json")
         figures["spe_signed_ps"] = placed_error(tables.fine_ps, tables.detector_offset_ps, tables.metastable_ps,
                                                 tables.frequency_mhz, config)

@@ -1,5 +1,9 @@
 """Short block runs that give the model's tables at the bench's corner."""
 
+import resource
+from contextlib import contextmanager
+from dataclasses import dataclass
+
 import numpy as np
 
 from burtap import measure
@@ -9,33 +13,63 @@ from .tables import BANDS, CODES, TAPS, Tables
 
 CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "retime", "fine", "dac", "bbpd", "div4", "mon_xor"]
 FREQUENCY_MHZ = core.FREQUENCY_MHZ
-# a band's wavefront must reach TAP16 before the next band is set: band 6 takes 3.6T at ss
-BAND_HOLD_CYCLES = 4
+SOURCE_OHMS = 200
+SOURCE_EDGE_PS = 50.0
+
+# Line taps
+LINE_OPTIONS = ".option method=trap klu"
+LINE_START_PS = 100.0
 LINE_WARMUP_CYCLES = 3
-RX_WARMUP_CYCLES = 6
+# The band select wires settle within 1% in 1.1T to 1.6T at ss, so a band's taps are read on the
+# wavefront that leaves 1.1T after its code changes.
+BAND_SETTLE_T = 1.1
+# Cycles each band is held: the wavefront read must reach TAP16 before the next band is set, which
+# band 7 at ss does 4.1T after its code changes. A process without a row takes the slow one.
+BAND_HOLD_CYCLES = {"tt": (2, 3, 3, 3, 3, 3, 3, 4), "ss": (3, 3, 3, 3, 4, 4, 4, 5), "ff": (2, 2, 2, 2, 3, 3, 3, 3)}
+
+# Band check threshold, read on a run whose period shortens cycle by cycle
+THRESHOLD_LOW = 1.03
+THRESHOLD_HIGH = 1.11
+THRESHOLD_STEP = 0.01
+THRESHOLD_WARMUP_CYCLES = 3
+THRESHOLD_MISFITS = 1
+
+# Fine cell and detector
 # The fine cell's input rises this long after EXT_CLK, so that CLK360 meets RX_CLK near code 16
 START_PS = 1850.0
 MAX_STEP_PS = 10
 HOLD_CODE = 16
-THRESHOLD_STEPS = 3
-THRESHOLD_LOW = 1.03
-THRESHOLD_HIGH = 1.11
+FINE_WARMUP_CYCLES = 2
 # The code changes this share of a period after the fine cell's input rises, once its edge is out
 CODE_CHANGE_T = 0.55
+# VFINE takes more than a period to settle after a code change, so a code is read on its second
+# cycle. Read on the first, code 8 came out 5 ps short at tt.
 CYCLES_PER_CODE = 2
+# codes whose change flips the most DAC bits get a third cycle, whose edge must match the second
+SETTLE_CHECK_CODES = (8, 16, 24)
+SETTLE_TOLERANCE_PS = 0.1
+# A mismatch sample needs code 0, which the plant starts at, and the codes a lock placed anywhere from
+# code 4 to 28 visits
+SAMPLE_CODES = (0,) + tuple(range(3, 29))
+# a run goes on this long after its last source edge, for EARLY to be registered
+TAIL_T = 1.75
 
 # Skew ramps of CLK360 against RX_CLK at the detector, ps
+RAMP_WARMUP_CYCLES = 2
 RAMP_WIDE_PS = 120.0
 RAMP_WIDE_STEP_PS = 8.0
 RAMP_DENSE_STEP_PS = 0.5
 MISFIT_SHARE = 0.1
 METASTABLE_SEARCH_PS = 4.0
-SOURCE_OHMS = 200
-SOURCE_EDGE_PS = 50.0
 
+# Latency and fixed path on the whole analog part
 LATENCY_STEP_CODES = 8
-LATENCY_TOGGLE_CYCLE = 9
-LATENCY_CYCLES = 22
+LATENCY_OPTIONS = ".option method=trap klu"
+# APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1 and falls at the first after this time, one
+# logic cycle later while the first CLK_LOGIC edge comes before cycle 5.
+LATENCY_SECOND_TOGGLE_T = 5.05
+LATENCY_CYCLES = 13
+SETTLED_EDGES = 3
 LOCK_WINDOW_T = 0.1
 
 
@@ -50,6 +84,40 @@ def _first_after(edges, time, what):
     return float(later[0])
 
 
+def _children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class PartClock:
+    """CPU seconds of the simulator runs of each part, counted as child processes."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    @contextmanager
+    def __call__(self, part):
+        start = _children_seconds()
+        try:
+            yield
+        finally:
+            self.seconds[part] = self.seconds.get(part, 0.0) + _children_seconds() - start
+
+    def minutes(self):
+        return {part: seconds / 60 for part, seconds in self.seconds.items()}
+
+
+def _edges_pwl(rising, periods):
+    """Rising edges at `rising`, each falling half its own period later; periods is one value or a list."""
+    periods = np.broadcast_to(np.asarray(periods, dtype=float), (len(rising),))
+    points = ["0 0"]
+    for edge, period in zip(rising, periods):
+        fall = edge + period / 2
+        points += [f"{edge:.3f}p 0", f"{edge + SOURCE_EDGE_PS:.3f}p {{vdd}}",
+                   f"{fall:.3f}p {{vdd}}", f"{fall + SOURCE_EDGE_PS:.3f}p 0"]
+    return f"pwl({' '.join(points)})"
+
+
 # Line taps
 
 def tap_times(time, waves, vdd, launch):
@@ -62,64 +130,123 @@ def tap_times(time, waves, vdd, launch):
     return np.array(times)
 
 
+def band_schedule(holds, period, start=LINE_START_PS, warmup=LINE_WARMUP_CYCLES, settle=BAND_SETTLE_T):
+    """Source edges, band changes and the source edge each band's taps are read on.
+
+    Band 0 runs from the start and is read after the warm-up. Every later band is set `settle` periods
+    before the edge it is read on, and the next band follows holds[band] periods after it.
+    Returns (rising edges, [(time, band)], read edge per band, stop time).
+    """
+    if len(holds) != BANDS or min(holds) < 1:
+        raise measure.MeasureError(f"need a hold of at least one cycle for each of {BANDS} bands, got {holds}")
+    reads = [warmup]
+    for hold in holds[:-1]:
+        reads.append(reads[-1] + hold)
+    stop = start + (reads[-1] + holds[-1] - settle) * period
+    rising = [start + cycle * period for cycle in range(reads[-1] + holds[-1])]
+    schedule = [(0, 0)] + [(rising[reads[band]] - settle * period, band) for band in range(1, BANDS)]
+    return rising, schedule, reads, stop
+
+
 def measure_taps(setting, frequency_mhz=FREQUENCY_MHZ):
     """Every band's taps at fine code 0, on the line with its tap buffers and the band check, bands upward."""
     period = core.period_ps(frequency_mhz)
-    hold = BAND_HOLD_CYCLES * period
-    start = LINE_WARMUP_CYCLES * period
-    schedule = [(0, 0)] + [(start + band * hold, band) for band in range(1, BANDS)]
-    stop = start + BANDS * hold + 1.5 * period
-    setting.run(bandchk.deck(setting, period, schedule, stop), "model_taps")
+    holds = BAND_HOLD_CYCLES.get(setting.corner.process, BAND_HOLD_CYCLES["ss"])
+    rising, schedule, reads, stop = band_schedule(holds, period)
+    text = bandchk.deck(setting, period, schedule, stop, source=_edges_pwl(rising, period), options=LINE_OPTIONS)
+    setting.run(text, "model_taps")
     names = ["rx_clk"] + [f"tap{k}" for k in range(1, TAPS + 1)] + ["line_long"]
     time, waves = measure.load_wrdata(setting.folder / "waves.txt", names)
     (setting.folder / "waves.txt").rename(setting.folder / "model_taps.txt")
 
-    taps, long = [], []
+    taps = []
     rx = _crossings(time, waves["rx_clk"], setting.vdd)
+    changes = [when for when, _ in schedule[1:]] + [stop]
     for band in range(BANDS):
-        changed = start + band * hold
-        taps.append(tap_times(time, waves, setting.vdd, changed + 0.5 * period))
-        long.append(bandchk.line_long(time, waves["line_long"], setting.vdd, changed + hold, period))
-        arrival = _first_after(rx, changed + 0.5 * period, "RX_CLK") + taps[-1][-1]
-        if arrival > (changed + hold if band < BANDS - 1 else stop - period / 2):
-            raise measure.MeasureError(f"band {band} reaches TAP16 at {arrival:.0f} ps, after the next band is set")
-    return np.array(taps), np.array(long)
+        launch = rising[reads[band]]
+        taps.append(tap_times(time, waves, setting.vdd, launch - 0.3 * period))
+        arrival = _first_after(rx, launch - 0.3 * period, "RX_CLK") + taps[-1][-1]
+        if arrival > changes[band]:
+            raise measure.MeasureError(f"band {band} reaches TAP16 at {arrival:.0f} ps, after the next band is "
+                                       f"set at {changes[band]:.0f} ps")
+    return np.array(taps)
 
 
 # Band check
 
+def threshold_from(ratios, long, misfits_allowed=THRESHOLD_MISFITS):
+    """(D/T at which LINE_LONG turns true, bracket width) from readings at ratios, in any order."""
+    order = np.argsort(ratios)
+    ratios = np.asarray(ratios, dtype=float)[order]
+    long = np.asarray(long, dtype=bool)[order]
+    if ratios.size < 2 or long[0] or not long[-1]:
+        raise measure.MeasureError(f"LINE_LONG must read short at {ratios[0]:.3f}T and long at {ratios[-1]:.3f}T, "
+                                   f"read {long[0]} and {long[-1]}")
+    misfits = np.array([np.count_nonzero(long[:cut]) + np.count_nonzero(~long[cut:])
+                        for cut in range(1, ratios.size)])
+    if misfits.min() > misfits_allowed:
+        raise measure.MeasureError(f"LINE_LONG turns {misfits.min() + 1} times between {ratios[0]:.3f}T and "
+                                   f"{ratios[-1]:.3f}T")
+    # a misfit leaves two cuts as good, and the threshold lies between them
+    cuts = np.flatnonzero(misfits == misfits.min()) + 1
+    low, high = ratios[cuts[0] - 1], ratios[cuts[-1]]
+    return float(np.mean((ratios[cuts - 1] + ratios[cuts]) / 2)), float(high - low)
+
+
+def threshold_periods(delay, warmup=THRESHOLD_WARMUP_CYCLES):
+    """Source periods: the warm-up and one more cycle short of the threshold, then one cycle at each ratio
+    from THRESHOLD_LOW to THRESHOLD_HIGH, then two to read the last. Returns (periods, first ratio cycle)."""
+    ratios = np.arange(THRESHOLD_LOW, THRESHOLD_HIGH + THRESHOLD_STEP / 2, THRESHOLD_STEP)
+    short = delay / (THRESHOLD_LOW - 2 * THRESHOLD_STEP)
+    periods = [short] * (warmup + 1) + [delay / ratio for ratio in ratios] + [short] * 2
+    return np.array(periods), warmup + 1
+
+
 def measure_threshold(setting, band_delays):
-    """D/T at which LINE_LONG turns true, by bisection on the period, each step entered from the band below."""
-    process = setting.corner.process
-    band = bandchk.BAND.get(process, 3)
+    """D/T at which LINE_LONG turns true, entered from the band below as the band search does.
+
+    The reference period shortens by 0.01 of D a cycle, and each cycle's D and period are read from
+    the taps, so every cycle is one bisection step without a run of its own.
+    """
+    band = bandchk.BAND.get(setting.corner.process, 3)
     delay = float(band_delays[band])
-    low, high = THRESHOLD_LOW, THRESHOLD_HIGH
-    seen = []
-    for step in range(THRESHOLD_STEPS):
-        ratio = (low + high) / 2
-        measured, long = bandchk.sample(setting, band, delay / ratio, f"model_threshold{step}")
-        actual = measured * ratio / delay
-        seen.append(long)
-        if long:
-            high = actual
-        else:
-            low = actual
-    if all(seen) or not any(seen):
-        raise measure.MeasureError(f"LINE_LONG read {seen[0]} at every step from {THRESHOLD_LOW}T to "
-                                   f"{THRESHOLD_HIGH}T on band {band}")
-    return (low + high) / 2, band
+    periods, first = threshold_periods(delay)
+    rising = LINE_START_PS + np.concatenate([[0.0], np.cumsum(periods)])
+    change = rising[first] - BAND_SETTLE_T * periods[0]
+    schedule = [(0, max(band - 1, 0)), (change, band)]
+    stop = rising[-1] + 0.5 * periods[-1]
+    text = bandchk.deck(setting, periods[first], schedule, stop,
+                        source=_edges_pwl(rising, np.append(periods, periods[-1])), options=LINE_OPTIONS)
+    setting.run(text, "model_threshold")
+    names = ["rx_clk"] + [f"tap{k}" for k in range(1, TAPS + 1)] + ["line_long"]
+    time, waves = measure.load_wrdata(setting.folder / "waves.txt", names)
+    (setting.folder / "waves.txt").rename(setting.folder / "model_threshold.txt")
+    ratios, long = threshold_readings(time, waves, setting.vdd, rising, periods, range(first, len(periods) - 2))
+    threshold, _ = threshold_from(ratios, long)
+    return threshold, band
+
+
+def threshold_readings(time, waves, vdd, rising, periods, cycles):
+    """D/T and LINE_LONG for the wavefront of each source cycle in `cycles`.
+
+    The band check samples TAP16 at the next wavefront's TAP1, so T is the time between the two TAP1
+    edges, and LINE_LONG is read just before the TAP1 edge after that.
+    """
+    tap1 = _crossings(time, waves["tap1"], vdd)
+    ratios, long = [], []
+    for cycle in cycles:
+        if not 0 <= cycle < len(periods) - 1:
+            raise measure.MeasureError(f"cycle {cycle} has no later cycle to read its LINE_LONG on")
+        taps = tap_times(time, waves, vdd, rising[cycle] - 0.3 * periods[cycle])
+        start = _first_after(tap1, rising[cycle], "TAP1")
+        sampled = _first_after(tap1, start + 0.5 * periods[cycle], "TAP1")
+        read = _first_after(tap1, sampled + 0.5 * periods[cycle + 1], "TAP1")
+        ratios.append(TAPS / (TAPS - 1) * (taps[-1] - taps[0]) / (sampled - start))
+        long.append(bandchk.line_long(time, waves["line_long"], vdd, read - 0.05 * periods[cycle], periods[cycle]))
+    return np.array(ratios), np.array(long)
 
 
 # Fine cell and detector
-
-def _edges_pwl(rising, period):
-    points = ["0 0"]
-    for edge in rising:
-        fall = edge + period / 2
-        points += [f"{edge:.3f}p 0", f"{edge + SOURCE_EDGE_PS:.3f}p {{vdd}}",
-                   f"{fall:.3f}p {{vdd}}", f"{fall + SOURCE_EDGE_PS:.3f}p 0"]
-    return f"pwl({' '.join(points)})"
-
 
 def _run_wrdata(setting, text, name, nodes):
     setting.run(text, name)
@@ -167,47 +294,101 @@ def detector_deck(setting, frequency_mhz, rising, codes, stop):
 
 
 def _skews_and_decisions(time, waves, vdd, period, rising):
-    """For each source edge: CLK360 less the RX_CLK edge nearest it, and EARLY as registered for that edge."""
+    """For each source edge: CLK360 less the RX_CLK edge nearest it, EARLY as registered for that edge,
+    and the index of that RX_CLK edge."""
     rx = _crossings(time, waves["rx_clk"], vdd)
     out = _crossings(time, waves["clk360"], vdd)
-    skews, decisions = [], []
+    skews, decisions, paired = [], [], []
     for source in rising:
         edge = _first_after(out, source, "CLK360")
-        nearest = rx[np.argmin(np.abs(rx - edge))]
-        skews.append(edge - nearest)
-        read = np.searchsorted(time, nearest + 0.9 * period)
+        index = int(np.argmin(np.abs(rx - edge)))
+        skews.append(edge - rx[index])
+        paired.append(index)
+        read = np.searchsorted(time, rx[index] + 0.9 * period)
         if read >= time.size:
-            raise measure.MeasureError(f"the run ends before EARLY is read for the edge at {nearest:.0f} ps")
+            raise measure.MeasureError(f"the run ends before EARLY is read for the edge at {rx[index]:.0f} ps")
         level = waves["early"][read] / vdd
         if 0.1 < level < 0.9:
             raise measure.MeasureError(f"EARLY sits at {level:.2f} of the supply at {time[read]:.0f} ps")
         decisions.append(level > 0.5)
-    return np.array(skews), np.array(decisions)
+    return np.array(skews), np.array(decisions), np.array(paired)
 
 
-def measure_fine(setting, frequency_mhz=FREQUENCY_MHZ, cycles_per_code=CYCLES_PER_CODE):
-    """Fine delay at all 32 codes over code 0, read on the last edge of each code, and the code-0 delay.
+@dataclass
+class Sweep:
+    """What the fine sweep tells the offset ramps: every cycle's skew and decision, the skew at HOLD_CODE
+    on source cycle held_cycle, and the RX_CLK edges of the run, of which held_edge faced that cycle."""
+    skews: np.ndarray
+    decisions: np.ndarray
+    held: float
+    held_cycle: int
+    rx_edges: np.ndarray
+    held_edge: int
+    period: float
+
+    def drift_ps(self, cycle):
+        """How much later RX_CLK comes on source cycle `cycle` than the held cycle's edge implies.
+
+        The receiver's input coupling settles over the first ten cycles, and every run from the same
+        operating point repeats it, so a ramp aims its skews with the sweep's own RX_CLK edges."""
+        index = self.held_edge + cycle - self.held_cycle
+        if not 0 <= index < self.rx_edges.size:
+            raise measure.MeasureError(f"the sweep holds no RX_CLK edge for cycle {cycle}")
+        return float(self.rx_edges[index] - self.rx_edges[self.held_edge] - (cycle - self.held_cycle) * self.period)
+
+
+def fine_schedule(codes, warmup=FINE_WARMUP_CYCLES, hold=CYCLES_PER_CODE, checks=SETTLE_CHECK_CODES):
+    """Cycle each code is read on, code changes as (cycle, code) with the change after that cycle's edge,
+    and (code, earlier cycle, read cycle) for the codes held a cycle longer. codes[0] runs from the start."""
+    reads, changes, settle = [warmup - 1], [], []
+    for code in codes[1:]:
+        changes.append((reads[-1], code))
+        extra = 1 if code in checks else 0
+        reads.append(reads[-1] + hold + extra)
+        if extra:
+            settle.append((code, reads[-1] - 1, reads[-1]))
+    return reads, changes, settle
+
+
+def measure_fine(setting, frequency_mhz=FREQUENCY_MHZ, codes=None, check_settling=True):
+    """Fine delay over code 0 at each of `codes` (all 32 by default, NaN for any left out), read on the last
+    edge of each code, and the code-0 delay.
 
     The skew of CLK360 against RX_CLK sweeps with the code, so every cycle's decision of the detector is
-    returned as well, with the skew at code 16 that the offset's dense ramp starts from.
+    returned as well, in a Sweep whose held skew at code 16 the offset's dense ramp starts from.
     """
+    codes = list(range(CODES)) if codes is None else [int(code) for code in codes]
+    if codes[0] != 0 or HOLD_CODE not in codes or len(set(codes)) != len(codes) or min(codes) < 0 \
+            or max(codes) >= CODES:
+        raise measure.MeasureError(f"the fine sweep needs distinct codes from 0 that hold {HOLD_CODE}, got {codes}")
     period = core.period_ps(frequency_mhz)
-    cycles = RX_WARMUP_CYCLES + CODES * cycles_per_code
-    rising = [START_PS + cycle * period for cycle in range(cycles)]
-    read = [RX_WARMUP_CYCLES + (code + 1) * cycles_per_code - 1 for code in range(CODES)]
-    codes = [(0, 0)] + [(rising[read[code - 1]] + CODE_CHANGE_T * period, code) for code in range(1, CODES)]
-    text = detector_deck(setting, frequency_mhz, rising, codes, rising[-1] + 2 * period)
+    reads, changes, settle = fine_schedule(codes, checks=SETTLE_CHECK_CODES if check_settling else ())
+    rising = [START_PS + cycle * period for cycle in range(reads[-1] + 1)]
+    schedule = [(0, codes[0])] + [(rising[cycle] + CODE_CHANGE_T * period, code) for cycle, code in changes]
+    text = detector_deck(setting, frequency_mhz, rising, schedule, rising[-1] + TAIL_T * period)
     time, waves = _run_wrdata(setting, text, "model_fine", ["rx_clk", "muxout", "clk360", "early"])
     mux = _crossings(time, waves["muxout"], setting.vdd)
     out = _crossings(time, waves["clk360"], setting.vdd)
-    delays = []
-    for cycle in read:
+
+    def delay(cycle):
         edge = _first_after(mux, rising[cycle], "MUXOUT")
-        delays.append(_first_after(out, edge, "CLK360") - edge)
-    delays = np.array(delays)
-    skews, decisions = _skews_and_decisions(time, waves, setting.vdd, period, rising[RX_WARMUP_CYCLES:])
-    held = skews[read[HOLD_CODE] - RX_WARMUP_CYCLES]
-    return delays - delays[0], float(delays[0]), (skews, decisions, held)
+        return _first_after(out, edge, "CLK360") - edge
+
+    for code, earlier, later in settle:
+        moved = delay(later) - delay(earlier)
+        if abs(moved) > SETTLE_TOLERANCE_PS:
+            raise measure.MeasureError(f"fine code {code} moved {moved:.2f} ps from its second to its third cycle, "
+                                       f"so VFINE has not settled when the sweep reads it")
+    delays = np.full(CODES, np.nan)
+    for code, cycle in zip(codes, reads):
+        delays[code] = delay(cycle)
+
+    skews, decisions, paired = _skews_and_decisions(time, waves, setting.vdd, period, rising[FINE_WARMUP_CYCLES:])
+    held_cycle = reads[codes.index(HOLD_CODE)]
+    held = held_cycle - FINE_WARMUP_CYCLES
+    sweep = Sweep(skews, decisions, float(skews[held]), held_cycle, _crossings(time, waves["rx_clk"], setting.vdd),
+                  int(paired[held]), period)
+    return delays - delays[0], float(delays[0]), sweep
 
 
 def offset_from(skews, decisions):
@@ -235,30 +416,39 @@ def offset_from(skews, decisions):
     return float(offset), metastable, float(skews[cut] - skews[cut - 1])
 
 
-def _ramp(setting, name, shifts, frequency_mhz):
-    """CLK360 skews stepped cycle by cycle at fine code 16 after the warm-up; returns the skews and EARLY."""
+def ramp_edges(wanted, sweep, warmup=RAMP_WARMUP_CYCLES, start=START_PS):
+    """Source edges that put CLK360 at each wanted skew at fine code 16, after `warmup` cycles at the first.
+
+    The held cycle of the sweep fixes the path from a source edge to CLK360, and the sweep's RX_CLK edges
+    correct each cycle for the receiver's settling."""
+    wanted = np.concatenate([np.full(warmup, wanted[0]), np.asarray(wanted, dtype=float)])
+    return [start + cycle * sweep.period + target - sweep.held + sweep.drift_ps(cycle)
+            for cycle, target in enumerate(wanted)]
+
+
+def _ramp(setting, name, wanted, sweep, frequency_mhz):
+    """Decisions at fine code 16 with CLK360 aimed at each wanted skew; returns the skews met and EARLY."""
     period = core.period_ps(frequency_mhz)
     # the warm-up already sits at the first skew, since a jump upsets the first decision after it
-    shifts = np.concatenate([np.full(RX_WARMUP_CYCLES, shifts[0]), shifts])
-    rising = [START_PS + cycle * period + shift for cycle, shift in enumerate(shifts)]
-    text = detector_deck(setting, frequency_mhz, rising, [(0, HOLD_CODE)], rising[-1] + 2 * period)
+    rising = ramp_edges(wanted, sweep)
+    text = detector_deck(setting, frequency_mhz, rising, [(0, HOLD_CODE)], rising[-1] + TAIL_T * period)
     time, waves = _run_wrdata(setting, text, name, ["rx_clk", "muxout", "clk360", "early"])
-    return _skews_and_decisions(time, waves, setting.vdd, period, rising[RX_WARMUP_CYCLES:])
+    skews, decisions, _ = _skews_and_decisions(time, waves, setting.vdd, period, rising[RAMP_WARMUP_CYCLES:])
+    return skews, decisions
 
 
 def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
     """Detector offset: the fine sweep's decisions place the turn, and a dense ramp at code 16 across it
     measures it. Where the sweep holds no turn, a wide ramp finds it first."""
-    skews, decisions, held = sweep
     try:
-        offset, _, bracket = offset_from(skews, decisions)
+        offset, _, bracket = offset_from(sweep.skews, sweep.decisions)
     except measure.MeasureError:
-        shifts = np.arange(-RAMP_WIDE_PS, RAMP_WIDE_PS + 0.1, RAMP_WIDE_STEP_PS)
-        skews, decisions = _ramp(setting, "model_offset_wide", shifts, frequency_mhz)
+        wanted = sweep.held + np.arange(-RAMP_WIDE_PS, RAMP_WIDE_PS + 0.1, RAMP_WIDE_STEP_PS)
+        skews, decisions = _ramp(setting, "model_offset_wide", wanted, sweep, frequency_mhz)
         offset, _, bracket = offset_from(skews, decisions)
     wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
                                 RAMP_DENSE_STEP_PS)
-    dense, dense_decisions = _ramp(setting, "model_offset_dense", wanted - held, frequency_mhz)
+    dense, dense_decisions = _ramp(setting, "model_offset_dense", wanted, sweep, frequency_mhz)
     offset, metastable, bracket = offset_from(dense, dense_decisions)
     if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
         raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")
@@ -267,41 +457,89 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
 
 # Fixed path and latency on the whole analog part
 
-def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, stop):
-    """burtap_core with its codes from kit buffers and APPLY_REQ from a kit flip-flop on CLK_LOGIC.
+def latency_codes(first_fine):
+    """The second fine code of the latency step: eight codes on, flipping FN3 alone."""
+    return first_fine - LATENCY_STEP_CODES if first_fine & LATENCY_STEP_CODES else first_fine + LATENCY_STEP_CODES
 
-    The flip-flop is reset for the first cycle and toggles APPLY_REQ at the first CLK_LOGIC edge after
-    cycle 1, which loads the first codes, and again at the first after LATENCY_TOGGLE_CYCLE, two logic
-    cycles later, which loads the second fine code.
+
+def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, stop):
+    """burtap_core with its codes from kit buffers, and APPLY_REQ and the one fine bit that the step
+    changes from kit flip-flops on CLK_LOGIC, as the logic drives them.
+
+    The flip-flops are reset for the first cycle. APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1,
+    which loads the first codes, and falls with the new fine bit at the first after LATENCY_SECOND_TOGGLE_T.
     """
     period = core.period_ps(frequency_mhz)
-    toggle = LATENCY_TOGGLE_CYCLE * period
+    flip = first_fine ^ second_fine
+    if flip & (flip - 1) or not 0 <= second_fine < CODES:
+        raise measure.MeasureError(f"fine codes {first_fine} and {second_fine} must differ in one bit")
+    bit = flip.bit_length() - 1
+    second = LATENCY_SECOND_TOGGLE_T * period
     select = core.gray(coarse)
     lines = [f"* burtap latency from APPLY_REQ to CLK360 at {frequency_mhz:g} MHz",
-             setting.includes(["dline", "path", "burtap_core"]), ".option method=trap klu",
+             setting.includes(["dline", "path", "burtap_core"]), LATENCY_OPTIONS,
              core.supply(), core.reference(frequency_mhz),
              "xcore ext_clk rx_clk clk360 early clk_logic line_long b0 b1 b2 fn0 fn1 fn2 fn3 fn4 sn0 sn1 sn2 sn3 "
              "apply_req mon_en mon_pulse vdd 0 burtap_core",
              core.bit_pwl("mon_en", "mon_en", [(0, 0)]),
              core.code_bits("b", [(0, band)], 3),
-             core.code_bits("sn", [(0, select)], 4),
-             core.code_bits("fn", [(0, first_fine), (toggle - period, second_fine)], 5),
-             core.bit_pwl("apply_d", "apply_d", [(0, 0), (period, 1), (toggle, 0)]),
-             core.bit_pwl("apply_reset", "apply_reset", [(0, 0), (0.8 * period, 1)]),
-             "xapply apply_req clk_logic apply_d apply_reset vdd 0 sg13g2_dfrbpq_1",
-             "xwire_apply apply_req 0 cparasitic c=10f",
-             f".tran 2p {stop:.0f}p 0 20p",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata core.txt v(rx_clk) v(clk360) v(clk_logic) v(apply_req)", "quit", ".endc", ".end"]
+             core.code_bits("sn", [(0, select)], 4)]
+    lines += [core.bit_pwl(f"fn{k}", f"fn{k}", [(0, (first_fine >> k) & 1)]) for k in range(5) if k != bit]
+    lines += [core.bit_pwl("apply_d", "apply_d", [(0, 0), (period, 1), (second, 0)]),
+              core.bit_pwl("fine_d", "fine_d", [(0, (first_fine >> bit) & 1), (second, (second_fine >> bit) & 1)]),
+              core.bit_pwl("apply_reset", "apply_reset", [(0, 0), (0.8 * period, 1)]),
+              "xapply apply_req clk_logic apply_d apply_reset vdd 0 sg13g2_dfrbpq_1",
+              f"xfine_bit fn{bit} clk_logic fine_d apply_reset vdd 0 sg13g2_dfrbpq_1",
+              "xwire_apply apply_req 0 cparasitic c=10f",
+              f".tran 2p {stop:.0f}p 0 20p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata core.txt v(rx_clk) v(clk360) v(clk_logic) v(apply_req)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def latency_from(rx, out, logic, toggles, period, jump):
+    """(latency in reference cycles, CLK360 edge times at the first codes, index of the first moved edge)
+    from the edge times of a latency run.
+
+    The second toggle is launched by the RX_CLK edge before its CLK_LOGIC edge. Each CLK360 edge is taken
+    against the RX_CLK edge nearest it, which samples it in lock, and the first edge after that launch
+    whose path has moved by more than half the jump carries the new code. The SETTLED_EDGES before it,
+    all loaded a cycle or more after the first toggle's codes arrived, give the path at the first codes.
+    """
+    rx, out, logic, toggles = (np.asarray(values, dtype=float) for values in (rx, out, logic, toggles))
+    if toggles.size != 2:
+        raise measure.MeasureError(f"APPLY_REQ toggled {toggles.size} times, not twice")
+    clock = logic[logic < toggles[-1]]
+    if clock.size == 0:
+        raise measure.MeasureError("no CLK_LOGIC edge before the second toggle")
+    launched_by = int(np.searchsorted(rx, clock[-1])) - 1
+    first_clock = logic[logic < toggles[0]]
+    if first_clock.size == 0:
+        raise measure.MeasureError("no CLK_LOGIC edge before the first toggle")
+    first_launch = int(np.searchsorted(rx, first_clock[-1])) - 1
+
+    nearest = np.array([int(np.argmin(np.abs(rx - edge))) for edge in out])
+    paths = out - rx[nearest] + period
+    after = np.flatnonzero(nearest > launched_by)
+    if after.size == 0:
+        raise measure.MeasureError("no CLK360 edge after the second toggle's launch")
+    changed = after[np.abs(paths[after] - paths[after[0] - 1]) > abs(jump) / 2] if after[0] > 0 else after[:0]
+    if changed.size == 0:
+        raise measure.MeasureError(f"no CLK360 edge moved by the {jump:.0f} ps of the fine step")
+    moved = int(changed[0])
+    latency = int(nearest[moved] - launched_by)
+    settled = np.arange(moved - SETTLED_EDGES, moved)
+    if settled[0] < 0 or nearest[settled[0]] < first_launch + latency + 1:
+        raise measure.MeasureError(f"fewer than {SETTLED_EDGES} settled edges at the first codes before the step")
+    return latency, paths[settled], moved
+
+
 def measure_latency(setting, taps, fine, band, coarse, first_fine, frequency_mhz=FREQUENCY_MHZ):
-    """Latency in reference cycles and the fixed path, from one fine step of 8 codes near lock."""
+    """Latency in reference cycles, the fixed path and the error from lock at the first fine code, from one
+    step of eight fine codes near lock."""
     period = core.period_ps(frequency_mhz)
-    second_fine = first_fine + LATENCY_STEP_CODES
-    stop = LATENCY_CYCLES * period
-    text = core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, stop)
+    second_fine = latency_codes(first_fine)
+    text = core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, LATENCY_CYCLES * period)
     setting.run(text, "model_latency")
     names = ["v(rx_clk)", "v(clk360)", "v(clk_logic)", "v(apply_req)"]
     time, waves = measure.load_wrdata(setting.folder / "core.txt", names)
@@ -313,27 +551,9 @@ def measure_latency(setting, taps, fine, band, coarse, first_fine, frequency_mhz
     logic = _crossings(time, waves["v(clk_logic)"], vdd)
     toggles = np.sort(np.concatenate([_crossings(time, waves["v(apply_req)"], vdd, "rise"),
                                       _crossings(time, waves["v(apply_req)"], vdd, "fall")]))
-    if toggles.size != 2 or toggles[-1] < LATENCY_TOGGLE_CYCLE * period:
-        raise measure.MeasureError(f"APPLY_REQ toggled {toggles.size} times, last at {toggles[-1]:.0f} ps")
-    clock = logic[logic < toggles[-1]]
-    if clock.size == 0:
-        raise measure.MeasureError("no CLK_LOGIC edge before the second toggle")
-    launched_by = int(np.searchsorted(rx, clock[-1])) - 1
-
-    # each CLK360 edge against the RX_CLK edge nearest it, which samples it in lock
-    nearest = np.array([int(np.argmin(np.abs(rx - edge))) for edge in out])
-    paths = out - rx[nearest] + period
-    jump = fine[second_fine] - fine[first_fine]
-    changed = np.flatnonzero((nearest > launched_by) & (paths - paths[nearest > launched_by][0] > jump / 2))
-    if changed.size == 0:
-        raise measure.MeasureError(f"no CLK360 edge moved by the {jump:.0f} ps of the fine step")
-    first = changed[0]
-    latency = int(nearest[first] - launched_by)
-    settled = paths[first + 1:first + 4]
-    if settled.size < 2:
-        raise measure.MeasureError("the run ends before the new codes have settled")
-    fixed = float(np.mean(settled)) - taps[band][coarse] - fine[second_fine]
-    return latency, fixed, float(np.mean(settled)) - period
+    latency, paths, _ = latency_from(rx, out, logic, toggles, period, fine[second_fine] - fine[first_fine])
+    path = float(np.mean(paths))
+    return latency, path - taps[band][coarse] - fine[first_fine], path - period
 
 
 def lock_codes(taps, fixed, fine, period):
@@ -351,44 +571,51 @@ def lock_codes(taps, fixed, fine, period):
 
 # All tables
 
-def characterize_detector(setting, frequency_mhz=FREQUENCY_MHZ):
+def characterize_detector(setting, frequency_mhz=FREQUENCY_MHZ, codes=None, check_settling=True, clock=None):
     """What moves the static phase error: the fine delays and the detector's offset and window."""
-    fine, fine_code0, sweep = measure_fine(setting, frequency_mhz)
-    offset, metastable = measure_offset(setting, sweep, frequency_mhz)
+    clock = clock or PartClock()
+    with clock("fine"):
+        fine, fine_code0, sweep = measure_fine(setting, frequency_mhz, codes, check_settling)
+    with clock("offset"):
+        offset, metastable = measure_offset(setting, sweep, frequency_mhz)
     return fine, fine_code0, offset, metastable
 
 
-def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True):
+def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=None):
     """Measure every table at the setting's corner; returns (Tables, notes).
 
     Without threshold the band check is left out, which tracking and recovery runs do not need.
     """
+    clock = clock or PartClock()
     period = core.period_ps(frequency_mhz)
-    taps, long = measure_taps(setting, frequency_mhz)
-    fine, fine_code0, offset, metastable = characterize_detector(setting, frequency_mhz)
+    with clock("taps"):
+        taps = measure_taps(setting, frequency_mhz)
+    fine, fine_code0, offset, metastable = characterize_detector(setting, frequency_mhz, clock=clock)
 
     # first guess: the fine cell and about 1.3 coarse steps for the tap buffer and the multiplexer
     fixed = fine_code0 + 1.3 * float(np.mean(np.diff(taps, axis=1)))
-    for attempt in range(2):
-        band, coarse, code = lock_codes(taps, fixed, fine, period)
-        latency, fixed, error = measure_latency(setting, taps, fine, band, coarse, code, frequency_mhz)
-        if abs(error) < LOCK_WINDOW_T * period:
-            break
-    else:
-        raise measure.MeasureError(f"the latency run sat {error:.0f} ps from lock twice")
+    with clock("latency"):
+        for attempt in range(2):
+            band, coarse, code = lock_codes(taps, fixed, fine, period)
+            latency, fixed, error = measure_latency(setting, taps, fine, band, coarse, code, frequency_mhz)
+            if abs(error) < LOCK_WINDOW_T * period:
+                break
+        else:
+            raise measure.MeasureError(f"the latency run sat {error:.0f} ps from lock twice")
 
     if threshold:
         delays = TAPS / (TAPS - 1) * (taps[:, -1] - taps[:, 0])
-        threshold, threshold_band = measure_threshold(setting, delays)
-        check = f"band check threshold bisected on band {threshold_band}"
+        with clock("threshold"):
+            threshold, threshold_band = measure_threshold(setting, delays)
+        check = f"band check threshold from a shortening period on band {threshold_band}"
     else:
         threshold, check = None, "no band check threshold"
     source = (f"{setting.corner.name} corner, schematic, {frequency_mhz:g} MHz: taps from the line with its "
               f"tap buffers and band check, {check}, fine delays "
               f"from the fine cell and DAC, detector offset from skew ramps at the detector, fixed path and "
               f"latency from burtap_core")
-    notes = {"line_long_at_frequency": long.astype(int).tolist(), "fine_code0_ps": fine_code0,
-             "latency_codes": (band, coarse, code), "latency_error_ps": error}
+    notes = {"fine_code0_ps": fine_code0, "latency_codes": (band, coarse, code, latency_codes(code)),
+             "latency_error_ps": error, "cpu_minutes": clock.minutes()}
     tables = Tables(setting.corner.name, taps.tolist(), fixed, fine.tolist(), threshold, offset, metastable,
                     latency, source, frequency_mhz)
     return tables, notes

@@ -244,6 +244,9 @@ class FinePlant(Plant):
     def path_ps(self, band, coarse, fine):
         if not 0 <= fine < len(self.tables.fine_ps):
             raise ValueError(f"fine code {fine} out of range")
+        # a mismatch sample leaves the codes that no place visits unmeasured
+        if not np.isfinite(self.tables.fine_ps[fine]):
+            raise ValueError(f"fine code {fine} was not measured")
         return self.reference_ps + self.tables.fine_ps[fine]
 
     def line_long(self, band):

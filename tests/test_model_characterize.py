@@ -90,3 +90,219 @@ def test_lock_codes_pick_the_last_early_tap():
     assert band == 0
     # tap 8 (coarse 7) sits at 800 + 300 = 1100 ps, 50 ps short of T, so code 5
     assert (coarse, code) == (7, 5)
+
+
+# Band sweep and threshold
+
+def test_band_schedule_reads_each_band_after_its_select_settles():
+    rising, schedule, reads, stop = characterize.band_schedule((2, 3, 3, 3, 3, 3, 3, 4), 1000.0, start=100.0,
+                                                                warmup=3, settle=1.1)
+    assert reads == [3, 5, 8, 11, 14, 17, 20, 23]
+    assert schedule[:3] == [(0, 0), (pytest.approx(4000.0), 1), (pytest.approx(7000.0), 2)]
+    assert len(rising) == 27 and rising[5] == pytest.approx(5100.0)
+    # band 7 set at 22 ns and held 4 cycles
+    assert stop == pytest.approx(26000.0)
+
+
+@pytest.mark.parametrize("holds", [(3,) * 7, (3, 3, 3, 0, 3, 3, 3, 3)])
+def test_band_schedule_without_a_hold_for_every_band_fails(holds):
+    with pytest.raises(MeasureError):
+        characterize.band_schedule(holds, 1000.0)
+
+
+def test_threshold_is_the_middle_of_the_turn():
+    ratios = [1.03, 1.04, 1.05, 1.06, 1.07, 1.08]
+    threshold, bracket = characterize.threshold_from(ratios, [False, False, False, True, True, True])
+    assert threshold == pytest.approx(1.055)
+    assert bracket == pytest.approx(0.01)
+
+
+def test_threshold_reads_ratios_in_any_order():
+    ratios = [1.08, 1.03, 1.06, 1.04]
+    assert characterize.threshold_from(ratios, [True, False, True, False])[0] == pytest.approx(1.05)
+
+
+def test_threshold_takes_one_misfit_and_no_more():
+    ratios = np.arange(1.03, 1.115, 0.01)
+    long = ratios > 1.065
+    long[5] = False
+    # cuts at 1.065 and 1.085 fit as well
+    assert characterize.threshold_from(ratios, long) == pytest.approx((1.075, 0.03))
+    long[2] = True
+    with pytest.raises(MeasureError):
+        characterize.threshold_from(ratios, long)
+
+
+@pytest.mark.parametrize("long", [[False] * 4, [True] * 4, [True, True, False, False]])
+def test_threshold_outside_the_ratios_or_swapped_fails(long):
+    with pytest.raises(MeasureError):
+        characterize.threshold_from([1.03, 1.05, 1.07, 1.09], long)
+
+
+def test_threshold_periods_step_the_ratio():
+    periods, first = characterize.threshold_periods(1120.0, warmup=3)
+    assert first == 4
+    assert periods[:first] == pytest.approx([1120.0 / 1.01] * 4)
+    assert 1120.0 / periods[first:first + 9] == pytest.approx(np.arange(1.03, 1.115, 0.01))
+    assert periods.size == first + 9 + 2
+
+
+def pulses(time, rises, falls, vdd=1.2, edge=20.0):
+    wave = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        wave += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1)
+    return vdd * wave
+
+
+def line_waves(tau, periods, start=100.0, delay=60.0, vdd=1.2):
+    """A line of taps tau apart behind RX_CLK, and LINE_LONG as an ideal band check: set 100 ps after each
+    TAP1 rise to whether 15 tau exceeded the period before it."""
+    rising = start + np.concatenate([[0.0], np.cumsum(periods)])
+    falls = rising + np.append(periods, periods[-1]) / 2
+    time = np.arange(0.0, rising[-1] + 2 * periods[-1], 1.0)
+    waves = {"rx_clk": pulses(time, rising + delay, falls + delay, vdd)}
+    for k in range(1, 17):
+        waves[f"tap{k}"] = pulses(time, rising + delay + k * tau, falls + delay + k * tau, vdd)
+    long = np.zeros_like(time)
+    tap1 = rising + delay + tau
+    for n in range(1, tap1.size):
+        long[time >= tap1[n] + 100.0] = vdd if 15 * tau > tap1[n] - tap1[n - 1] else 0.0
+    waves["line_long"] = long
+    return time, waves, rising
+
+
+def test_threshold_readings_pair_each_ratio_with_its_sample():
+    # D = 16 tau = 1120 ps, so LINE_LONG turns where D/T passes 16/15
+    tau = 70.0
+    periods, first = characterize.threshold_periods(16 * tau, warmup=3)
+    time, waves, rising = line_waves(tau, periods)
+    ratios, long = characterize.threshold_readings(time, waves, 1.2, rising, periods, range(first, periods.size - 2))
+    assert ratios == pytest.approx(np.arange(1.03, 1.115, 0.01), abs=1e-3)
+    assert list(long) == [False] * 4 + [True] * 5
+    assert characterize.threshold_from(ratios, long)[0] == pytest.approx(1.065, abs=1e-3)
+
+
+def test_threshold_readings_without_a_later_tap1_edge_fail():
+    periods, first = characterize.threshold_periods(1120.0, warmup=3)
+    time, waves, rising = line_waves(70.0, periods)
+    with pytest.raises(MeasureError):
+        characterize.threshold_readings(time, waves, 1.2, rising, periods, [periods.size - 1])
+
+
+# Fine sweep and offset ramps
+
+def test_fine_schedule_holds_the_checked_codes_a_cycle_longer():
+    reads, changes, settle = characterize.fine_schedule(list(range(32)), warmup=2, hold=2, checks=(8, 16, 24))
+    assert reads[:3] == [1, 3, 5]
+    assert changes[0] == (1, 1)
+    assert reads[8] == 18 and reads[16] == 35 and reads[31] == 66
+    assert settle == [(8, 17, 18), (16, 34, 35), (24, 51, 52)]
+
+
+def test_fine_schedule_of_a_sample_jumps_to_code_3():
+    reads, changes, settle = characterize.fine_schedule(list(characterize.SAMPLE_CODES), warmup=2, hold=2, checks=())
+    assert changes[0] == (1, 3)
+    assert len(reads) == 27 and reads[-1] == 53
+    assert settle == []
+
+
+def test_source_periods_may_differ_edge_by_edge():
+    text = characterize._edges_pwl([100.0, 1100.0], [1000.0, 800.0])
+    assert "600.000p {vdd}" in text and "1500.000p {vdd}" in text
+    assert "1550.000p 0" in text
+
+
+def drifting_sweep(held=-5.0, period=1000.0):
+    cycles = np.arange(40)
+    rx = 2000.0 + period * cycles - 20.0 * 0.5 ** cycles
+    return characterize.Sweep(np.zeros(3), np.zeros(3, dtype=bool), held, 10, rx, 10, period)
+
+
+def test_ramp_edges_follow_the_receiver_settling():
+    sweep = drifting_sweep()
+    wanted = [0.0, 0.5, 1.0]
+    edges = np.array(characterize.ramp_edges(wanted, sweep, warmup=2, start=1850.0))
+    # the source edge to CLK360 delay that puts the held cycle at its skew
+    path = sweep.held + sweep.rx_edges[10] - (1850.0 + 10 * sweep.period)
+    skews = edges + path - sweep.rx_edges[:edges.size]
+    assert skews == pytest.approx([0.0, 0.0, 0.0, 0.5, 1.0])
+    # the first cycle's RX_CLK edge comes 20 ps early, so its source edge moves 20 ps earlier as well
+    assert edges[0] - (1850.0 + sweep.held * -1) == pytest.approx(-20.0 + 20.0 * 0.5 ** 10)
+
+
+def test_drift_outside_the_sweep_fails():
+    with pytest.raises(MeasureError):
+        drifting_sweep().drift_ps(45)
+
+
+# Latency
+
+@pytest.mark.parametrize("first, second", [(12, 4), (5, 13), (16, 24), (23, 31), (24, 16)])
+def test_latency_step_flips_one_bit(first, second):
+    assert characterize.latency_codes(first) == second
+    assert bin(first ^ second).count("1") == 1
+
+
+def latency_edges(latency=3, jump=60.0, second_logic=8, period=1000.0):
+    """RX_CLK at whole periods, CLK_LOGIC after every fourth edge from edge 4, toggles 20 ps after the
+    CLK_LOGIC edges after edges 4 and second_logic, and CLK360 edges that take the first code `latency`
+    edges after the first launch and the second after the second."""
+    rx = period * np.arange(20) + 10.0
+    logic = rx[4::4] + 50.0
+    toggles = np.array([rx[4] + 70.0, rx[second_logic] + 70.0])
+    skews = np.full(rx.size, 5.0)
+    skews[4 + latency:] = -3.0
+    skews[second_logic + latency:] += jump
+    return rx, rx + skews, logic, toggles
+
+
+@pytest.mark.parametrize("jump", [60.0, -60.0])
+def test_latency_counts_from_the_launching_edge(jump):
+    rx, out, logic, toggles = latency_edges(jump=jump)
+    latency, paths, moved = characterize.latency_from(rx, out, logic, toggles, 1000.0, jump)
+    assert latency == 3
+    assert moved == 11
+    assert paths == pytest.approx([997.0] * 3)
+
+
+def test_latency_of_four():
+    rx, out, logic, toggles = latency_edges(latency=4)
+    assert characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)[0] == 4
+
+
+def test_latency_without_a_moved_edge_fails():
+    rx, out, logic, toggles = latency_edges(jump=10.0)
+    with pytest.raises(MeasureError):
+        characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)
+
+
+def test_latency_with_one_toggle_fails():
+    rx, out, logic, toggles = latency_edges()
+    with pytest.raises(MeasureError):
+        characterize.latency_from(rx, out, logic, toggles[:1], 1000.0, 60.0)
+
+
+def test_latency_before_the_first_codes_settle_fails():
+    # the second toggle follows the first by a single reference cycle, so no settled edge precedes it
+    rx, out, logic, toggles = latency_edges(second_logic=8)
+    toggles[1] = rx[5] + 70.0
+    logic = np.sort(np.append(logic, rx[5] + 50.0))
+    out = rx + np.where(np.arange(rx.size) >= 8, 57.0, np.where(np.arange(rx.size) >= 7, -3.0, 5.0))
+    with pytest.raises(MeasureError):
+        characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)
+
+
+# Settling study
+
+def test_settling_errors_against_the_last_edge():
+    from model import settling
+    delays = [5.0, 9.5, 10.0, 14.0, 20.2, 20.0]
+    errors = settling.settling_errors(delays, 3)
+    assert errors.ravel() == pytest.approx([-5.0, -0.5, 0.0, -6.0, 0.2, 0.0])
+
+
+@pytest.mark.parametrize("delays, hold", [([1.0, 2.0, 3.0], 2), ([1.0, float("nan")], 2), ([1.0, 2.0], 1)])
+def test_settling_errors_of_a_broken_sweep_fail(delays, hold):
+    from model import settling
+    with pytest.raises(MeasureError):
+        settling.settling_errors(delays, hold)
