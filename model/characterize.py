@@ -43,10 +43,12 @@ FINE_WARMUP_CYCLES = 2
 # The code changes this share of a period after the fine cell's input rises, once its edge is out
 CODE_CHANGE_T = 0.55
 # VFINE takes more than a period to settle after a code change, so a code is read on its second
-# cycle. Read on the first, code 8 came out 5 ps short at tt.
+# cycle, and at ss on its third where the change flips three DAC bits or more (python -m model.settling).
 CYCLES_PER_CODE = 2
-# codes whose change flips the most DAC bits get a third cycle, whose edge must match the second
-SETTLE_CHECK_CODES = (8, 16, 24)
+SLOW_CYCLES_PER_CODE = {"ss": 3}
+SLOW_FLIPS = 3
+# one code of each kind gets a further cycle, whose edge must match the one read
+SETTLE_CHECK_CODES = (2, 8, 16, 24)
 SETTLE_TOLERANCE_PS = 0.1
 # A mismatch sample needs code 0, which the plant starts at, and the codes a lock placed anywhere from
 # code 4 to 28 visits
@@ -337,14 +339,17 @@ class Sweep:
         return float(self.rx_edges[index] - self.rx_edges[self.held_edge] - (cycle - self.held_cycle) * self.period)
 
 
-def fine_schedule(codes, warmup=FINE_WARMUP_CYCLES, hold=CYCLES_PER_CODE, checks=SETTLE_CHECK_CODES):
+def fine_schedule(codes, warmup=FINE_WARMUP_CYCLES, hold=CYCLES_PER_CODE, slow_hold=None,
+                  checks=SETTLE_CHECK_CODES):
     """Cycle each code is read on, code changes as (cycle, code) with the change after that cycle's edge,
-    and (code, earlier cycle, read cycle) for the codes held a cycle longer. codes[0] runs from the start."""
+    and (code, earlier cycle, read cycle) for the codes held a cycle longer. codes[0] runs from the start,
+    and a change that flips SLOW_FLIPS bits or more is held slow_hold cycles where that is given."""
     reads, changes, settle = [warmup - 1], [], []
-    for code in codes[1:]:
+    for previous, code in zip(codes, codes[1:]):
         changes.append((reads[-1], code))
+        cycles = slow_hold if slow_hold and bin(previous ^ code).count("1") >= SLOW_FLIPS else hold
         extra = 1 if code in checks else 0
-        reads.append(reads[-1] + hold + extra)
+        reads.append(reads[-1] + cycles + extra)
         if extra:
             settle.append((code, reads[-1] - 1, reads[-1]))
     return reads, changes, settle
@@ -362,7 +367,8 @@ def measure_fine(setting, frequency_mhz=FREQUENCY_MHZ, codes=None, check_settlin
             or max(codes) >= CODES:
         raise measure.MeasureError(f"the fine sweep needs distinct codes from 0 that hold {HOLD_CODE}, got {codes}")
     period = core.period_ps(frequency_mhz)
-    reads, changes, settle = fine_schedule(codes, checks=SETTLE_CHECK_CODES if check_settling else ())
+    reads, changes, settle = fine_schedule(codes, slow_hold=SLOW_CYCLES_PER_CODE.get(setting.corner.process),
+                                           checks=SETTLE_CHECK_CODES if check_settling else ())
     rising = [START_PS + cycle * period for cycle in range(reads[-1] + 1)]
     schedule = [(0, codes[0])] + [(rising[cycle] + CODE_CHANGE_T * period, code) for cycle, code in changes]
     text = detector_deck(setting, frequency_mhz, rising, schedule, rising[-1] + TAIL_T * period)

@@ -199,6 +199,14 @@ def test_fine_schedule_holds_the_checked_codes_a_cycle_longer():
     assert settle == [(8, 17, 18), (16, 34, 35), (24, 51, 52)]
 
 
+def test_fine_schedule_holds_changes_of_three_bits_longer_where_asked():
+    reads, _, settle = characterize.fine_schedule(list(range(9)), warmup=2, hold=2, slow_hold=3, checks=(8,))
+    # 3 to 4 flips three bits and 7 to 8 four
+    assert reads == [1, 3, 5, 7, 10, 12, 14, 16, 20]
+    assert settle == [(8, 19, 20)]
+    assert characterize.fine_schedule(list(range(9)), warmup=2, hold=2, checks=())[0][-1] == 17
+
+
 def test_fine_schedule_of_a_sample_jumps_to_code_3():
     reads, changes, settle = characterize.fine_schedule(list(characterize.SAMPLE_CODES), warmup=2, hold=2, checks=())
     assert changes[0] == (1, 3)
