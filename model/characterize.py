@@ -67,11 +67,15 @@ METASTABLE_SEARCH_PS = 4.0
 # Latency and fixed path on the whole analog part
 LATENCY_STEP_CODES = 8
 LATENCY_OPTIONS = ".option method=trap klu"
-# APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1 and falls at the first after this time, one
-# logic cycle later while the first CLK_LOGIC edge comes before cycle 5.
+# APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1 and falls at the first after 5.05T, one logic
+# cycle later while the first comes before cycle 5. The fine code changes in between, after the first
+# toggle's codes are taken and before the second's.
 LATENCY_SECOND_TOGGLE_T = 5.05
+LATENCY_CODE_CHANGE_T = 9.5
 LATENCY_CYCLES = 13
 SETTLED_EDGES = 3
+# the edges at the first codes must agree this well, which the 20 ps step allows
+SETTLED_SPREAD_PS = 2.0
 LOCK_WINDOW_T = 0.1
 
 
@@ -463,24 +467,14 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
 
 # Fixed path and latency on the whole analog part
 
-def latency_codes(first_fine):
-    """The second fine code of the latency step: eight codes on, flipping FN3 alone."""
-    return first_fine - LATENCY_STEP_CODES if first_fine & LATENCY_STEP_CODES else first_fine + LATENCY_STEP_CODES
-
-
 def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, stop):
-    """burtap_core with its codes from kit buffers, and APPLY_REQ and the one fine bit that the step
-    changes from kit flip-flops on CLK_LOGIC, as the logic drives them.
+    """burtap_core with its codes from kit buffers and APPLY_REQ from a kit flip-flop on CLK_LOGIC.
 
-    The flip-flops are reset for the first cycle. APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1,
-    which loads the first codes, and falls with the new fine bit at the first after LATENCY_SECOND_TOGGLE_T.
+    The flip-flop is reset for the first cycle, and toggles APPLY_REQ at the first CLK_LOGIC edge after
+    cycle 1, which loads the first codes, and again at the first after LATENCY_SECOND_TOGGLE_T, which loads
+    the second fine code.
     """
     period = core.period_ps(frequency_mhz)
-    flip = first_fine ^ second_fine
-    if flip & (flip - 1) or not 0 <= second_fine < CODES:
-        raise measure.MeasureError(f"fine codes {first_fine} and {second_fine} must differ in one bit")
-    bit = flip.bit_length() - 1
-    second = LATENCY_SECOND_TOGGLE_T * period
     select = core.gray(coarse)
     lines = [f"* burtap latency from APPLY_REQ to CLK360 at {frequency_mhz:g} MHz",
              setting.includes(["dline", "path", "burtap_core"]), LATENCY_OPTIONS,
@@ -489,17 +483,15 @@ def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, sto
              "apply_req mon_en mon_pulse vdd 0 burtap_core",
              core.bit_pwl("mon_en", "mon_en", [(0, 0)]),
              core.code_bits("b", [(0, band)], 3),
-             core.code_bits("sn", [(0, select)], 4)]
-    lines += [core.bit_pwl(f"fn{k}", f"fn{k}", [(0, (first_fine >> k) & 1)]) for k in range(5) if k != bit]
-    lines += [core.bit_pwl("apply_d", "apply_d", [(0, 0), (period, 1), (second, 0)]),
-              core.bit_pwl("fine_d", "fine_d", [(0, (first_fine >> bit) & 1), (second, (second_fine >> bit) & 1)]),
-              core.bit_pwl("apply_reset", "apply_reset", [(0, 0), (0.8 * period, 1)]),
-              "xapply apply_req clk_logic apply_d apply_reset vdd 0 sg13g2_dfrbpq_1",
-              f"xfine_bit fn{bit} clk_logic fine_d apply_reset vdd 0 sg13g2_dfrbpq_1",
-              "xwire_apply apply_req 0 cparasitic c=10f",
-              f".tran 2p {stop:.0f}p 0 20p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata core.txt v(rx_clk) v(clk360) v(clk_logic) v(apply_req)", "quit", ".endc", ".end"]
+             core.code_bits("sn", [(0, select)], 4),
+             core.code_bits("fn", [(0, first_fine), (LATENCY_CODE_CHANGE_T * period, second_fine)], 5),
+             core.bit_pwl("apply_d", "apply_d", [(0, 0), (period, 1), (LATENCY_SECOND_TOGGLE_T * period, 0)]),
+             core.bit_pwl("apply_reset", "apply_reset", [(0, 0), (0.8 * period, 1)]),
+             "xapply apply_req clk_logic apply_d apply_reset vdd 0 sg13g2_dfrbpq_1",
+             "xwire_apply apply_req 0 cparasitic c=10f",
+             f".tran 2p {stop:.0f}p 0 20p",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata core.txt v(rx_clk) v(clk360) v(clk_logic) v(apply_req)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -536,7 +528,11 @@ def latency_from(rx, out, logic, toggles, period, jump):
     latency = int(nearest[moved] - launched_by)
     settled = np.arange(moved - SETTLED_EDGES, moved)
     if settled[0] < 0 or nearest[settled[0]] < first_launch + latency + 1:
-        raise measure.MeasureError(f"fewer than {SETTLED_EDGES} settled edges at the first codes before the step")
+        raise measure.MeasureError(f"fewer than {SETTLED_EDGES} edges at the first codes before the step")
+    spread = float(np.ptp(paths[settled]))
+    if spread > SETTLED_SPREAD_PS:
+        raise measure.MeasureError(f"the {SETTLED_EDGES} edges before the step spread over {spread:.1f} ps, so the "
+                                   f"first codes had not settled")
     return latency, paths[settled], moved
 
 
@@ -544,7 +540,7 @@ def measure_latency(setting, taps, fine, band, coarse, first_fine, frequency_mhz
     """Latency in reference cycles, the fixed path and the error from lock at the first fine code, from one
     step of eight fine codes near lock."""
     period = core.period_ps(frequency_mhz)
-    second_fine = latency_codes(first_fine)
+    second_fine = first_fine + LATENCY_STEP_CODES
     text = core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, LATENCY_CYCLES * period)
     setting.run(text, "model_latency")
     names = ["v(rx_clk)", "v(clk360)", "v(clk_logic)", "v(apply_req)"]
@@ -620,7 +616,7 @@ def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=Non
               f"tap buffers and band check, {check}, fine delays "
               f"from the fine cell and DAC, detector offset from skew ramps at the detector, fixed path and "
               f"latency from burtap_core")
-    notes = {"fine_code0_ps": fine_code0, "latency_codes": (band, coarse, code, latency_codes(code)),
+    notes = {"fine_code0_ps": fine_code0, "latency_codes": (band, coarse, code, code + LATENCY_STEP_CODES),
              "latency_error_ps": error, "cpu_minutes": clock.minutes()}
     tables = Tables(setting.corner.name, taps.tolist(), fixed, fine.tolist(), threshold, offset, metastable,
                     latency, source, frequency_mhz)

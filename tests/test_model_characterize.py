@@ -245,12 +245,6 @@ def test_drift_outside_the_sweep_fails():
 
 # Latency
 
-@pytest.mark.parametrize("first, second", [(12, 4), (5, 13), (16, 24), (23, 31), (24, 16)])
-def test_latency_step_flips_one_bit(first, second):
-    assert characterize.latency_codes(first) == second
-    assert bin(first ^ second).count("1") == 1
-
-
 def latency_edges(latency=3, jump=60.0, second_logic=8, period=1000.0):
     """RX_CLK at whole periods, CLK_LOGIC after every fourth edge from edge 4, toggles 20 ps after the
     CLK_LOGIC edges after edges 4 and second_logic, and CLK360 edges that take the first code `latency`
@@ -314,3 +308,10 @@ def test_settling_errors_of_a_broken_sweep_fail(delays, hold):
     from model import settling
     with pytest.raises(MeasureError):
         settling.settling_errors(delays, hold)
+
+
+def test_latency_with_the_first_codes_still_moving_fails():
+    rx, out, logic, toggles = latency_edges()
+    out[9] += 3.0
+    with pytest.raises(MeasureError):
+        characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)

@@ -41,21 +41,54 @@ the logic's bench compares the lock cycles of both.
 
 | Field | Meaning | Measured by |
 | --- | --- | --- |
-| `band_taps_ps` | RX_CLK rising to TAP(k+1) rising, per band, fine code 0 | line with tap buffers and band check, bands stepped upward, four cycles each |
-| `fixed_ps` | TAP(k+1) to CLK360 at fine code 0 | `burtap_core` near lock, less the tap and fine delays |
-| `fine_ps` | delay added by each fine code over code 0 | fine cell and DAC behind two kit inverters, two cycles a code, second edge read |
-| `bandchk_threshold_t` | D/T at which LINE_LONG turns true | three bisection steps from 1.03T to 1.11T of `bandchk.sample`, each entered from the band below |
+| `band_taps_ps` | RX_CLK rising to TAP(k+1) rising, per band, fine code 0 | line with tap buffers and band check, bands stepped upward, each read on the wavefront that leaves 1.1T after its code changes |
+| `fixed_ps` | TAP(k+1) to CLK360 at fine code 0 | `burtap_core` near lock, less the tap and fine delays, on the three edges before the latency step |
+| `fine_ps` | delay added by each fine code over code 0 | fine cell and DAC behind two kit inverters, two cycles a code (three at ss where the change flips three bits or more), last edge read |
+| `bandchk_threshold_t` | D/T at which LINE_LONG turns true | line with tap buffers and band check, entered from the band below, the period shortened cycle by cycle from D/1.03 to D/1.11 |
 | `detector_offset_ps` | CLK360 - RX_CLK - T at which EARLY turns | receiver and fine cell into the detector, with the fine sweep's decisions and then a 0.5 ps ramp across the turn |
 | `metastable_ps` | width of mixed decisions at the turn | same ramp |
-| `latency_cycles` | APPLY_REQ toggle to the first CLK360 edge with the new codes | `burtap_core` with APPLY_REQ from a kit flip-flop on CLK_LOGIC, a step of eight fine codes near lock |
+| `latency_cycles` | APPLY_REQ toggle to the first CLK360 edge with the new codes | `burtap_core` with APPLY_REQ and FN3 from kit flip-flops on CLK_LOGIC, a step of eight fine codes near lock |
 
-The fine cell needs more than half a period to settle after a code change
-across several DAC bits: read one cycle after the change, single steps came out
-between 2 and 15 ps at tt, against 7.2 to 9.2 ps after two or three cycles.
-That is why the sweep holds each code for two cycles.
+Each run is cut to the cycles its figure needs, because the simulator's time
+grows with the cycles simulated and the devices in the deck.
+
+The band select wires take about a period to settle, so a band is read on the
+wavefront that leaves 1.1T after its code changes. It is held only until that
+wavefront reaches TAP16, two to five cycles by band and process, and a band
+that arrives later than its hold fails the run. LINE_LONG is not read on this
+run, since its samples would still see the band before.
+
+The band check threshold comes from one run. The line runs three cycles at the
+band below, then the checked band, and from 1.1T after the change the period
+shortens by 0.01 of D every cycle from D/1.03 to D/1.11. Each cycle's D and T
+are read from the taps, and LINE_LONG is read on the following cycle, so each
+cycle does the work of one bisection step of a run of its own.
+
+VFINE needs more than a period to settle after a code change. Read one cycle
+after the change, codes 4, 8, 12 and 16 came out 8 to 12 ps short of their
+third edge at ss, and read on the second they were still up to 0.15 ps short,
+against 0.06 ps for every change of one or two bits
+(`python3 -m model.settling ss --hold 3`).
+The sweep therefore holds a code two cycles, and three at ss where the change
+flips three bits or more. Codes 2, 8, 16 and 24 get a further cycle, and the
+run fails if that edge moves more than 0.1 ps from the one read, so a slower
+fine cell or DAC stops the bench instead of being read early.
+
+The detector runs begin two cycles after the operating point. The receiver's
+input coupling is still settling then, and RX_CLK comes early in the first
+cycles, so each edge of a ramp is aimed with the RX_CLK edges of the
+fine sweep, which starts from the same operating point. The skews are measured
+on the ramp itself in any case.
+
+The latency run starts from reset. APPLY_REQ rises at the first CLK_LOGIC edge
+after cycle 1, which loads the first codes, and falls one logic cycle later
+with FN3, which loads the step. The logic waits two logic cycles between
+toggles, which here would only add idle cycles, and the run fails if the three
+edges before the step were not loaded a cycle or more after the first codes.
 
 KLU loses the operating point of some mismatch samples (seed 7 at tt), so the
-detector decks use the default solver.
+detector decks use the default solver. The line and core decks run at the
+corners only, and use KLU.
 
 ## Figures of the model bench
 
@@ -77,7 +110,13 @@ typical path gives at 533 MHz.
 
 A mismatch sample (`--seed N`, or `$SIGNOFF_SEED` under the sign-off command)
 measures only the fine delays and the detector, with its own devices, and
-prints `spe_signed_ps`. Nothing else moves that figure.
+prints `spe_signed_ps`. It sweeps code 0, where the plant starts, and codes 3
+to 28, which are the codes a lock placed anywhere from code 4 to 28 visits.
+The placed error fails rather than use a code the sample left out. The sample
+leaves out the taps, the fixed path, the band check and the latency, which the
+placed error does not use because it takes every place and every latency from
+2 to 8 cycles, and the settling check, which the tt run makes on the same
+cells. `--all-codes` sweeps all 32 codes with the check, as a corner does.
 
 The 0.4T error at the start is put into the analog registers before reset.
 The reset's own apply overwrites it, so it does not change the lock time.
