@@ -73,8 +73,9 @@ LATENCY_OPTIONS = ".option method=trap klu"
 LATENCY_SECOND_TOGGLE_T = 5.05
 LATENCY_CODE_CHANGE_T = 9.5
 LATENCY_CYCLES = 13
-SETTLED_EDGES = 3
-# the edges at the first codes must agree this well, which the 20 ps step allows
+# The fixed path is read on the edges at the first codes before the one that loads the step, which comes
+# about 2 ps late while retime's fine gate switches on CLK360.
+SETTLED_EDGES = 2
 SETTLED_SPREAD_PS = 2.0
 LOCK_WINDOW_T = 0.1
 
@@ -501,8 +502,9 @@ def latency_from(rx, out, logic, toggles, period, jump):
 
     The second toggle is launched by the RX_CLK edge before its CLK_LOGIC edge. Each CLK360 edge is taken
     against the RX_CLK edge nearest it, which samples it in lock, and the first edge after that launch
-    whose path has moved by more than half the jump carries the new code. The SETTLED_EDGES before it,
-    all loaded a cycle or more after the first toggle's codes arrived, give the path at the first codes.
+    whose path has moved by more than half the jump carries the new code. The SETTLED_EDGES before the
+    edge that loads it, a cycle or more after the first toggle's codes arrived, give the path at the
+    first codes.
     """
     rx, out, logic, toggles = (np.asarray(values, dtype=float) for values in (rx, out, logic, toggles))
     if toggles.size != 2:
@@ -526,7 +528,7 @@ def latency_from(rx, out, logic, toggles, period, jump):
         raise measure.MeasureError(f"no CLK360 edge moved by the {jump:.0f} ps of the fine step")
     moved = int(changed[0])
     latency = int(nearest[moved] - launched_by)
-    settled = np.arange(moved - SETTLED_EDGES, moved)
+    settled = np.arange(moved - 1 - SETTLED_EDGES, moved - 1)
     if settled[0] < 0 or nearest[settled[0]] < first_launch + latency + 1:
         raise measure.MeasureError(f"fewer than {SETTLED_EDGES} edges at the first codes before the step")
     spread = float(np.ptp(paths[settled]))

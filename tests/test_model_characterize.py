@@ -255,6 +255,8 @@ def latency_edges(latency=3, jump=60.0, second_logic=8, period=1000.0):
     skews = np.full(rx.size, 5.0)
     skews[4 + latency:] = -3.0
     skews[second_logic + latency:] += jump
+    # the edge that loads the step comes late
+    skews[second_logic + latency - 1] += 2.0
     return rx, rx + skews, logic, toggles
 
 
@@ -264,7 +266,8 @@ def test_latency_counts_from_the_launching_edge(jump):
     latency, paths, moved = characterize.latency_from(rx, out, logic, toggles, 1000.0, jump)
     assert latency == 3
     assert moved == 11
-    assert paths == pytest.approx([997.0] * 3)
+    # edges 8 and 9, before the late one
+    assert paths == pytest.approx([997.0] * 2)
 
 
 def test_latency_of_four():
@@ -312,6 +315,6 @@ def test_settling_errors_of_a_broken_sweep_fail(delays, hold):
 
 def test_latency_with_the_first_codes_still_moving_fails():
     rx, out, logic, toggles = latency_edges()
-    out[9] += 3.0
+    out[8] += 3.0
     with pytest.raises(MeasureError):
         characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)

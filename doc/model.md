@@ -42,7 +42,7 @@ the logic's bench compares the lock cycles of both.
 | Field | Meaning | Measured by |
 | --- | --- | --- |
 | `band_taps_ps` | RX_CLK rising to TAP(k+1) rising, per band, fine code 0 | line with tap buffers and band check, bands stepped upward, each read on the wavefront that leaves 1.1T after its code changes |
-| `fixed_ps` | TAP(k+1) to CLK360 at fine code 0 | `burtap_core` near lock, less the tap and fine delays, on the three edges before the latency step |
+| `fixed_ps` | TAP(k+1) to CLK360 at fine code 0 | `burtap_core` near lock, less the tap and fine delays, on two edges before the latency step |
 | `fine_ps` | delay added by each fine code over code 0 | fine cell and DAC behind two kit inverters, two cycles a code (three at ss where the change flips three bits or more), last edge read |
 | `bandchk_threshold_t` | D/T at which LINE_LONG turns true | line with tap buffers and band check, entered from the band below, the period shortened cycle by cycle from D/1.03 to D/1.11 |
 | `detector_offset_ps` | CLK360 - RX_CLK - T at which EARLY turns | receiver and fine cell into the detector, with the fine sweep's decisions and then a 0.5 ps ramp across the turn |
@@ -82,9 +82,13 @@ on the ramp itself in any case.
 
 The latency run starts from reset. APPLY_REQ rises at the first CLK_LOGIC edge
 after cycle 1, which loads the first codes, and falls one logic cycle later
-with FN3, which loads the step. The logic waits two logic cycles between
-toggles, which here would only add idle cycles, and the run fails if the three
-edges before the step were not loaded a cycle or more after the first codes.
+with the step. The logic waits two logic cycles between toggles, which here
+would only add idle cycles. The fine code changes between the two loads, from
+kit buffers as before, since a flip-flop for it on CLK_LOGIC delayed APPLY_REQ
+enough to move the latency at ss from 3 to 4 cycles. The fixed path is read on
+the two edges before the one that loads the step, which comes about 2 ps late
+while retime's fine gate switches, and the run fails if those two edges differ
+by more than 2 ps or were loaded less than a cycle after the first codes.
 
 KLU loses the operating point of some mismatch samples (seed 7 at tt), so the
 detector decks use the default solver. The line and core decks run at the
