@@ -441,7 +441,7 @@ def _ramp(setting, name, wanted, sweep, frequency_mhz):
     """Decisions at fine code 16 with CLK360 aimed at each wanted skew; returns the skews met and EARLY."""
     period = core.period_ps(frequency_mhz)
     # the warm-up already sits at the first skew, since a jump upsets the first decision after it
-    rising = ramp_edges(wanted, sweep)
+    rising = ramp_edges(wanted, sweep, RAMP_WARMUP_CYCLES)
     text = detector_deck(setting, frequency_mhz, rising, [(0, HOLD_CODE)], rising[-1] + TAIL_T * period)
     time, waves = _run_wrdata(setting, text, name, ["rx_clk", "muxout", "clk360", "early"])
     skews, decisions, _ = _skews_and_decisions(time, waves, setting.vdd, period, rising[RAMP_WARMUP_CYCLES:])
