@@ -20,8 +20,8 @@ SOURCE_EDGE_PS = 50.0
 LINE_OPTIONS = ".option method=trap klu"
 LINE_START_PS = 100.0
 LINE_WARMUP_CYCLES = 3
-# The band select wires settle within 1% in 1.1T to 1.6T at ss, so a band's taps are read on the
-# wavefront that leaves 1.1T after its code changes.
+# The band select wires take about a period to settle, so a band's taps are read on the wavefront
+# that leaves 1.1T after its code changes.
 BAND_SETTLE_T = 1.1
 # Cycles each band is held: the wavefront read must reach TAP16 before the next band is set, which
 # band 7 at ss does 4.1T after its code changes. A process without a row takes the slow one.

@@ -120,7 +120,35 @@ The placed error fails rather than use a code the sample left out. The sample
 leaves out the taps, the fixed path, the band check and the latency, which the
 placed error does not use because it takes every place and every latency from
 2 to 8 cycles, and the settling check, which the tt run makes on the same
-cells. `--all-codes` sweeps all 32 codes with the check, as a corner does.
+cells. `--all-codes` sweeps all 32 codes with the check, as a corner does. On
+seed 2 at tt both give -8.65 ps. On seed 1 they gave -6.87 and -7.91 ps, but
+every decision of the two runs fits one turn near -3.71 ps, which their ramps
+bracketed as -3.48 and -3.96 ps, and the worst place moved from code 22 to
+code 5. The difference comes from the ramp's 0.5 ps spacing and not from the
+codes left out, and it shows that the figure of one sample can move by about
+1 ps within that spacing.
+
+## Run time
+
+Nearly all of a run is the simulator, whose time grows with the cycles
+simulated and the devices in the deck, so each run is cut to the cycles that
+its figure needs. The bench prints each part's CPU minutes. At tt, on one
+thread of a machine shared with other runs (the times vary by about a fifth
+with its load):
+
+| Part | Deck | Cycles | CPU minutes |
+| --- | --- | --- | --- |
+| Taps | line, tap buffers and band check | 27 | 1.1 |
+| Band check threshold | line, tap buffers and band check | 15 | 0.6 |
+| Fine sweep | fine cell, DAC and detector | 70 | 2.2 |
+| Offset ramp | fine cell, DAC and detector | 13 to 29 | 0.5 |
+| Latency and fixed path | `burtap_core` | 13 | 1.4 |
+| Whole corner | | | 5.9 |
+| Mismatch sample | fine cell, DAC and detector | 56, then 13 to 29 | 2.7 to 3.3 |
+
+The fine sweep is most of it. A code must be held two cycles for VFINE to
+settle, and the deck needs its real loads and the detector, whose decisions
+place the offset ramp.
 
 The 0.4T error at the start is put into the analog registers before reset.
 The reset's own apply overwrites it, so it does not change the lock time.
