@@ -235,10 +235,12 @@ def static_phase_error(clk360, rx_clk, code_times, codes, period, start, minimum
     """Mean phase error over whole dither periods after start.
 
     code_times and codes give the fine code (for example the per-cycle log).
-    The window runs from the first upward code change at or after start to the
-    last one inside the run, and takes the CLK360 edges from its start up to
-    but not including its end. The codes logged inside the window are returned
-    too, so that a dither over more than two neighbours shows.
+    The window runs from the first code change at or after start into a code
+    that a later change enters again, to the last change into that code, so it
+    holds whole dither periods whichever way the loop approached. It takes the
+    CLK360 edges from its start up to but not including its end. The codes
+    logged inside the window are returned too, so that a dither over more than
+    two neighbours shows.
     """
     edges = _increasing("CLK360 edges", clk360, 2)
     code_times = _increasing("code times", code_times, 2)
@@ -249,17 +251,21 @@ def static_phase_error(clk360, rx_clk, code_times, codes, period, start, minimum
     if minimum_cycles < 1:
         raise MeasureError(f"minimum_cycles must be at least 1, got {minimum_cycles}")
 
-    ups = code_times[1:][np.diff(codes) > 0]
-    ups = ups[(ups >= max(start, edges[0])) & (ups <= edges[-1])]
-    if ups.size < 2:
-        raise MeasureError(f"{ups.size} upward fine-code changes after {start}, so no whole dither period")
+    changed = np.flatnonzero(np.diff(codes) != 0) + 1
+    changed = changed[(code_times[changed] >= max(start, edges[0])) & (code_times[changed] <= edges[-1])]
+    entered = codes[changed]
+    first = next((index for index in range(changed.size) if np.any(entered[index + 1:] == entered[index])), None)
+    if first is None:
+        raise MeasureError(f"no fine code after {start} is entered twice, so no whole dither period")
+    last = changed[np.flatnonzero(entered == entered[first])[-1]]
+    begin, end = code_times[changed[first]], code_times[last]
 
-    inside = (edges >= ups[0]) & (edges < ups[-1])
+    inside = (edges >= begin) & (edges < end)
     cycles = int(np.count_nonzero(inside))
     if cycles < minimum_cycles:
         raise MeasureError(f"whole dither periods after {start} span {cycles} cycles, fewer than {minimum_cycles}")
     errors = phase_errors(edges[inside], rx_clk, period)
-    logged = codes[(code_times >= ups[0]) & (code_times < ups[-1])]
+    logged = codes[(code_times >= begin) & (code_times < end)]
     return StaticPhase(float(np.mean(errors)), cycles, float(np.ptp(errors)),
                        tuple(int(code) for code in np.unique(logged)))
 

@@ -199,6 +199,21 @@ def test_static_phase_error_whole_periods(up_error, down_error, mean):
     assert result.codes == (10, 11)
 
 
+@pytest.mark.parametrize("high_error, low_error, mean", [(12.0, -4.0, 4.0), (4.0, -12.0, -4.0)])
+def test_static_phase_error_approach_from_above(high_error, low_error, mean):
+    # preset at 11 above a lock between 9 and 10: one step down, then whole periods from code 9
+    edges, reference, log_times, codes = dither_run(high_error, low_error)
+    codes[10:20] = 11
+    codes[20:] = np.where(codes[20:] == 11, 9, 10)
+    errors = np.where(codes[:-2] == 10, high_error, low_error).astype(float)
+    errors[:20] = 100.0
+    edges = reference[1:-1] + errors[:reference.size - 2]
+    result = measure.static_phase_error(edges, reference, log_times, codes, T, start=reference[10] + 310.0)
+    assert result.mean == pytest.approx(mean, abs=1e-9)
+    assert result.cycles == 176
+    assert result.codes == (9, 10)
+
+
 def test_static_phase_error_codes_show_a_wide_dither():
     edges, reference, log_times, codes = dither_run(12.0, -4.0)
     codes[60] = 12
