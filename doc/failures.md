@@ -178,8 +178,8 @@ the logic edge that loads the step.
 **Dither window only after an upward step.** On the clean clone's sign-off
 run the loop deck at ss printed no static phase error. The preset sat at code
 21, one below the lock the path tables gave, but the loop read late there and
-stepped down to 20 at logic cycle 18, so the lock lay two codes lower than the
-tables said. Its next upward change came at cycle 28 and the one after that
+stepped down to 20 at logic cycle 18, so the lock lay between codes 20 and
+21, against 22 to 23 from the tables. Its next upward change came at cycle 28 and the one after that
 past the end of the 43-cycle run, while the window needed two upward changes.
 The window now runs from the first change into a code that the loop enters
 again to the last change into it, so an approach from either side ends in
