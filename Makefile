@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl logic loop step swap line model tables test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl logic loop step swap line model sweep tables test pytest signoff pending clean
 
 all: venv rtl
 
@@ -58,6 +58,12 @@ line: venv
 # loop model at one corner: tables from block runs, then start-ups, tracking and the search window
 model: venv
 	$(PYTHON) -m benches.model $(CORNER)
+
+# longer runs than CI makes: block decks at the crossings, the loop and a swap at ss and 600 MHz
+sweep: venv rtl gmid
+	$(PYTHON) -m burtap.blocks --crossings -j 8
+	$(PYTHON) -m benches.loop ss --frequency 600
+	$(PYTHON) -m benches.swap ss --frequency 600
 
 # typical tables for the logic's bench around the model
 tables: venv

@@ -38,9 +38,11 @@ gates in series with an output inverter. From the tap buffer's input to MUXOUT
 it took 287 to 290 ps at tt and 417 to 421 ps at ss, with 3 ps between inputs,
 so MUXOUT fell too late for the retime window at ss. Each input now has its own
 one-hot gate into one of four group nodes, and an output stage with a PMOS and
-an enabled NMOS pair a group. The same bench gives 168 ps at tt, 246 ps at ss
-and 120 ps at ff, with 0.3 ps between inputs. The plan's 120 ps at tt is not
-met; the tap buffer and one selecting stage are already about 2.5 FO4.
+an enabled NMOS pair a group. The same bench, which was not kept, gave 168 ps
+at tt, 246 ps at ss and 120 ps at ff, with 0.3 ps between inputs. After the
+changes for the select timing below, the `mux16` deck gives 204, 301 and
+144 ps. The plan's 120 ps at tt is not met; the tap buffer and one selecting
+stage are already about 2.5 FO4.
 
 **Late select on a swap down at ss.** In the swap bench at ss, the first
 CLK360 edge after a swap down from tap 9 at code 0 to tap 8 at code 13 came
