@@ -205,8 +205,8 @@ means the part that carries the fix does not exist yet, and its item stands in
      - Medium
      - The searched coarse codes come from the measured tables, with every P
        between T/2 + 0.05T and 3T/2 - 0.05T.
-     - model bench ``search_margin_pct`` at every corner, from 480 to
-       600 MHz.
+     - Row ``coarse_search_window`` (model bench ``search_margin_pct``,
+       min 0) at every corner, from 480 to 600 MHz.
    * - L5
      - Failure notes quoted block figures from testbenches that were not kept.
      - Low
