@@ -66,9 +66,17 @@ Two commands do all the set-up on a fresh machine with the kit under
 | `make loop` | Closes the loop on transistors at the typical corner with the logic in ngspice's d_cosim, prints the lock figures and writes the lock transient to `doc/plots/lock_transient_tt.png`. `make loop CORNER=ss` runs another corner. |
 | `make test` | Runs the pytest suite (measurement code, logic benches, synthesis check) and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. |
 
-`.ci/run` installs what the project uses and calls `make test`. Other targets
-are `make cells` (the gm/ID and delay tables the sizes come from), `make line`,
-`make swap` and `make rtl`.
+`.ci/run` installs what the project uses and calls `make test`. The other
+targets are:
+
+| Target | What it runs |
+| --- | --- |
+| `make cells` | The gm/ID and delay tables that the sizes come from, and the block testbenches in `benches/blocks/` at tt, ss and ff |
+| `make line`, `make swap`, `make step`, `make model` | One bench at `CORNER` (default tt) |
+| `make logic` | The reset test in Icarus and the cocotb cases of the logic around the model |
+| `make tables` | The model's typical tables that the logic bench reads, `tests/cases/model_tables_tt.json` |
+| `make rtl` | The d_cosim image of the logic and a Yosys gate netlist of `burtap_logic` |
+| `make sweep` | Runs longer than CI makes: the block decks at the crossings, and the loop and a swap at ss and 600 MHz |
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and
 Icarus support, Icarus Verilog 13, Yosys with read_slang, Python 3.11, the
@@ -82,9 +90,10 @@ failing item is listed in `signoff/pending` with its reason.
 | Folder | Contents |
 | --- | --- |
 | `cells/` | One leaf block a file, plus the parent levels `dline`, `path` (line to CLK360 with its wires), `burtap_core` and `monitor` |
-| `rtl/` | Loop logic: decision filter, code controller with the edge swap, apply handshake, lock detector |
-| `benches/` | Sign-off benches (`line`, which runs the band check too, `loop` and `swap`), the d_cosim wrapper, and a behavioural debugging deck |
-| `burtap/` | Kit corners and ngspice runs, measurement code, device tables |
-| `tests/` | pytest cases and Icarus benches |
+| `rtl/` | Loop logic under `burtap_logic`: start-up sequencer, decision filter, code controller with the edge swap, apply handshake, lock and loss-of-lock detectors, monitor sweep and BIST, register block |
+| `model/` | The sampled loop model in numpy, its plant, its copy of the logic and the block runs that measure its tables |
+| `benches/` | Sign-off benches (`line`, `loop`, `step`, `swap`, `model`, `logic`), the block testbenches in `blocks/`, the d_cosim wrapper, and a behavioural debugging deck |
+| `burtap/` | Kit corners and ngspice runs, measurement code, device tables, the block deck runner |
+| `tests/` | pytest cases, Icarus benches, planted faults and the project's test inputs |
 | `signoff/` | Sign-off configuration, the specification's locked limits, the pending list |
-| `doc/` | Design review table, design failures, plots |
+| `doc/` | Start-up sequence, logic, model, design review table, design failures, plots |
