@@ -512,6 +512,9 @@ class Controller:
     def clock(self, early, line_long):
         sequencer, codes = self.sequencer, self.codes
         line_long_sync = self._line_long[1]
+        # tables without a band check serve runs that start in tracking, never the band search
+        if line_long_sync is None and sequencer.state == BAND:
+            raise ValueError("the band search reads LINE_LONG, but the tables hold no band check threshold")
         tracking = sequencer.tracking
         seq = sequencer.outputs(codes.band, line_long_sync)
         step_request, step_up = self.filter.outputs(tracking)
@@ -536,6 +539,6 @@ class Controller:
             else:
                 codes.reselect_pending = True
         self._commands = []
-        self._line_long = [bool(line_long), self._line_long[0]]
+        self._line_long = [None if line_long is None else bool(line_long), self._line_long[0]]
         self.last = act
         self.cycle += 1

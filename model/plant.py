@@ -68,8 +68,9 @@ class Plant:
         return self.tables.band_taps_ps[band][coarse] + self.tables.fixed_ps + self.tables.fine_ps[fine]
 
     def line_long(self, band):
+        """LINE_LONG for a band, or None where the tables left the band check out."""
         if self.tables.bandchk_threshold_t is None:
-            raise ValueError(f"the {self.tables.corner} tables hold no band check threshold")
+            return None
         ratio = self.tables.line_delay_ps(band) / self.period_ps
         return self.tables.bandchk_threshold_t <= ratio <= LINE_LONG_MAX_T
 

@@ -98,6 +98,19 @@ def test_recovery_from_an_eight_step_jump(direction):
     assert 100 < cycles < 250
 
 
+def test_recovery_needs_no_band_check():
+    with_check = straight_tables(step=10.0, latency=5)
+    without = straight_tables(step=10.0, latency=5, threshold=None)
+    frequency = lock_frequency(with_check, 3, 9, 16)
+    assert loop.recovery_cycles(without, frequency, 3, 9, 16, 13) == \
+        loop.recovery_cycles(with_check, frequency, 3, 9, 16, 13)
+
+
+def test_band_search_without_a_band_check_fails():
+    with pytest.raises(ValueError, match="band check"):
+        loop.lock_from_reset(straight_tables(threshold=None), 533.0)
+
+
 def test_bad_direction_fails():
     with pytest.raises(ValueError):
         loop.recovery_cycles(straight_tables(), 533.0, 3, 9, 16, 13, direction="sideways")

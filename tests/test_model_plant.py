@@ -33,6 +33,10 @@ def test_line_long_not_past_its_alias():
     assert plant.line_long(5)
 
 
+def test_line_long_unknown_without_a_band_check():
+    assert Plant(straight_tables(threshold=None), 533.0).line_long(3) is None
+
+
 def early_at(error, offset):
     tables = straight_tables(offset=offset)
     plant = Plant(tables, 533.0)
