@@ -4,49 +4,75 @@
 """
 
 import argparse
-import math
+import resource
 import sys
 import time
 
 import numpy as np
 
 from burtap import bench, measure
-from benches import core, cosimulation, pathtables
+from benches import core, cosimulation
+from benches.characterize import BAND_THRESHOLD
+from model import characterize, loop
 
 STEP_CODES = 8
 DIRECTION = "up"
-# Logic cycles. The preset shows in the log at cycle 10 and tracking starts a cycle later, since the
-# wrapper's register writes queue behind each other, and the step shows at 14 after three decisions at the
-# preset code. Eight codes take 36 to 38 cycles to come back, and the recovery must then hold for eight
-# reference cycles.
+# Logic cycles. The preset shows in the log at cycle 10 and the step at 14, after three decisions at the
+# preset code, since the wrapper's register writes queue behind each other. Eight codes take 36 to 38
+# cycles to come back, and the recovery must then hold for eight reference cycles.
 PRESET_CYCLE = 4
 STEP_CYCLE = 9
-LOGIC_CYCLES = 55
-FINE_CODES = [0, 8, 16, 24, 31]
+LOGIC_CYCLES = 54
 
 
-def choose_lock(tables):
-    """Tap and fine code to preset: the code just below a lock, with room for the step above it.
+def search_band(tables):
+    """The band the search stops at: the first whose TAP16 comes at least BAND_THRESHOLD periods late."""
+    period = 1e6 / tables.frequency_mhz
+    last_taps = np.array([taps[-1] for taps in tables.band_taps_ps])
+    long_enough = np.flatnonzero(last_taps >= BAND_THRESHOLD * period)
+    if long_enough.size == 0:
+        raise measure.MeasureError(f"no band reaches {BAND_THRESHOLD}T; longest {last_taps.max():.0f} ps")
+    return int(long_enough[0])
 
-    Of the taps that qualify we take the one whose lock lies nearest the middle of a fine step, so
-    that the detector reads one side clearly at the preset code.
+
+def locks(tables, band):
+    """(coarse, fine) of every tap of the band whose lock falls inside the fine range.
+
+    The fine code, a real number, puts the phase error at the detector's offset, where the loop dithers.
     """
-    options = [(coarse, fine) for coarse, fine in tables.locks()
-               if 0 <= math.floor(fine) and math.floor(fine) + STEP_CODES + 1 <= 31]
+    period = 1e6 / tables.frequency_mhz
+    fine = np.array(tables.fine_ps)
+    found = []
+    for coarse, tap in enumerate(tables.band_taps_ps[band]):
+        wanted = period + tables.detector_offset_ps - tap - tables.fixed_ps
+        if fine[0] <= wanted <= fine[-1]:
+            found.append((coarse, float(np.interp(wanted, fine, np.arange(fine.size)))))
+    return found
+
+
+def choose_lock(tables, band):
+    """Tap and fine code to preset: the code nearest a lock, with room for the step above it.
+
+    The loop dithers between the two codes either side of its lock, and the preset must be one of them for
+    its decisions to give the locked phase. Of the taps that qualify we take the one whose lock lies
+    nearest a whole code, which leaves the most room for the tables to be off either way.
+    """
+    options = [(coarse, fine, int(round(fine))) for coarse, fine in locks(tables, band)]
+    options = [option for option in options if 1 <= option[2] and option[2] + STEP_CODES + 1 <= 31]
     if not options:
-        raise measure.MeasureError(f"no lock leaves room for a step of {STEP_CODES}: {tables.locks()}")
-    coarse, fine = min(options, key=lambda lock: abs(lock[1] % 1 - 0.5))
-    return coarse, fine, math.floor(fine)
+        raise measure.MeasureError(f"no lock on band {band} leaves room for a step of {STEP_CODES}: "
+                                   f"{locks(tables, band)}")
+    return min(options, key=lambda option: abs(option[1] - option[2]))
 
 
-def model_recovery(setting, frequency_mhz, band, coarse, fine, ratio):
-    """The model's recovery from the same preset, on tables it measures at this corner."""
-    from model import characterize, loop
-
-    # the band check's threshold is measured too, since the model's plant reads LINE_LONG in every run
-    tables, _ = characterize.characterize(setting, frequency_mhz)
-    return loop.recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=STEP_CODES,
-                                direction=DIRECTION)
+def calibrated_ratio(tables, band, coarse, fine):
+    """R as calibration finds it in lock at (coarse, fine): the window of fine codes that matches the
+    neighbouring tap, upward where the range reaches and downward otherwise."""
+    step = tables.coarse_step_ps(band, coarse)
+    delays = np.array(tables.fine_ps)
+    if delays[-1] - delays[fine] >= step:
+        return int(np.argmin(np.abs(delays - delays[fine] - step))) - fine
+    return fine - int(np.argmin(np.abs(delays[fine] - delays - step)))
 
 
 def recovery_from(run, tables, coarse, preset, ratio):
@@ -64,13 +90,18 @@ def recovery_from(run, tables, coarse, preset, ratio):
                                    f"two logic cycles apart")
     first, last = landed[0] + 1, stepped[0] - 1
     step_time = log_times[last]
-    delays = np.interp(np.arange(32), tables.fine_codes, tables.fine_delays)
+    delays = tables.fine_ps
     step_up = delays[preset + 1] - delays[preset]
     step_down = delays[preset] - delays[preset - 1] if preset > 0 else step_up
     locked = measure.locked_phase(run.out, run.errors, log_times[first], log_times[last],
                                   run.log.column("early")[first:last + 1], step_up, step_down)
-    recovery = measure.recovery_cycles(run.out, run.errors, step_time, locked, tables.mean_fine_step())
+    recovery = measure.recovery_cycles(run.out, run.errors, step_time, locked, tables.mean_fine_step_ps())
     return recovery, locked
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
 
 
 def main(argv):
@@ -81,26 +112,37 @@ def main(argv):
     folder = "step" if arguments.frequency == core.FREQUENCY_MHZ else f"step_{arguments.frequency:g}"
     setting = bench.Setting(folder, cosimulation.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
+    clock = characterize.PartClock()
 
-    tables = pathtables.measure_tables(setting, arguments.frequency, FINE_CODES, cosimulation.MAX_STEP_PS,
-                                       cosimulation.OPTIONS)
-    coarse, lock_fine, preset = choose_lock(tables)
-    ratio = tables.calibrated_ratio(coarse, lock_fine)
-    schedule = (f"{PRESET_CYCLE} preset {tables.band} {coarse} {preset} {ratio}\n"
+    # model tables, which also place the preset; recovery never reads LINE_LONG
+    tables, _ = characterize.characterize(setting, arguments.frequency, threshold=False, clock=clock)
+    band = search_band(tables)
+    coarse, lock_fine, preset = choose_lock(tables, band)
+    ratio = calibrated_ratio(tables, band, coarse, preset)
+    tables_done = time.monotonic()
+
+    # transistors
+    schedule = (f"{PRESET_CYCLE} preset {band} {coarse} {preset} {ratio}\n"
                 f"{STEP_CYCLE} step {STEP_CODES} {DIRECTION}\n")
-    run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="step", frequency_mhz=arguments.frequency)
-
+    with clock("deck"):
+        run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="step", frequency_mhz=arguments.frequency)
+    deck_done = time.monotonic()
     recovery, locked = recovery_from(run, tables, coarse, preset, ratio)
 
-    print(f"# band {tables.band} coarse {coarse} lock fine {lock_fine:.2f} preset {preset} ratio {ratio} "
-          f"locked phase {locked:.1f} ps, fine step {tables.mean_fine_step():.2f} ps, {arguments.frequency:g} MHz")
-    bench.report({"recovery_cycles": recovery, "deck_minutes": (time.monotonic() - started) / 60})
+    print(f"# band {band} coarse {coarse} lock fine {lock_fine:.2f} preset {preset} ratio {ratio} "
+          f"locked phase {locked:.1f} ps, fine step {tables.mean_fine_step_ps():.2f} ps, {arguments.frequency:g} MHz")
+    print(f"# tables: fixed {tables.fixed_ps:.1f} ps, offset {tables.detector_offset_ps:.2f} ps, "
+          f"latency {tables.latency_cycles} cycles")
+    print("# simulator CPU minutes: " + ", ".join(f"{part} {minutes:.2f}" for part, minutes in clock.minutes().items()))
+    bench.report({"recovery_cycles": recovery, "tables_minutes": (tables_done - started) / 60,
+                  "deck_minutes": (deck_done - tables_done) / 60})
 
-    # a missing model fails the bench here, after the transistor figures
-    predicted = model_recovery(setting, arguments.frequency, tables.band, coarse, preset, ratio)
+    # model on the same tables
+    predicted = loop.recovery_cycles(tables, arguments.frequency, band, coarse, preset, ratio, step=STEP_CODES,
+                                     direction=DIRECTION)
     bench.report({"model_recovery_cycles": predicted,
                   "recovery_error_pct": measure.agreement_pct(predicted, recovery),
-                  "minutes": (time.monotonic() - started) / 60})
+                  "minutes": (time.monotonic() - started) / 60, "cpu_minutes": cpu_minutes()})
 
 
 if __name__ == "__main__":

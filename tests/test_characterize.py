@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches.characterize import PathTables
+from burtap import measure
 
 # steps of 8 ps up to code 16 and 16 ps above, taps 135 ps apart
 UNEVEN = np.concatenate([8.0 * np.arange(17), 128.0 + 16.0 * np.arange(1, 16)])
@@ -67,16 +68,45 @@ def test_loop_presets_below_the_lock_nearest_the_middle():
     assert fine == pytest.approx(200.0 / 9.0)
 
 
-@pytest.mark.parametrize("shift, expected", [(0.0, (10, 5)), (40.0, (9, 17)), (-50.0, (10, 11))])
-def test_step_presets_with_room_for_the_step(shift, expected):
+@pytest.mark.parametrize("frequency, band", [(533.0, 3), (480.0, 4)])
+def test_step_searches_the_first_long_band(frequency, band):
     from benches import step
+    from model_cases import straight_tables
 
-    # taps 150 ps apart and 9 ps fine steps. Unshifted, tap 9 locks at 22.2 and tap 10 at 5.6, which lies
-    # nearer the middle of a step; 40 ps earlier they lock at 17.8 and 1.1. 50 ps later tap 9 locks at 27.8,
-    # which leaves no room for the step, so tap 10 at 11.1 is taken.
-    delays = 9.0 * np.arange(32)
-    taps = 150.0 * np.arange(16)
-    tables = PathTables(500.0 + taps[9] + 200.0 - shift, np.full(8, taps[15]), np.tile(taps, (8, 1)),
-                        np.zeros(8), 0, 0, np.arange(32), 500.0 + delays, 500.0 + delays)
-    coarse, _, preset = step.choose_lock(tables)
+    # TAP16 is 16 tau: 2080 ps on band 3 against 1.067T = 2002 ps at 533 MHz, and 2240 ps on band 4 at 480
+    tables = straight_tables()
+    tables.frequency_mhz = frequency
+    assert step.search_band(tables) == band
+
+
+def test_step_fails_with_no_long_band():
+    from benches import step
+    from model_cases import straight_tables
+
+    tables = straight_tables()
+    tables.frequency_mhz = 300.0
+    with pytest.raises(measure.MeasureError):
+        step.search_band(tables)
+
+
+@pytest.mark.parametrize("offset, expected", [(0.0, (9, 22)), (-4.0, (10, 5)), (8.0, (10, 7))])
+def test_step_presets_nearest_a_whole_code_with_room_for_the_step(offset, expected):
+    from benches import step
+    from model_cases import straight_tables
+
+    # band 3 at 533 MHz with 8 ps fine steps: tap 10 locks at code 22.02 and tap 11 at 5.77. The offset
+    # moves both, to 21.52 and 5.27 at -4 ps; at +8 ps tap 10 locks at 23.02, which leaves no room.
+    tables = straight_tables(offset=offset)
+    coarse, _, preset = step.choose_lock(tables, 3)
     assert (coarse, preset) == expected
+
+
+def test_step_ratio_from_the_neighbouring_tap():
+    from benches import step
+    from model_cases import straight_tables
+
+    # a 130 ps coarse step over 8 ps and over 5 ps fine steps, found downward near the top and upward below
+    assert step.calibrated_ratio(straight_tables(), 3, 9, 22) == 16
+    assert step.calibrated_ratio(straight_tables(), 3, 10, 5) == 16
+    assert step.calibrated_ratio(straight_tables(step=5.0), 3, 10, 5) == 26
+    assert step.calibrated_ratio(straight_tables(step=5.0), 3, 10, 29) == 26
