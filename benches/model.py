@@ -115,6 +115,16 @@ def placed_error(fine, offset, metastable, frequency_mhz, config):
     return error
 
 
+def sample_error(fine, offset, metastable, config, sweep_all):
+    """Placed error of a mismatch sample, sweeping all 32 codes where its offset moves the lock off those
+    it swept."""
+    try:
+        return placed_error(fine, offset, metastable, characterize.FREQUENCY_MHZ, config)
+    except loop.UnmeasuredCode as missing:
+        print(f"# {missing}, since the offset of {offset:.1f} ps moves the lock, so the sample sweeps all 32")
+    return placed_error(sweep_all(), offset, metastable, characterize.FREQUENCY_MHZ, config)
+
+
 def full_run(tables, notes, config, figures):
     """Start-ups, the search window and the calibration's path over the range, and tracking at each lock."""
     report_tables(tables, notes)
@@ -189,8 +199,13 @@ def main(argv):
         print(f"# sample {seed}: offset {offset:.2f} ps, metastable {metastable:.2f} ps, fine codes {codes[1]} to "
               f"{codes[-1]} span {fine[codes[-1]] - fine[codes[1]]:.1f} ps in steps of {np.min(steps):.1f} to "
               f"{np.max(steps):.1f} ps")
+
+        def sweep_all():
+            with clock("fine"):
+                return characterize.measure_fine(setting, codes=range(32), check_settling=False)[0]
+
+        figures["spe_signed_ps"] = sample_error(fine, offset, metastable, config, sweep_all)
         report_parts(clock)
-        figures["spe_signed_ps"] = placed_error(fine, offset, metastable, characterize.FREQUENCY_MHZ, config)
         figures["offset_ps"] = offset
     else:
         tables, notes = characterize.characterize(setting, clock=clock)

@@ -51,7 +51,7 @@ SLOW_FLIPS = 3
 SETTLE_CHECK_CODES = (2, 8, 16, 24)
 SETTLE_TOLERANCE_PS = 0.1
 # A mismatch sample needs code 0, which the plant starts at, and the codes a lock placed anywhere from
-# code 4 to 28 visits
+# code 4 to 28 visits while the offset stays within a code of zero
 SAMPLE_CODES = (0,) + tuple(range(3, 29))
 # a run goes on this long after its last source edge, for EARLY to be registered
 TAIL_T = 1.75

@@ -224,6 +224,10 @@ def recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=8, di
 
 # Static phase error over the lock's place within a fine step
 
+class UnmeasuredCode(ValueError):
+    """A lock visited a fine code that the tables leave out."""
+
+
 @dataclass
 class FineTables:
     """What a tracking loop away from the swap sees: the fine delays and the detector."""
@@ -246,7 +250,7 @@ class FinePlant(Plant):
             raise ValueError(f"fine code {fine} out of range")
         # a mismatch sample leaves the codes that no place visits unmeasured
         if not np.isfinite(self.tables.fine_ps[fine]):
-            raise ValueError(f"fine code {fine} was not measured")
+            raise UnmeasuredCode(f"fine code {fine} was not measured")
         return self.reference_ps + self.tables.fine_ps[fine]
 
     def line_long(self, band):

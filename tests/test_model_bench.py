@@ -42,3 +42,34 @@ def test_lock_point_matches_the_start_up():
     run = loop.lock_from_reset(tables, 533.0)
     assert (run.coarse, run.ratio, path) == (coarse, ratio, run.calibration)
     assert abs(run.fine - fine) <= 1
+
+
+def sample_table(codes):
+    """9 ps fine steps, NaN at every code the sample left out."""
+    return [9.0 * code if code in codes else float("nan") for code in range(32)]
+
+
+def test_sample_keeps_its_codes_at_a_small_offset():
+    swept = []
+    error = bench_model.sample_error(sample_table((0,) + tuple(range(3, 29))), -3.0, 0.0, Config(),
+                                     lambda: swept.append(1) or sample_table(range(32)))
+    assert not swept
+    # the middle of the 9 ps step that holds the offset, placed as far as the grid of places allows
+    assert -9.0 < error < 0.0
+
+
+@pytest.mark.parametrize("offset", [-98.0, 60.0])
+def test_sample_sweeps_every_code_when_the_offset_moves_the_lock(offset):
+    swept = []
+    error = bench_model.sample_error(sample_table((0,) + tuple(range(3, 29))), offset, 0.0, Config(),
+                                     lambda: swept.append(1) or sample_table(range(32)))
+    assert swept == [1]
+    assert abs(error) > 40.0
+
+
+def test_sample_with_codes_still_missing_fails():
+    from model import loop
+
+    with pytest.raises(loop.UnmeasuredCode):
+        bench_model.sample_error(sample_table((0,) + tuple(range(3, 29))), -98.0, 0.0, Config(),
+                                 lambda: sample_table((0,) + tuple(range(3, 29))))
