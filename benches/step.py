@@ -12,27 +12,15 @@ import numpy as np
 
 from burtap import bench, measure
 from benches import core, cosimulation
-from benches.characterize import BAND_THRESHOLD
 from model import characterize, loop
 
 STEP_CODES = 8
-DIRECTION = "up"
 # Logic cycles. The preset shows in the log at cycle 10 and the step at 14, after three decisions at the
 # preset code, since the wrapper's register writes queue behind each other. Eight codes take 36 to 38
 # cycles to come back, and the recovery must then hold for eight reference cycles.
 PRESET_CYCLE = 4
 STEP_CYCLE = 9
 LOGIC_CYCLES = 54
-
-
-def search_band(tables):
-    """The band the search stops at: the first whose TAP16 comes at least BAND_THRESHOLD periods late."""
-    period = 1e6 / tables.frequency_mhz
-    last_taps = np.array([taps[-1] for taps in tables.band_taps_ps])
-    long_enough = np.flatnonzero(last_taps >= BAND_THRESHOLD * period)
-    if long_enough.size == 0:
-        raise measure.MeasureError(f"no band reaches {BAND_THRESHOLD}T; longest {last_taps.max():.0f} ps")
-    return int(long_enough[0])
 
 
 def locks(tables, band):
@@ -50,19 +38,23 @@ def locks(tables, band):
     return found
 
 
-def choose_lock(tables, band):
-    """Tap and fine code to preset: the code nearest a lock, with room for the step above it.
+def choose_lock(tables, band, coarse):
+    """Tap, fine code and direction of the step: the code nearest the lock, with room for the step.
 
     The loop dithers between the two codes either side of its lock, and the preset must be one of them for
-    its decisions to give the locked phase. Of the taps that qualify we take the one whose lock lies
-    nearest a whole code, which leaves the most room for the tables to be off either way.
+    its decisions to give the locked phase. The tables' fixed path holds exactly only on the tap the
+    latency run used, since each tap's route through the multiplexer differs by several fine steps, so we
+    take that tap first and then its neighbours, nearest first. The step goes up where it fits.
     """
-    options = [(coarse, fine, int(round(fine))) for coarse, fine in locks(tables, band)]
-    options = [option for option in options if 1 <= option[2] and option[2] + STEP_CODES + 1 <= 31]
-    if not options:
-        raise measure.MeasureError(f"no lock on band {band} leaves room for a step of {STEP_CODES}: "
-                                   f"{locks(tables, band)}")
-    return min(options, key=lambda option: abs(option[1] - option[2]))
+    found = dict(locks(tables, band))
+    for tap in sorted(found, key=lambda tap: (abs(tap - coarse), tap)):
+        fine = found[tap]
+        preset = int(round(fine))
+        if 1 <= preset and preset + STEP_CODES + 1 <= 31:
+            return tap, fine, preset, "up"
+        if STEP_CODES + 1 <= preset <= 30:
+            return tap, fine, preset, "down"
+    raise measure.MeasureError(f"no lock on band {band} leaves room for a step of {STEP_CODES}: {found}")
 
 
 def calibrated_ratio(tables, band, coarse, fine):
@@ -75,7 +67,7 @@ def calibrated_ratio(tables, band, coarse, fine):
     return fine - int(np.argmin(np.abs(delays[fine] - delays - step)))
 
 
-def recovery_from(run, tables, coarse, preset, ratio):
+def recovery_from(run, tables, coarse, preset, ratio, direction):
     """Reference cycles of the recovery and the locked phase it is measured against."""
     # The step counts from the logic edge that loads it, since commands queue in the register block.
     # The phase at the preset codes is taken from the cycle after they show to that edge.
@@ -84,7 +76,7 @@ def recovery_from(run, tables, coarse, preset, ratio):
     after_preset = log_times > run.log.event_time("preset")
     landed = np.flatnonzero(after_preset & (codes == preset_code))
     stepped = np.flatnonzero(after_preset & (log_times >= run.log.event_time("step"))
-                             & (codes == preset_code + STEP_CODES))
+                             & (codes == preset_code + (STEP_CODES if direction == "up" else -STEP_CODES)))
     if landed.size == 0 or stepped.size == 0 or stepped[0] - landed[0] < 3:
         raise measure.MeasureError(f"the preset ({coarse}, {preset}) and the step did not reach the codes "
                                    f"two logic cycles apart")
@@ -115,31 +107,32 @@ def main(argv):
     clock = characterize.PartClock()
 
     # model tables, which also place the preset; recovery never reads LINE_LONG
-    tables, _ = characterize.characterize(setting, arguments.frequency, threshold=False, clock=clock)
-    band = search_band(tables)
-    coarse, lock_fine, preset = choose_lock(tables, band)
+    tables, notes = characterize.characterize(setting, arguments.frequency, threshold=False, clock=clock)
+    band, latency_coarse = notes["latency_codes"][:2]
+    coarse, lock_fine, preset, direction = choose_lock(tables, band, latency_coarse)
     ratio = calibrated_ratio(tables, band, coarse, preset)
     tables_done = time.monotonic()
 
     # transistors
     schedule = (f"{PRESET_CYCLE} preset {band} {coarse} {preset} {ratio}\n"
-                f"{STEP_CYCLE} step {STEP_CODES} {DIRECTION}\n")
+                f"{STEP_CYCLE} step {STEP_CODES} {direction}\n")
     with clock("deck"):
         run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="step", frequency_mhz=arguments.frequency)
     deck_done = time.monotonic()
-    recovery, locked = recovery_from(run, tables, coarse, preset, ratio)
+    recovery, locked = recovery_from(run, tables, coarse, preset, ratio, direction)
 
-    print(f"# band {band} coarse {coarse} lock fine {lock_fine:.2f} preset {preset} ratio {ratio} "
+    print(f"# band {band} coarse {coarse} lock fine {lock_fine:.2f} preset {preset} ratio {ratio} step {direction}, "
           f"locked phase {locked:.1f} ps, fine step {tables.mean_fine_step_ps():.2f} ps, {arguments.frequency:g} MHz")
     print(f"# tables: fixed {tables.fixed_ps:.1f} ps, offset {tables.detector_offset_ps:.2f} ps, "
-          f"latency {tables.latency_cycles} cycles")
+          f"latency {tables.latency_cycles} cycles, measured on band {band} coarse {latency_coarse} at "
+          f"{notes['latency_error_ps']:.1f} ps from lock")
     print("# simulator CPU minutes: " + ", ".join(f"{part} {minutes:.2f}" for part, minutes in clock.minutes().items()))
     bench.report({"recovery_cycles": recovery, "tables_minutes": (tables_done - started) / 60,
                   "deck_minutes": (deck_done - tables_done) / 60})
 
     # model on the same tables
     predicted = loop.recovery_cycles(tables, arguments.frequency, band, coarse, preset, ratio, step=STEP_CODES,
-                                     direction=DIRECTION)
+                                     direction=direction)
     bench.report({"model_recovery_cycles": predicted,
                   "recovery_error_pct": measure.agreement_pct(predicted, recovery),
                   "minutes": (time.monotonic() - started) / 60, "cpu_minutes": cpu_minutes()})

@@ -68,37 +68,27 @@ def test_loop_presets_below_the_lock_nearest_the_middle():
     assert fine == pytest.approx(200.0 / 9.0)
 
 
-@pytest.mark.parametrize("frequency, band", [(533.0, 3), (480.0, 4)])
-def test_step_searches_the_first_long_band(frequency, band):
+@pytest.mark.parametrize("offset, coarse, expected", [(0.0, 9, (9, 22, "up")), (0.0, 10, (10, 6, "up")),
+                                                      (8.0, 9, (9, 23, "down")), (-50.0, 10, (9, 16, "up"))])
+def test_step_presets_the_latency_tap_nearest_its_lock(offset, coarse, expected):
     from benches import step
     from model_cases import straight_tables
 
-    # TAP16 is 16 tau: 2080 ps on band 3 against 1.067T = 2002 ps at 533 MHz, and 2240 ps on band 4 at 480
-    tables = straight_tables()
-    tables.frequency_mhz = frequency
-    assert step.search_band(tables) == band
-
-
-def test_step_fails_with_no_long_band():
-    from benches import step
-    from model_cases import straight_tables
-
-    tables = straight_tables()
-    tables.frequency_mhz = 300.0
-    with pytest.raises(measure.MeasureError):
-        step.search_band(tables)
-
-
-@pytest.mark.parametrize("offset, expected", [(0.0, (9, 22)), (-4.0, (10, 5)), (8.0, (10, 7))])
-def test_step_presets_nearest_a_whole_code_with_room_for_the_step(offset, expected):
-    from benches import step
-    from model_cases import straight_tables
-
-    # band 3 at 533 MHz with 8 ps fine steps: tap 10 locks at code 22.02 and tap 11 at 5.77. The offset
-    # moves both, to 21.52 and 5.27 at -4 ps; at +8 ps tap 10 locks at 23.02, which leaves no room.
+    # band 3 at 533 MHz with 8 ps fine steps: tap 10 locks at code 22.02 and tap 11 at 5.77. At +8 ps tap 10
+    # locks at 23.02, which leaves room only for a step down. At -50 ps tap 11 locks below code 0, so its
+    # neighbour tap 10 serves, at 15.77.
     tables = straight_tables(offset=offset)
-    coarse, _, preset = step.choose_lock(tables, 3)
-    assert (coarse, preset) == expected
+    coarse, _, preset, direction = step.choose_lock(tables, 3, coarse)
+    assert (coarse, preset, direction) == expected
+
+
+def test_step_fails_with_no_lock_in_range():
+    from benches import step
+    from model_cases import straight_tables
+
+    # a fixed path of 4000 ps puts every tap more than a period late
+    with pytest.raises(measure.MeasureError):
+        step.choose_lock(straight_tables(fixed=4000.0), 3, 9)
 
 
 def test_step_ratio_from_the_neighbouring_tap():
