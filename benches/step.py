@@ -13,6 +13,7 @@ import numpy as np
 from burtap import bench, measure
 from benches import core, cosimulation
 from model import characterize, loop
+from model.tables import TAPS
 
 STEP_CODES = 8
 # Logic cycles. The preset shows in the log at cycle 10 and the step at 14, after three decisions at the
@@ -36,6 +37,23 @@ def locks(tables, band):
         if fine[0] <= wanted <= fine[-1]:
             found.append((coarse, float(np.interp(wanted, fine, np.arange(fine.size)))))
     return found
+
+
+def central_codes(taps, fixed, fine, period, offset):
+    """Codes for the latency run: the tap of the band nearest 1.15T whose lock lies nearest the middle of
+    the codes a step up can start from, and the code nearest that lock."""
+    delays = TAPS / (TAPS - 1) * (taps[:, -1] - taps[:, 0])
+    band = int(np.argmin(np.abs(delays / period - 1.15)))
+    codes = np.arange(len(fine))
+    wanted = period + offset - taps[band] - fixed
+    inside = np.flatnonzero((wanted >= fine[0]) & (wanted <= fine[-1]))
+    if inside.size == 0:
+        raise measure.MeasureError(f"no tap of band {band} locks inside the fine range")
+    locks = np.interp(wanted[inside], fine, codes)
+    middle = (1 + len(fine) - 2 - STEP_CODES) / 2
+    best = int(np.argmin(np.abs(locks - middle)))
+    code = int(np.clip(round(locks[best]), 0, len(fine) - 1 - STEP_CODES))
+    return band, int(inside[best]), code
 
 
 def choose_lock(tables, band, coarse):
@@ -107,7 +125,8 @@ def main(argv):
     clock = characterize.PartClock()
 
     # model tables, which also place the preset; recovery never reads LINE_LONG
-    tables, notes = characterize.characterize(setting, arguments.frequency, threshold=False, clock=clock)
+    tables, notes = characterize.characterize(setting, arguments.frequency, threshold=False, clock=clock,
+                                              latency_codes=central_codes)
     band, latency_coarse = notes["latency_codes"][:2]
     coarse, lock_fine, preset, direction = choose_lock(tables, band, latency_coarse)
     ratio = calibrated_ratio(tables, band, coarse, preset)

@@ -585,10 +585,13 @@ def characterize_detector(setting, frequency_mhz=FREQUENCY_MHZ, codes=None, chec
     return fine, fine_code0, offset, metastable
 
 
-def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=None):
+def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=None, latency_codes=None):
     """Measure every table at the setting's corner; returns (Tables, notes).
 
     Without threshold the band check is left out, which tracking and recovery runs do not need.
+    latency_codes(taps, fixed, fine, period, offset) gives the (band, coarse, fine) of the latency run in
+    place of lock_codes, and the run is repeated once if it would pick another tap with the measured fixed
+    path.
     """
     clock = clock or PartClock()
     period = core.period_ps(frequency_mhz)
@@ -598,11 +601,17 @@ def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=Non
 
     # first guess: the fine cell and about 1.3 coarse steps for the tap buffer and the multiplexer
     fixed = fine_code0 + 1.3 * float(np.mean(np.diff(taps, axis=1)))
+    def choose(fixed):
+        if latency_codes is None:
+            return lock_codes(taps, fixed, fine, period)
+        return latency_codes(taps, fixed, fine, period, offset)
+
     with clock("latency"):
         for attempt in range(2):
-            band, coarse, code = lock_codes(taps, fixed, fine, period)
+            band, coarse, code = choose(fixed)
             latency, fixed, error = measure_latency(setting, taps, fine, band, coarse, code, frequency_mhz)
-            if abs(error) < LOCK_WINDOW_T * period:
+            kept = latency_codes is None or attempt == 1 or choose(fixed)[:2] == (band, coarse)
+            if abs(error) < LOCK_WINDOW_T * period and kept:
                 break
         else:
             raise measure.MeasureError(f"the latency run sat {error:.0f} ps from lock twice")

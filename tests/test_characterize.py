@@ -100,3 +100,15 @@ def test_step_ratio_from_the_neighbouring_tap():
     assert step.calibrated_ratio(straight_tables(), 3, 10, 5) == 16
     assert step.calibrated_ratio(straight_tables(step=5.0), 3, 10, 5) == 26
     assert step.calibrated_ratio(straight_tables(step=5.0), 3, 10, 29) == 26
+
+
+@pytest.mark.parametrize("fixed, expected", [(400.0, (3, 10, 6)), (350.0, (3, 10, 12)), (450.0, (3, 9, 16))])
+def test_step_latency_run_on_the_tap_locking_nearest_the_middle(fixed, expected):
+    from benches import step
+
+    # 16 tau is 1.109T on band 3 and 1.194T on band 4 at 533 MHz. With a 400 ps fixed path tap 10 locks at
+    # code 22.0 and tap 11 at 5.8, nearer the middle at 11.5; 50 ps less moves them to 28.3 and 12.0, and
+    # 50 ps more puts tap 11 below code 0 and tap 10 at 15.8.
+    taps = np.array([[tau * (k + 1) for k in range(16)] for tau in range(100, 180, 10)], dtype=float)
+    fine = 8.0 * np.arange(32)
+    assert step.central_codes(taps, fixed, fine, 1e6 / 533.0, 0.0) == expected
