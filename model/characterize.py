@@ -63,6 +63,7 @@ RAMP_WIDE_STEP_PS = 8.0
 RAMP_DENSE_STEP_PS = 0.5
 MISFIT_SHARE = 0.1
 METASTABLE_SEARCH_PS = 4.0
+RAMP_SLIDES = 4
 
 # Latency and fixed path on the whole analog part
 LATENCY_STEP_CODES = 8
@@ -448,6 +449,19 @@ def _ramp(setting, name, wanted, sweep, frequency_mhz):
     return skews, decisions
 
 
+def slid_ramp(wanted, decisions):
+    """The next dense ramp where one read the same decision at every skew: its own width on, toward the turn.
+
+    A detector whose decision depends on the cycle before can turn elsewhere on the sweep's coarse steps than
+    on the ramp's fine ones, so the ramp moves on instead of failing.
+    """
+    wanted, decisions = np.asarray(wanted, dtype=float), np.asarray(decisions, dtype=bool)
+    if decisions.size == 0 or (decisions.any() and not decisions.all()):
+        raise measure.MeasureError("the ramp holds the turn or no decision, so it needs no slide")
+    width = wanted[-1] - wanted[0] + RAMP_DENSE_STEP_PS
+    return wanted + width if decisions[0] else wanted - width
+
+
 def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
     """Detector offset: the fine sweep's decisions place the turn, and a dense ramp at code 16 across it
     measures it. Where the sweep holds no turn, a wide ramp finds it first."""
@@ -459,7 +473,11 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
         offset, _, bracket = offset_from(skews, decisions)
     wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
                                 RAMP_DENSE_STEP_PS)
-    dense, dense_decisions = _ramp(setting, "model_offset_dense", wanted, sweep, frequency_mhz)
+    for _ in range(RAMP_SLIDES + 1):
+        dense, dense_decisions = _ramp(setting, "model_offset_dense", wanted, sweep, frequency_mhz)
+        if dense_decisions.any() and not dense_decisions.all():
+            break
+        wanted = slid_ramp(wanted, dense_decisions)
     offset, metastable, bracket = offset_from(dense, dense_decisions)
     if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
         raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")

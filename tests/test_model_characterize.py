@@ -15,6 +15,20 @@ def test_offset_is_the_middle_of_the_turn():
     assert (metastable, bracket) == (0.0, pytest.approx(0.5))
 
 
+@pytest.mark.parametrize("early, moved", [(True, 3.0), (False, -3.0)])
+def test_uniform_ramp_slides_toward_the_turn(early, moved):
+    # a 2.5 ps ramp in 0.5 ps steps moves by its 3 ps pitch, up while CLK360 reads early everywhere
+    wanted = np.arange(-6.0, -3.4, 0.5)
+    slid = characterize.slid_ramp(wanted, np.full(wanted.size, early))
+    assert slid == pytest.approx(wanted + moved)
+
+
+@pytest.mark.parametrize("decisions", [[True, True, False], []])
+def test_ramp_with_a_turn_or_no_decision_does_not_slide(decisions):
+    with pytest.raises(MeasureError):
+        characterize.slid_ramp(np.arange(len(decisions), dtype=float), decisions)
+
+
 def test_offset_reads_skews_in_any_order():
     skews = np.array([5.0, -3.0, -20.0, -3.5])
     early = np.array([False, False, True, True])
