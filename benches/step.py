@@ -39,9 +39,10 @@ def locks(tables, band):
     return found
 
 
-def central_codes(taps, fixed, fine, period, offset):
+def central_codes(taps, fixed, fine, period, offset, previous=None):
     """Codes for the latency run: the tap of the band nearest 1.15T whose lock lies nearest the middle of
-    the codes a step up can start from, and the code nearest that lock."""
+    the codes a step up can start from, and the code nearest that lock. The previous run's tap is kept
+    while a step up from its lock still fits, which saves a second run."""
     delays = TAPS / (TAPS - 1) * (taps[:, -1] - taps[:, 0])
     band = int(np.argmin(np.abs(delays / period - 1.15)))
     codes = np.arange(len(fine))
@@ -50,8 +51,13 @@ def central_codes(taps, fixed, fine, period, offset):
     if inside.size == 0:
         raise measure.MeasureError(f"no tap of band {band} locks inside the fine range")
     locks = np.interp(wanted[inside], fine, codes)
-    middle = (1 + len(fine) - 2 - STEP_CODES) / 2
+    highest = len(fine) - 2 - STEP_CODES
+    middle = (1 + highest) / 2
     best = int(np.argmin(np.abs(locks - middle)))
+    if previous is not None and previous[0] == band and previous[1] in inside:
+        kept = int(np.flatnonzero(inside == previous[1])[0])
+        if 1 <= round(locks[kept]) <= highest:
+            best = kept
     code = int(np.clip(round(locks[best]), 0, len(fine) - 1 - STEP_CODES))
     return band, int(inside[best]), code
 

@@ -607,9 +607,9 @@ def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=Non
     """Measure every table at the setting's corner; returns (Tables, notes).
 
     Without threshold the band check is left out, which tracking and recovery runs do not need.
-    latency_codes(taps, fixed, fine, period, offset) gives the (band, coarse, fine) of the latency run in
-    place of lock_codes, and the run is repeated once if it would pick another tap with the measured fixed
-    path.
+    latency_codes(taps, fixed, fine, period, offset, previous) gives the (band, coarse, fine) of the latency
+    run in place of lock_codes, with previous the (band, coarse) of the run before or None, and the run is
+    repeated once if it would move to another tap with the measured fixed path.
     """
     clock = clock or PartClock()
     period = core.period_ps(frequency_mhz)
@@ -619,16 +619,16 @@ def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=Non
 
     # first guess: the fine cell and about 1.3 coarse steps for the tap buffer and the multiplexer
     fixed = fine_code0 + 1.3 * float(np.mean(np.diff(taps, axis=1)))
-    def choose(fixed):
+    def choose(fixed, previous=None):
         if latency_codes is None:
             return lock_codes(taps, fixed, fine, period)
-        return latency_codes(taps, fixed, fine, period, offset)
+        return latency_codes(taps, fixed, fine, period, offset, previous)
 
     with clock("latency"):
         for attempt in range(2):
             band, coarse, code = choose(fixed)
             latency, fixed, error = measure_latency(setting, taps, fine, band, coarse, code, frequency_mhz)
-            kept = latency_codes is None or attempt == 1 or choose(fixed)[:2] == (band, coarse)
+            kept = latency_codes is None or attempt == 1 or choose(fixed, (band, coarse))[:2] == (band, coarse)
             if abs(error) < LOCK_WINDOW_T * period and kept:
                 break
         else:

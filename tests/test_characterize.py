@@ -112,3 +112,16 @@ def test_step_latency_run_on_the_tap_locking_nearest_the_middle(fixed, expected)
     taps = np.array([[tau * (k + 1) for k in range(16)] for tau in range(100, 180, 10)], dtype=float)
     fine = 8.0 * np.arange(32)
     assert step.central_codes(taps, fixed, fine, 1e6 / 533.0, 0.0) == expected
+
+
+@pytest.mark.parametrize("previous, expected", [((3, 9), (3, 9, 16)), ((3, 10), (3, 9, 16)), (None, (3, 9, 16))])
+def test_step_latency_run_keeps_a_tap_that_still_fits(previous, expected):
+    from benches import step
+
+    # with a 450 ps fixed path tap 10 locks at 15.8 and tap 11 below code 0; at 400 ps tap 10 locks at 22.0,
+    # which still fits a step up, and is kept over tap 11 at 5.8
+    taps = np.array([[tau * (k + 1) for k in range(16)] for tau in range(100, 180, 10)], dtype=float)
+    fine = 8.0 * np.arange(32)
+    assert step.central_codes(taps, 450.0, fine, 1e6 / 533.0, 0.0, previous) == expected
+    assert step.central_codes(taps, 400.0, fine, 1e6 / 533.0, 0.0, (3, 9)) == (3, 9, 22)
+    assert step.central_codes(taps, 400.0, fine, 1e6 / 533.0, 0.0, (3, 10)) == (3, 10, 6)
