@@ -453,7 +453,8 @@ def slid_ramp(wanted, decisions):
     """The next dense ramp where one read the same decision at every skew: its own width on, toward the turn.
 
     A detector whose decision depends on the cycle before can turn elsewhere on the sweep's coarse steps than
-    on the ramp's fine ones, so the ramp moves on instead of failing.
+    on the ramp's fine ones, so the ramp moves on instead of failing, and the turn is read from every ramp
+    run, since it can fall between two of them.
     """
     wanted, decisions = np.asarray(wanted, dtype=float), np.asarray(decisions, dtype=bool)
     if decisions.size == 0 or (decisions.any() and not decisions.all()):
@@ -473,11 +474,13 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
         offset, _, bracket = offset_from(skews, decisions)
     wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
                                 RAMP_DENSE_STEP_PS)
+    dense, dense_decisions = np.zeros(0), np.zeros(0, dtype=bool)
     for _ in range(RAMP_SLIDES + 1):
-        dense, dense_decisions = _ramp(setting, "model_offset_dense", wanted, sweep, frequency_mhz)
+        skews, decisions = _ramp(setting, "model_offset_dense", wanted, sweep, frequency_mhz)
+        dense, dense_decisions = np.append(dense, skews), np.append(dense_decisions, decisions)
         if dense_decisions.any() and not dense_decisions.all():
             break
-        wanted = slid_ramp(wanted, dense_decisions)
+        wanted = slid_ramp(wanted, decisions)
     offset, metastable, bracket = offset_from(dense, dense_decisions)
     if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
         raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")

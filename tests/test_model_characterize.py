@@ -23,6 +23,24 @@ def test_uniform_ramp_slides_toward_the_turn(early, moved):
     assert slid == pytest.approx(wanted + moved)
 
 
+@pytest.mark.parametrize("turn, offset, ramps", [(-105.3, -105.25, 1), (-111.1, -111.25, 2), (-110.3, -110.25, 2),
+                                                (-100.2, -100.25, 2)])
+def test_offset_from_ramps_either_side_of_a_turn(monkeypatch, turn, offset, ramps):
+    # the sweep brackets -110 to -101 ps, so the first ramp runs from -110 to -101 in 0.5 ps steps; a turn
+    # outside it is read from the ramp slid toward it, which reads both decisions
+    runs = []
+
+    def ramp(setting, name, wanted, sweep, frequency):
+        runs.append(wanted[0])
+        return np.asarray(wanted), np.asarray(wanted) < turn
+
+    monkeypatch.setattr(characterize, "_ramp", ramp)
+    sweep = characterize.Sweep(np.array([-120.0, -110.0, -101.0, -90.0]), np.array([True, True, False, False]),
+                               0.0, 0, np.zeros(0), 0, 1876.0)
+    assert characterize.measure_offset(None, sweep)[0] == pytest.approx(offset)
+    assert len(runs) == ramps
+
+
 @pytest.mark.parametrize("decisions", [[True, True, False], []])
 def test_ramp_with_a_turn_or_no_decision_does_not_slide(decisions):
     with pytest.raises(MeasureError):
