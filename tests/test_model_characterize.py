@@ -23,11 +23,11 @@ def test_uniform_ramp_slides_toward_the_turn(early, moved):
     assert slid == pytest.approx(wanted + moved)
 
 
-@pytest.mark.parametrize("turn, offset, ramps", [(-105.3, -105.25, 1), (-111.1, -111.25, 2), (-110.3, -110.25, 2),
+@pytest.mark.parametrize("turn, offset, ramps", [(-105.3, -105.25, 1), (-111.1, -111.25, 2), (-110.8, -110.75, 2),
                                                 (-100.2, -100.25, 2)])
 def test_offset_from_ramps_either_side_of_a_turn(monkeypatch, turn, offset, ramps):
-    # the sweep brackets -110 to -101 ps, so the first ramp runs from -110 to -101 in 0.5 ps steps; a turn
-    # outside it is read from the ramp slid toward it, which reads both decisions
+    # the sweep brackets -110 to -101 ps, so the first ramp runs from -110.5 to -100.5 in 0.5 ps steps; a turn
+    # outside it is read from the ramp slid toward it and the first together
     runs = []
 
     def ramp(setting, name, wanted, sweep, frequency):
