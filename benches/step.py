@@ -18,10 +18,11 @@ from model.tables import TAPS
 STEP_CODES = 8
 # Logic cycles. The preset shows in the log at cycle 10 and the step at 14, after three decisions at the
 # preset code, since the wrapper's register writes queue behind each other. Eight codes take 36 to 38
-# cycles to come back, and the recovery must then hold for eight reference cycles.
+# cycles to come back at tt and ff and about 42 at ss, where the first move waits ten cycles, and the
+# recovery must then hold for eight reference cycles. A process without a row takes the slow one.
 PRESET_CYCLE = 4
 STEP_CYCLE = 9
-LOGIC_CYCLES = 54
+LOGIC_CYCLES = {"tt": 54, "ss": 60, "ff": 54}
 
 
 def locks(tables, band):
@@ -142,7 +143,8 @@ def main(argv):
     schedule = (f"{PRESET_CYCLE} preset {band} {coarse} {preset} {ratio}\n"
                 f"{STEP_CYCLE} step {STEP_CODES} {direction}\n")
     with clock("deck"):
-        run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="step", frequency_mhz=arguments.frequency)
+        cycles = 4 * LOGIC_CYCLES.get(setting.corner.process, LOGIC_CYCLES["ss"])
+        run = cosimulation.run(setting, schedule, cycles, name="step", frequency_mhz=arguments.frequency)
     deck_done = time.monotonic()
     recovery, locked = recovery_from(run, tables, coarse, preset, ratio, direction)
 
