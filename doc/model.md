@@ -80,6 +80,14 @@ cycles, so each edge of a ramp is aimed with the RX_CLK edges of the
 fine sweep, which starts from the same operating point. The skews are measured
 on the ramp itself in any case.
 
+A dense ramp that reads the same decision at every skew is moved by its own
+width toward the turn, up to four times, and the turn is read from all the
+ramps of the run together, because it can fall in the gap between two of them.
+This happens with a detector whose decision depends on the cycle before. With
+the detector's pull-up drawn at a tenth of its width, the sweep's 8 ps steps
+placed the turn near -105 ps at tt, the first ramp read CLK360 late at every
+skew from -108 to -103.4 ps, and the slid ramps found the turn at -108.2 ps.
+
 The latency run starts from reset. APPLY_REQ rises at the first CLK_LOGIC edge
 after cycle 1, which loads the first codes, and falls one logic cycle later
 with the step. The logic waits two logic cycles between toggles, which here
@@ -115,8 +123,13 @@ typical path gives at 533 MHz.
 A mismatch sample (`--seed N`, or `$SIGNOFF_SEED` under the sign-off command)
 measures only the fine delays and the detector, with its own devices, and
 prints `spe_signed_ps`. It sweeps code 0, where the plant starts, and codes 3
-to 28, which are the codes a lock placed anywhere from code 4 to 28 visits.
-The placed error fails rather than use a code the sample left out. The sample
+to 28, which are the codes a lock placed anywhere from code 4 to 28 visits
+while the offset stays within a code or so of zero. An offset that moves the
+lock onto a code the sample left out sends the sample through a second sweep
+of all 32 codes, so a broken detector gives a large figure instead of stopping
+the bench. With the detector's pull-up drawn at a tenth of its width, the
+first two samples at tt measured offsets of -98.6 and -105.8 ps, swept all 32
+codes and gave -102.8 and -109.6 ps (about 6 CPU minutes each). The sample
 leaves out the taps, the fixed path, the band check and the latency, which the
 placed error does not use because it takes every place and every latency from
 2 to 8 cycles, and the settling check, which the tt run makes on the same
@@ -127,6 +140,43 @@ bracketed as -3.48 and -3.96 ps, and the worst place moved from code 22 to
 code 5. The difference comes from the ramp's 0.5 ps spacing and not from the
 codes left out, and it shows that the figure of one sample can move by about
 1 ps within that spacing.
+
+## The step bench
+
+`python3 -m benches.step CORNER` (`make step`) compares the model with the
+transistors on the cycles needed to recover an eight-code phase step. It
+measures the tables at the corner as above, less the band check threshold,
+because a run started in tracking never reads LINE_LONG. The whole transistor
+deck with the logic in d_cosim is then preset near lock, takes a forced step of
+eight fine codes up, and must recover and hold. The model runs the same preset
+and step on the same tables. Both count reference cycles from the logic edge
+that loads the step until CLK360 stays within one mean fine step of the locked
+phase, which lies midway between the preset code and the neighbour that the
+detector's decisions at the preset code point to.
+
+The preset must be one of the two codes the loop dithers between, or the
+locked phase is a step or more off and the recovery never ends. The tables'
+fixed path holds exactly only on the tap that the latency run used, because
+each tap's route through the multiplexer differs. On another tap of the same
+band the preset sat two codes below the lock at tt. The latency run therefore
+goes to the tap whose lock lies nearest the middle of the codes a step up can
+start from (1 to 22), and the deck is preset on that tap at the code nearest
+its lock. Where the first latency run would move to another tap with the
+measured fixed path, it runs once more. A preset above code 22 steps down
+instead.
+
+| Corner | Band | Coarse | Preset | Ratio | Transistors (cycles) | Model (cycles) | Error (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 4 | 8 | 17 | 17 | 143 | 151 | 5.6 |
+| ss | 1 | 7 | 8 | 13 | 155 | 164 | 5.8 |
+| ff | 6 | 11 | 2 | 18 | 143 | 151 | 5.6 |
+
+These come from one run at each corner on the schematic (the table of run
+times below). At ss the first move after the step waits ten logic cycles and
+the recovery takes 155 cycles, so the ss deck runs 60 logic cycles instead of
+54. Note that the latency depends on the tap as well. At ss the step bench's
+latency run measured 4 cycles on coarse 7, where the model bench's measured 3
+on coarse 8.
 
 ## Run time
 
@@ -148,7 +198,27 @@ with its load):
 
 The fine sweep is most of it. A code must be held two cycles for VFINE to
 settle, and the deck needs its real loads and the detector, whose decisions
-place the offset ramp.
+place the offset ramp. A 20 ps time step ceiling in these decks
+(`MAX_STEP_PS` in `model/characterize.py`) would shorten them, but at tt its
+sweep placed the detector's turn below -6.6 ps while its ramp read CLK360 early
+at every skew from -10.5 to -6.1 ps, so they keep 10 ps. On a busier machine, `signoff sim` of the model bench took 7.3 CPU
+minutes for the tt corner and 2.5 and 3.6 for its first two samples, and
+`python3 -m benches.model` took 8.5 at ss and 7.8 at ff.
+
+The step bench is dominated by its transistor deck, which costs 5.5 to 5.8 CPU
+seconds a reference cycle. The recovery itself takes about 150 of its cycles,
+so the deck alone takes about 20 minutes at every corner, and the bench misses
+the 20 minutes a corner that the design review (L3) sets for each transistor
+deck. The separate path run that used to place the preset (about 3 minutes)
+and the band check threshold are gone. Each corner below is one run of
+`python3 -m benches.step CORNER` on one thread of the shared machine, in CPU
+minutes:
+
+| Corner | Taps | Fine sweep | Offset ramp | Latency | Deck (cycles) | Whole bench |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.10 | 2.20 | 0.45 | 2.87 (two runs) | 19.8 (216) | 26.5 |
+| ss | 1.20 | 2.78 | 0.61 | 1.68 | 22.1 (240) | 28.4 |
+| ff | 1.11 | 2.17 | 0.63 | 1.71 | 20.7 (216) | 26.4 |
 
 The 0.4T error at the start is put into the analog registers before reset.
 The reset's own apply overwrites it, so it does not change the lock time.
