@@ -51,7 +51,7 @@ SLOW_FLIPS = 3
 SETTLE_CHECK_CODES = (2, 8, 16, 24)
 SETTLE_TOLERANCE_PS = 0.1
 # A mismatch sample needs code 0, which the plant starts at, and the codes a lock placed anywhere from
-# code 4 to 28 visits
+# code 4 to 28 visits while the offset stays within a code of zero
 SAMPLE_CODES = (0,) + tuple(range(3, 29))
 # a run goes on this long after its last source edge, for EARLY to be registered
 TAIL_T = 1.75
@@ -63,6 +63,7 @@ RAMP_WIDE_STEP_PS = 8.0
 RAMP_DENSE_STEP_PS = 0.5
 MISFIT_SHARE = 0.1
 METASTABLE_SEARCH_PS = 4.0
+RAMP_SLIDES = 4
 
 # Latency and fixed path on the whole analog part
 LATENCY_STEP_CODES = 8
@@ -448,6 +449,20 @@ def _ramp(setting, name, wanted, sweep, frequency_mhz):
     return skews, decisions
 
 
+def slid_ramp(wanted, decisions):
+    """The next dense ramp where one read the same decision at every skew: its own width on, toward the turn.
+
+    A detector whose decision depends on the cycle before can turn elsewhere on the sweep's coarse steps than
+    on the ramp's fine ones, so the ramp moves on instead of failing, and the turn is read from every ramp
+    run, since it can fall between two of them.
+    """
+    wanted, decisions = np.asarray(wanted, dtype=float), np.asarray(decisions, dtype=bool)
+    if decisions.size == 0 or (decisions.any() and not decisions.all()):
+        raise measure.MeasureError("the ramp holds the turn or no decision, so it needs no slide")
+    width = wanted[-1] - wanted[0] + RAMP_DENSE_STEP_PS
+    return wanted + width if decisions[0] else wanted - width
+
+
 def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
     """Detector offset: the fine sweep's decisions place the turn, and a dense ramp at code 16 across it
     measures it. Where the sweep holds no turn, a wide ramp finds it first."""
@@ -459,7 +474,13 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
         offset, _, bracket = offset_from(skews, decisions)
     wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
                                 RAMP_DENSE_STEP_PS)
-    dense, dense_decisions = _ramp(setting, "model_offset_dense", wanted, sweep, frequency_mhz)
+    dense, dense_decisions = np.zeros(0), np.zeros(0, dtype=bool)
+    for _ in range(RAMP_SLIDES + 1):
+        skews, decisions = _ramp(setting, "model_offset_dense", wanted, sweep, frequency_mhz)
+        dense, dense_decisions = np.append(dense, skews), np.append(dense_decisions, decisions)
+        if dense_decisions.any() and not dense_decisions.all():
+            break
+        wanted = slid_ramp(wanted, decisions)
     offset, metastable, bracket = offset_from(dense, dense_decisions)
     if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
         raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")
@@ -585,10 +606,13 @@ def characterize_detector(setting, frequency_mhz=FREQUENCY_MHZ, codes=None, chec
     return fine, fine_code0, offset, metastable
 
 
-def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=None):
+def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=None, latency_codes=None):
     """Measure every table at the setting's corner; returns (Tables, notes).
 
     Without threshold the band check is left out, which tracking and recovery runs do not need.
+    latency_codes(taps, fixed, fine, period, offset, previous) gives the (band, coarse, fine) of the latency
+    run in place of lock_codes, with previous the (band, coarse) of the run before or None, and the run is
+    repeated once if it would move to another tap with the measured fixed path.
     """
     clock = clock or PartClock()
     period = core.period_ps(frequency_mhz)
@@ -598,11 +622,17 @@ def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=Non
 
     # first guess: the fine cell and about 1.3 coarse steps for the tap buffer and the multiplexer
     fixed = fine_code0 + 1.3 * float(np.mean(np.diff(taps, axis=1)))
+    def choose(fixed, previous=None):
+        if latency_codes is None:
+            return lock_codes(taps, fixed, fine, period)
+        return latency_codes(taps, fixed, fine, period, offset, previous)
+
     with clock("latency"):
         for attempt in range(2):
-            band, coarse, code = lock_codes(taps, fixed, fine, period)
+            band, coarse, code = choose(fixed)
             latency, fixed, error = measure_latency(setting, taps, fine, band, coarse, code, frequency_mhz)
-            if abs(error) < LOCK_WINDOW_T * period:
+            kept = latency_codes is None or attempt == 1 or choose(fixed, (band, coarse))[:2] == (band, coarse)
+            if abs(error) < LOCK_WINDOW_T * period and kept:
                 break
         else:
             raise measure.MeasureError(f"the latency run sat {error:.0f} ps from lock twice")
