@@ -187,6 +187,35 @@ The window now runs from the first change into a code that the loop enters
 again to the last change into it, so an approach from either side ends in
 whole dither periods (a pytest case has the approach from above).
 
+**Step preset off the latency run's tap.** The model's fixed path holds only
+on the tap that the latency run measured, because each tap has its own route
+through the multiplexer. A step deck preset from the model's tables on another
+tap of the same band sat about two codes below the lock at tt, so no recovery
+could be measured. The latency run now goes to the tap whose lock lies nearest
+the middle of the step's room, and the deck is preset on that tap.
+
+**Recovery longer at ss.** At ss the first move after the step waited ten
+logic cycles, and a 54-cycle step deck ended three edges into the hold that
+ends the recovery. The deck runs 60 logic cycles at ss.
+
+**Detector decks at a 20 ps time step.** To save time the detector's sweep and
+ramp were tried at a 20 ps maximum step. At tt the dense ramp then read EARLY
+at every skew from -10.5 to -6.1 ps, against the sweep's turn inside that
+span, and the bench stopped. These decks stay at 10 ps.
+
+**Offset ramp beside the turn.** Under the planted detector fault the sweep put
+the turn near -105 ps, but the ramp read late at every skew from -108 to
+-103.4 ps, since the faulty detector's decision depends on the cycle before.
+The ramp now slides toward the turn, up to four times, while it reads one
+decision throughout, and the turn is read from all its ramps together. A first
+version read each ramp alone and oscillated across a turn that lay between two
+ramps.
+
+**Mismatch sample off its swept codes.** The same fault moved the lock about
+twelve codes, and the loop visited code 2, which the sample had not swept, so
+the model bench crashed instead of printing a failing figure. A sample whose
+lock lands on a code it left out now sweeps all 32 codes.
+
 ## Tools
 
 **d_cosim arguments.** ngspice reads `=` inside a `sim_args` string as a
