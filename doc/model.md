@@ -1,0 +1,154 @@
+# Loop model
+
+The model is the loop reduced to what the logic sees, one reference cycle at a
+time. It lets us run start-up, calibration and long tracking runs in seconds,
+which the transistor decks can't afford, and it closes the logic's own bench.
+Every number it runs on is measured at the bench's corner, in the same run, by
+short block runs.
+
+## The plant
+
+Each RX_CLK rising edge the path from RX_CLK to CLK360 is
+
+    P = t_tap(band, k) + t_fixed + t_fine(f)
+
+and the detector reads the CLK360 edge nearest that RX_CLK edge. Its error
+e = P - T, folded into half a period either side, gives EARLY when e lies
+below the detector's offset. Inside the metastable window around the offset
+the decision is drawn from a seeded generator. EARLY is registered on the
+falling edge of RX_CLK, so the logic sees it at its first clock after the next
+RX_CLK edge.
+
+A toggle of APPLY_REQ at the logic edge after RX_CLK edge n reaches the CLK360
+edge that is sampled at edge n + L, with the fine and select codes together,
+where L is the measured latency. The band drives the line directly and acts
+from the next edge. The monitor compares the average of |e| over the last 53
+edges with the ladder code in steps of T/256.
+
+Note that the plant takes both taps of a swap as perfect. The swap's own error
+is what the swap bench measures on transistors.
+
+## The logic
+
+`model/controller.py` follows `rtl/` register for register: the decision
+filter, the code controller with the swap and its command priorities, the apply
+handshake, the lock detector and the sequencer's start-up, calibration,
+tracking and loss of lock, with the counts of `doc/startup.md`. The monitor
+sweep and BIST are not modelled. A new RTL change must be mirrored here, and
+the logic's bench compares the lock cycles of both.
+
+## Tables
+
+| Field | Meaning | Measured by |
+| --- | --- | --- |
+| `band_taps_ps` | RX_CLK rising to TAP(k+1) rising, per band, fine code 0 | line with tap buffers and band check, bands stepped upward, each read on the wavefront that leaves 1.1T after its code changes |
+| `fixed_ps` | TAP(k+1) to CLK360 at fine code 0 | `burtap_core` near lock, less the tap and fine delays, on two edges before the latency step |
+| `fine_ps` | delay added by each fine code over code 0 | fine cell and DAC behind two kit inverters, two cycles a code (three at ss where the change flips three bits or more), last edge read |
+| `bandchk_threshold_t` | D/T at which LINE_LONG turns true | line with tap buffers and band check, entered from the band below, the period shortened cycle by cycle from D/1.03 to D/1.11 |
+| `detector_offset_ps` | CLK360 - RX_CLK - T at which EARLY turns | receiver and fine cell into the detector, with the fine sweep's decisions and then a 0.5 ps ramp across the turn |
+| `metastable_ps` | width of mixed decisions at the turn | same ramp |
+| `latency_cycles` | APPLY_REQ toggle to the first CLK360 edge with the new codes | `burtap_core` with APPLY_REQ and FN3 from kit flip-flops on CLK_LOGIC, a step of eight fine codes near lock |
+
+Each run is cut to the cycles its figure needs, because the simulator's time
+grows with the cycles simulated and the devices in the deck.
+
+The band select wires take about a period to settle, so a band is read on the
+wavefront that leaves 1.1T after its code changes. It is held only until that
+wavefront reaches TAP16, two to five cycles by band and process, and a band
+that arrives later than its hold fails the run. LINE_LONG is not read on this
+run, since its samples would still see the band before.
+
+The band check threshold comes from one run. The line runs three cycles at the
+band below, then the checked band, and from 1.1T after the change the period
+shortens by 0.01 of D every cycle from D/1.03 to D/1.11. Each cycle's D and T
+are read from the taps, and LINE_LONG is read on the following cycle, so each
+cycle does the work of one bisection step of a run of its own.
+
+VFINE needs more than a period to settle after a code change. Read one cycle
+after the change, codes 4, 8, 12 and 16 came out 8 to 12 ps short of their
+third edge at ss, and read on the second they were still up to 0.15 ps short,
+against 0.06 ps for every change of one or two bits
+(`python3 -m model.settling ss --hold 3`).
+The sweep therefore holds a code two cycles, and three at ss where the change
+flips three bits or more. Codes 2, 8, 16 and 24 get a further cycle, and the
+run fails if that edge moves more than 0.1 ps from the one read, so a slower
+fine cell or DAC stops the bench instead of being read early.
+
+The detector runs begin two cycles after the operating point. The receiver's
+input coupling is still settling then, and RX_CLK comes early in the first
+cycles, so each edge of a ramp is aimed with the RX_CLK edges of the
+fine sweep, which starts from the same operating point. The skews are measured
+on the ramp itself in any case.
+
+The latency run starts from reset. APPLY_REQ rises at the first CLK_LOGIC edge
+after cycle 1, which loads the first codes, and falls one logic cycle later
+with the step. The logic waits two logic cycles between toggles, which here
+would only add idle cycles. The fine code changes between the two loads, from
+kit buffers as before, since a flip-flop for it on CLK_LOGIC delayed APPLY_REQ
+enough to move the latency at ss from 3 to 4 cycles. The fixed path is read on
+the two edges before the one that loads the step, which comes about 2 ps late
+while retime's fine gate switches, and the run fails if those two edges differ
+by more than 2 ps or were loaded less than a cycle after the first codes.
+
+KLU loses the operating point of some mismatch samples (seed 7 at tt), so the
+detector decks use the default solver. The line and core decks run at the
+corners only, and use KLU.
+
+## Figures of the model bench
+
+`python3 -m benches.model CORNER` (`make model`) prints:
+
+| Figure | Meaning |
+| --- | --- |
+| `spe_signed_ps` | static phase error, signed, the worst over every place of the lock within a fine step from code 4 to 28 and every latency from 2 to 8 cycles |
+| `spe_lock_ps` | static phase error at the lock the start-up finds at 533 MHz |
+| `lock_cycles` | reference cycles from the start command to lock, worst of 480, 533 and 600 MHz with a 0.4T error either way |
+| `lock_cycles_sweep`, `cal_fail_count` | the same from 480 to 600 MHz in 1 MHz steps, and the frequencies where calibration failed |
+| `search_margin_pct` | worst margin of a searched tap's code-0 path inside T/2 + 0.05T to 3T/2 - 0.05T, over 480 to 600 MHz and every band the search can stop at |
+
+The static phase error of a two-code dither is the middle of the fine step
+that holds the detector's offset, whatever the latency (a pytest case shows
+this). Where the lock sits within the step depends on the path and the
+frequency, so we take the worst place rather than the one place that the
+typical path gives at 533 MHz.
+
+A mismatch sample (`--seed N`, or `$SIGNOFF_SEED` under the sign-off command)
+measures only the fine delays and the detector, with its own devices, and
+prints `spe_signed_ps`. It sweeps code 0, where the plant starts, and codes 3
+to 28, which are the codes a lock placed anywhere from code 4 to 28 visits.
+The placed error fails rather than use a code the sample left out. The sample
+leaves out the taps, the fixed path, the band check and the latency, which the
+placed error does not use because it takes every place and every latency from
+2 to 8 cycles, and the settling check, which the tt run makes on the same
+cells. `--all-codes` sweeps all 32 codes with the check, as a corner does. On
+seed 2 at tt both give -8.65 ps. On seed 1 they gave -6.87 and -7.91 ps, but
+every decision of the two runs fits one turn near -3.71 ps, which their ramps
+bracketed as -3.48 and -3.96 ps, and the worst place moved from code 22 to
+code 5. The difference comes from the ramp's 0.5 ps spacing and not from the
+codes left out, and it shows that the figure of one sample can move by about
+1 ps within that spacing.
+
+## Run time
+
+Nearly all of a run is the simulator, whose time grows with the cycles
+simulated and the devices in the deck, so each run is cut to the cycles that
+its figure needs. The bench prints each part's CPU minutes. At tt, on one
+thread of a machine shared with other runs (the times vary by about a fifth
+with its load):
+
+| Part | Deck | Cycles | CPU minutes |
+| --- | --- | --- | --- |
+| Taps | line, tap buffers and band check | 27 | 1.1 |
+| Band check threshold | line, tap buffers and band check | 15 | 0.6 |
+| Fine sweep | fine cell, DAC and detector | 70 | 2.2 |
+| Offset ramp | fine cell, DAC and detector | 13 to 29 | 0.5 |
+| Latency and fixed path | `burtap_core` | 13 | 1.4 |
+| Whole corner | | | 5.9 |
+| Mismatch sample | fine cell, DAC and detector | 56, then 13 to 29 | 2.7 to 3.3 |
+
+The fine sweep is most of it. A code must be held two cycles for VFINE to
+settle, and the deck needs its real loads and the detector, whose decisions
+place the offset ramp.
+
+The 0.4T error at the start is put into the analog registers before reset.
+The reset's own apply overwrites it, so it does not change the lock time.
