@@ -11,33 +11,34 @@ xtapbuf tap tb vdd 0 tapbuf
 xwire_tb tb 0 cparasitic c=8f
 xidle vdd idle vdd 0 tapbuf
 
-* multiplexer on input 10 (select code 9, Gray 1101), select bits from kit buffers
-vs_high s_high 0 {vdd}
-vs_low s_low 0 0
-xs0_buffer s0 s_high vdd 0 sg13g2_buf_1
-xs1_buffer s1 s_low vdd 0 sg13g2_buf_1
-xs2_buffer s2 s_high vdd 0 sg13g2_buf_1
-xs3_buffer s3 s_high vdd 0 sg13g2_buf_1
-xmux idle idle idle idle idle idle idle idle idle tb idle idle idle idle idle idle s0 s1 s2 s3 muxout vdd 0 mux16
+* multiplexer on input 1 (leaf enable K0, group enable G0), enables from kit buffers
+vk_high k_high 0 {vdd}
+vk_low k_low 0 0
+xk0_buffer k0 k_high vdd 0 sg13g2_buf_1
+xg0_buffer g0 k_high vdd 0 sg13g2_buf_1
+xk_low_buffer k_off k_low vdd 0 sg13g2_buf_1
+xmux tb idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle
++ k0 k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off
++ g0 k_off k_off k_off muxout vdd 0 mux16
 xwire_muxout muxout 0 cparasitic c=2f
 
 * fine cell and DAC, code bits from kit buffers as retime's registers drive them
 xfine muxout vfine clk360 vdd 0 fine
 xdac f0 f1 f2 f3 f4 vfine vdd_dac 0 dac
 xwire_vfine vfine 0 cparasitic c=6f
-vf0 f0_source 0 pulse(0 {vdd} 16241.28p 40p 40p 5588.52p 11257.04p)
+vf0 f0_source 0 pulse(0 {vdd} 16241.28p 40p 40p 3712.35p 7504.69p)
 xf0_buffer f0 f0_source vdd 0 sg13g2_buf_1
 xwire_f0 f0 0 cparasitic c=6f
-vf1 f1_source 0 pulse(0 {vdd} 21869.79p 40p 40p 11217.04p 22514.07p)
+vf1 f1_source 0 pulse(0 {vdd} 19993.62p 40p 40p 7464.69p 15009.38p)
 xf1_buffer f1 f1_source vdd 0 sg13g2_buf_1
 xwire_f1 f1 0 cparasitic c=6f
-vf2 f2_source 0 pulse(0 {vdd} 33126.83p 40p 40p 22474.07p 45028.14p)
+vf2 f2_source 0 pulse(0 {vdd} 27498.31p 40p 40p 14969.38p 30018.76p)
 xf2_buffer f2 f2_source vdd 0 sg13g2_buf_1
 xwire_f2 f2 0 cparasitic c=6f
-vf3 f3_source 0 pulse(0 {vdd} 55640.90p 40p 40p 44988.14p 90056.29p)
+vf3 f3_source 0 pulse(0 {vdd} 42507.69p 40p 40p 29978.76p 60037.52p)
 xf3_buffer f3 f3_source vdd 0 sg13g2_buf_1
 xwire_f3 f3 0 cparasitic c=6f
-vf4 f4_source 0 pulse(0 {vdd} 100669.04p 40p 40p 90016.29p 180112.57p)
+vf4 f4_source 0 pulse(0 {vdd} 72526.45p 40p 40p 59997.52p 120075.05p)
 xf4_buffer f4 f4_source vdd 0 sg13g2_buf_1
 xwire_f4 f4 0 cparasitic c=6f
 
@@ -46,141 +47,142 @@ xwire_clk360 clk360 0 cparasitic c=20f
 xbbpd tap clk360 early vdd 0 bbpd
 xmonxor tap clk360 mon_en mon_pulse vdd 0 mon_xor
 vmon_en mon_en 0 0
-xretime apply fn fn fn fn fn fn fn fn fn clk360 muxout rf0 rf1 rf2 rf3 rf4 rs0 rs1 rs2 rs3 vdd 0 retime
+xretime apply fn fn fn fn fn fn fn fn fn clk360 muxout rf0 rf1 rf2 rf3 rf4
++ rk0 rk1 rk2 rk3 rk4 rk5 rk6 rk7 rk8 rk9 rk10 rk11 rk12 rk13 rk14 rk15 rg0 rg1 rg2 rg3 vdd 0 retime
 vapply apply 0 0
 vfn fn 0 0
 
-.tran 2p 191570p 0 10p
+.tran 2p 133408p 0 10p
 
 * delays, taken in the last cycle of each code
-.meas tran rise_c00 trig v(muxout) val={vdd/2} rise=1 td=13051.8p targ v(clk360) val={vdd/2} rise=1 
-+ td=13051.8p
-.meas tran fall_c00 trig v(muxout) val={vdd/2} fall=1 td=13989.9p targ v(clk360) val={vdd/2} fall=1 
-+ td=13989.9p
-.meas tran rise_c01 trig v(muxout) val={vdd/2} rise=1 td=18680.3p targ v(clk360) val={vdd/2} rise=1 
-+ td=18680.3p
-.meas tran fall_c01 trig v(muxout) val={vdd/2} fall=1 td=19618.4p targ v(clk360) val={vdd/2} fall=1 
-+ td=19618.4p
-.meas tran rise_c02 trig v(muxout) val={vdd/2} rise=1 td=24308.8p targ v(clk360) val={vdd/2} rise=1 
-+ td=24308.8p
-.meas tran fall_c02 trig v(muxout) val={vdd/2} fall=1 td=25246.9p targ v(clk360) val={vdd/2} fall=1 
-+ td=25246.9p
-.meas tran rise_c03 trig v(muxout) val={vdd/2} rise=1 td=29937.3p targ v(clk360) val={vdd/2} rise=1 
-+ td=29937.3p
-.meas tran fall_c03 trig v(muxout) val={vdd/2} fall=1 td=30875.4p targ v(clk360) val={vdd/2} fall=1 
-+ td=30875.4p
-.meas tran rise_c04 trig v(muxout) val={vdd/2} rise=1 td=35565.9p targ v(clk360) val={vdd/2} rise=1 
-+ td=35565.9p
-.meas tran fall_c04 trig v(muxout) val={vdd/2} fall=1 td=36503.9p targ v(clk360) val={vdd/2} fall=1 
-+ td=36503.9p
-.meas tran rise_c05 trig v(muxout) val={vdd/2} rise=1 td=41194.4p targ v(clk360) val={vdd/2} rise=1 
-+ td=41194.4p
-.meas tran fall_c05 trig v(muxout) val={vdd/2} fall=1 td=42132.5p targ v(clk360) val={vdd/2} fall=1 
-+ td=42132.5p
-.meas tran rise_c06 trig v(muxout) val={vdd/2} rise=1 td=46822.9p targ v(clk360) val={vdd/2} rise=1 
-+ td=46822.9p
-.meas tran fall_c06 trig v(muxout) val={vdd/2} fall=1 td=47761.0p targ v(clk360) val={vdd/2} fall=1 
-+ td=47761.0p
-.meas tran rise_c07 trig v(muxout) val={vdd/2} rise=1 td=52451.4p targ v(clk360) val={vdd/2} rise=1 
-+ td=52451.4p
-.meas tran fall_c07 trig v(muxout) val={vdd/2} fall=1 td=53389.5p targ v(clk360) val={vdd/2} fall=1 
-+ td=53389.5p
-.meas tran rise_c08 trig v(muxout) val={vdd/2} rise=1 td=58079.9p targ v(clk360) val={vdd/2} rise=1 
-+ td=58079.9p
-.meas tran fall_c08 trig v(muxout) val={vdd/2} fall=1 td=59018.0p targ v(clk360) val={vdd/2} fall=1 
-+ td=59018.0p
-.meas tran rise_c09 trig v(muxout) val={vdd/2} rise=1 td=63708.4p targ v(clk360) val={vdd/2} rise=1 
-+ td=63708.4p
-.meas tran fall_c09 trig v(muxout) val={vdd/2} fall=1 td=64646.5p targ v(clk360) val={vdd/2} fall=1 
-+ td=64646.5p
-.meas tran rise_c10 trig v(muxout) val={vdd/2} rise=1 td=69337.0p targ v(clk360) val={vdd/2} rise=1 
-+ td=69337.0p
-.meas tran fall_c10 trig v(muxout) val={vdd/2} fall=1 td=70275.0p targ v(clk360) val={vdd/2} fall=1 
-+ td=70275.0p
-.meas tran rise_c11 trig v(muxout) val={vdd/2} rise=1 td=74965.5p targ v(clk360) val={vdd/2} rise=1 
-+ td=74965.5p
-.meas tran fall_c11 trig v(muxout) val={vdd/2} fall=1 td=75903.6p targ v(clk360) val={vdd/2} fall=1 
-+ td=75903.6p
-.meas tran rise_c12 trig v(muxout) val={vdd/2} rise=1 td=80594.0p targ v(clk360) val={vdd/2} rise=1 
-+ td=80594.0p
-.meas tran fall_c12 trig v(muxout) val={vdd/2} fall=1 td=81532.1p targ v(clk360) val={vdd/2} fall=1 
-+ td=81532.1p
-.meas tran rise_c13 trig v(muxout) val={vdd/2} rise=1 td=86222.5p targ v(clk360) val={vdd/2} rise=1 
-+ td=86222.5p
-.meas tran fall_c13 trig v(muxout) val={vdd/2} fall=1 td=87160.6p targ v(clk360) val={vdd/2} fall=1 
-+ td=87160.6p
-.meas tran rise_c14 trig v(muxout) val={vdd/2} rise=1 td=91851.0p targ v(clk360) val={vdd/2} rise=1 
-+ td=91851.0p
-.meas tran fall_c14 trig v(muxout) val={vdd/2} fall=1 td=92789.1p targ v(clk360) val={vdd/2} fall=1 
-+ td=92789.1p
-.meas tran rise_c15 trig v(muxout) val={vdd/2} rise=1 td=97479.5p targ v(clk360) val={vdd/2} rise=1 
-+ td=97479.5p
-.meas tran fall_c15 trig v(muxout) val={vdd/2} fall=1 td=98417.6p targ v(clk360) val={vdd/2} fall=1 
-+ td=98417.6p
-.meas tran rise_c16 trig v(muxout) val={vdd/2} rise=1 td=103108.1p targ v(clk360) val={vdd/2} 
-+ rise=1 td=103108.1p
-.meas tran fall_c16 trig v(muxout) val={vdd/2} fall=1 td=104046.2p targ v(clk360) val={vdd/2} 
-+ fall=1 td=104046.2p
-.meas tran rise_c17 trig v(muxout) val={vdd/2} rise=1 td=108736.6p targ v(clk360) val={vdd/2} 
-+ rise=1 td=108736.6p
-.meas tran fall_c17 trig v(muxout) val={vdd/2} fall=1 td=109674.7p targ v(clk360) val={vdd/2} 
-+ fall=1 td=109674.7p
-.meas tran rise_c18 trig v(muxout) val={vdd/2} rise=1 td=114365.1p targ v(clk360) val={vdd/2} 
-+ rise=1 td=114365.1p
-.meas tran fall_c18 trig v(muxout) val={vdd/2} fall=1 td=115303.2p targ v(clk360) val={vdd/2} 
-+ fall=1 td=115303.2p
-.meas tran rise_c19 trig v(muxout) val={vdd/2} rise=1 td=119993.6p targ v(clk360) val={vdd/2} 
-+ rise=1 td=119993.6p
-.meas tran fall_c19 trig v(muxout) val={vdd/2} fall=1 td=120931.7p targ v(clk360) val={vdd/2} 
-+ fall=1 td=120931.7p
-.meas tran rise_c20 trig v(muxout) val={vdd/2} rise=1 td=125622.1p targ v(clk360) val={vdd/2} 
-+ rise=1 td=125622.1p
-.meas tran fall_c20 trig v(muxout) val={vdd/2} fall=1 td=126560.2p targ v(clk360) val={vdd/2} 
-+ fall=1 td=126560.2p
-.meas tran rise_c21 trig v(muxout) val={vdd/2} rise=1 td=131250.7p targ v(clk360) val={vdd/2} 
-+ rise=1 td=131250.7p
-.meas tran fall_c21 trig v(muxout) val={vdd/2} fall=1 td=132188.7p targ v(clk360) val={vdd/2} 
-+ fall=1 td=132188.7p
-.meas tran rise_c22 trig v(muxout) val={vdd/2} rise=1 td=136879.2p targ v(clk360) val={vdd/2} 
-+ rise=1 td=136879.2p
-.meas tran fall_c22 trig v(muxout) val={vdd/2} fall=1 td=137817.3p targ v(clk360) val={vdd/2} 
-+ fall=1 td=137817.3p
-.meas tran rise_c23 trig v(muxout) val={vdd/2} rise=1 td=142507.7p targ v(clk360) val={vdd/2} 
-+ rise=1 td=142507.7p
-.meas tran fall_c23 trig v(muxout) val={vdd/2} fall=1 td=143445.8p targ v(clk360) val={vdd/2} 
-+ fall=1 td=143445.8p
-.meas tran rise_c24 trig v(muxout) val={vdd/2} rise=1 td=148136.2p targ v(clk360) val={vdd/2} 
-+ rise=1 td=148136.2p
-.meas tran fall_c24 trig v(muxout) val={vdd/2} fall=1 td=149074.3p targ v(clk360) val={vdd/2} 
-+ fall=1 td=149074.3p
-.meas tran rise_c25 trig v(muxout) val={vdd/2} rise=1 td=153764.7p targ v(clk360) val={vdd/2} 
-+ rise=1 td=153764.7p
-.meas tran fall_c25 trig v(muxout) val={vdd/2} fall=1 td=154702.8p targ v(clk360) val={vdd/2} 
-+ fall=1 td=154702.8p
-.meas tran rise_c26 trig v(muxout) val={vdd/2} rise=1 td=159393.2p targ v(clk360) val={vdd/2} 
-+ rise=1 td=159393.2p
-.meas tran fall_c26 trig v(muxout) val={vdd/2} fall=1 td=160331.3p targ v(clk360) val={vdd/2} 
-+ fall=1 td=160331.3p
-.meas tran rise_c27 trig v(muxout) val={vdd/2} rise=1 td=165021.8p targ v(clk360) val={vdd/2} 
-+ rise=1 td=165021.8p
-.meas tran fall_c27 trig v(muxout) val={vdd/2} fall=1 td=165959.8p targ v(clk360) val={vdd/2} 
-+ fall=1 td=165959.8p
-.meas tran rise_c28 trig v(muxout) val={vdd/2} rise=1 td=170650.3p targ v(clk360) val={vdd/2} 
-+ rise=1 td=170650.3p
-.meas tran fall_c28 trig v(muxout) val={vdd/2} fall=1 td=171588.4p targ v(clk360) val={vdd/2} 
-+ fall=1 td=171588.4p
-.meas tran rise_c29 trig v(muxout) val={vdd/2} rise=1 td=176278.8p targ v(clk360) val={vdd/2} 
-+ rise=1 td=176278.8p
-.meas tran fall_c29 trig v(muxout) val={vdd/2} fall=1 td=177216.9p targ v(clk360) val={vdd/2} 
-+ fall=1 td=177216.9p
-.meas tran rise_c30 trig v(muxout) val={vdd/2} rise=1 td=181907.3p targ v(clk360) val={vdd/2} 
-+ rise=1 td=181907.3p
-.meas tran fall_c30 trig v(muxout) val={vdd/2} fall=1 td=182845.4p targ v(clk360) val={vdd/2} 
-+ fall=1 td=182845.4p
-.meas tran rise_c31 trig v(muxout) val={vdd/2} rise=1 td=187535.8p targ v(clk360) val={vdd/2} 
-+ rise=1 td=187535.8p
-.meas tran fall_c31 trig v(muxout) val={vdd/2} fall=1 td=188473.9p targ v(clk360) val={vdd/2} 
-+ fall=1 td=188473.9p
+.meas tran rise_c00 trig v(muxout) val={vdd/2} rise=1 td=13239.4p targ v(clk360) val={vdd/2} rise=1 
++ td=13239.4p
+.meas tran fall_c00 trig v(muxout) val={vdd/2} fall=1 td=14177.5p targ v(clk360) val={vdd/2} fall=1 
++ td=14177.5p
+.meas tran rise_c01 trig v(muxout) val={vdd/2} rise=1 td=16991.7p targ v(clk360) val={vdd/2} rise=1 
++ td=16991.7p
+.meas tran fall_c01 trig v(muxout) val={vdd/2} fall=1 td=17929.8p targ v(clk360) val={vdd/2} fall=1 
++ td=17929.8p
+.meas tran rise_c02 trig v(muxout) val={vdd/2} rise=1 td=20744.1p targ v(clk360) val={vdd/2} rise=1 
++ td=20744.1p
+.meas tran fall_c02 trig v(muxout) val={vdd/2} fall=1 td=21682.2p targ v(clk360) val={vdd/2} fall=1 
++ td=21682.2p
+.meas tran rise_c03 trig v(muxout) val={vdd/2} rise=1 td=24496.4p targ v(clk360) val={vdd/2} rise=1 
++ td=24496.4p
+.meas tran fall_c03 trig v(muxout) val={vdd/2} fall=1 td=25434.5p targ v(clk360) val={vdd/2} fall=1 
++ td=25434.5p
+.meas tran rise_c04 trig v(muxout) val={vdd/2} rise=1 td=28248.8p targ v(clk360) val={vdd/2} rise=1 
++ td=28248.8p
+.meas tran fall_c04 trig v(muxout) val={vdd/2} fall=1 td=29186.9p targ v(clk360) val={vdd/2} fall=1 
++ td=29186.9p
+.meas tran rise_c05 trig v(muxout) val={vdd/2} rise=1 td=32001.1p targ v(clk360) val={vdd/2} rise=1 
++ td=32001.1p
+.meas tran fall_c05 trig v(muxout) val={vdd/2} fall=1 td=32939.2p targ v(clk360) val={vdd/2} fall=1 
++ td=32939.2p
+.meas tran rise_c06 trig v(muxout) val={vdd/2} rise=1 td=35753.5p targ v(clk360) val={vdd/2} rise=1 
++ td=35753.5p
+.meas tran fall_c06 trig v(muxout) val={vdd/2} fall=1 td=36691.6p targ v(clk360) val={vdd/2} fall=1 
++ td=36691.6p
+.meas tran rise_c07 trig v(muxout) val={vdd/2} rise=1 td=39505.8p targ v(clk360) val={vdd/2} rise=1 
++ td=39505.8p
+.meas tran fall_c07 trig v(muxout) val={vdd/2} fall=1 td=40443.9p targ v(clk360) val={vdd/2} fall=1 
++ td=40443.9p
+.meas tran rise_c08 trig v(muxout) val={vdd/2} rise=1 td=43258.2p targ v(clk360) val={vdd/2} rise=1 
++ td=43258.2p
+.meas tran fall_c08 trig v(muxout) val={vdd/2} fall=1 td=44196.2p targ v(clk360) val={vdd/2} fall=1 
++ td=44196.2p
+.meas tran rise_c09 trig v(muxout) val={vdd/2} rise=1 td=47010.5p targ v(clk360) val={vdd/2} rise=1 
++ td=47010.5p
+.meas tran fall_c09 trig v(muxout) val={vdd/2} fall=1 td=47948.6p targ v(clk360) val={vdd/2} fall=1 
++ td=47948.6p
+.meas tran rise_c10 trig v(muxout) val={vdd/2} rise=1 td=50762.9p targ v(clk360) val={vdd/2} rise=1 
++ td=50762.9p
+.meas tran fall_c10 trig v(muxout) val={vdd/2} fall=1 td=51700.9p targ v(clk360) val={vdd/2} fall=1 
++ td=51700.9p
+.meas tran rise_c11 trig v(muxout) val={vdd/2} rise=1 td=54515.2p targ v(clk360) val={vdd/2} rise=1 
++ td=54515.2p
+.meas tran fall_c11 trig v(muxout) val={vdd/2} fall=1 td=55453.3p targ v(clk360) val={vdd/2} fall=1 
++ td=55453.3p
+.meas tran rise_c12 trig v(muxout) val={vdd/2} rise=1 td=58267.5p targ v(clk360) val={vdd/2} rise=1 
++ td=58267.5p
+.meas tran fall_c12 trig v(muxout) val={vdd/2} fall=1 td=59205.6p targ v(clk360) val={vdd/2} fall=1 
++ td=59205.6p
+.meas tran rise_c13 trig v(muxout) val={vdd/2} rise=1 td=62019.9p targ v(clk360) val={vdd/2} rise=1 
++ td=62019.9p
+.meas tran fall_c13 trig v(muxout) val={vdd/2} fall=1 td=62958.0p targ v(clk360) val={vdd/2} fall=1 
++ td=62958.0p
+.meas tran rise_c14 trig v(muxout) val={vdd/2} rise=1 td=65772.2p targ v(clk360) val={vdd/2} rise=1 
++ td=65772.2p
+.meas tran fall_c14 trig v(muxout) val={vdd/2} fall=1 td=66710.3p targ v(clk360) val={vdd/2} fall=1 
++ td=66710.3p
+.meas tran rise_c15 trig v(muxout) val={vdd/2} rise=1 td=69524.6p targ v(clk360) val={vdd/2} rise=1 
++ td=69524.6p
+.meas tran fall_c15 trig v(muxout) val={vdd/2} fall=1 td=70462.7p targ v(clk360) val={vdd/2} fall=1 
++ td=70462.7p
+.meas tran rise_c16 trig v(muxout) val={vdd/2} rise=1 td=73276.9p targ v(clk360) val={vdd/2} rise=1 
++ td=73276.9p
+.meas tran fall_c16 trig v(muxout) val={vdd/2} fall=1 td=74215.0p targ v(clk360) val={vdd/2} fall=1 
++ td=74215.0p
+.meas tran rise_c17 trig v(muxout) val={vdd/2} rise=1 td=77029.3p targ v(clk360) val={vdd/2} rise=1 
++ td=77029.3p
+.meas tran fall_c17 trig v(muxout) val={vdd/2} fall=1 td=77967.4p targ v(clk360) val={vdd/2} fall=1 
++ td=77967.4p
+.meas tran rise_c18 trig v(muxout) val={vdd/2} rise=1 td=80781.6p targ v(clk360) val={vdd/2} rise=1 
++ td=80781.6p
+.meas tran fall_c18 trig v(muxout) val={vdd/2} fall=1 td=81719.7p targ v(clk360) val={vdd/2} fall=1 
++ td=81719.7p
+.meas tran rise_c19 trig v(muxout) val={vdd/2} rise=1 td=84534.0p targ v(clk360) val={vdd/2} rise=1 
++ td=84534.0p
+.meas tran fall_c19 trig v(muxout) val={vdd/2} fall=1 td=85472.0p targ v(clk360) val={vdd/2} fall=1 
++ td=85472.0p
+.meas tran rise_c20 trig v(muxout) val={vdd/2} rise=1 td=88286.3p targ v(clk360) val={vdd/2} rise=1 
++ td=88286.3p
+.meas tran fall_c20 trig v(muxout) val={vdd/2} fall=1 td=89224.4p targ v(clk360) val={vdd/2} fall=1 
++ td=89224.4p
+.meas tran rise_c21 trig v(muxout) val={vdd/2} rise=1 td=92038.6p targ v(clk360) val={vdd/2} rise=1 
++ td=92038.6p
+.meas tran fall_c21 trig v(muxout) val={vdd/2} fall=1 td=92976.7p targ v(clk360) val={vdd/2} fall=1 
++ td=92976.7p
+.meas tran rise_c22 trig v(muxout) val={vdd/2} rise=1 td=95791.0p targ v(clk360) val={vdd/2} rise=1 
++ td=95791.0p
+.meas tran fall_c22 trig v(muxout) val={vdd/2} fall=1 td=96729.1p targ v(clk360) val={vdd/2} fall=1 
++ td=96729.1p
+.meas tran rise_c23 trig v(muxout) val={vdd/2} rise=1 td=99543.3p targ v(clk360) val={vdd/2} rise=1 
++ td=99543.3p
+.meas tran fall_c23 trig v(muxout) val={vdd/2} fall=1 td=100481.4p targ v(clk360) val={vdd/2} 
++ fall=1 td=100481.4p
+.meas tran rise_c24 trig v(muxout) val={vdd/2} rise=1 td=103295.7p targ v(clk360) val={vdd/2} 
++ rise=1 td=103295.7p
+.meas tran fall_c24 trig v(muxout) val={vdd/2} fall=1 td=104233.8p targ v(clk360) val={vdd/2} 
++ fall=1 td=104233.8p
+.meas tran rise_c25 trig v(muxout) val={vdd/2} rise=1 td=107048.0p targ v(clk360) val={vdd/2} 
++ rise=1 td=107048.0p
+.meas tran fall_c25 trig v(muxout) val={vdd/2} fall=1 td=107986.1p targ v(clk360) val={vdd/2} 
++ fall=1 td=107986.1p
+.meas tran rise_c26 trig v(muxout) val={vdd/2} rise=1 td=110800.4p targ v(clk360) val={vdd/2} 
++ rise=1 td=110800.4p
+.meas tran fall_c26 trig v(muxout) val={vdd/2} fall=1 td=111738.5p targ v(clk360) val={vdd/2} 
++ fall=1 td=111738.5p
+.meas tran rise_c27 trig v(muxout) val={vdd/2} rise=1 td=114552.7p targ v(clk360) val={vdd/2} 
++ rise=1 td=114552.7p
+.meas tran fall_c27 trig v(muxout) val={vdd/2} fall=1 td=115490.8p targ v(clk360) val={vdd/2} 
++ fall=1 td=115490.8p
+.meas tran rise_c28 trig v(muxout) val={vdd/2} rise=1 td=118305.1p targ v(clk360) val={vdd/2} 
++ rise=1 td=118305.1p
+.meas tran fall_c28 trig v(muxout) val={vdd/2} fall=1 td=119243.2p targ v(clk360) val={vdd/2} 
++ fall=1 td=119243.2p
+.meas tran rise_c29 trig v(muxout) val={vdd/2} rise=1 td=122057.4p targ v(clk360) val={vdd/2} 
++ rise=1 td=122057.4p
+.meas tran fall_c29 trig v(muxout) val={vdd/2} fall=1 td=122995.5p targ v(clk360) val={vdd/2} 
++ fall=1 td=122995.5p
+.meas tran rise_c30 trig v(muxout) val={vdd/2} rise=1 td=125809.8p targ v(clk360) val={vdd/2} 
++ rise=1 td=125809.8p
+.meas tran fall_c30 trig v(muxout) val={vdd/2} fall=1 td=126747.8p targ v(clk360) val={vdd/2} 
++ fall=1 td=126747.8p
+.meas tran rise_c31 trig v(muxout) val={vdd/2} rise=1 td=129562.1p targ v(clk360) val={vdd/2} 
++ rise=1 td=129562.1p
+.meas tran fall_c31 trig v(muxout) val={vdd/2} fall=1 td=130500.2p targ v(clk360) val={vdd/2} 
++ fall=1 td=130500.2p
 
 * step table, ps
 .meas tran rise_step01 param='(rise_c01-rise_c00)*1e12'

@@ -2,7 +2,7 @@
 
 FREQUENCY_MHZ = 533.0
 WARMUP = 8
-HOLD = 3
+HOLD = 2
 CODES = 32
 EDGE_PS = 40.0
 
@@ -27,14 +27,15 @@ def main():
         "xwire_tb tb 0 cparasitic c=8f",
         "xidle vdd idle vdd 0 tapbuf",
         "",
-        "* multiplexer on input 10 (select code 9, Gray 1101), select bits from kit buffers",
-        "vs_high s_high 0 {vdd}",
-        "vs_low s_low 0 0",
-        "xs0_buffer s0 s_high vdd 0 sg13g2_buf_1",
-        "xs1_buffer s1 s_low vdd 0 sg13g2_buf_1",
-        "xs2_buffer s2 s_high vdd 0 sg13g2_buf_1",
-        "xs3_buffer s3 s_high vdd 0 sg13g2_buf_1",
-        "xmux idle idle idle idle idle idle idle idle idle tb idle idle idle idle idle idle s0 s1 s2 s3 muxout vdd 0 mux16",
+        "* multiplexer on input 1 (leaf enable K0, group enable G0), enables from kit buffers",
+        "vk_high k_high 0 {vdd}",
+        "vk_low k_low 0 0",
+        "xk0_buffer k0 k_high vdd 0 sg13g2_buf_1",
+        "xg0_buffer g0 k_high vdd 0 sg13g2_buf_1",
+        "xk_low_buffer k_off k_low vdd 0 sg13g2_buf_1",
+        "xmux tb idle idle idle idle idle idle idle idle idle idle idle idle idle idle idle",
+        "+ k0 k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off k_off",
+        "+ g0 k_off k_off k_off muxout vdd 0 mux16",
         "xwire_muxout muxout 0 cparasitic c=2f",
         "",
         "* fine cell and DAC, code bits from kit buffers as retime's registers drive them",
@@ -57,7 +58,8 @@ def main():
         "xbbpd tap clk360 early vdd 0 bbpd",
         "xmonxor tap clk360 mon_en mon_pulse vdd 0 mon_xor",
         "vmon_en mon_en 0 0",
-        "xretime apply fn fn fn fn fn fn fn fn fn clk360 muxout rf0 rf1 rf2 rf3 rf4 rs0 rs1 rs2 rs3 vdd 0 retime",
+        "xretime apply fn fn fn fn fn fn fn fn fn clk360 muxout rf0 rf1 rf2 rf3 rf4",
+        "+ rk0 rk1 rk2 rk3 rk4 rk5 rk6 rk7 rk8 rk9 rk10 rk11 rk12 rk13 rk14 rk15 rg0 rg1 rg2 rg3 vdd 0 retime",
         "vapply apply 0 0",
         "vfn fn 0 0",
         "",
@@ -67,7 +69,7 @@ def main():
     ]
     for code in range(CODES):
         cycle = WARMUP - 1 if code == 0 else WARMUP + HOLD * (code - 1) + HOLD - 1
-        start = 200.0 + (cycle - 0.15) * period
+        start = 200.0 + (cycle - 0.05) * period
         for name, edge, offset in (("rise", "rise", 0.0), ("fall", "fall", period / 2)):
             at = start + offset
             lines.append(f".meas tran {name}_c{code:02d} trig v(muxout) val={{vdd/2}} {edge}=1 td={at:.1f}p "
