@@ -24,41 +24,43 @@ XCN4 G4 F4B VSS VSS sg13_lv_nmos w=2u l=0.13u ; G4 drives the other 1 gates
 XCP4 G4 F4B VDD VDD sg13_lv_pmos w=4u l=0.13u ; 2:1, FO2 on F4B
 
 * string
-XRT VDD T31 VSS rppd w=4.0u l=27.692u b=0 ; top
-XR30 T31 T30 VSS rppd w=4.0u l=0.519u b=0
-XR29 T30 T29 VSS rppd w=4.0u l=0.515u b=0
-XR28 T29 T28 VSS rppd w=4.0u l=0.511u b=0
-XR27 T28 T27 VSS rppd w=4.0u l=0.508u b=0
-XR26 T27 T26 VSS rppd w=4.0u l=0.506u b=0
-XR25 T26 T25 VSS rppd w=4.0u l=0.504u b=0
-XR24 T25 T24 VSS rppd w=4.0u l=0.502u b=0
-XR23 T24 T23 VSS rppd w=4.0u l=0.490u b=0
-XR22 T23 T22 VSS rppd w=4.0u l=0.479u b=0
-XR21 T22 T21 VSS rppd w=4.0u l=0.470u b=0
-XR20 T21 T20 VSS rppd w=4.0u l=0.465u b=0
-XR19 T20 T19 VSS rppd w=4.0u l=0.465u b=0
-XR18 T19 T18 VSS rppd w=4.0u l=0.467u b=0
-XR17 T18 T17 VSS rppd w=4.0u l=0.474u b=0
-XR16 T17 T16 VSS rppd w=4.0u l=0.487u b=0
-XR15 T16 T15 VSS rppd w=4.0u l=0.504u b=0
-XR14 T15 T14 VSS rppd w=4.0u l=0.531u b=0
-XR13 T14 T13 VSS rppd w=4.0u l=0.535u b=0
-XR12 T13 T12 VSS rppd w=4.0u l=0.532u b=0
-XR11 T12 T11 VSS rppd w=4.0u l=0.532u b=0
-XR10 T11 T10 VSS rppd w=4.0u l=0.544u b=0
-XR9 T10 T9 VSS rppd w=4.0u l=0.565u b=0
-XR8 T9 T8 VSS rppd w=4.0u l=0.600u b=0
-XR7 T8 T7 VSS rppd w=4.0u l=0.660u b=0
-XR6 T7 T6 VSS rppd w=4.0u l=0.765u b=0
-XR5 T6 T5 VSS rppd w=4.0u l=0.885u b=0
-XR4 T5 T4 VSS rppd w=4.0u l=0.960u b=0
-XR3 T4 T3 VSS rppd w=4.0u l=1.091u b=0
-XR2 T3 T2 VSS rppd w=4.0u l=1.365u b=0
-XR1 T2 T1 VSS rppd w=4.0u l=1.973u b=0
-XR0 T1 T0 VSS rppd w=4.0u l=2.901u b=0
-XRB T0 TD VSS rppd w=4.0u l=13.077u b=0
-XD2 TD TD TD1 VSS sg13_lv_nmos w=6u l=0.13u
-XD1 TD1 TD1 VSS VSS sg13_lv_nmos w=60u l=0.3u
+* Sections widen toward T0 because the fine cell's gain rises with VFINE. They were spaced for
+* equal delay steps across tt, ss and ff from the cell's delay against VFINE.
+XRT VDD T31 VSS rppd w=4.0u l=6.154u b=0 ; puts VFINE at code 31 where both edges still match at ss
+XR30 T31 T30 VSS rppd w=4.0u l=0.735u b=0
+XR29 T30 T29 VSS rppd w=4.0u l=0.736u b=0
+XR28 T29 T28 VSS rppd w=4.0u l=0.737u b=0
+XR27 T28 T27 VSS rppd w=4.0u l=0.738u b=0
+XR26 T27 T26 VSS rppd w=4.0u l=0.738u b=0
+XR25 T26 T25 VSS rppd w=4.0u l=0.740u b=0
+XR24 T25 T24 VSS rppd w=4.0u l=0.740u b=0
+XR23 T24 T23 VSS rppd w=4.0u l=0.741u b=0
+XR22 T23 T22 VSS rppd w=4.0u l=0.742u b=0
+XR21 T22 T21 VSS rppd w=4.0u l=0.747u b=0
+XR20 T21 T20 VSS rppd w=4.0u l=0.747u b=0
+XR19 T20 T19 VSS rppd w=4.0u l=0.749u b=0
+XR18 T19 T18 VSS rppd w=4.0u l=0.753u b=0
+XR17 T18 T17 VSS rppd w=4.0u l=0.765u b=0
+XR16 T17 T16 VSS rppd w=4.0u l=0.766u b=0
+XR15 T16 T15 VSS rppd w=4.0u l=0.771u b=0
+XR14 T15 T14 VSS rppd w=4.0u l=0.787u b=0
+XR13 T14 T13 VSS rppd w=4.0u l=0.802u b=0
+XR12 T13 T12 VSS rppd w=4.0u l=0.809u b=0
+XR11 T12 T11 VSS rppd w=4.0u l=0.820u b=0
+XR10 T11 T10 VSS rppd w=4.0u l=0.864u b=0
+XR9 T10 T9 VSS rppd w=4.0u l=0.885u b=0
+XR8 T9 T8 VSS rppd w=4.0u l=0.897u b=0
+XR7 T8 T7 VSS rppd w=4.0u l=0.952u b=0
+XR6 T7 T6 VSS rppd w=4.0u l=1.014u b=0
+XR5 T6 T5 VSS rppd w=4.0u l=1.020u b=0
+XR4 T5 T4 VSS rppd w=4.0u l=1.158u b=0
+XR3 T4 T3 VSS rppd w=4.0u l=1.208u b=0
+XR2 T3 T2 VSS rppd w=4.0u l=1.330u b=0
+XR1 T2 T1 VSS rppd w=4.0u l=1.492u b=0
+XR0 T1 T0 VSS rppd w=4.0u l=1.709u b=0
+XRB T0 TD VSS rppd w=4.0u l=11.385u b=0 ; lifts the string so code 0 sits just above the switches' threshold
+XD2 TD TD TD1 VSS sg13_lv_nmos w=27u l=0.5u ; long channel like XF, so its Vgs follows the follower's over corners
+XD1 TD1 TD1 VSS VSS sg13_lv_nmos w=20u l=0.13u ; same length as the fine cell's switches, so code 0 tracks their threshold
 
 * selector, F0 at the taps
 XS0_0 L1_0 G0 T0 VDD sg13_lv_pmos w=3u l=0.13u ng=2
@@ -125,7 +127,7 @@ XS4_0 VSEL G4 L4_0 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XS4_1 VSEL F4B L4_1 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * follower
-XF VDD VSEL VFINE VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XM VFINE TD1 VSS VSS sg13_lv_nmos w=90u l=0.3u
-XDEC VSS VFINE VSS VSS sg13_lv_nmos w=6u l=1u
+XF VDD VSEL VFINE VSS sg13_lv_nmos w=20u l=0.3u ; long for a low threshold so VFINE reaches 0.73 V at ff, small enough in area that VSEL settles
+XM VFINE TD1 VSS VSS sg13_lv_nmos w=30u l=0.13u ; 1.5 times the string current from XD1
+XDEC VSS VFINE VSS VSS sg13_lv_nmos w=6u l=1u ; holds VFINE against the switches' gate kick
 .ends dac
