@@ -10,7 +10,7 @@
 * A tuned stage's delay follows the fall time at its input, and MUXOUT falls more slowly than a
 * stage output does. The weak NMOS slows A's fall until the first tuned stage is as slow as the
 * others, which sets rise less fall at code 0.
-XAP A IN VDD VDD sg13_lv_pmos w=2u l=0.13u ; 5 um of gate on MUXOUT
+XAP A IN VDD VDD sg13_lv_pmos w=2u l=0.13u ; 2.75 um of gate on MUXOUT
 XAN A IN VSS VSS sg13_lv_nmos w=0.75u l=0.13u ; set in 0.05 um steps against rise less fall at tt, ss and ff
 
 * tuned stage 1
