@@ -81,11 +81,38 @@ clock in 188 to 369 ps.
 junction capacitance than it saved in resistance. A tree 3, 3, 3, 4 and 4 um
 wide from the leaves settles within 1.6 ps.
 
-**Only the rising edge is tuned.** The fine cell's switched load acts on the
-rising edge of CLK360 alone, so the falling edge stays put and the high time
-shrinks by the whole fine range (244 ps at code 31 at tt). The loop uses only
-rising edges, but the monitor's XOR averages both, so its reading would move by
-half of that. This is open, and the line bench prints it as ``rise_fall_ps``.
+**Only the rising edge is tuned.** The first fine cell's switched load acted
+on the rising edge of CLK360 alone, so the falling edge stayed put and the
+high time shrank by the whole fine range (244 ps at code 31 at tt, 353 ps at
+ss). The loop uses only rising edges, but the monitor's XOR averages both, so
+its reading would move by half of that. A second cell gave each CLK360 edge a
+tuned inverter of its own and joined them in a set-reset stage. Its edges
+matched within 9.5 ps, but its range was only 110, 76 and 192 ps at tt, ss and
+ff. The cell now is four identical load-tuned inverters in cascade, so each
+CLK360 edge passes two tuned rising transitions and two falling ones. The
+`fine` deck gives 297, 360 and 253 ps of range with rise less fall within
+6.5 ps from MUXOUT.
+
+**First tuned stage behind MUXOUT.** A tuned stage's delay follows the fall
+of its input, and MUXOUT falls more slowly than a stage output, so rise less
+fall at code 0 was -23.7, -34.1 and -17.4 ps at tt, ss and ff. An input
+inverter with a 0.75 um NMOS now drives the first tuned stage and gives -1.5,
+-0.6 and -0.2 ps.
+
+**Untuned buffer after the last tuned stage.** A tuned node rests near an NMOS
+threshold, so the stage after it starts to fall early, and with a plain buffer
+there rise less fall grew with the code. An untuned pair with the same
+inverter and loads as a tuned stage fixed it.
+
+**Slow DAC follower.** The follower's 40 x 0.5 um gate made VSEL take about a
+nanosecond, and the first edge after a 31-code change up was 102 ps from its
+final delay at ss. A 20 x 0.3 um follower brings that to 20.7 ps, still over the
+plan's 2 ps (`dac_settle` deck).
+
+**Block decks after the select change.** The fine and DAC decks stopped on
+mux16's and retime's new ports, and their windows read the wrong CLK360 edge
+once the fine delay passed 0.35T. Both decks now use the one-hot ports and
+read each edge from just before its own MUXOUT edge.
 
 ## Logic
 
