@@ -57,6 +57,17 @@ def search_margin(tables, frequencies, config):
     return worst
 
 
+def code_margins(tables, frequencies):
+    """Worst reading margin of each coarse code over the frequencies and the bands the search can stop at."""
+    worst = np.full(16, np.inf)
+    for frequency in frequencies:
+        plant = Plant(tables, frequency)
+        for band in chosen_bands(plant):
+            path = np.array([plant.path_ps(band, coarse, 0) for coarse in range(16)]) / plant.period_ps
+            worst = np.minimum(worst, np.minimum(path - 0.5 - READING_MARGIN_T, 1.5 - READING_MARGIN_T - path))
+    return worst
+
+
 def lock_point(plant, band, config):
     """Codes that the coarse search, fine acquisition and calibration find on a noiseless plant."""
     offset = plant.tables.detector_offset_ps
@@ -159,6 +170,10 @@ def full_run(tables, notes, config, figures):
     print(f"# search window {config.search_low} to {config.search_high}: worst reading margin "
           f"{margin:.3f}T at {frequency:g} MHz, band {band}, coarse {coarse}")
     figures["search_margin_pct"] = 100 * margin
+    margins = code_margins(tables, SWEEP_MHZ)
+    print(f"# coarse codes whose reading margin holds at this corner: "
+          f"{' '.join(str(code) for code in np.flatnonzero(margins >= 0))} (worst margins "
+          f"{' '.join(f'{value:.3f}' for value in margins)} T)")
 
 
 def main(argv):
