@@ -19,17 +19,10 @@ def plot(path, tables, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (left, middle, right) = plt.subplots(1, 3, figsize=(11, 3.4))
-    start = tables.fine_path[0]
-    left.plot(tables.fine_codes, tables.fine_path - start, ".-", label="rising")
-    left.plot(tables.fine_codes, tables.fine_path_fall - start, ".-", label="falling")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4))
+    left.plot(tables.fine_codes, tables.fine_delays, ".-")
     left.set_xlabel("fine code")
-    left.set_ylabel("delay over rising code 0 (ps)")
-    left.legend()
-    middle.plot(tables.fine_codes, tables.fine_path - tables.fine_path_fall, ".-")
-    middle.axhspan(-10, 10, color="grey", alpha=0.2)
-    middle.set_xlabel("fine code")
-    middle.set_ylabel("rising less falling delay (ps)")
+    left.set_ylabel("fine delay over code 0 (ps)")
     right.plot(np.arange(len(tables.band_delays)), tables.band_delays / tables.period, "o-")
     right.axhspan(1.05, 1.3, color="grey", alpha=0.2)
     right.set_xlabel("band")
@@ -62,7 +55,6 @@ def main(argv):
     print(f"# band {tables.band} taps ps: {' '.join(f'{time:.1f}' for time in tables.band_taps[tables.band])}")
     print(f"# line_long by band: {' '.join(map(str, tables.line_long))}")
     print(f"# fine delays ps: {' '.join(f'{delay:.1f}' for delay in tables.fine_delays)}")
-    print(f"# rise less fall ps: {' '.join(f'{skew:.1f}' for skew in tables.fine_path - tables.fine_path_fall)}")
     # the band check on the same line, as the search reads it
     check = bandchk.threshold(setting)
     figures = {"bandchk_threshold_t": check["threshold_t"], "bandchk_alias": check["alias"]}

@@ -1,59 +1,18 @@
-* fine: input inverter, four load-tuned inverters in cascade, a matching untuned pair and an output inverter
+* fine: load-tuned inverters, delay rises with VFINE
 .subckt fine IN VFINE OUT VDD VSS
 
-* Each tuned node charges its MOS capacitor through a switch whose gate is VFINE, so the rising
-* edge of that node waits while the capacitor climbs to VFINE less a threshold, and higher VFINE
-* means a slower cell. The falling edge is not tuned. A rising CLK360 edge rises through N1 and N3
-* and a falling one through N2 and N4, so both edges take two tuned delays.
+* inverters
+XI1N N1 IN VSS VSS sg13_lv_nmos w=0.98u l=0.13u ; about 3 fF on MUXOUT, drives inv2 and the reset gate
+XI1P N1 IN VDD VDD sg13_lv_pmos w=1.96u l=0.13u ; 2:1, FO2 delay 31 ps at tt
+XI2N N2 N1 VSS VSS sg13_lv_nmos w=0.7u l=0.13u ; falling N2 edge is untimed
+XI2P N2 N1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ; tuned stage, its current against the load sets the gain
+XI3N N3 N2 VSS VSS sg13_lv_nmos w=1.96u l=0.13u ; sharpens the slow N2 ramp
+XI3P N3 N2 VDD VDD sg13_lv_pmos w=2.8u l=0.13u ; inverter threshold near VDD/2 bounds the tuned swing
+XI4N OUT N3 VSS VSS sg13_lv_nmos w=3.0u l=0.13u ; CLK360 load about 35 fF, FO3
+XI4P OUT N3 VDD VDD sg13_lv_pmos w=4.2u l=0.13u ; rising CLK360 is the timed edge
 
-* input inverter
-* A tuned stage's delay follows the fall time at its input, and MUXOUT falls more slowly than a
-* stage output does. The weak NMOS slows A's fall until the first tuned stage is as slow as the
-* others, which sets rise less fall at code 0.
-XAP A IN VDD VDD sg13_lv_pmos w=2u l=0.13u ; 2.75 um of gate on MUXOUT
-XAN A IN VSS VSS sg13_lv_nmos w=0.75u l=0.13u ; set in 0.05 um steps against rise less fall at tt, ss and ff
-
-* tuned stage 1
-XP1 N1 A VDD VDD sg13_lv_pmos w=1u l=0.13u ; sets the charging current, 173 uA at tt from the gm/ID table
-XN1 N1 A VSS VSS sg13_lv_nmos w=2u l=0.13u ; takes the capacitor's charge back off N1 quickly, so the next stage sees a short tail
-XS1 N1 VFINE C1 VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; wide enough to charge C1 within the plateau at the lowest useful VFINE
-XC1 VDD C1 VDD VDD sg13_lv_pmos w=5u l=3u ; gate-oxide load, inverted over the whole C1 swing
-XQ1 C1 A VSS VSS sg13_lv_nmos w=2u l=0.13u ; empties C1 while N1 is low, so no edge remembers the last code
-
-* tuned stage 2
-XP2 N2 N1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN2 N2 N1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XS2 N2 VFINE C2 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XC2 VDD C2 VDD VDD sg13_lv_pmos w=5u l=3u
-XQ2 C2 N1 VSS VSS sg13_lv_nmos w=2u l=0.13u
-
-* tuned stage 3
-XP3 N3 N2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN3 N3 N2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XS3 N3 VFINE C3 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XC3 VDD C3 VDD VDD sg13_lv_pmos w=5u l=3u
-XQ3 C3 N2 VSS VSS sg13_lv_nmos w=2u l=0.13u
-
-* tuned stage 4
-XP4 N4 N3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN4 N4 N3 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XS4 N4 VFINE C4 VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XC4 VDD C4 VDD VDD sg13_lv_pmos w=5u l=3u
-XQ4 C4 N3 VSS VSS sg13_lv_nmos w=2u l=0.13u
-
-* matching pair
-* A tuned node sits near an NMOS threshold during its plateau, which slows the next stage's fall.
-* N5 and N6 repeat the stage inverter and the reset gate load, so the stage after the last plateau
-* falls exactly as a tuned stage does, and their own skew cancels between the two.
-XQ5 VSS N4 VSS VSS sg13_lv_nmos w=2u l=0.13u ; dummy reset gate
-XP5 N5 N4 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN5 N5 N4 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XQ6 VSS N5 VSS VSS sg13_lv_nmos w=2u l=0.13u ; dummy reset gate
-XP6 N6 N5 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN6 N6 N5 VSS VSS sg13_lv_nmos w=2u l=0.13u
-XQ7 VSS N6 VSS VSS sg13_lv_nmos w=2u l=0.13u ; dummy reset gate
-
-* output inverter
-XOP OUT N6 VDD VDD sg13_lv_pmos w=4.5u l=0.13u ; CLK360 load about 40 fF, FO6
-XON OUT N6 VSS VSS sg13_lv_nmos w=2.25u l=0.13u ; 2:1 for equal CLK360 edges
+* switched load
+XS0 N2 VFINE C0 VSS sg13_lv_nmos w=13u l=0.13u ng=2 ; low resistance so C0 follows N2, shared drain on N2
+XC0 VDD C0 VDD VDD sg13_lv_pmos w=16u l=1.7u ; gate-oxide load, inverted over the whole C0 swing
+XR0 C0 N1 VSS VSS sg13_lv_nmos w=2.7u l=0.13u ; empties C0 in the low phase at ss, so no edge remembers the last code
 .ends fine
