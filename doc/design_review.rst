@@ -187,10 +187,10 @@ means the part that carries the fix does not exist yet, and its item stands in
      - The fine cell tunes only the rising edge, so CLK360's high time shrinks
        by up to 353 ps at ss, and the monitor's XOR reads half of it as phase.
      - High
-     - Both edges of CLK360 are tuned alike, by four identical load-tuned
-       inverters in cascade. The fine cell alone holds rise less fall within
-       6.5 ps, but the path before MUXOUT adds -9.8 ps at tt and +13.5 ps at
-       ss, so the row is still missed at tt and ss.
+     - Both edges of CLK360 are tuned alike. Open: a cascade of four
+       identical load-tuned inverters holds rise less fall within 6.5 ps from
+       MUXOUT, but it lengthens the fixed path past the coarse search window
+       at ss, so it is not in the product yet.
      - Row ``rise_fall`` (line bench ``rise_fall_ps``) at every corner; the
        fine block deck's rise and fall step table at the crossings in
        ``make sweep``. Monitor bench: not built yet.

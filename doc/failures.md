@@ -79,40 +79,41 @@ clock in 188 to 369 ps.
 **DAC too slow at ss.** A 31-code change missed the 2 ps settling rule by
 0.7 ps at ss. The selector tree was widened toward VSEL, which added more
 junction capacitance than it saved in resistance. A tree 3, 3, 3, 4 and 4 um
-wide from the leaves settles within 1.6 ps.
+wide from the leaves settled within 1.6 ps on a bench that was not kept. The
+`dac_settle` deck, which reads the first CLK360 edge after the change, gives
+0.83, 2.28 and 0.21 ps at tt, ss and ff, so the plan's 2 ps is still missed at
+ss.
 
-**Only the rising edge is tuned.** The first fine cell's switched load acted
-on the rising edge of CLK360 alone, so the falling edge stayed put and the
-high time shrank by the whole fine range (244 ps at code 31 at tt, 353 ps at
-ss). The loop uses only rising edges, but the monitor's XOR averages both, so
-its reading would move by half of that. A second cell gave each CLK360 edge a
-tuned inverter of its own and joined them in a set-reset stage. Its edges
-matched within 9.5 ps, but its range was only 110, 76 and 192 ps at tt, ss and
-ff. The cell now is four identical load-tuned inverters in cascade, so each
-CLK360 edge passes two tuned rising transitions and two falling ones. The
-`fine` deck gives 297, 360 and 253 ps of range with rise less fall within
-6.5 ps from MUXOUT.
+**Only the rising edge is tuned.** The fine cell's switched load acts on the
+rising edge of CLK360 alone, so the falling edge stays put and the high time
+shrinks by the whole fine range. The `fine` deck gives 262, 337 and 215 ps of
+rising range at tt, ss and ff, against 8, 18 and 4 ps on the falling edge, and
+rise less fall from MUXOUT reaches 299, 407 and 239 ps. The loop uses only
+rising edges, but the monitor's XOR averages both, so its reading would move
+by half of that. Two redesigns were made and neither is in the product yet.
 
-**First tuned stage behind MUXOUT.** A tuned stage's delay follows the fall
-of its input, and MUXOUT falls more slowly than a stage output, so rise less
-fall at code 0 was -23.7, -34.1 and -17.4 ps at tt, ss and ff. An input
-inverter with a 0.75 um NMOS now drives the first tuned stage and gives -1.5,
--0.6 and -0.2 ps.
+The first gave each CLK360 edge a tuned inverter of its own and joined them in
+a set-reset stage (commit be40b90). Its edges matched within 9.5 ps, but its
+range was only 110, 76 and 192 ps at tt, ss and ff (`fine` deck of that
+commit).
 
-**Untuned buffer after the last tuned stage.** A tuned node rests near an NMOS
-threshold, so the stage after it starts to fall early, and with a plain buffer
-there rise less fall grew with the code. An untuned pair with the same
-inverter and loads as a tuned stage fixed it.
-
-**Slow DAC follower.** The follower's 40 x 0.5 um gate made VSEL take about a
-nanosecond, and the first edge after a 31-code change up was 102 ps from its
-final delay at ss. A 20 x 0.3 um follower brings that to 20.7 ps, still over the
-plan's 2 ps (`dac_settle` deck).
-
-**Block decks after the select change.** The fine and DAC decks stopped on
-mux16's and retime's new ports, and their windows read the wrong CLK360 edge
-once the fine delay passed 0.35T. Both decks now use the one-hot ports and
-read each edge from just before its own MUXOUT edge.
+The second is four identical load-tuned inverters in cascade behind an input
+inverter, with a matching untuned pair after them, so each CLK360 edge passes
+two tuned rising transitions and two falling ones (commit e5f8999). Its `fine`
+deck gives 297, 360 and 253 ps of range with rise less fall within 6.5 ps from
+MUXOUT, and the line bench gives 14.8, 18.4 and 8.5 ps from RX_CLK, since the
+path before MUXOUT adds -9.8 ps at tt and +13.5 ps at ss. Its range is 1.79,
+2.22 and 1.70 times the largest coarse step. Three things kept it out. The
+fixed path at code 0 grew by 276 ps at tt and 371 ps at ss, to 1040 ps at ss,
+so the coarse search window of 6 to 12 no longer holds the lock there and the
+model found no lock at ss and 600 MHz. The model's detector runs aimed the
+sweep past the detector's turn. And its DAC follower, cut from 40 x 0.5 um to
+20 x 0.3 um to settle sooner, still left the first edge after a 31-code change
+20.7 ps from its final delay at ss. Along the way we found that an input stage
+was needed because a tuned stage's delay follows the fall of its input and
+MUXOUT falls more slowly than a stage output (rise less fall at code 0 was
+-23.7, -34.1 and -17.4 ps without it), and that an untuned buffer after the last
+tuned stage starts to fall early from a node resting near an NMOS threshold.
 
 ## Logic
 
