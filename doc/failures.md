@@ -87,8 +87,8 @@ ss.
 **Only the rising edge is tuned.** The fine cell's switched load acts on the
 rising edge of CLK360 alone, so the falling edge stays put and the high time
 shrinks by the whole fine range. The `fine` deck gives 262, 337 and 215 ps of
-rising range at tt, ss and ff, against 8, 18 and 4 ps on the falling edge, and
-rise less fall from MUXOUT reaches 299, 407 and 239 ps. The loop uses only
+rising range at tt, ss and ff, while the falling edge moves 8, 18 and 4 ps the
+other way, and rise less fall from MUXOUT reaches 299, 407 and 239 ps. The loop uses only
 rising edges, but the monitor's XOR averages both, so its reading would move
 by half of that. Two redesigns were made and neither is in the product yet.
 
