@@ -73,3 +73,25 @@ def test_sample_with_codes_still_missing_fails():
     with pytest.raises(loop.UnmeasuredCode):
         bench_model.sample_error(sample_table((0,) + tuple(range(3, 29))), -98.0, 0.0, Config(),
                                  lambda: sample_table((0,) + tuple(range(3, 29))))
+
+
+def test_code_margins_known_answer():
+    # band 3 at 533 MHz: P(k) = 130 (k + 1) + 400, so code 0 (530 ps, 0.283T) reads too early, code 6 holds,
+    # and code 15 (2480 ps, 1.322T) lies inside 3T/2 - 0.05T only by 0.128T
+    margins = bench_model.code_margins(straight_tables(), [533.0])
+    period = 1e6 / 533.0
+    assert margins[0] == pytest.approx(530.0 / period - 0.55)
+    assert margins[6] == pytest.approx(1310.0 / period - 0.55)
+    assert margins[15] == pytest.approx(1.45 - 2480.0 / period)
+    assert margins[0] < 0 < margins[6]
+
+
+def test_code_margins_take_the_worst_frequency_in_either_order():
+    tables = straight_tables(fixed=900.0)
+    both = bench_model.code_margins(tables, [480.0, 600.0])
+    reverse = bench_model.code_margins(tables, [600.0, 480.0])
+    alone = [bench_model.code_margins(tables, [frequency]) for frequency in (480.0, 600.0)]
+    assert list(both) == pytest.approx(list(reverse))
+    assert list(both) == pytest.approx([min(a, b) for a, b in zip(*alone)])
+    window = Config(search_low=6, search_high=12)
+    assert min(both[6:13]) == pytest.approx(bench_model.search_margin(tables, [480.0, 600.0], window)[0])
