@@ -33,7 +33,7 @@ is what the swap bench measures on transistors.
 `model/controller.py` follows `rtl/` register for register: the decision
 filter, the code controller with the swap and its command priorities, the apply
 handshake, the lock detector and the sequencer's start-up, calibration,
-tracking and loss of lock, with the counts of `doc/startup.md`. The monitor
+tracking and loss of lock, with the counts of "Start-up and tracking sequence", section Steps. The monitor
 sweep and BIST are not modelled. A new RTL change must be mirrored here, and
 the logic's bench compares the lock cycles of both.
 
@@ -113,6 +113,11 @@ corners only, and use KLU.
 | `lock_cycles` | reference cycles from the start command to lock, worst of 480, 533 and 600 MHz with a 0.4T error either way |
 | `lock_cycles_sweep`, `cal_fail_count` | the same from 480 to 600 MHz in 1 MHz steps, and the frequencies where calibration failed |
 | `search_margin_pct` | worst margin of a searched tap's code-0 path inside T/2 + 0.05T to 3T/2 - 0.05T, over 480 to 600 MHz and every band the search can stop at |
+
+The bench also lists, as a comment, every coarse code whose worst margin holds
+at its corner. The searched window ("Start-up and tracking sequence", section Steps) must lie inside that
+list at every corner, and it does so only for the fine cell's present fixed
+path. A longer fixed path moves the list down.
 
 The static phase error of a two-code dither is the middle of the fine step
 that holds the detector's offset, whatever the latency (a pytest case shows
