@@ -449,7 +449,7 @@ def _ramp(setting, name, wanted, sweep, frequency_mhz):
     return skews, decisions
 
 
-def slid_ramp(wanted, decisions):
+def slid_ramp(wanted, decisions, step=RAMP_DENSE_STEP_PS):
     """The next dense ramp where one read the same decision at every skew: its own width on, toward the turn.
 
     A detector whose decision depends on the cycle before can turn elsewhere on the sweep's coarse steps than
@@ -459,19 +459,26 @@ def slid_ramp(wanted, decisions):
     wanted, decisions = np.asarray(wanted, dtype=float), np.asarray(decisions, dtype=bool)
     if decisions.size == 0 or (decisions.any() and not decisions.all()):
         raise measure.MeasureError("the ramp holds the turn or no decision, so it needs no slide")
-    width = wanted[-1] - wanted[0] + RAMP_DENSE_STEP_PS
+    width = wanted[-1] - wanted[0] + step
     return wanted + width if decisions[0] else wanted - width
 
 
 def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
     """Detector offset: the fine sweep's decisions place the turn, and a dense ramp at code 16 across it
-    measures it. Where the sweep holds no turn, a wide ramp finds it first."""
+    measures it. Where the sweep holds no turn, a wide ramp finds it first, slid on while it holds none."""
     try:
         offset, _, bracket = offset_from(sweep.skews, sweep.decisions)
     except measure.MeasureError:
+        # A turn beyond the wide ramp moves it on by its own width, as for the dense ramp
         wanted = sweep.held + np.arange(-RAMP_WIDE_PS, RAMP_WIDE_PS + 0.1, RAMP_WIDE_STEP_PS)
-        skews, decisions = _ramp(setting, "model_offset_wide", wanted, sweep, frequency_mhz)
-        offset, _, bracket = offset_from(skews, decisions)
+        wide, wide_decisions = np.zeros(0), np.zeros(0, dtype=bool)
+        for _ in range(RAMP_SLIDES + 1):
+            skews, decisions = _ramp(setting, "model_offset_wide", wanted, sweep, frequency_mhz)
+            wide, wide_decisions = np.append(wide, skews), np.append(wide_decisions, decisions)
+            if wide_decisions.any() and not wide_decisions.all():
+                break
+            wanted = slid_ramp(wanted, decisions, RAMP_WIDE_STEP_PS)
+        offset, _, bracket = offset_from(wide, wide_decisions)
     wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
                                 RAMP_DENSE_STEP_PS)
     dense, dense_decisions = np.zeros(0), np.zeros(0, dtype=bool)

@@ -350,3 +350,29 @@ def test_latency_with_the_first_codes_still_moving_fails():
     out[8] += 3.0
     with pytest.raises(MeasureError):
         characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)
+
+
+@pytest.mark.parametrize("turn, wide_ramps", [(-30.0, 1), (-155.0, 2), (170.0, 2)])
+def test_wide_ramp_slides_to_a_turn_beyond_it(monkeypatch, turn, wide_ramps):
+    # the sweep holds no turn and its held skew is 0, so the first wide ramp spans -120 to 120 ps in 8 ps
+    # steps; a turn past either end is found by the next, 248 ps on, and the dense ramps read it to 0.5 ps
+    names = []
+
+    def ramp(setting, name, wanted, sweep, frequency):
+        names.append(name)
+        return np.asarray(wanted), np.asarray(wanted) < turn
+
+    monkeypatch.setattr(characterize, "_ramp", ramp)
+    sweep = characterize.Sweep(np.array([10.0, 20.0, 30.0]), np.array([False, False, False]),
+                               0.0, 0, np.zeros(0), 0, 1876.0)
+    offset = characterize.measure_offset(None, sweep)[0]
+    assert abs(offset - turn) <= 0.5
+    assert names.count("model_offset_wide") == wide_ramps
+
+
+def test_wide_ramp_gives_up_after_its_slides(monkeypatch):
+    monkeypatch.setattr(characterize, "_ramp", lambda setting, name, wanted, sweep, frequency:
+                        (np.asarray(wanted), np.zeros(len(wanted), dtype=bool)))
+    sweep = characterize.Sweep(np.array([10.0, 20.0]), np.array([False, False]), 0.0, 0, np.zeros(0), 0, 1876.0)
+    with pytest.raises(MeasureError):
+        characterize.measure_offset(None, sweep)

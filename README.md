@@ -44,10 +44,10 @@ design review.
 | Lock on transistors, logic in d_cosim | loop | 1 | 1 | 1 | 1 | yes |
 | Static phase error (ps) | loop | ≤ 20 | 4.95 | 11.9 | 6.92 | yes |
 | Dither, peak to peak (ps) | loop | | 10.4 | 13.2 | 8.5 | |
-| Re-selection, CLK360 peak to peak (ps) | swap | ≤ 80 | 14.3 | 12.0 | SWAP_FF_PP | yes |
-| Re-selection runts and missing edges | swap | 0 | 0 | 0 | SWAP_FF_RM | yes |
-| Recovery from an eight-step phase step (reference cycles) | step | | STEP_TT_CYC | STEP_SS_CYC | STEP_FF_CYC | |
-| Model against transistors on that recovery (%) | step | ≤ 20 | STEP_TT_ERR | STEP_SS_ERR | STEP_FF_ERR | STEP_MET |
+| Re-selection, CLK360 peak to peak (ps) | swap | ≤ 80 | 14.3 | 12.0 | 6.22 | yes |
+| Re-selection runts and missing edges | swap | 0 | 0 | 0 | 0 | yes |
+| Recovery from an eight-step phase step (reference cycles) | step | | 143 (model 151) | 155 (model 164) | 143 (model 151) | |
+| Model against transistors on that recovery (%) | step | ≤ 20 | 5.6 | 5.8 | 5.6 | yes |
 | Lock time from reset (reference cycles) | model | ≤ 1024 | 548 | 516 | 588 | yes |
 | Static phase error in the model, worst place (ps) | model | | -9.18 | -12.57 | -7.40 | |
 | Calibrations that pin, of 121 frequencies from 480 to 600 MHz | model | | 11 | 0 | 51 | |
@@ -66,15 +66,16 @@ wall clock, each run on one thread):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| line | LINE_TT_MIN | LINE_SS_MIN | LINE_FF_MIN |
+| line | 24.2 | 20.8 | 23.4 |
 | loop | 21.8 | 19.4 | 24.1 |
-| step | STEP_TT_MIN | STEP_SS_MIN | STEP_FF_MIN |
-| swap | 18.4 | 17.0 | SWAP_FF_MIN |
+| step | 25.7 | 24.5 | 25.7 |
+| swap | 18.4 | 17.0 | 19.6 |
 | model | 8.4 | 8.7 | 7.9 |
 | model, each mismatch sample | 2.2 to 3.6 | | |
-| logic | LOGIC_MIN | | |
+| logic | 0.1 | | |
 
-The whole CI run took CI_WALL minutes and CI_CPU CPU-minutes. The 45 minutes
+The line bench prints no time of its own, so its minutes are read from the
+times of the files in its run folder. The whole CI run took CI_WALL minutes and CI_CPU CPU-minutes. The 45 minutes
 asked of CI and the 20 minutes asked of a deck are not met yet, and stand in
 `signoff/pending` with the model's sample time.
 

@@ -239,6 +239,12 @@ decision throughout, and the turn is read from all its ramps together. A first
 version read each ramp alone and oscillated across a turn that lay between two
 ramps.
 
+**Wide ramp beside the turn.** In the sign-off run of 2026-12-21 the planted
+detector fault left two of its twenty samples with no figure. The fine sweep
+held no turn, and the wide ramp around the sweep's held skew read late at
+every skew from -94.6 to 145.4 ps, while the turn lay near -105 ps. The wide
+ramp now slides by its own width toward the turn, as the dense ramp does.
+
 **Mismatch sample off its swept codes.** The same fault moved the lock about
 twelve codes, and the loop visited code 2, which the sample had not swept, so
 the model bench crashed instead of printing a failing figure. A sample whose
