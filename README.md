@@ -75,9 +75,16 @@ wall clock, each run on one thread):
 | logic | 0.1 | | |
 
 The line bench prints no time of its own, so its minutes are read from the
-times of the files in its run folder. The whole CI run took CI_WALL minutes and CI_CPU CPU-minutes. The 45 minutes
-asked of CI and the 20 minutes asked of a deck are not met yet, and stand in
+times of the files in its run folder. The whole CI run took 89.6 minutes and 452 CPU-minutes (`times` in `.ci/run`),
+of which the planted faults took 29 minutes at the end. The 45 minutes asked
+of CI and the 20 minutes asked of a deck are not met yet, and stand in
 `signoff/pending` with the model's sample time.
+
+That run ended in SIGNOFF FAIL, because two of the twenty mismatch samples
+under the planted detector fault gave no figure (the offset's wide ramp lay
+beside the detector's turn). The spec check itself was open, with every
+failing row in `signoff/pending`. The wide ramp now slides toward the turn,
+which the commits after that run add.
 
 Runs outside CI on 2026-12-21 (`make sweep` and `make cells`), on the same schematic:
 
