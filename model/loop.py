@@ -263,6 +263,20 @@ LATENCIES = range(2, 9)
 PLACE_LOGIC_CYCLES = 120
 
 
+def placed_error(trace, code, last_cycles=64):
+    """Static phase error of one placed run. A detector offset of many fine steps can leave the loop pinned
+    at an end of the fine range, or still walking toward its lock when the run ends, with no whole dither
+    period to average. The error is then the mean over the last last_cycles, the error that run ends with,
+    and no settled figure."""
+    try:
+        return static_phase_error(trace, 1, landed(trace, 1, 0, 8, code)).mean
+    except measure.MeasureError:
+        fine = trace.fine[-last_cycles // DIVIDE:]
+        if np.any(np.diff(fine) > 0) and np.any(np.diff(fine) < 0):
+            raise
+        return float(np.mean(trace.errors[-last_cycles:]))
+
+
 def placed_static_error(fine_ps, offset_ps, metastable_ps, frequency_mhz, latencies=LATENCIES,
                         codes=PLACE_CODES, places=PLACES, config=None, seed=1):
     """Signed static phase error of largest size over every place of the lock within a fine step.
@@ -283,7 +297,7 @@ def placed_static_error(fine_ps, offset_ps, metastable_ps, frequency_mhz, latenc
                 actions = {PRESET_CYCLE: lambda run, code=code: run.controller.preset(0, 8, code, 0),
                            ENABLE_CYCLE: lambda run: setattr(run.controller, "enable", True)}
                 trace = loop.run(DIVIDE * PLACE_LOGIC_CYCLES, actions)
-                error = static_phase_error(trace, 1, landed(trace, 1, 0, 8, code)).mean
+                error = placed_error(trace, code)
                 if worst is None or abs(error) > abs(worst[0]):
                     worst = (error, code, place, latency)
     return worst

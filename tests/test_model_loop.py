@@ -161,3 +161,4 @@ def test_placed_error_does_not_depend_on_the_latency():
     fine = [9.0 * code for code in range(32)]
     errors = {loop.placed_static_error(fine, 2.0, 0.0, 533.0, latencies=[latency])[0] for latency in (2, 5, 8)}
     assert len(errors) == 1
+

@@ -245,6 +245,14 @@ held no turn, and the wide ramp around the sweep's held skew read late at
 every skew from -94.6 to 145.4 ps, while the turn lay near -105 ps. The wide
 ramp now slides by its own width toward the turn, as the dense ramp does.
 
+**Placed run with no dither under the fault.** With the same fault one sample
+measured an offset of -111.6 ps, and in some of the model's placed runs the
+loop was still walking toward its lock, or pinned at an end of the fine range,
+when the run ended. Once the dither window needed a code entered twice, those
+runs had no window and the sample stopped. Such a run now gives the mean phase
+error of its last 64 cycles, which is the error it ends with, while a run that
+dithers and still has no window fails as before.
+
 **Mismatch sample off its swept codes.** The same fault moved the lock about
 twelve codes, and the loop visited code 2, which the sample had not swept, so
 the model bench crashed instead of printing a failing figure. A sample whose
