@@ -83,8 +83,9 @@ of CI and the 20 minutes asked of a deck are not met yet, and stand in
 That run ended in SIGNOFF FAIL, because two of the twenty mismatch samples
 under the planted detector fault gave no figure (the offset's wide ramp lay
 beside the detector's turn). The spec check itself was open, with every
-failing row in `signoff/pending`. The wide ramp now slides toward the turn,
-which the commits after that run add.
+failing row in `signoff/pending`. The commits after that run make the wide
+ramp slide toward the turn, and give a placed model run that never dithers the
+phase error it ends with.
 
 Runs outside CI on 2026-12-21 (`make sweep` and `make cells`), on the same schematic:
 
