@@ -1,7 +1,9 @@
 """Known-answer cases for the behavioural logic and the closed loop."""
 
+import numpy as np
 import pytest
 
+from burtap.measure import MeasureError
 from model import loop
 from model.controller import Config, Controller
 from model_cases import straight_tables
@@ -162,3 +164,27 @@ def test_placed_error_does_not_depend_on_the_latency():
     errors = {loop.placed_static_error(fine, 2.0, 0.0, 533.0, latencies=[latency])[0] for latency in (2, 5, 8)}
     assert len(errors) == 1
 
+
+
+def walking_trace(fine_codes, errors):
+    """A placed run's trace: band 0, coarse 8, one logic edge every four reference cycles."""
+    fine_codes = np.asarray(fine_codes)
+    cycles = fine_codes.size
+    return loop.Trace(1876.0, np.asarray(errors, dtype=float), np.zeros(4 * cycles, dtype=bool),
+                      np.arange(cycles) * 4, np.zeros(cycles, dtype=int), np.full(cycles, 8), fine_codes,
+                      np.zeros(cycles, dtype=int), ["track"] * cycles)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_placed_error_of_a_run_that_never_dithers(direction):
+    # the code walks one way from its preset at 16 to the end of the run, so the error is the mean of the
+    # last 64 reference cycles, here -100 ps, in either direction of the walk
+    codes = np.concatenate([np.full(8, 16), 16 + direction * np.arange(1, 13) // 2])
+    errors = np.concatenate([np.full(4 * codes.size - 64, -300.0), np.full(64, -100.0)])
+    assert loop.placed_error(walking_trace(codes, errors), 16) == pytest.approx(-100.0)
+
+
+def test_placed_error_of_a_dither_too_short_fails():
+    codes = np.concatenate([np.full(8, 16), [17, 16, 17, 16, 17, 16]])
+    with pytest.raises(MeasureError):
+        loop.placed_error(walking_trace(codes, np.zeros(4 * codes.size)), 16)
