@@ -463,31 +463,33 @@ def slid_ramp(wanted, decisions, step=RAMP_DENSE_STEP_PS):
     return wanted + width if decisions[0] else wanted - width
 
 
+def sliding_ramps(setting, name, wanted, sweep, frequency_mhz, step):
+    """Skews and decisions of ramps run from `wanted` on, each slid by its own width toward the turn while
+    every ramp so far has read one decision, up to RAMP_SLIDES times."""
+    found, found_decisions = np.zeros(0), np.zeros(0, dtype=bool)
+    for _ in range(RAMP_SLIDES + 1):
+        skews, decisions = _ramp(setting, name, wanted, sweep, frequency_mhz)
+        found, found_decisions = np.append(found, skews), np.append(found_decisions, decisions)
+        if found_decisions.any() and not found_decisions.all():
+            break
+        wanted = slid_ramp(wanted, decisions, step)
+    return found, found_decisions
+
+
 def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
     """Detector offset: the fine sweep's decisions place the turn, and a dense ramp at code 16 across it
     measures it. Where the sweep holds no turn, a wide ramp finds it first, slid on while it holds none."""
     try:
         offset, _, bracket = offset_from(sweep.skews, sweep.decisions)
     except measure.MeasureError:
-        # A turn beyond the wide ramp moves it on by its own width, as for the dense ramp
         wanted = sweep.held + np.arange(-RAMP_WIDE_PS, RAMP_WIDE_PS + 0.1, RAMP_WIDE_STEP_PS)
-        wide, wide_decisions = np.zeros(0), np.zeros(0, dtype=bool)
-        for _ in range(RAMP_SLIDES + 1):
-            skews, decisions = _ramp(setting, "model_offset_wide", wanted, sweep, frequency_mhz)
-            wide, wide_decisions = np.append(wide, skews), np.append(wide_decisions, decisions)
-            if wide_decisions.any() and not wide_decisions.all():
-                break
-            wanted = slid_ramp(wanted, decisions, RAMP_WIDE_STEP_PS)
+        wide, wide_decisions = sliding_ramps(setting, "model_offset_wide", wanted, sweep, frequency_mhz,
+                                             RAMP_WIDE_STEP_PS)
         offset, _, bracket = offset_from(wide, wide_decisions)
     wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
                                 RAMP_DENSE_STEP_PS)
-    dense, dense_decisions = np.zeros(0), np.zeros(0, dtype=bool)
-    for _ in range(RAMP_SLIDES + 1):
-        skews, decisions = _ramp(setting, "model_offset_dense", wanted, sweep, frequency_mhz)
-        dense, dense_decisions = np.append(dense, skews), np.append(dense_decisions, decisions)
-        if dense_decisions.any() and not dense_decisions.all():
-            break
-        wanted = slid_ramp(wanted, decisions)
+    dense, dense_decisions = sliding_ramps(setting, "model_offset_dense", wanted, sweep, frequency_mhz,
+                                           RAMP_DENSE_STEP_PS)
     offset, metastable, bracket = offset_from(dense, dense_decisions)
     if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
         raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")
