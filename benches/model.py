@@ -126,14 +126,15 @@ def placed_error(fine, offset, metastable, frequency_mhz, config):
     return error
 
 
-def sample_error(fine, offset, metastable, config, sweep_all):
-    """Placed error of a mismatch sample, sweeping all 32 codes where its offset moves the lock off those
-    it swept."""
+def sample_error(fine, offset, metastable, config, fill):
+    """Placed error of a mismatch sample, measuring the codes it left out where its offset moves the lock
+    off those it swept. fill(fine) returns the table with those codes measured."""
     try:
         return placed_error(fine, offset, metastable, characterize.FREQUENCY_MHZ, config)
     except loop.UnmeasuredCode as missing:
-        print(f"# {missing}, since the offset of {offset:.1f} ps moves the lock, so the sample sweeps all 32")
-    return placed_error(sweep_all(), offset, metastable, characterize.FREQUENCY_MHZ, config)
+        print(f"# {missing}, since the offset of {offset:.1f} ps moves the lock, so the sample measures the codes "
+              f"it left out")
+    return placed_error(fill(fine), offset, metastable, characterize.FREQUENCY_MHZ, config)
 
 
 def full_run(tables, notes, config, figures):
@@ -215,11 +216,11 @@ def main(argv):
               f"{codes[-1]} span {fine[codes[-1]] - fine[codes[1]]:.1f} ps in steps of {np.min(steps):.1f} to "
               f"{np.max(steps):.1f} ps")
 
-        def sweep_all():
+        def fill(table):
             with clock("fine"):
-                return characterize.measure_fine(setting, codes=range(32), check_settling=False)[0]
+                return characterize.fill_fine(setting, table)
 
-        figures["spe_signed_ps"] = sample_error(fine, offset, metastable, config, sweep_all)
+        figures["spe_signed_ps"] = sample_error(fine, offset, metastable, config, fill)
         report_parts(clock)
         figures["offset_ps"] = offset
     else:

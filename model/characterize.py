@@ -361,6 +361,27 @@ def fine_schedule(codes, warmup=FINE_WARMUP_CYCLES, hold=CYCLES_PER_CODE, slow_h
     return reads, changes, settle
 
 
+def _fine_run(setting, frequency_mhz, codes, name, warmup=FINE_WARMUP_CYCLES, checks=()):
+    """One sweep through `codes` in order, the first from the start; returns the MUXOUT to CLK360 delay of
+    the edge each code is read on, the schedule's settle checks as moved delays, and the waves."""
+    period = core.period_ps(frequency_mhz)
+    reads, changes, settle = fine_schedule(codes, warmup, slow_hold=SLOW_CYCLES_PER_CODE.get(setting.corner.process),
+                                           checks=checks)
+    rising = [START_PS + cycle * period for cycle in range(reads[-1] + 1)]
+    schedule = [(0, codes[0])] + [(rising[cycle] + CODE_CHANGE_T * period, code) for cycle, code in changes]
+    text = detector_deck(setting, frequency_mhz, rising, schedule, rising[-1] + TAIL_T * period)
+    time, waves = _run_wrdata(setting, text, name, ["rx_clk", "muxout", "clk360", "early"])
+    mux = _crossings(time, waves["muxout"], setting.vdd)
+    out = _crossings(time, waves["clk360"], setting.vdd)
+
+    def delay(cycle):
+        edge = _first_after(mux, rising[cycle], "MUXOUT")
+        return _first_after(out, edge, "CLK360") - edge
+
+    moved = [(code, delay(later) - delay(earlier)) for code, earlier, later in settle]
+    return np.array([delay(cycle) for cycle in reads]), moved, reads, rising, time, waves
+
+
 def measure_fine(setting, frequency_mhz=FREQUENCY_MHZ, codes=None, check_settling=True):
     """Fine delay over code 0 at each of `codes` (all 32 by default, NaN for any left out), read on the last
     edge of each code, and the code-0 delay.
@@ -373,27 +394,14 @@ def measure_fine(setting, frequency_mhz=FREQUENCY_MHZ, codes=None, check_settlin
             or max(codes) >= CODES:
         raise measure.MeasureError(f"the fine sweep needs distinct codes from 0 that hold {HOLD_CODE}, got {codes}")
     period = core.period_ps(frequency_mhz)
-    reads, changes, settle = fine_schedule(codes, slow_hold=SLOW_CYCLES_PER_CODE.get(setting.corner.process),
-                                           checks=SETTLE_CHECK_CODES if check_settling else ())
-    rising = [START_PS + cycle * period for cycle in range(reads[-1] + 1)]
-    schedule = [(0, codes[0])] + [(rising[cycle] + CODE_CHANGE_T * period, code) for cycle, code in changes]
-    text = detector_deck(setting, frequency_mhz, rising, schedule, rising[-1] + TAIL_T * period)
-    time, waves = _run_wrdata(setting, text, "model_fine", ["rx_clk", "muxout", "clk360", "early"])
-    mux = _crossings(time, waves["muxout"], setting.vdd)
-    out = _crossings(time, waves["clk360"], setting.vdd)
-
-    def delay(cycle):
-        edge = _first_after(mux, rising[cycle], "MUXOUT")
-        return _first_after(out, edge, "CLK360") - edge
-
-    for code, earlier, later in settle:
-        moved = delay(later) - delay(earlier)
-        if abs(moved) > SETTLE_TOLERANCE_PS:
-            raise measure.MeasureError(f"fine code {code} moved {moved:.2f} ps from its second to its third cycle, "
+    read, moved, reads, rising, time, waves = _fine_run(setting, frequency_mhz, codes, "model_fine",
+                                                        checks=SETTLE_CHECK_CODES if check_settling else ())
+    for code, shift in moved:
+        if abs(shift) > SETTLE_TOLERANCE_PS:
+            raise measure.MeasureError(f"fine code {code} moved {shift:.2f} ps from its second to its third cycle, "
                                        f"so VFINE has not settled when the sweep reads it")
     delays = np.full(CODES, np.nan)
-    for code, cycle in zip(codes, reads):
-        delays[code] = delay(cycle)
+    delays[codes] = read
 
     skews, decisions, paired = _skews_and_decisions(time, waves, setting.vdd, period, rising[FINE_WARMUP_CYCLES:])
     held_cycle = reads[codes.index(HOLD_CODE)]
@@ -401,6 +409,38 @@ def measure_fine(setting, frequency_mhz=FREQUENCY_MHZ, codes=None, check_settlin
     sweep = Sweep(skews, decisions, float(skews[held]), held_cycle, _crossings(time, waves["rx_clk"], setting.vdd),
                   int(paired[held]), period)
     return delays - delays[0], float(delays[0]), sweep
+
+
+def missing_runs(fine):
+    """Runs of codes that a fine table leaves out, each led by the measured code below it, as
+    [(anchor, first, last)]. Code 0 must be measured."""
+    fine = np.asarray(fine, dtype=float)
+    if fine.size != CODES or not np.isfinite(fine[0]):
+        raise measure.MeasureError(f"a fine table holds {CODES} codes from a measured code 0, got {fine.size}")
+    runs = []
+    for code in np.flatnonzero(~np.isfinite(fine)):
+        if runs and runs[-1][2] == code - 1:
+            runs[-1] = (runs[-1][0], runs[-1][1], int(code))
+        else:
+            runs.append((int(code) - 1, int(code), int(code)))
+    return runs
+
+
+def fill_fine(setting, fine, frequency_mhz=FREQUENCY_MHZ):
+    """The fine table with every code it left out measured.
+
+    Each run of missing codes gets a short sweep of its own that starts at the measured code below it and
+    steps up one code at a time, as the full sweep does, so a sample whose lock moves off its codes sweeps a
+    few codes rather than all 32. The anchor's reading ties the new codes to the table.
+    """
+    fine = np.array(fine, dtype=float)
+    for anchor, first, last in missing_runs(fine):
+        codes = [anchor] + list(range(first, last + 1))
+        # one more warm-up cycle than the full sweep, since the anchor is read straight from the operating point
+        read, _, _, _, _, _ = _fine_run(setting, frequency_mhz, codes, f"model_fine_{first}_{last}",
+                                        warmup=FINE_WARMUP_CYCLES + 1)
+        fine[first:last + 1] = fine[anchor] + read[1:] - read[0]
+    return fine
 
 
 def offset_from(skews, decisions):

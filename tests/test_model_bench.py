@@ -1,5 +1,6 @@
 """Known-answer cases for the model bench's search window and lock point."""
 
+import numpy as np
 import pytest
 
 from benches import model as bench_model
@@ -52,18 +53,18 @@ def sample_table(codes):
 def test_sample_keeps_its_codes_at_a_small_offset():
     swept = []
     error = bench_model.sample_error(sample_table((0,) + tuple(range(3, 29))), -3.0, 0.0, Config(),
-                                     lambda: swept.append(1) or sample_table(range(32)))
+                                     lambda table: swept.append(1) or sample_table(range(32)))
     assert not swept
     # the middle of the 9 ps step that holds the offset, placed as far as the grid of places allows
     assert -9.0 < error < 0.0
 
 
 @pytest.mark.parametrize("offset", [-98.0, 60.0])
-def test_sample_sweeps_every_code_when_the_offset_moves_the_lock(offset):
+def test_sample_fills_its_codes_when_the_offset_moves_the_lock(offset):
     swept = []
     error = bench_model.sample_error(sample_table((0,) + tuple(range(3, 29))), offset, 0.0, Config(),
-                                     lambda: swept.append(1) or sample_table(range(32)))
-    assert swept == [1]
+                                     lambda table: swept.append(table) or sample_table(range(32)))
+    assert len(swept) == 1 and np.isnan(swept[0][1]) and swept[0][3] == 27.0
     assert abs(error) > 40.0
 
 
@@ -72,7 +73,7 @@ def test_sample_with_codes_still_missing_fails():
 
     with pytest.raises(loop.UnmeasuredCode):
         bench_model.sample_error(sample_table((0,) + tuple(range(3, 29))), -98.0, 0.0, Config(),
-                                 lambda: sample_table((0,) + tuple(range(3, 29))))
+                                 lambda table: sample_table((0,) + tuple(range(3, 29))))
 
 
 def test_code_margins_known_answer():

@@ -376,3 +376,38 @@ def test_wide_ramp_gives_up_after_its_slides(monkeypatch):
     sweep = characterize.Sweep(np.array([10.0, 20.0]), np.array([False, False]), 0.0, 0, np.zeros(0), 0, 1876.0)
     with pytest.raises(MeasureError):
         characterize.measure_offset(None, sweep)
+
+
+def sample_fine():
+    """9 ps a code over code 0, with the codes a mismatch sample leaves out at NaN."""
+    return np.array([9.0 * code if code in characterize.SAMPLE_CODES else np.nan for code in range(32)])
+
+
+def test_missing_runs_start_at_the_code_below():
+    assert characterize.missing_runs(sample_fine()) == [(0, 1, 2), (28, 29, 31)]
+    assert characterize.missing_runs(np.arange(32.0)) == []
+
+
+@pytest.mark.parametrize("fine", [np.full(32, np.nan), np.zeros(31)])
+def test_missing_runs_without_code_0_or_of_a_short_table_fail(fine):
+    with pytest.raises(MeasureError):
+        characterize.missing_runs(fine)
+
+
+def test_fill_ties_each_run_to_its_anchor(monkeypatch):
+    # each run reads 600 ps plus 9 ps a code plus a shift of its own, which the anchor's reading takes out;
+    # the cell is slower by 1 ps a code above 28, so the filled top codes show a step of 10 ps
+    runs = []
+
+    def run(setting, frequency, codes, name, warmup, checks=()):
+        runs.append((codes, warmup))
+        shift = 40.0 * len(runs)
+        read = np.array([600.0 + shift + 9.0 * code + max(code - 28, 0) for code in codes])
+        return read, [], None, None, None, None
+
+    monkeypatch.setattr(characterize, "_fine_run", run)
+    filled = characterize.fill_fine(None, sample_fine())
+    assert [codes for codes, _ in runs] == [[0, 1, 2], [28, 29, 30, 31]]
+    assert all(warmup == characterize.FINE_WARMUP_CYCLES + 1 for _, warmup in runs)
+    assert filled[:4] == pytest.approx([0.0, 9.0, 18.0, 27.0])
+    assert filled[28:] == pytest.approx([252.0, 262.0, 272.0, 282.0])

@@ -130,11 +130,18 @@ measures only the fine delays and the detector, with its own devices, and
 prints `spe_signed_ps`. It sweeps code 0, where the plant starts, and codes 3
 to 28, which are the codes a lock placed anywhere from code 4 to 28 visits
 while the offset stays within a code or so of zero. An offset that moves the
-lock onto a code the sample left out sends the sample through a second sweep
-of all 32 codes, so a broken detector gives a large figure instead of stopping
-the bench. With the detector's pull-up drawn at a tenth of its width, the
-first two samples at tt measured offsets of -98.6 and -105.8 ps, swept all 32
-codes and gave -102.8 and -109.6 ps (about 6 CPU minutes each). The sample
+lock onto a code the sample left out makes the sample measure the codes it
+left out, so a broken detector gives a large figure instead of stopping the
+bench. Each run of missing codes (1 and 2, and 29 to 31) gets a short sweep of
+its own that starts at the measured code below it and steps up a code at a
+time, held as the full sweep holds them, and the reading at that first code
+ties the new codes to the table. With the detector's pull-up drawn at a tenth
+of its width, the first two samples at tt measured offsets of -98.6 and
+-105.8 ps and gave -102.8 and -109.6 ps, when such a sample still swept all 32
+codes a second time (about 6 CPU minutes each). On seed 9 at tt
+(`python -m model.fillcheck tt --seed 9`) the filled codes lie within
+0.002 ps of a sweep of all 32 codes in one run, and the two short sweeps take
+0.88 CPU minutes against 2.41 for the full one. The sample
 leaves out the taps, the fixed path, the band check and the latency, which the
 placed error does not use because it takes every place and every latency from
 2 to 8 cycles, and the settling check, which the tt run makes on the same
