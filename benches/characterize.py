@@ -11,6 +11,10 @@ WARMUP_CYCLES = 10
 CYCLES_PER_SETTING = 3
 BANDS = 8
 CODES = 32
+# The wavefront a band is read on leaves about 1.3T after its code changes and must reach TAP16 before the
+# next band is set, which bands 4 to 6 at ss do only after 3T. The last band runs on to the end of the run.
+# A process without a row takes the slow one.
+BAND_HOLD_CYCLES = {"tt": (3,) * BANDS, "ss": (3, 3, 3, 3, 4, 4, 4, 3), "ff": (3,) * BANDS}
 
 # LINE_LONG switches at this share of the period, so the band search stops on
 # the first band at least this long
@@ -155,15 +159,21 @@ def characterize(setting, frequency_mhz=core.FREQUENCY_MHZ, codes=None, select=N
 
     # band sweep
     select = 9 if select is None else select
-    bands = [(0, 0)] + [(start + band * hold, band) for band in range(1, BANDS)]
-    stop = start + BANDS * hold + 2 * period
+    holds = BAND_HOLD_CYCLES.get(setting.corner.process, BAND_HOLD_CYCLES["ss"])
+    changes = start + period * np.concatenate([[0], np.cumsum(holds)])
+    bands = [(0, 0)] + [(float(changes[band]), band) for band in range(1, BANDS)]
+    stop = changes[-1] + 2 * period
     period, time, columns, rx = _run(setting, "bands", frequency_mhz, bands, [(0, select)], [(0, 0)], stop,
                                 max_step_ps, options)
     band_taps, line_long = [], []
     for band in range(BANDS):
-        edge = _edge_after(rx, start + band * hold + 0.5 * period)
+        edge = _edge_after(rx, changes[band] + 0.5 * period)
         band_taps.append(_tap_times(time, columns, edge, setting.vdd))
-        sample = np.searchsorted(time, start + (band + 1) * hold - 0.1 * period)
+        end = changes[band + 1] if band + 1 < BANDS else stop
+        if edge + band_taps[-1][-1] > end:
+            raise measure.MeasureError(f"band {band} reaches TAP16 at {edge + band_taps[-1][-1]:.0f} ps, after "
+                                       f"{end:.0f} ps where the next band is set or the run ends")
+        sample = np.searchsorted(time, changes[band + 1] - 0.1 * period)
         line_long.append(int(columns["line_long"][min(sample, len(time) - 1)] > setting.vdd / 2))
     band_taps = np.array(band_taps)
     band_delays = band_taps[:, 15]
@@ -190,5 +200,8 @@ def characterize(setting, frequency_mhz=core.FREQUENCY_MHZ, codes=None, select=N
         fall = _edge_after(rx_fall, edge)
         nearest = out_fall[np.argmin(np.abs(out_fall - fall - fine_path[-1]))]
         fine_path_fall.append(float(nearest - fall))
+        if index + 1 < len(codes) and max(nearest, edge + fine_path[-1]) > start + (index + 1) * hold:
+            raise measure.MeasureError(f"fine code {codes[index]} is read on a CLK360 edge after the next code "
+                                       f"is set at {start + (index + 1) * hold:.0f} ps")
     return PathTables(period, band_delays, band_taps, np.array(line_long), band, select, codes,
                       np.array(fine_path), np.array(fine_path_fall))

@@ -125,3 +125,85 @@ def test_step_latency_run_keeps_a_tap_that_still_fits(previous, expected):
     assert step.central_codes(taps, 450.0, fine, 1e6 / 533.0, 0.0, previous) == expected
     assert step.central_codes(taps, 400.0, fine, 1e6 / 533.0, 0.0, (3, 9)) == (3, 9, 22)
     assert step.central_codes(taps, 400.0, fine, 1e6 / 533.0, 0.0, (3, 10)) == (3, 10, 6)
+
+
+class Corner:
+    def __init__(self, process):
+        self.process = process
+
+
+class Setting:
+    vdd = 1.2
+
+    def __init__(self, process):
+        self.corner = Corner(process)
+
+
+def square(time, rises, high):
+    """A clock on the time grid with 20 ps ramps, rising at each of rises and high for `high` ps."""
+    points, levels = [0.0], [0.0]
+    for rise in np.sort(rises):
+        points += [rise - 10, rise + 10, rise + high - 10, rise + high + 10]
+        levels += [0.0, 1.2, 1.2, 0.0]
+    points.append(time[-1] + 1)
+    levels.append(0.0)
+    return np.interp(time, points, levels)
+
+
+def band_run(delays, period=1876.0, path=2100.0):
+    """A stand-in for the path runs: RX_CLK 300 ps into each cycle, every tap at k/16 of the delay of the
+    band set when the wavefront leaves, and CLK360 `path` after RX_CLK."""
+    def run(setting, name, frequency, bands, select, fine, stop, max_step, options):
+        time = np.arange(0.0, stop, 2.0)
+        rx = 300.0 + period * np.arange(int(stop // period))
+        changes = np.array([when for when, _ in bands])
+        band = np.array([bands[np.searchsorted(changes, edge, "right") - 1][1] for edge in rx])
+        columns = {"rx_clk": square(time, rx, period / 2), "clk360": square(time, rx + path, period / 2),
+                   "line_long": np.zeros(time.size)}
+        for k in range(1, 17):
+            columns[f"tap{k}"] = square(time, rx + k / 16 * np.asarray(delays)[band], period / 2)
+        return period, time, columns, rx[rx < stop]
+    return run
+
+
+def test_band_sweep_reads_each_band_before_the_next_is_set(monkeypatch):
+    from benches import characterize
+
+    # at ss bands 4 to 6 need a fourth cycle; with three the next band would overtake band 6's wavefront
+    delays = np.array([1870.0, 2210.0, 2600.0, 2940.0, 3460.0, 4090.0, 4740.0, 5540.0])
+    monkeypatch.setattr(characterize, "_run", band_run(delays))
+    monkeypatch.setattr(characterize, "BAND_HOLD_CYCLES", {"ss": characterize.BAND_HOLD_CYCLES["ss"]})
+    tables = characterize.characterize(Setting("ss"), codes=np.arange(2))
+    assert tables.band_delays == pytest.approx(delays, abs=1.0)
+    assert tables.band == 1
+    monkeypatch.setattr(characterize, "BAND_HOLD_CYCLES", {"ss": (3,) * 8})
+    with pytest.raises(measure.MeasureError, match="band 4 reaches TAP16"):
+        characterize.characterize(Setting("ss"), codes=np.arange(2))
+
+
+def test_band_sweep_takes_the_slow_holds_for_an_unknown_process(monkeypatch):
+    from benches import characterize
+
+    found = []
+
+    def run(setting, name, frequency, bands, *rest):
+        found.append([when for when, _ in bands])
+        raise measure.MeasureError("stop")
+
+    monkeypatch.setattr(characterize, "_run", run)
+    with pytest.raises(measure.MeasureError):
+        characterize.characterize(Setting("sf"), codes=np.arange(2))
+    period = 1e6 / 533.0
+    assert np.diff(found[0][1:]) / period == pytest.approx(characterize.BAND_HOLD_CYCLES["ss"][1:-1])
+
+
+def test_fine_sweep_fails_where_the_read_edge_meets_the_next_code(monkeypatch):
+    from benches import characterize
+
+    # a path of 1.6T puts the falling CLK360 edge read for a code past the next code change, 3T after its own
+    delays = np.linspace(1300.0, 3600.0, 8)
+    monkeypatch.setattr(characterize, "_run", band_run(delays, path=3000.0))
+    with pytest.raises(measure.MeasureError, match="fine code 0 is read"):
+        characterize.characterize(Setting("tt"), codes=np.arange(2))
+    monkeypatch.setattr(characterize, "_run", band_run(delays, path=2400.0))
+    assert characterize.characterize(Setting("tt"), codes=np.arange(2)).fine_path == pytest.approx(2400.0, abs=1.0)
