@@ -7,7 +7,9 @@ import numpy as np
 from burtap import measure
 from benches import core
 
-WARMUP_CYCLES = 10
+# Tap and path delays settle within two cycles of the start. They alternate by about 0.3 ps with the
+# divider's phase, so the warm-up only ever moves in steps of four cycles.
+WARMUP_CYCLES = 6
 CYCLES_PER_SETTING = 3
 BANDS = 8
 CODES = 32
