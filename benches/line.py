@@ -38,7 +38,7 @@ def main(argv):
     parser.add_argument("--plot")
     arguments = parser.parse_args(argv)
     setting = bench.Setting("line", CELLS, [arguments.corner] if arguments.corner else [])
-    tables = characterize.characterize(setting)
+    tables = characterize.characterize(setting, options=characterize.KLU_OPTIONS)
     if arguments.plot:
         plot(arguments.plot, tables, f"tuning curves, {setting.corner.name} (schematic)")
 
