@@ -153,3 +153,19 @@ def test_cosim_cold_start(tmp_path):
     relock = codes.index((7, 9, 0), swapped)
     assert search < calibration < back < swapped < relock
     assert all(row[8] == 0 for row in rows)
+
+
+@pytest.mark.parametrize("scheduled", [1, 4])
+def test_cosim_preset_lands_at_cycle_10(scheduled, tmp_path):
+    """The register writes that precede a preset and its synchroniser set when it reaches the codes, so a
+    preset scheduled at logic cycle 1 lands no earlier than one at 4. Every transistor deck spends those
+    ten logic cycles before its first event."""
+    compile_sources([WRAPPER] + RTL + [BENCHES / "tb_cosim_clock.sv"], "tb_cosim_clock", tmp_path / "clock.vvp")
+    (tmp_path / "schedule.txt").write_text(f"{scheduled} preset 1 6 21 13\n")
+    done = subprocess.run(["vvp", "clock.vvp", "+schedule=schedule.txt", "+log=logic.log"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = [[int(float(field)) for field in line.split()]
+            for line in (tmp_path / "logic.log").read_text().splitlines() if line[:1].isdigit()]
+    landed = [row[0] for row in rows if tuple(row[3:6]) == (1, 6, 21)]
+    assert landed and landed[0] == 10

@@ -232,5 +232,13 @@ minutes:
 | ss | 1.20 | 2.78 | 0.61 | 1.68 | 22.1 (240) | 28.4 |
 | ff | 1.11 | 2.17 | 0.63 | 1.71 | 20.7 (216) | 26.4 |
 
+Every deck with the logic in d_cosim (loop, step and swap) spends its first ten
+logic cycles, 40 reference cycles or about 3.5 CPU minutes at ss, before the
+preset reaches the codes. The wrapper's register writes and the command
+synchroniser set that time, and a preset scheduled at logic cycle 1 lands at
+cycle 10 just as one scheduled at 4 does (`test_cosim_preset_lands_at_cycle_10`
+in `tests/test_rtl.py`). Starting the decks nearer their events would take a
+wrapper that loads the preset during reset.
+
 The 0.4T error at the start is put into the analog registers before reset.
 The reset's own apply overwrites it, so it does not change the lock time.
