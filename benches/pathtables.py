@@ -46,9 +46,10 @@ def measure_tables(setting, frequency_mhz, codes, max_step_ps, options):
                                      max_step_ps, options)
 
     # bands at code 0
-    band_taps, line_long, rises, falls = [], [], [], []
+    band_taps, line_long, rises, falls, edges = [], [], [], [], []
     for band in range(BANDS):
         edge = _edge_after(rx, start + band * hold + 0.5 * period)
+        edges.append(edge)
         taps = _tap_times(time, columns, edge, setting.vdd)
         rise, fall = path_times(time, columns, setting.vdd, edge, taps)
         band_taps.append(taps)
@@ -61,6 +62,12 @@ def measure_tables(setting, frequency_mhz, codes, max_step_ps, options):
     if long_enough.size == 0:
         raise measure.MeasureError(f"no band reaches {BAND_THRESHOLD}T; longest {band_taps[:, 15].max():.0f} ps")
     band = int(long_enough[0])
+
+    # bands above the picked one go unused, and may still be in the line when the next band is set at ss
+    late = np.flatnonzero(np.array(edges) + band_taps[:, 15] > start + (np.arange(BANDS) + 1) * hold)
+    if late.size and late[0] <= band:
+        raise measure.MeasureError(f"band {late[0]} reaches TAP16 after the next band is set, so the band the "
+                                   f"search picks is not known")
 
     # fine codes on band 7, the first being the band's own reading
     fine_rise, fine_fall = [rises[-1]], [falls[-1]]

@@ -56,3 +56,26 @@ def test_codes_must_rise_from_zero():
         pathtables.measure_tables(None, 533.0, [4, 8], 20, "")
     with pytest.raises(MeasureError):
         pathtables.measure_tables(None, 533.0, [0, 16, 8], 20, "")
+
+
+def test_picked_band_read_before_the_next_is_set(monkeypatch):
+    from test_characterize import band_run
+
+    # bands 4 to 6 are overtaken as at ss, but the search picks band 1, read well inside its three cycles
+    delays = np.array([1870.0, 2210.0, 2600.0, 2940.0, 3460.0, 4090.0, 4740.0, 5540.0])
+    monkeypatch.setattr(pathtables, "_run", band_run(delays))
+    setting = type("Setting", (), {"vdd": VDD})()
+    tables = pathtables.measure_tables(setting, 533.0, [0, 16], 20, "")
+    assert tables.band == 1
+    assert tables.band_delays[:2] == pytest.approx(delays[:2], abs=1.0)
+
+
+def test_picked_band_overtaken_fails(monkeypatch):
+    from test_characterize import band_run
+
+    # band 1 at 1.92T is the first long enough, and the next band is set before its wavefront reaches TAP16
+    delays = np.array([1700.0, 3600.0, 3700.0, 4000.0, 4300.0, 4600.0, 4900.0, 5200.0])
+    monkeypatch.setattr(pathtables, "_run", band_run(delays))
+    setting = type("Setting", (), {"vdd": VDD})()
+    with pytest.raises(MeasureError, match="band 1 reaches TAP16"):
+        pathtables.measure_tables(setting, 533.0, [0, 16], 20, "")
