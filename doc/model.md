@@ -210,7 +210,14 @@ with its load):
 
 The fine sweep is most of it. A code must be held two cycles for VFINE to
 settle, and the deck needs its real loads and the detector, whose decisions
-place the offset ramp. A 20 ps time step ceiling in these decks
+place the offset ramp. At ss the first edge after a code change, 0.45T after
+it, lies up to 12.3 ps from the settled delay (code 8) and the second edge
+0.15 ps (`python3 -m model.settling ss --hold 3`), so a code held for one
+cycle would give steps several picoseconds wrong. Leaving the receiver,
+divider and first line stage out of a sample's fine sweep would save about a
+fifth of its devices, but the sweep's decisions would then no longer place
+the offset ramp, and a wide ramp of some 35 cycles would cost more than that
+saves. A 20 ps time step ceiling in these decks
 (`MAX_STEP_PS` in `model/characterize.py`) would shorten them, but at tt its
 sweep placed the detector's turn below -6.6 ps while its ramp read CLK360 early
 at every skew from -10.5 to -6.1 ps, so they keep 10 ps. On a busier machine, `signoff sim` of the model bench took 7.3 CPU
