@@ -130,11 +130,18 @@ measures only the fine delays and the detector, with its own devices, and
 prints `spe_signed_ps`. It sweeps code 0, where the plant starts, and codes 3
 to 28, which are the codes a lock placed anywhere from code 4 to 28 visits
 while the offset stays within a code or so of zero. An offset that moves the
-lock onto a code the sample left out sends the sample through a second sweep
-of all 32 codes, so a broken detector gives a large figure instead of stopping
-the bench. With the detector's pull-up drawn at a tenth of its width, the
-first two samples at tt measured offsets of -98.6 and -105.8 ps, swept all 32
-codes and gave -102.8 and -109.6 ps (about 6 CPU minutes each). The sample
+lock onto a code the sample left out makes the sample measure the codes it
+left out, so a broken detector gives a large figure instead of stopping the
+bench. Each run of missing codes (1 and 2, and 29 to 31) gets a short sweep of
+its own that starts at the measured code below it and steps up a code at a
+time, held as the full sweep holds them, and the reading at that first code
+ties the new codes to the table. With the detector's pull-up drawn at a tenth
+of its width, the first two samples at tt measured offsets of -98.6 and
+-105.8 ps and gave -102.8 and -109.6 ps, when such a sample still swept all 32
+codes a second time (about 6 CPU minutes each). On seed 9 at tt
+(`python -m model.fillcheck tt --seed 9`) the filled codes lie within
+0.002 ps of a sweep of all 32 codes in one run, and the two short sweeps take
+0.88 CPU minutes against 2.41 for the full one. The sample
 leaves out the taps, the fixed path, the band check and the latency, which the
 placed error does not use because it takes every place and every latency from
 2 to 8 cycles, and the settling check, which the tt run makes on the same
@@ -203,7 +210,14 @@ with its load):
 
 The fine sweep is most of it. A code must be held two cycles for VFINE to
 settle, and the deck needs its real loads and the detector, whose decisions
-place the offset ramp. A 20 ps time step ceiling in these decks
+place the offset ramp. At ss the first edge after a code change, 0.45T after
+it, lies up to 12.3 ps from the settled delay (code 8) and the second edge
+0.15 ps (`python3 -m model.settling ss --hold 3`), so a code held for one
+cycle would give steps several picoseconds wrong. Leaving the receiver,
+divider and first line stage out of a sample's fine sweep would save about a
+fifth of its devices, but the sweep's decisions would then no longer place
+the offset ramp, and a wide ramp of some 35 cycles would cost more than that
+saves. A 20 ps time step ceiling in these decks
 (`MAX_STEP_PS` in `model/characterize.py`) would shorten them, but at tt its
 sweep placed the detector's turn below -6.6 ps while its ramp read CLK360 early
 at every skew from -10.5 to -6.1 ps, so they keep 10 ps. On a busier machine, `signoff sim` of the model bench took 7.3 CPU
@@ -224,6 +238,14 @@ minutes:
 | tt | 1.10 | 2.20 | 0.45 | 2.87 (two runs) | 19.8 (216) | 26.5 |
 | ss | 1.20 | 2.78 | 0.61 | 1.68 | 22.1 (240) | 28.4 |
 | ff | 1.11 | 2.17 | 0.63 | 1.71 | 20.7 (216) | 26.4 |
+
+Every deck with the logic in d_cosim (loop, step and swap) spends its first ten
+logic cycles, 40 reference cycles or about 3.5 CPU minutes at ss, before the
+preset reaches the codes. The wrapper's register writes and the command
+synchroniser set that time, and a preset scheduled at logic cycle 1 lands at
+cycle 10 just as one scheduled at 4 does (`test_cosim_preset_lands_at_cycle_10`
+in `tests/test_rtl.py`). Starting the decks nearer their events would take a
+wrapper that loads the preset during reset.
 
 The 0.4T error at the start is put into the analog registers before reset.
 The reset's own apply overwrites it, so it does not change the lock time.
