@@ -256,7 +256,18 @@ dithers and still has no window fails as before.
 **Mismatch sample off its swept codes.** The same fault moved the lock about
 twelve codes, and the loop visited code 2, which the sample had not swept, so
 the model bench crashed instead of printing a failing figure. A sample whose
-lock lands on a code it left out now sweeps all 32 codes.
+lock lands on a code it left out now measures the codes it left out, each
+from the measured code below it, which gives the same delays as a sweep of all
+32 within 0.002 ps in a third of the time (`python -m model.fillcheck tt
+--seed 9`).
+
+**Band read while the next band was set.** The line bench held each band for
+three reference cycles. At ss the wavefront of bands 4 to 6 reached TAP16 after
+the next band's code had changed, so band 6 read 4659 ps where it is 4779 ps
+and the band overlap read 3.36% instead of 4.88%. Bands 4 to 6 are held a fourth
+cycle at ss, and the bench now fails when any band or fine-code edge it reads
+overlaps the next change. The loop and swap presets fail in the same case for
+the band they pick and the one below it.
 
 ## Tools
 
