@@ -90,7 +90,7 @@ shrinks by the whole fine range. The `fine` deck gives 262, 337 and 215 ps of
 rising range at tt, ss and ff, while the falling edge moves 8, 18 and 4 ps the
 other way, and rise less fall from MUXOUT reaches 299, 407 and 239 ps. The loop uses only
 rising edges, but the monitor's XOR averages both, so its reading would move
-by half of that. Two redesigns were made and neither is in the product yet.
+by half of that. Three redesigns were made and none is in the product yet.
 
 The first gave each CLK360 edge a tuned inverter of its own and joined them in
 a set-reset stage (commit be40b90). Its edges matched within 9.5 ps, but its
@@ -114,6 +114,25 @@ was needed because a tuned stage's delay follows the fall of its input and
 MUXOUT falls more slowly than a stage output (rise less fall at code 0 was
 -23.7, -34.1 and -17.4 ps without it), and that an untuned buffer after the last
 tuned stage starts to fall early from a node resting near an NMOS threshold.
+
+The third gave each CLK360 edge one tuned stage, two identical load-tuned
+inverters in cascade behind an input inverter, with a DAC string re-spaced
+for its curve (commit 2f33f72, branch `fine3`). Its line bench gives a ratio
+of 1.54, 1.94 and 1.52, rise less fall of 15.4, 47.4 and 25.3 ps and a path at
+code 0 of 510, 736 and 367 ps at tt, ss and ff, and its `dac_settle` deck puts
+the first edge after a 31-code change 39 ps early at ss. Four causes were
+found. The second stage's load is emptied by a transistor gated from the first
+stage's tuned node, so at ss its reset window closes as the delay grows, which
+caps the range. The second stage gains about 10% more than the first, which
+spreads rise less fall by about 28 ps over the codes. The output stage, sized
+to read both tuned nodes at one threshold, offsets the edges by 18 to 37 ps at
+code 0. And the path from RX_CLK to the tap adds rise-to-fall skew that grows
+with the tap and changes sign between tt and ss, so a cell whose own skew is
+the same at every corner can't hold 10 ps from RX_CLK. A fourth design would
+need a sharp reset for the second load, equal stage gains, an output stage
+with equal edges, and a line stage whose rising and falling delays match over
+corners. The product keeps the rising-edge cell, and the rows `rise_fall` and
+`fine_over_coarse_calibration` stay open with these three attempts.
 
 ## Logic
 
