@@ -187,10 +187,12 @@ means the part that carries the fix does not exist yet, and its item stands in
      - The fine cell tunes only the rising edge, so CLK360's high time shrinks
        by up to 353 ps at ss, and the monitor's XOR reads half of it as phase.
      - High
-     - Both edges of CLK360 are tuned alike. Open: a cascade of four
-       identical load-tuned inverters holds rise less fall within 6.5 ps from
-       MUXOUT, but it lengthens the fixed path past the coarse search window
-       at ss, so it is not in the product yet.
+     - Both edges of CLK360 are to be tuned alike. Open after three
+       redesigns (set-reset cell, four-stage and two-stage cascades, each in
+       the design failures). The best, the four-stage cascade, holds rise less
+       fall within 6.5 ps from MUXOUT but 18.4 ps from RX_CLK at ss, and it
+       lengthens the fixed path past the coarse search window, so the product
+       keeps the rising-edge cell.
      - Row ``rise_fall`` (line bench ``rise_fall_ps``) at every corner; the
        fine block deck's rise and fall step table at the crossings in
        ``make sweep``. Monitor bench: not built yet.
@@ -199,9 +201,15 @@ means the part that carries the fix does not exist yet, and its item stands in
        45 to 53 minutes a corner, and CI took 61 minutes on eight cores.
      - Medium
      - The transistor decks are split into ``loop``, ``step`` and ``swap``,
-       each started next to its event, with KLU.
+       each started next to its event, with KLU. The line bench warms up for
+       six cycles and runs on KLU, and a mismatch sample measures only the
+       codes it left out when its offset moves the lock. Open: the step deck
+       and the whole CI run are still over their times.
      - Each bench prints ``minutes``; CI's wall time and CPU-minutes stand in
-       the README.
+       the README. ``python -m model.fillcheck tt --seed 9`` compares the
+       filled codes with a sweep of all 32, and the Icarus case
+       ``test_cosim_preset_lands_at_cycle_10`` shows where a deck's preset
+       lands.
    * - L4
      - The fixed path reaches 0.38T at ss and 600 MHz, so on the longest band
        P(14) reads 1.51T, past the 1.5T where the detector's reading turns.
@@ -220,8 +228,11 @@ means the part that carries the fix does not exist yet, and its item stands in
      - With a fine range of 1.45 to 2.07 coarse steps R reaches 20 to 24, and
        tap k-1 can't relock for up to 72% of start-ups.
      - High
-     - The fine range is at least 2.1 times the largest coarse step at every
-       corner, so R is at most 15 and calibration is one relock.
+     - The fine range is to be at least 2.1 times the largest coarse step at
+       every corner, so R is at most 15 and calibration is one relock. Open
+       after the same three redesigns (best 1.79, 2.22 and 1.70 at tt, ss
+       and ff). Until then a start-up whose relock pins sets ``cal_fail`` and
+       still locks.
      - Row ``fine_over_coarse_calibration`` (line bench ``fine_ratio``, min
        2.1); model bench ``cal_fail_count`` at every corner from 480 to
        600 MHz.
