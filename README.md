@@ -24,7 +24,7 @@ EXT_CLK -> rx -> RX_CLK -+-> dline (16 dstage, band) -> tapbuf x16 -> mux16 (S) 
 
 Every figure below comes from the schematic (no layout is extracted yet) and
 from one run of `.ci/run` (that is, `signoff run signoff/burtap.toml`) on a
-clean clone of commit 4f22423 on 2026-12-21, at 533 MHz unless a row says
+clean clone of commit da956b7 on 2026-12-21, at 533 MHz unless a row says
 otherwise. The columns give each corner: tt is 1.2 V and 27 °C, ss 1.14 V and
 125 °C, ff 1.26 V and -40 °C. Rows marked own are the project's rows from the
 design review.
@@ -32,13 +32,13 @@ design review.
 | Figure | Bench | Limit | tt | ss | ff | Met |
 | --- | --- | --- | --- | --- | --- | --- |
 | Band cover margin (% of T) | line | ≥ 0 | 3.64 | 2.83 | 4.03 | yes |
-| Band overlap (%) | line | ≥ 0 | 6.19 | 3.36 | 7.15 | yes |
+| Band overlap (%) | line | ≥ 0 | 6.19 | 4.88 | 7.15 | yes |
 | Fine range over largest coarse step | line | ≥ 1.1 | 1.58 | 2.07 | 1.45 | yes |
 | Fine range over largest coarse step (own) | line | ≥ 2.1 | 1.58 | 2.07 | 1.45 | no |
 | Fine range (ps) | line | ≥ 186 | 262 | 336 | 215 | yes |
 | Largest fine step (ps) | line | ≤ 20 | 9.3 | 12.3 | 7.4 | yes |
 | Rise less fall path delay (ps, own) | line | ≤ 10 | 289 | 421 | 245 | no |
-| Swap jump with any calibrated ratio (ps, own) | line | ≤ 25 | 11.3 | 12.2 | 4.2 | yes |
+| Swap jump with any calibrated ratio (ps, own) | line | ≤ 25 | 11.2 | 12.2 | 4.2 | yes |
 | Band check threshold (T, own) | line | 1.057 to 1.077 | 1.068 | 1.068 | 1.063 | yes |
 | Band check alias (own) | line | 0 | 0 | 0 | 0 | yes |
 | Lock on transistors, logic in d_cosim | loop | 1 | 1 | 1 | 1 | yes |
@@ -59,33 +59,39 @@ design review.
 The mismatch samples range from -11.16 to -6.63 ps (σ 1.39 ps). The
 calibrations that pin at tt and ff come from the fine range of 1.45 to 2.07
 coarse steps, which the 2.1 row is there to remove. Such a start-up still locks
-with `cal_fail` set, and its lock time is counted in the lock time row.
+with `cal_fail` set, and its lock time is counted in the lock time row. Three
+redesigns of the fine cell, which would tune both edges and widen the range,
+are recorded in `doc/failures.md`. None met both rows, so the product keeps
+the rising-edge cell and both rows stay open.
+
+Against the previous sign-off run (commit 4f22423), the band overlap at ss
+moved from 3.36% to 4.88%, because the line bench had read band 6 at ss while
+the next band was already set. The shorter warm-up of the line bench moves the
+tt readings by 0.05 ps. Every other figure is unchanged.
 
 Run time of that CI run, on eight cores shared by the benches (minutes a run,
 wall clock, each run on one thread):
 
 | Bench | tt | ss | ff |
 | --- | --- | --- | --- |
-| line | 24.2 | 20.8 | 23.4 |
-| loop | 21.8 | 19.4 | 24.1 |
-| step | 25.7 | 24.5 | 25.7 |
-| swap | 18.4 | 17.0 | 19.6 |
-| model | 8.4 | 8.7 | 7.9 |
-| model, each mismatch sample | 2.2 to 3.6 | | |
+| line | 18.1 | 17.4 | 18.4 |
+| loop | 19.7 | 18.2 | 21.9 |
+| step | 27.9 | 26.4 | 28.6 |
+| swap | 16.7 | 15.3 | 19.5 |
+| model | 7.3 | 7.8 | 7.4 |
+| model, each mismatch sample | 2.7 to 3.5 | | |
 | logic | 0.1 | | |
 
 The line bench prints no time of its own, so its minutes are read from the
-times of the files in its run folder. The whole CI run took 89.6 minutes and 452 CPU-minutes (`times` in `.ci/run`),
-of which the planted faults took 29 minutes at the end. The 45 minutes asked
-of CI and the 20 minutes asked of a deck are not met yet, and stand in
-`signoff/pending` with the model's sample time.
+times of the files in its run folder. The step bench spends 6 to 8 minutes
+on its model tables and 20 to 22 on its transistor deck. The whole CI run
+took 83.8 minutes and 419 CPU-minutes (`times` in `.ci/run`), of which the
+spec rows took 58.9 minutes and the planted faults 23.5 minutes at the end.
+The 45 minutes asked of CI and the 20 minutes asked of a deck are not met, and
+stand in `signoff/pending` with the model's sample time.
 
-That run ended in SIGNOFF FAIL, because two of the twenty mismatch samples
-under the planted detector fault gave no figure (the offset's wide ramp lay
-beside the detector's turn). The spec check itself was open, with every
-failing row in `signoff/pending`. The commits after that run make the wide
-ramp slide toward the turn, and give a placed model run that never dithers the
-phase error it ends with.
+That run ended in SIGNOFF OPEN. Every failing row of the spec check is in
+`signoff/pending`, and both planted faults were caught.
 
 Runs outside CI on 2026-12-21 (`make sweep` and `make cells`), on the same schematic:
 
