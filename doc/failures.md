@@ -288,6 +288,24 @@ cycle at ss, and the bench now fails when any band or fine-code edge it reads
 overlaps the next change. The loop and swap presets fail in the same case for
 the band they pick and the one below it.
 
+**Run time over its target.** A deck must run within 20 minutes a corner and
+CI within 45 minutes on eight cores. Three rounds of cuts were made. The loop
+deck of 440 cycles, 45 to 53 minutes a corner, was split into the loop, step
+and swap decks, each started next to its event, with KLU. The line bench now
+warms up for six cycles instead of ten and runs on KLU, which took it from 23
+to 24 minutes a corner to 17 to 18. A mismatch sample whose lock moves onto
+codes it left out now measures only those codes, which took the planted
+detector fault from 29 to 23.5 minutes. The sign-off run of commit da956b7
+still took 83.8 minutes and 419 CPU-minutes, and the step deck 26 to 29
+minutes a corner under CI's load. Its spec rows alone cost 332 CPU-minutes, so
+even packed perfectly on eight cores they need 42 minutes, and the faults
+about 11 more. Reaching 45 minutes needs about a quarter fewer simulated
+device-cycles. Every deck that runs the logic in d_cosim spends its first ten
+logic cycles (40 reference cycles, about 3.5 minutes at ss) before the preset
+reaches the transistors, because the preset goes through the product's
+register block and its synchronisers. The step deck then runs 54 to 60 logic
+cycles to see the recovery and its hold.
+
 ## Tools
 
 **d_cosim arguments.** ngspice reads `=` inside a `sim_args` string as a
