@@ -292,10 +292,10 @@ the band they pick and the one below it.
 CI within 45 minutes on eight cores. Three rounds of cuts were made. The loop
 deck of 440 cycles, 45 to 53 minutes a corner, was split into the loop, step
 and swap decks, each started next to its event, with KLU. The line bench now
-warms up for six cycles instead of ten and runs on KLU, which took it from 23
-to 24 minutes a corner to 17 to 18. A mismatch sample whose lock moves onto
-codes it left out now measures only those codes, which took the planted
-detector fault from 29 to 23.5 minutes. The sign-off run of commit da956b7
+warms up for six cycles instead of ten and runs on KLU, which took it from 21
+to 24 minutes a corner to 17 to 18 in CI. A mismatch sample whose lock moves onto
+codes it left out now measures only those codes, and the planted detector
+fault's run went from 29 to 23.5 minutes. The sign-off run of commit da956b7
 still took 83.8 minutes and 419 CPU-minutes, and the step deck 26 to 29
 minutes a corner under CI's load. Its spec rows alone cost 332 CPU-minutes, so
 even packed perfectly on eight cores they need 42 minutes, and the faults
