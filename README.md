@@ -61,7 +61,7 @@ calibrations that pin at tt and ff come from the fine range of 1.45 to 2.07
 coarse steps, which the 2.1 row is there to remove. Such a start-up still locks
 with `cal_fail` set, and its lock time is counted in the lock time row. Three
 redesigns of the fine cell, which would tune both edges and widen the range,
-are recorded in `doc/failures.md`. None met both rows, so the product keeps
+are recorded in Design failures, under Multiplexer, fine cell and DAC. None met both rows, so the product keeps
 the rising-edge cell and both rows stay open.
 
 Against the previous sign-off run (commit 4f22423), the band overlap at ss
