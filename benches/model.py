@@ -11,7 +11,7 @@ import time
 
 import numpy as np
 
-from burtap import bench, kit, measure
+from burtap import bench, measure
 from model import characterize, loop
 from model.controller import Config
 from model.plant import Plant
@@ -200,10 +200,7 @@ def main(argv):
     setting = bench.Setting("model", CELLS, [arguments.corner] if arguments.corner else [])
     seed = int(os.environ.get("SIGNOFF_SEED") or 0) if setting.signoff else (arguments.seed or 0)
     if arguments.seed and not setting.signoff:
-        setting.folder = setting.folder / f"seed{arguments.seed}"
-        setting.folder.mkdir(parents=True, exist_ok=True)
-        setting.header_file = setting.folder / "header.spice"
-        setting.header_file.write_text(kit.header(setting.corner, arguments.seed))
+        setting.use_seed(arguments.seed)
 
     clock = characterize.PartClock()
     if seed:

@@ -38,6 +38,13 @@ class Setting:
                                                  for cell in cells))
         self.folder.mkdir(parents=True, exist_ok=True)
 
+    def use_seed(self, seed):
+        """By hand, move the run to its own folder with a mismatch header for `seed`."""
+        self.folder = self.folder / f"seed{seed}"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header_file = self.folder / "header.spice"
+        self.header_file.write_text(kit.header(self.corner, seed))
+
     @property
     def vdd(self):
         return self.corner.vdd

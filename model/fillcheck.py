@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from burtap import bench, kit
+from burtap import bench
 
 from . import characterize
 
@@ -19,10 +19,7 @@ def main(argv):
     parser.add_argument("--seed", type=int, default=9)
     arguments = parser.parse_args(argv)
     setting = bench.Setting("fillcheck", characterize.CELLS, [arguments.corner])
-    setting.folder = setting.folder / f"seed{arguments.seed}"
-    setting.folder.mkdir(parents=True, exist_ok=True)
-    setting.header_file = setting.folder / "header.spice"
-    setting.header_file.write_text(kit.header(setting.corner, arguments.seed))
+    setting.use_seed(arguments.seed)
 
     clock = characterize.PartClock()
     with clock("sample"):

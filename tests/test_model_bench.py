@@ -96,3 +96,16 @@ def test_code_margins_take_the_worst_frequency_in_either_order():
     assert list(both) == pytest.approx([min(a, b) for a, b in zip(*alone)])
     window = Config(search_low=6, search_high=12)
     assert min(both[6:13]) == pytest.approx(bench_model.search_margin(tables, [480.0, 600.0], window)[0])
+
+
+def test_seeded_setting_has_its_own_folder_and_mismatch_header(tmp_path, monkeypatch):
+    from burtap import bench, kit
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    plain = bench.Setting("seeded", [], ["tt"])
+    assert "_mismatch" not in plain.header_file.read_text()
+    plain.use_seed(7)
+    assert plain.folder == tmp_path / "build" / "bench" / "seeded" / "tt" / "seed7"
+    assert plain.header_file.parent == plain.folder
+    assert "mos_tt_mismatch" in plain.header_file.read_text()
+    assert ".option seed=7\n" in plain.header_file.read_text()

@@ -119,19 +119,19 @@ The third gave each CLK360 edge one tuned stage, two identical load-tuned
 inverters in cascade behind an input inverter, with a DAC string re-spaced
 for its curve (commit 2f33f72, branch `fine3`). Its line bench gives a ratio
 of 1.54, 1.94 and 1.52, rise less fall of 15.4, 47.4 and 25.3 ps and a path at
-code 0 of 510, 736 and 367 ps at tt, ss and ff, and its `dac_settle` deck puts
-the first edge after a 31-code change 39 ps early at ss. Four causes were
+code 0 of 510, 736 and 367 ps at tt, ss and ff, and its `dac_settle` deck (same netlist at
+commit 8929e87) puts the first edge after a 31-code change 39 ps early at ss. Four causes were
 found. The second stage's load is emptied by a transistor gated from the first
 stage's tuned node, so at ss its reset window closes as the delay grows, which
 caps the range. The second stage gains about 10% more than the first, which
 spreads rise less fall by about 28 ps over the codes. The output stage, sized
 to read both tuned nodes at one threshold, offsets the edges by 18 to 37 ps at
-code 0. And the path from RX_CLK to the tap adds rise-to-fall skew that grows
-with the tap and changes sign between tt and ss, so a cell whose own skew is
-the same at every corner can't hold 10 ps from RX_CLK. A fourth design would
-need a sharp reset for the second load, equal stage gains, an output stage
-with equal edges, and a line stage whose rising and falling delays match over
-corners. The product keeps the rising-edge cell, and the rows `rise_fall` and
+code 0. And the path before MUXOUT adds a rise-to-fall skew that changes sign
+between tt and ss (-9.8 ps and +13.5 ps on the second redesign's line bench),
+so a cell whose own skew is the same at every corner can't hold 10 ps from
+RX_CLK at both. A fourth design would need a sharp reset for the second load,
+equal stage gains, an output stage with equal edges, and a path before MUXOUT
+whose rising and falling delays match over corners. The product keeps the rising-edge cell, and the rows `rise_fall` and
 `fine_over_coarse_calibration` stay open with these three attempts.
 
 ## Logic
@@ -298,10 +298,11 @@ codes it left out now measures only those codes, and the planted detector
 fault's run went from 29 to 23.5 minutes. The sign-off run of commit da956b7
 still took 83.8 minutes and 419 CPU-minutes, and the step deck 26 to 29
 minutes a corner under CI's load. Its spec rows alone cost 332 CPU-minutes, so
-even packed perfectly on eight cores they need 42 minutes, and the faults
-about 11 more. Reaching 45 minutes needs about a quarter fewer simulated
+even packed perfectly on eight cores they need 42 minutes, and the rest of
+the run (the faults, pytest and set-up) another 87 CPU-minutes. Reaching 45 minutes needs about a quarter fewer simulated
 device-cycles. Every deck that runs the logic in d_cosim spends its first ten
-logic cycles (40 reference cycles, about 3.5 minutes at ss) before the preset
+logic cycles (40 reference cycles, a quarter of the loop deck's 43 logic
+cycles) before the preset
 reaches the transistors, because the preset goes through the product's
 register block and its synchronisers. The step deck then runs 54 to 60 logic
 cycles to see the recovery and its hold.

@@ -240,7 +240,7 @@ minutes:
 | ff | 1.11 | 2.17 | 0.63 | 1.71 | 20.7 (216) | 26.4 |
 
 Every deck with the logic in d_cosim (loop, step and swap) spends its first ten
-logic cycles, 40 reference cycles or about 3.5 CPU minutes at ss, before the
+logic cycles, 40 reference cycles or a quarter of the loop deck's 43, before the
 preset reaches the codes. The wrapper's register writes and the command
 synchroniser set that time, and a preset scheduled at logic cycle 1 lands at
 cycle 10 just as one scheduled at 4 does (`test_cosim_preset_lands_at_cycle_10`
