@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl logic loop step swap line model sweep tables test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl logic loop step swap line model sweep tables layout test pytest signoff pending clean
 
 all: venv rtl
 
@@ -36,6 +36,12 @@ build/rtl/burtap_cosim.vvp: $(wildcard rtl/*.sv) benches/cosim/burtap_cosim.sv
 build/rtl/burtap_logic.v: $(wildcard rtl/*.sv)
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -p "read_slang $^ --top burtap_logic; synth -top burtap_logic; write_verilog -noattr $@"
+
+# drawn blocks, GDS in build/gds
+layout: venv
+	mkdir -p build/gds
+	$(PYTHON) -m layout.mux16 build/gds/mux16.gds
+	$(PYTHON) -m layout.fine build/gds/fine.gds
 
 # reset test and cocotb cases of the logic around the model's plant
 logic: venv rtl
@@ -72,7 +78,7 @@ tables: venv
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
