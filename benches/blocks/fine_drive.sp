@@ -12,6 +12,14 @@ xdac_high_load code_high code_high code_high code_high code_high vfine_high_load
 isink_low vfine_low_load 0 10u
 isink_high vfine_high_load 0 10u
 
+* the kit resistors that stand for the DAC's output in the fine cell's own bench
+vres_code0 res_code0 0 0.1
+xres_code0 res_code0 res_code0_foot 0 rppd w=1u l=2.43u b=0
+vres_code0_meter res_code0_foot 0 0
+vres_code31 res_code31 0 0.1
+xres_code31 res_code31 res_code31_foot 0 rppd w=1u l=1.85u b=0
+vres_code31_meter res_code31_foot 0 0
+
 * tap edge from a 50 ohm source with 150 ps edges, through a tap buffer, its wire and the multiplexer
 vclk clk_source 0 pulse(0 {vdd} 200p 150p 150p 788.09p 1876.17p)
 rclk clk_source tap 50
@@ -39,6 +47,12 @@ xwire_clk360 clk360 0 cparasitic c=35f
 .meas tran vfine_code31_loaded find v(vfine_high_load) at=7500p
 .meas tran dac_rout_code0 param='(vfine_code0-vfine_code0_loaded)/10u'
 .meas tran dac_rout_code31 param='(vfine_code31-vfine_code31_loaded)/10u'
+
+* those resistors, ohm
+.meas tran code0_current find i(vres_code0_meter) at=7500p
+.meas tran code31_current find i(vres_code31_meter) at=7500p
+.meas tran rdac_code0 param='0.1/code0_current'
+.meas tran rdac_code31 param='0.1/code31_current'
 
 * MUXOUT edges in the third cycle, 20 to 80 %, ps
 .meas tran muxout_rise trig v(muxout) val={0.2*vdd} rise=3 targ v(muxout) val={0.8*vdd} rise=3

@@ -2,9 +2,9 @@
 
 vsupply vdd 0 {vdd}
 
-* MUXOUT stand-in, from a 50 ohm source with 150 ps edges through two inverters. The load on
-* mux_node sets 20 to 80 % edges of 57, 81 and 43 ps at tt, ss and ff, as MUXOUT has in
-* benches/blocks/fine_drive.sp.
+* MUXOUT stand-in, from a 50 ohm source with 150 ps edges through two inverters. The last one is
+* sized so that the 20 to 80 % edges on IN come close to those of MUXOUT in benches/blocks/fine_drive.sp
+* (rising 57, 81 and 43 ps at tt, ss and ff).
 vclk clk_source 0 pulse(0 {vdd} 200p 150p 150p 788.09p 1876.17p)
 rclk clk_source clk_in 50
 xdrive_n1 clk_bar clk_in 0 0 sg13_lv_nmos w=1u l=0.13u
@@ -17,8 +17,8 @@ xwire_in0 mux_node 0 cparasitic c=2f
 xwire_in31 mux_node31 0 cparasitic c=2f
 
 * VFINE from the DAC's end voltages at this corner (the corner's vfine_code0 and vfine_code31, from
-* benches/blocks/fine_drive.sp) through kit resistors of the DAC's output resistance there,
-* 694 ohm at code 0 and 545 ohm at code 31 at tt
+* benches/blocks/fine_drive.sp) through kit resistors sized for the DAC's output resistance at tt,
+* 694 ohm at code 0 and 545 ohm at code 31. They follow the res corner.
 vcode0 dac0 0 {vfine_code0}
 vcode31 dac31 0 {vfine_code31}
 xrdac0 dac0 vfine0 0 rppd w=1u l=2.43u b=0
