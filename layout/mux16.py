@@ -27,6 +27,8 @@ ENABLE = STAGE + 1.6         # XE
 HOLD = ENABLE + 2.5          # XH
 G_COLUMN = HOLD + 1.3
 PITCH = G_COLUMN + 0.6
+K_START = -1.16              # K and G columns, bottom ends
+G_START = 0.33
 
 
 def stack(cell, x, y):
@@ -79,7 +81,7 @@ def leaf(cell, x):
     via(cell, ln.gate[0], ln.gate[1])
     box(cell, METAL1, ln.gate[0] - 0.18, ln.gate[1] - 0.145, ln.gate[0] + 0.18, ln.gate[1] + 0.145)
     horizontal(cell, METAL2, ln.gate[1], k - TRACK / 2, ln.gate[0])
-    vertical(cell, METAL2, k, ln.gate[1] - TRACK / 2, TOP)
+    vertical(cell, METAL2, k, K_START, TOP)
     return ln.sources()[0], k
 
 
@@ -126,7 +128,7 @@ def output_stage(cell):
     box(cell, METAL1, xe.gate_pad[0], xe.gate_pad[1], G_COLUMN + 0.145, xe.gate_pad[3])
     box(cell, METAL1, xh.gate_pad[0], xe.gate_pad[1], xh.gate_pad[2], xh.gate_pad[3])
     via(cell, G_COLUMN, xe.gate[1])
-    vertical(cell, METAL2, G_COLUMN, xe.gate[1], TOP)
+    vertical(cell, METAL2, G_COLUMN, G_START, TOP)
     return xh.sources()[0]
 
 
@@ -182,6 +184,17 @@ def build(path):
             label(top, METAL3_TEXT, name, origin + inputs[slot], BOTTOM + 0.1)
             label(top, METAL2_TEXT, k, origin + enables[slot], TOP - 0.1)
         label(top, METAL2_TEXT, f"G{g}", origin + G_COLUMN, TOP - 0.1)
+
+    # The end groups miss a neighbour's G or K column, so dummy columns tied to VDD stand in
+    # for them to keep K0 and the last G loaded like the others.
+    right = 4 * PITCH + enables[0]
+    vertical(top, METAL2, G_COLUMN - PITCH, G_START, TOP)
+    vertical(top, METAL2, right, K_START, TOP)
+    box(top, METAL1, G_COLUMN - PITCH - 0.3, VDD_RAIL[0], 0, VDD_RAIL[1])
+    box(top, METAL1, 4 * PITCH, VDD_RAIL[0], right + 0.3, VDD_RAIL[1])
+    for x in (G_COLUMN - PITCH, right):
+        via(top, x, sum(VDD_RAIL) / 2)
+
     label(top, METAL3_TEXT, "OUT", PITCH / 2, OUT_TRACK)
     label(top, METAL1_TEXT, "VDD", 0.1, sum(VDD_RAIL) / 2)
     label(top, METAL1_TEXT, "VSS", 0.1, sum(VSS_RAIL) / 2)

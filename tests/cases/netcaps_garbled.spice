@@ -1,0 +1,3 @@
+.subckt pair IN1 VSS
+Cw0 IN1 VSS
+.ends pair
