@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from layout.devices import (METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL3_TEXT, NWELL, PSD, TRACK,
-                            box, label, mos, snap, tap, via)
+                            box, label, mos, tap, via)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "mux16.spice"
 
