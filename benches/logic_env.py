@@ -21,7 +21,7 @@ ENABLE, START, BIST_START, FORCE_RESELECT, PRESET_EN, MON_START, FORCE_STEP = (1
 STATES = ("idle", "track", "start", "band", "coarse", "fine", "calibrate", "reselect", "settle", "bist")
 PCLK_PS = 10_000
 HOLD_CYCLES = 16
-SEARCH_LOW, SEARCH_HIGH = 6, 12
+SEARCH_LOW, SEARCH_HIGH = 6, 11
 
 
 def tables_path():

@@ -15,7 +15,7 @@ class Config:
     lol_run: int = 16
     ratio_default: int = 12
     search_low: int = 6
-    search_high: int = 12
+    search_high: int = 11
     recovery_run: int = 24
     round_trip: int = 4
     gap: int = 2

@@ -7,7 +7,7 @@
 module burtap_ctrl #(
     parameter int RECOVERY_RUN = 24,
     parameter int SEARCH_LOW = 6,
-    parameter int SEARCH_HIGH = 12
+    parameter int SEARCH_HIGH = 11
 ) (
     input  logic        clk,
     input  logic        rst_n,

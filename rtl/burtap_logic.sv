@@ -10,7 +10,7 @@
 module burtap_logic #(
     parameter int RECOVERY_RUN = 24,
     parameter int SEARCH_LOW = 6,
-    parameter int SEARCH_HIGH = 12,
+    parameter int SEARCH_HIGH = 11,
     parameter int HOLD = 16
 ) (
     input  logic        pclk,

@@ -8,7 +8,7 @@
 // run the monitor reads and the BIST when they are asked for.
 module burtap_seq #(
     parameter int SEARCH_LOW = 6,
-    parameter int SEARCH_HIGH = 12,
+    parameter int SEARCH_HIGH = 11,
     parameter int START_WAIT = 4,
     parameter int BAND_WAIT = 4,
     parameter int PROBE_WAIT = 4,

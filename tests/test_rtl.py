@@ -146,11 +146,11 @@ def test_cosim_cold_start(tmp_path):
     codes = [tuple(row[3:6]) for row in rows]
     bands = [band for band, _, _ in codes]
     assert bands.index(1) < bands.index(2) < bands.index(7)
-    search = codes.index((7, 9, 0))
+    search = codes.index((7, 8, 0))  # first probe, the middle of the window 6 to 11
     calibration = codes.index((7, 5, 16))
     back = next(index for index, row in enumerate(rows) if codes[index] == (7, 6, 0) and row[6] == 1)
     swapped = codes.index((7, 4, 12))
-    relock = codes.index((7, 9, 0), swapped)
+    relock = codes.index((7, 8, 0), swapped)
     assert search < calibration < back < swapped < relock
     assert all(row[8] == 0 for row in rows)
 

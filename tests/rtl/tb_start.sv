@@ -167,7 +167,7 @@ module tb_start;
         $display("start: coarse probes %s, calibration %s, track after %0d cycles, lock after %0d",
                  coarse_probes, calibration_probes, track_edge, lock_cycles);
         check(code_band == 3'(LongBand), "band search stops at the first long band");
-        check(coarse_probes == "9 11 10 ", "coarse probes 9, 11 and 10 at fine 0");
+        check(coarse_probes == "8 10 9 ", "coarse probes 8, 10 and 9 at fine 0");
         check(calibration_probes == "8:16 8:8 8:12 8:14 8:15 9:6 ",
               "calibration acquires 15 at tap 9 and re-selects back to tap 10 at 6");
         check(code_ratio == 5'd9 && ratio_valid, "R = f' - f = 9");
