@@ -556,3 +556,86 @@ def fine_ratio(fine_range, band_delays, band_spacings, f_low=F_LOW_MHZ, f_high=F
                   for band in np.flatnonzero(serving))
     return fine_range / _positive("largest coarse step", largest)
 
+
+
+# Edge spacing
+
+def launch_delays(launches, arrivals, clk360, period):
+    """Delay from each launch edge to the first CLK360 edge after its tap's arrival.
+
+    That CLK360 edge must come within one period of the arrival, and no other
+    CLK360 edge may lie between the first pick and the last, so a dropped or an
+    extra edge fails rather than pairing a tap with its neighbour's edge.
+    """
+    launches = _increasing("launch edges", launches, 2)
+    arrivals = _increasing("tap arrivals", arrivals, 2)
+    if arrivals.size != launches.size:
+        raise MeasureError(f"{launches.size} launch edges but {arrivals.size} tap arrivals")
+    if np.any(arrivals < launches):
+        raise MeasureError("a tap arrives before its launch edge")
+    edges = _increasing("CLK360 edges", clk360, 1)
+    period = _positive("period", period)
+
+    picks = np.searchsorted(edges, arrivals, side="right")
+    if np.any(picks >= edges.size):
+        last = arrivals[np.argmax(picks >= edges.size)]
+        raise MeasureError(f"no CLK360 edge after the tap arrival at {last:.6g}")
+    late = np.flatnonzero(edges[picks] - arrivals > period)
+    if late.size:
+        raise MeasureError(f"no CLK360 edge within a period of the tap arrival at {arrivals[late[0]]:.6g}")
+    if np.any(np.diff(picks) != 1):
+        raise MeasureError(f"CLK360 edges {picks[0]} to {picks[-1]} do not pair one to one with the "
+                           f"{launches.size} launches")
+    return edges[picks] - launches
+
+
+class Spacing(NamedTuple):
+    spacings: np.ndarray
+    mean: float
+    dev_max: float
+    worst: int
+
+
+def edge_spacing(delays):
+    """Adjacent spacings of the sixteen tap delays and the largest deviation of one from their mean.
+
+    worst is the index of that spacing, which lies between taps worst+1 and worst+2.
+    """
+    delays = _count("tap delays", delays, 16)
+    spacings = np.diff(delays)
+    if np.any(spacings <= 0):
+        first = int(np.argmax(spacings <= 0))
+        raise MeasureError(f"delay does not grow from tap {first + 1} to tap {first + 2}")
+    mean = float(np.mean(spacings))
+    deviations = np.abs(spacings - mean)
+    worst = int(np.argmax(deviations))
+    return Spacing(spacings, mean, float(deviations[worst]), worst)
+
+
+def spacing_deviation(values):
+    """Largest |step - mean step| of a sequence, for one part's share of the tap delays."""
+    steps = np.diff(_vector("values", values, 3))
+    return float(np.max(np.abs(steps - np.mean(steps))))
+
+
+def high_margin(rises, falls, start, stop):
+    """Time from the rise before start to start, or from stop to the fall after, whichever is less.
+
+    The node must be high over the whole span, from a rising crossing before
+    start to a falling one after stop with no crossing between.
+    """
+    rises = _vector("rises", rises, 0)
+    falls = _vector("falls", falls, 0)
+    start, stop = _scalar("start", start), _scalar("stop", stop)
+    if stop < start:
+        raise MeasureError(f"span {start} to {stop} runs backwards")
+    marks = sorted([(time, 1) for time in rises] + [(time, -1) for time in falls])
+    before = [mark for mark in marks if mark[0] < start]
+    after = [mark for mark in marks if mark[0] > stop]
+    if len(before) + len(after) != len(marks):
+        raise MeasureError(f"the node crosses between {start:.6g} and {stop:.6g}")
+    if not before or before[-1][1] != 1:
+        raise MeasureError(f"the node is not high at {start:.6g}")
+    if not after or after[0][1] != -1:
+        raise MeasureError(f"the node does not fall after {stop:.6g}")
+    return min(start - before[-1][0], after[0][0] - stop)

@@ -620,3 +620,163 @@ def test_swap_error_uneven_line_in_both_orders(delays):
 def test_swap_error_bad_input_raises(delays, coarse):
     with pytest.raises(MeasureError):
         measure.swap_error(delays, coarse)
+
+
+# Edge spacing
+
+def spaced(spacings, first=900.0):
+    return first + np.concatenate([[0.0], np.cumsum(spacings)])
+
+
+def test_edge_spacing_even_set_is_zero():
+    found = measure.edge_spacing(spaced(np.full(15, 137.0)))
+    assert found.dev_max == pytest.approx(0.0, abs=1e-9)
+    assert found.mean == pytest.approx(137.0)
+
+
+def test_edge_spacing_one_wide_spacing():
+    # 15 ps on one spacing lifts the mean by 1 ps, so the deviation is 14
+    spacings = np.full(15, 137.0)
+    spacings[5] += 15.0
+    found = measure.edge_spacing(spaced(spacings))
+    assert found.mean == pytest.approx(138.0)
+    assert found.dev_max == pytest.approx(14.0)
+    assert found.worst == 5
+
+
+def test_edge_spacing_one_inner_edge_moved():
+    # a later tap 8 widens spacing 7 and narrows spacing 8, and the mean stays
+    delays = spaced(np.full(15, 137.0))
+    delays[7] += 9.0
+    found = measure.edge_spacing(delays)
+    assert found.mean == pytest.approx(137.0)
+    assert found.dev_max == pytest.approx(9.0)
+    assert found.worst in (6, 7)
+
+
+def test_edge_spacing_last_edge_moved():
+    # the last spacing takes the whole shift and the mean a fifteenth of it
+    delays = spaced(np.full(15, 137.0))
+    delays[15] -= 15.0
+    found = measure.edge_spacing(delays)
+    assert found.dev_max == pytest.approx(14.0)
+    assert found.mean == pytest.approx(136.0)
+    assert found.worst == 14
+
+
+@pytest.mark.parametrize("first, second", [(2, 11), (11, 2)])
+def test_edge_spacing_picks_the_larger_deviation(first, second):
+    # +12 and -7 on two spacings, either way round: the mean rises by a third
+    spacings = np.full(15, 137.0)
+    spacings[first] += 12.0
+    spacings[second] -= 7.0
+    found = measure.edge_spacing(spaced(spacings))
+    assert found.mean == pytest.approx(137.0 + 5.0 / 15)
+    assert found.dev_max == pytest.approx(12.0 - 5.0 / 15)
+    assert found.worst == first
+
+
+@pytest.mark.parametrize("delays", [
+    spaced(np.full(14, 137.0)),
+    spaced(np.full(16, 137.0)),
+    np.where(np.arange(16) == 9, 900.0 + 137.0 * 7, spaced(np.full(15, 137.0))),
+    np.where(np.arange(16) == 4, 900.0 + 137.0 * 4, spaced(np.full(15, 137.0)))[::-1],
+    np.where(np.arange(16) == 3, np.nan, spaced(np.full(15, 137.0))),
+    ["900"] * 15 + ["late"],
+    None,
+])
+def test_edge_spacing_bad_input_raises(delays):
+    with pytest.raises(MeasureError):
+        measure.edge_spacing(delays)
+
+
+def launch_case(path=700.0, tau=137.0, count=16):
+    launches = 500.0 + T * np.arange(count)
+    arrivals = launches + 150.0 + tau * np.arange(count)
+    return launches, arrivals, arrivals + path
+
+
+def test_launch_delays_pair_each_tap_with_its_edge():
+    launches, arrivals, edges = launch_case()
+    # CLK360 edges from the warm-up come before the first tap and are skipped
+    edges = np.concatenate([[edges[0] - 2 * T, edges[0] - T], edges])
+    delays = measure.launch_delays(launches, arrivals, edges, T)
+    np.testing.assert_allclose(delays, 850.0 + 137.0 * np.arange(16), atol=1e-9)
+    assert measure.edge_spacing(delays).dev_max == pytest.approx(0.0, abs=1e-9)
+
+
+def test_launch_delays_past_a_period():
+    # taps past one period still pair with the edge after their own arrival
+    launches, arrivals, edges = launch_case(path=1200.0)
+    delays = measure.launch_delays(launches, arrivals, edges, T)
+    assert delays[-1] == pytest.approx(150.0 + 15 * 137.0 + 1200.0)
+
+
+def test_launch_delays_missing_edge_raises():
+    launches, arrivals, edges = launch_case()
+    with pytest.raises(MeasureError):
+        measure.launch_delays(launches, arrivals, np.delete(edges, 6), T)
+
+
+def test_launch_delays_extra_edge_raises():
+    launches, arrivals, edges = launch_case()
+    with pytest.raises(MeasureError):
+        measure.launch_delays(launches, arrivals, np.sort(np.append(edges, edges[6] + T / 2)), T)
+
+
+def test_launch_delays_last_edge_missing_raises():
+    launches, arrivals, edges = launch_case()
+    with pytest.raises(MeasureError):
+        measure.launch_delays(launches, arrivals, edges[:-1], T)
+
+
+@pytest.mark.parametrize("change", ["short", "early", "unsorted", "period", "nan"])
+def test_launch_delays_bad_input_raises(change):
+    launches, arrivals, edges = launch_case()
+    period = T
+    if change == "short":
+        arrivals = arrivals[:-1]
+    elif change == "early":
+        arrivals = launches - 10.0
+    elif change == "unsorted":
+        edges = edges[::-1]
+    elif change == "period":
+        period = -T
+    else:
+        edges = np.where(np.arange(16) == 2, np.nan, edges)
+    with pytest.raises(MeasureError):
+        measure.launch_delays(launches, arrivals, edges, period)
+
+
+@pytest.mark.parametrize("values, expected", [
+    (spaced(np.full(15, 137.0)), 0.0),
+    (60.0 + np.where(np.arange(16) == 4, 6.0, 0.0), 6.0),
+    (60.0 - np.where(np.arange(16) == 15, 7.5, 0.0), 7.0),
+])
+def test_spacing_deviation(values, expected):
+    assert measure.spacing_deviation(values) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values", [[60.0, 61.0], [60.0, np.nan, 61.0], "abc"])
+def test_spacing_deviation_bad_input_raises(values):
+    with pytest.raises(MeasureError):
+        measure.spacing_deviation(values)
+
+
+@pytest.mark.parametrize("start, stop, expected", [(1300.0, 1400.0, 300.0), (1100.0, 1150.0, 100.0),
+                                                   (1500.0, 1820.0, 80.0), (1800.0, 1850.0, 50.0)])
+def test_high_margin(start, stop, expected):
+    # high from 1000 to 1900, low from 1900 to 2876
+    assert measure.high_margin([1000.0, 2876.0], [1900.0], start, stop) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("start, stop", [(950.0, 1100.0), (1800.0, 1950.0), (2000.0, 2100.0), (3000.0, 3100.0),
+                                         (1400.0, 1300.0), (500.0, 600.0)])
+def test_high_margin_outside_a_high_pulse_raises(start, stop):
+    with pytest.raises(MeasureError):
+        measure.high_margin([1000.0, 2876.0], [1900.0], start, stop)
+
+
+def test_high_margin_garbled_raises():
+    with pytest.raises(MeasureError):
+        measure.high_margin([1000.0, "x"], [1900.0], 1300.0, 1400.0)
