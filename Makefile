@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl logic loop step swap line model sweep tables test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl logic loop step swap line spacing model sweep tables test pytest signoff pending clean
 
 all: venv rtl
 
@@ -54,6 +54,10 @@ swap: venv rtl
 
 line: venv
 	$(PYTHON) -m benches.line $(CORNER) --plot doc/plots/tuning_$(CORNER).png
+
+# every tap through the multiplexer and fine cell, nominal, at CORNER
+spacing: venv
+	$(PYTHON) -m benches.spacing $(CORNER)
 
 # loop model at one corner: tables from block runs, then start-ups, tracking and the search window
 model: venv

@@ -30,16 +30,18 @@ SELECT = [f"k{leaf}" for leaf in range(16)] + [f"g{group}" for group in range(4)
 
 
 def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_fine, stop_ps, max_step_ps,
-              options):
+              options, probes=()):
     """The receiver, line, tap buffers, multiplexer, fine cell and DAC with their real loads.
 
     The codes come from kit buffers, as retime's register outputs drive them. retime
     itself is left out, and a kit clock gate on CLK360 and a kit inverter on MUXOUT
     stand in for its inputs there. They are lighter than retime's own gates, about
     3.1 against 4.1 um of gate width on CLK360 and 1.9 against 3.8 um on MUXOUT.
+    probes are further nodes written after the taps.
     """
     period = core.period_ps(frequency_mhz)
     taps = " ".join(f"tap{k}" for k in range(1, 17))
+    written = " ".join(f"v({node})" for node in taps.split() + list(probes))
     lines = [f"* burtap delay path at {frequency_mhz:g} MHz", setting.includes(["dline", "path"]),
              options, core.supply(), core.reference(frequency_mhz),
              "xrx ext_clk rx_clk vdd 0 rx",
@@ -60,7 +62,7 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
               core.code_bits("f", schedule_fine, 5),
               f".tran 2p {stop_ps:.0f}p 0 {max_step_ps}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata path.txt v(rx_clk) v(clk360) v(line_long) {' '.join(f'v({tap})' for tap in taps.split())}",
+              f"wrdata path.txt v(rx_clk) v(clk360) v(line_long) {written}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", period
 
