@@ -30,14 +30,14 @@ SELECT = [f"k{leaf}" for leaf in range(16)] + [f"g{group}" for group in range(4)
 
 
 def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_fine, stop_ps, max_step_ps,
-              options, probes=()):
+              options, probes=(), divider=True):
     """The receiver, line, tap buffers, multiplexer, fine cell and DAC with their real loads.
 
     The codes come from kit buffers, as retime's register outputs drive them. retime
     itself is left out, and a kit clock gate on CLK360 and a kit inverter on MUXOUT
     stand in for its inputs there. They are lighter than retime's own gates, about
     3.1 against 4.1 um of gate width on CLK360 and 1.9 against 3.8 um on MUXOUT.
-    probes are further nodes written after the taps.
+    probes are further nodes written after the taps, and divider=False leaves div4 off RX_CLK.
     """
     period = core.period_ps(frequency_mhz)
     taps = " ".join(f"tap{k}" for k in range(1, 17))
@@ -51,7 +51,7 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
     lines += [f"xwire_{name} {name} 0 cparasitic c=6f" for name in SELECT + ["f0", "f1", "f2", "f3", "f4"]]
     lines += ["xbandchk tap1 tap10 tap16 line_long vdd 0 bandchk",
               "xbbpd rx_clk clk360 early vdd 0 bbpd",
-              "xdiv rx_clk clk_logic vdd 0 div4",
+              "xdiv rx_clk clk_logic vdd 0 div4" if divider else "* div4 left off",
               "xmonitor rx_clk clk360 mon_en mon_pulse vdd 0 mon_xor",
               "xretime_clock gclk clk360 vss_tie vdd 0 sg13g2_lgcp_1",
               "xretime_select clk_s muxout vdd 0 sg13g2_inv_1",

@@ -13,10 +13,12 @@ from burtap import bench, measure
 from benches import core
 from benches.characterize import KLU_OPTIONS, _edge_after, _tap_times, path_deck
 
-CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "fine", "dac", "bbpd", "div4", "mon_xor"]
+CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "fine", "dac", "bbpd", "mon_xor"]
 FINE_CODE = 16
 MAX_STEP_PS = 20
-WARMUP_CYCLES = 3
+# The receiver drops the source's first edge, and the taps read the same within 0.5 ps from its first edge
+# on, so the second RX_CLK edge is the first launch.
+WARMUP_CYCLES = 2
 # A select change must sit this far inside the time when both its taps are low at the multiplexer, so that
 # neither tap's edge is still passing a leaf while the enables move.
 MARGIN_PS = 100.0
@@ -26,7 +28,7 @@ MARGIN_PS = 100.0
 # band 6 at ff. The times place the select changes, and the run itself checks where they landed.
 TIMING = {
     #     band, RX_CLK rise after the source's, TAP1, tap spacing, tap buffer, enable buffer (ps)
-    "ss": (1, 280.0, 160.0, 137.0, 80.0, 110.0),
+    "ss": (1, 180.0, 160.0, 137.0, 80.0, 110.0),
     "tt": (4, 190.0, 154.0, 141.0, 55.0, 70.0),
     "ff": (6, 130.0, 133.0, 127.0, 40.0, 50.0),
 }
@@ -74,16 +76,21 @@ def main(argv):
     band, changes, first_launch, stop = schedule(setting.corner.process, period)
     probes = ["muxout"] + [f"xpath.tb{k}" for k in range(1, 17)] + [f"k{leaf}" for leaf in range(16)]
     probes += [f"g{group}" for group in range(4)]
+    # div4 only loads RX_CLK, which every tap shares, and takes a quarter of the run time, so it is left out
     text, period = path_deck(setting, core.FREQUENCY_MHZ, [(0, band)], changes, [(0, FINE_CODE)], stop,
-                             MAX_STEP_PS, KLU_OPTIONS, probes)
+                             MAX_STEP_PS, KLU_OPTIONS, probes, divider=False)
     setting.run(text, "spacing", minutes=10)
     names = ["rx_clk", "clk360", "line_long"] + [f"tap{k}" for k in range(1, 17)] + probes
     times, columns = measure.load_wrdata(setting.folder / "path.txt", [f"v({name})" for name in names])
     columns = {name: columns[f"v({name})"] for name in names}
     vdd = setting.vdd
 
+    found_edges = {}
+
     def edges(node, direction):
-        return measure.crossings(times, columns[node], vdd / 2, direction, 0.02 * vdd)
+        if (node, direction) not in found_edges:
+            found_edges[node, direction] = measure.crossings(times, columns[node], vdd / 2, direction, 0.02 * vdd)
+        return found_edges[node, direction]
 
     # each tap's launch, its arrival and the CLK360 edge it makes
     rx = edges("rx_clk", "rise")
