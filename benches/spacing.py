@@ -127,14 +127,17 @@ def main(argv):
              "fine cell": launches + delays - muxout}
 
     worst = found.worst
-    print(f"# band {band}, fine code {FINE_CODE}, {'seed ' + str(arguments.seed) if arguments.seed else 'header'}"
-          f" {setting.header_file}")
+    source = "header" if arguments.seed is None else f"seed {arguments.seed},"
+    print(f"# band {band}, fine code {FINE_CODE}, {source} {setting.header_file}")
     print(f"# tap delays ps: {' '.join(f'{delay:.1f}' for delay in delays)}")
     print(f"# spacings ps: {' '.join(f'{spacing:.2f}' for spacing in found.spacings)}")
     print(f"# spacing_mean_ps = {found.mean:.3f}")
     print(f"# worst spacing: taps {worst + 1} to {worst + 2}, {found.spacings[worst]:.2f} ps")
     shares = ", ".join(f"{name} {measure.spacing_deviation(values):.2f}" for name, values in parts.items())
     print(f"# deviation by part ps: {shares}")
+    shares = ", ".join(f"{name} {np.diff(values)[worst] - np.mean(np.diff(values)):+.2f}"
+                       for name, values in parts.items())
+    print(f"# worst spacing by part ps: {shares}")
     print(f"# least select change margin ps: {min(margins):.0f}")
     print(f"# minutes: {(time.monotonic() - started) / 60:.2f}")
     bench.report({"dev_max_ps": found.dev_max})
