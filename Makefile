@@ -55,9 +55,10 @@ swap: venv rtl
 line: venv
 	$(PYTHON) -m benches.line $(CORNER) --plot doc/plots/tuning_$(CORNER).png
 
-# every tap through the multiplexer and fine cell, nominal, at CORNER
+# every tap through the multiplexer and fine cell at ss, nominal, then mismatch seeds 1 to 4
 spacing: venv
-	$(PYTHON) -m benches.spacing $(CORNER)
+	$(PYTHON) -m benches.spacing ss
+	for seed in 1 2 3 4; do $(PYTHON) -m benches.spacing ss --seed $$seed || exit 1; done
 
 # loop model at one corner: tables from block runs, then start-ups, tracking and the search window
 model: venv

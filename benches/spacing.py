@@ -23,14 +23,13 @@ WARMUP_CYCLES = 2
 # neither tap's edge is still passing a leaf while the enables move.
 MARGIN_PS = 100.0
 
-# Band and first guesses of the timing, by process. The band is the one the band search stops on at 533 MHz
-# (the first whose line reaches 1.067T in the line bench), band 1 at 2208 ps (1.18T) at ss, band 4 at tt and
-# band 6 at ff. The times place the select changes, and the run itself checks where they landed.
+# Band and timing guesses, by process. The band is the one the band search stops on at 533 MHz, the first
+# whose line reaches 1.067T. At ss that is band 1, whose taps lie 137 ps apart in this bench's nominal run,
+# so the line is about 1.17T. The times only place the select changes, and every run checks where they
+# landed. The row is held at ss alone, so the other processes have no entry yet.
 TIMING = {
     #     band, RX_CLK rise after the source's, TAP1, tap spacing, tap buffer, enable buffer (ps)
     "ss": (1, 180.0, 160.0, 137.0, 80.0, 110.0),
-    "tt": (4, 190.0, 154.0, 141.0, 55.0, 70.0),
-    "ff": (6, 130.0, 133.0, 127.0, 40.0, 50.0),
 }
 
 
@@ -41,7 +40,9 @@ def schedule(process, period):
     taps are low at the multiplexer, which lies 3T/4 plus half a tap spacing after tap k rises there. The
     changes therefore come one reference cycle and one tap spacing apart.
     """
-    band, receiver, first_tap, spacing, tap_buffer, enable_buffer = TIMING.get(process, TIMING["ss"])
+    if process not in TIMING:
+        raise measure.MeasureError(f"no band or timing for process {process}; the bench has {', '.join(TIMING)}")
+    band, receiver, first_tap, spacing, tap_buffer, enable_buffer = TIMING[process]
     first_launch = 200.0 + core.EDGE_PS / 2 + receiver + WARMUP_CYCLES * period
     changes = [(0.0, 0)]
     for coarse in range(1, 16):
@@ -76,7 +77,7 @@ def main(argv):
     band, changes, first_launch, stop = schedule(setting.corner.process, period)
     probes = ["muxout"] + [f"xpath.tb{k}" for k in range(1, 17)] + [f"k{leaf}" for leaf in range(16)]
     probes += [f"g{group}" for group in range(4)]
-    # div4 only loads RX_CLK, which every tap shares, and takes a quarter of the run time, so it is left out
+    # div4 only loads RX_CLK, which every tap shares, and it slows the run by about 30%, so it is left out
     text, period = path_deck(setting, core.FREQUENCY_MHZ, [(0, band)], changes, [(0, FINE_CODE)], stop,
                              MAX_STEP_PS, KLU_OPTIONS, probes, divider=False)
     setting.run(text, "spacing", minutes=10)

@@ -28,3 +28,9 @@ def test_schedule_steps_once_a_cycle_and_a_tap():
                                              (11, 12, ["k14", "k10", "g3", "g2"]), (14, 15, ["k9", "k8"])])
 def test_changed_enables_follow_the_gray_leaves(old, new, nodes):
     assert spacing.changed_enables(old, new) == nodes
+
+
+@pytest.mark.parametrize("process", ["tt", "nokit"])
+def test_schedule_without_timing_fails(process):
+    with pytest.raises(ValueError):
+        spacing.schedule(process, T)
