@@ -557,7 +557,6 @@ def fine_ratio(fine_range, band_delays, band_spacings, f_low=F_LOW_MHZ, f_high=F
     return fine_range / _positive("largest coarse step", largest)
 
 
-
 # Edge spacing
 
 def launch_delays(launches, arrivals, clk360, period):
