@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl logic loop step swap line model sweep tables layout test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl logic loop step swap line spacing ripple model sweep tables layout test pytest signoff pending clean
 
 all: venv rtl
 
@@ -60,6 +60,11 @@ swap: venv rtl
 
 line: venv
 	$(PYTHON) -m benches.line $(CORNER) --plot doc/plots/tuning_$(CORNER).png
+
+# every tap through the multiplexer and fine cell at ss, nominal, then mismatch seeds 1 to 4
+spacing: venv
+	$(PYTHON) -m benches.spacing ss
+	for seed in 1 2 3 4; do $(PYTHON) -m benches.spacing ss --seed $$seed || exit 1; done
 
 # loop model at one corner: tables from block runs, then start-ups, tracking and the search window
 model: venv
