@@ -1,7 +1,7 @@
 # Design failures
 
 Each entry gives what failed, why, and the fix. Figures are from schematic runs
-at the corner named. Those of the loop, step, swap, line and model come from the
+at the corner named, except where an entry names the extracted blocks. Those of the loop, step, swap, line and model come from the
 benches in `benches/`, and block figures from the decks in `benches/blocks/`
 (`make cells`). The older entries on the line, the band check and the DAC quote
 block testbenches that were run while those blocks were designed and were not
@@ -133,6 +133,65 @@ RX_CLK at both. A fourth design would need a sharp reset for the second load,
 equal stage gains, an output stage with equal edges, and a path before MUXOUT
 whose rising and falling delays match over corners. The product keeps the rising-edge cell, and the rows `rise_fall` and
 `fine_over_coarse_calibration` stay open with these three attempts.
+
+## Layout
+
+**pSD and metal area rules on the first drawings.** The first DRC run of the
+fine cell found two neighbouring PMOS columns 0.6 um apart whose pSD boxes
+left 0.24 um between them (pSD.b wants 0.31), and a 0.145 um Metal1 notch
+between an inverter's gate pad and the via pad above it. The multiplexer's
+first run found the same pSD gap between its p taps, a gate pad with a via on
+it at 0.087 um² against the 0.09 um² of M1.d, and the Metal2 of a stacked via
+at 0.078 um² against 0.144 um² (M2.d). One pSD now covers each such pair and
+the tap row, the notch is filled, and the pads are grown. A test inverter
+drawn first with `layout/devices.py` had failed pSD.i (pSD must enclose a
+PFET gate by 0.30 um), so the device draws its pSD that far past the gate.
+
+**End groups of the multiplexer loaded less.** K0 and G2 sat at the ends of
+the row with no neighbouring column, so the extracted capacitance of the K
+nets spread by 8.9% and of the G nets by 10.5%. Two dummy Metal2 columns tied
+to VDD at the ends bring them to 1.1% and 1.4%.
+
+**Coarse search window at ss with the extracted path.** The drawn multiplexer
+adds 45 to 68 ps from tap to MUXOUT, mostly on its 60 um OUT track (13.4 fF),
+and the drawn fine cell a little more, so the path at fine code 0 at ss grew
+from 651 to 718 ps (line bench). The window of 6 to 12 then kept -0.001T at
+573 MHz on coarse code 12 (model bench at ss on the extracted blocks). The
+codes whose reading margin holds are now 4 to 13 at tt, 2 to 11 at ss and 5 to
+15 at ff, so the window is 6 to 11, which keeps 0.078T at ss.
+
+**Leaf position shows in the extracted edge spacing.** With mux16 extracted,
+the nominal spacing bench at ss reads 8.05 ps against 3.44 ps on the
+schematic, and the spacings repeat every four taps: the last tap of each group
+comes about 4 ps late and the one before it early. The multiplexer's own
+spread deck, where all inputs switch together, sees only 0.96 ps, so the
+pattern comes from the line's edges arriving 137 ps apart. Each input is
+coupled to its group node by about 0.4 fF of wiring.
+
+## Edge spacing
+
+**Mismatch of the tap buffers.** The spacing bench reads mean plus 3 sigma of
+40.66 ps over 20 samples at ss against 15 ps (mean 21.44, sigma 6.40,
+schematic). Runs with one block's mismatch switched off at a time (the kit's
+`mm_ok=0` in scratch copies) put the tap buffers first, 11.0 ps of the
+deviation on average, then the multiplexer at 9.3, the line at 6.1 and the
+fine cell at 1.5. Switching off the tap buffers' mismatch took samples 1 and 2
+from 23.8 and 38.9 ps to 6.1 and 9.6 ps. The timed edge runs through the tap
+buffer's 0.6 um NMOS, and that buffer's edge also sets the leaf's delay, so
+its mismatch shows twice. Three tap buffer sizings were tried with the same
+bench (`python -m benches.spacing ss --seed N` and `signoff sim
+signoff/burtap.toml spacing --corner ss --samples 20 -j 2`):
+
+| Attempt | NMOS / PMOS (um) | Result | Line |
+| --- | --- | --- | --- |
+| 1 | 1.2 / 2.4 | 10.74 and 25.20 ps on seeds 1 and 2 | 9% slower, too much for the bands |
+| 2 | 0.9 / 0.9 | mean 14.70, sigma 4.84, mean plus 3 sigma 29.23 ps | 1% slower |
+| 3 | 1.2 / 1.2 | mean 13.04, sigma 4.50, mean plus 3 sigma 26.52 ps | 4% slower |
+
+A tap buffer alone can't reach 15 ps, because the line's share and the
+leaves' share remain. Meeting the row needs matched sizing in the leaves and
+the line stages as well, at a cost in line delay that the bands must absorb.
+The product keeps its tap buffer, and the row stays open.
 
 ## Logic
 
