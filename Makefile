@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl logic loop step swap line model sweep tables test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl logic loop step swap line ripple model sweep tables test pytest signoff pending clean
 
 all: venv rtl
 
@@ -54,6 +54,10 @@ swap: venv rtl
 
 line: venv
 	$(PYTHON) -m benches.line $(CORNER) --plot doc/plots/tuning_$(CORNER).png
+
+# CLK360 against RX_CLK with the codes held and 12 mV pp at 50 MHz on the delay path's supply
+ripple: venv
+	$(PYTHON) -m benches.ripple $(CORNER)
 
 # loop model at one corner: tables from block runs, then start-ups, tracking and the search window
 model: venv

@@ -27,23 +27,29 @@ BAND_THRESHOLD = 1.067
 
 # retime's registered leaf and group enables
 SELECT = [f"k{leaf}" for leaf in range(16)] + [f"g{group}" for group in range(4)]
+PROBES = ["rx_clk", "clk360", "line_long"] + [f"tap{k}" for k in range(1, 17)]
 
 
 def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_fine, stop_ps, max_step_ps,
-              options):
+              options, supplies=None, probes=PROBES):
     """The receiver, line, tap buffers, multiplexer, fine cell and DAC with their real loads.
 
     The codes come from kit buffers, as retime's register outputs drive them. retime
     itself is left out, and a kit clock gate on CLK360 and a kit inverter on MUXOUT
     stand in for its inputs there. They are lighter than retime's own gates, about
     3.1 against 4.1 um of gate width on CLK360 and 1.9 against 3.8 um on MUXOUT.
+
+    supplies, if given, is (source lines, path supply node, DAC supply node); the
+    receiver, the loads and the code buffers stay on vdd.
     """
     period = core.period_ps(frequency_mhz)
     taps = " ".join(f"tap{k}" for k in range(1, 17))
+    sources, path_supply, dac_supply = supplies or ("", "vdd", "vdd")
     lines = [f"* burtap delay path at {frequency_mhz:g} MHz", setting.includes(["dline", "path"]),
-             options, core.supply(), core.reference(frequency_mhz),
+             options, core.supply() + sources, core.reference(frequency_mhz),
              "xrx ext_clk rx_clk vdd 0 rx",
-             f"xpath rx_clk {taps} {' '.join(SELECT)} f0 f1 f2 f3 f4 b0 b1 b2 muxout clk360 vdd 0 path"]
+             f"xpath rx_clk {taps} {' '.join(SELECT)} f0 f1 f2 f3 f4 b0 b1 b2 muxout clk360 "
+             f"{path_supply} {dac_supply} 0 path"]
     # the top-level wires as burtap_core draws them
     lines += ["xwire_rx rx_clk 0 cparasitic c=30f", "xwire_clk360 clk360 0 cparasitic c=20f"]
     lines += [f"xwire_{name} {name} 0 cparasitic c=6f" for name in SELECT + ["f0", "f1", "f2", "f3", "f4"]]
@@ -60,7 +66,7 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
               core.code_bits("f", schedule_fine, 5),
               f".tran 2p {stop_ps:.0f}p 0 {max_step_ps}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata path.txt v(rx_clk) v(clk360) v(line_long) {' '.join(f'v({tap})' for tap in taps.split())}",
+              f"wrdata path.txt {' '.join(f'v({name})' for name in probes)}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", period
 
@@ -142,13 +148,12 @@ def _tap_times(time, columns, rx_edge, vdd):
 
 
 def _run(setting, name, frequency_mhz, band_schedule, select_schedule, fine_schedule, stop, max_step_ps,
-         options):
+         options, supplies=None, probes=PROBES):
     text, period = path_deck(setting, frequency_mhz, band_schedule, select_schedule, fine_schedule, stop,
-                             max_step_ps, options)
+                             max_step_ps, options, supplies, probes)
     setting.run(text, name)
-    names = ["rx_clk", "clk360", "line_long"] + [f"tap{k}" for k in range(1, 17)]
-    time, columns = measure.load_wrdata(setting.folder / "path.txt", [f"v({name})" for name in names])
-    columns = {name: columns[f"v({name})"] for name in names}
+    time, columns = measure.load_wrdata(setting.folder / "path.txt", [f"v({name})" for name in probes])
+    columns = {name: columns[f"v({name})"] for name in probes}
     (setting.folder / "path.txt").rename(setting.folder / f"{name}.txt")
     rx = measure.crossings(time, columns["rx_clk"], setting.vdd / 2, "rise", 0.02 * setting.vdd)
     return period, time, columns, rx

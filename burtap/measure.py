@@ -284,6 +284,88 @@ def peak_to_peak(edge_times, errors, start, stop):
     return float(np.ptp(errors[inside]))
 
 
+# Supply ripple
+
+def launch_delays(clk360, rx_clk, period, nominal):
+    """Each CLK360 edge less the RX_CLK edge that launched it, about nominal earlier.
+
+    The launching edge is the RX_CLK edge nearest the CLK360 edge less nominal,
+    within a quarter period. Successive CLK360 edges must come from successive
+    RX_CLK edges, so a missing or extra edge raises. Returns (launch times, delays).
+    """
+    edges = _increasing("CLK360 edges", clk360, 1)
+    reference, period = _reference(rx_clk, period)
+    nominal = _positive("nominal delay", nominal)
+
+    index = np.clip(np.searchsorted(reference, edges - nominal), 1, reference.size - 1)
+    index = np.where(np.abs(edges - nominal - reference[index - 1]) <= np.abs(reference[index] - edges + nominal),
+                     index - 1, index)
+    delays = edges - reference[index]
+    far = np.flatnonzero(np.abs(delays - nominal) > period / 4)
+    if far.size:
+        raise MeasureError(f"CLK360 edge at {edges[far[0]]:.6g} has no RX_CLK edge {nominal:.6g} before it, "
+                           f"within a quarter period")
+    skipped = np.flatnonzero(np.diff(index) != 1)
+    if skipped.size:
+        raise MeasureError(f"CLK360 edges at {edges[skipped[0]]:.6g} and {edges[skipped[0] + 1]:.6g} do not come "
+                           f"from successive RX_CLK edges")
+    return reference[index], delays
+
+
+def cycle_means(time, values, start, period, cycles):
+    """Mean of values over each of `cycles` periods from start, by the trapezoid rule on the samples."""
+    time = _increasing("time", time, 2)
+    values = _vector("values", values, 2)
+    if values.size != time.size:
+        raise MeasureError(f"time has {time.size} samples and values {values.size}")
+    start, period = _scalar("start", start), _positive("period", period)
+    if cycles < 1:
+        raise MeasureError(f"cycles must be at least 1, got {cycles}")
+    bounds = start + period * np.arange(cycles + 1)
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise MeasureError(f"{cycles} cycles from {start} run outside the waveform, {time[0]} to {time[-1]}")
+
+    # running integral at each sample, then on to each bound from the sample before it
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    before = np.searchsorted(time, bounds, side="right") - 1
+    level = np.interp(bounds, time, values)
+    at = integral[before] + (bounds - time[before]) * (values[before] + level) / 2
+    return np.diff(at) / period
+
+
+class PathRipple(NamedTuple):
+    pp: float
+    mean: float
+    cycles: int
+
+
+def path_ripple(time, rx_clk, clk360, vdd, period, nominal, start, stop):
+    """Peak-to-peak and mean RX_CLK to CLK360 delay, rising edges, over the RX_CLK edges from start to stop.
+
+    Every RX_CLK rising edge in the window must have its CLK360 edge.
+    """
+    vdd = _positive("vdd", vdd)
+    period, nominal = _positive("period", period), _positive("nominal delay", nominal)
+    start, stop = _window(start, stop)
+    band = RUNT_BAND_FRACTION * vdd
+    reference = crossings(time, rx_clk, vdd / 2, "rise", band)
+    edges = crossings(time, clk360, vdd / 2, "rise", band)
+
+    # edges outside the window, such as those of the start-up, are not paired
+    edges = edges[(edges >= start + nominal - period / 2) & (edges <= stop + nominal + period / 2)]
+    if edges.size == 0:
+        raise MeasureError(f"CLK360 never rises for the RX_CLK edges between {start} and {stop}")
+    launches, delays = launch_delays(edges, reference, period, nominal)
+
+    wanted = np.count_nonzero((reference >= start) & (reference <= stop))
+    inside = (launches >= start) & (launches <= stop)
+    if np.count_nonzero(inside) != wanted:
+        raise MeasureError(f"{wanted} RX_CLK edges between {start} and {stop} but {np.count_nonzero(inside)} "
+                           f"reach CLK360")
+    pp = peak_to_peak(launches, delays, start, stop)
+    return PathRipple(pp, float(np.mean(delays[inside])), int(wanted))
+
+
 # Clock integrity
 
 class Runts(NamedTuple):

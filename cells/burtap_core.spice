@@ -7,7 +7,7 @@ xrx EXT_CLK RX_CLK VDD VSS rx
 xwire_rx RX_CLK VSS cparasitic c=30f $ 150 um to the line, detector, divider and monitor
 xpath RX_CLK TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
 + K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 K12 K13 K14 K15 G0 G1 G2 G3
-+ F0 F1 F2 F3 F4 B0 B1 B2 MUXOUT CLK360 VDD VSS path
++ F0 F1 F2 F3 F4 B0 B1 B2 MUXOUT CLK360 VDD VDD VSS path
 xwire_clk360 CLK360 VSS cparasitic c=20f $ 100 um to the detector, retime, monitor and the output pin
 xbandchk TAP1 TAP10 TAP16 LINE_LONG VDD VSS bandchk
 

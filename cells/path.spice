@@ -1,7 +1,7 @@
 * path: delay line, tap buffers, multiplexer, fine cell and DAC with their wires
 .subckt path RX_CLK TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
 + K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 K12 K13 K14 K15 G0 G1 G2 G3
-+ F0 F1 F2 F3 F4 B0 B1 B2 MUXOUT CLK360 VDD VSS
++ F0 F1 F2 F3 F4 B0 B1 B2 MUXOUT CLK360 VDD VDD_DAC VSS
 
 * line
 xline RX_CLK TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
@@ -48,6 +48,6 @@ xmux TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TB10 TB11 TB12 TB13 TB14 TB15 TB16
 + K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 K12 K13 K14 K15 G0 G1 G2 G3 MUXOUT VDD VSS mux16
 xwire_muxout MUXOUT VSS cparasitic c=2f $ 10 um, fine cell and retime abut the multiplexer
 xfine MUXOUT VFINE CLK360 VDD VSS fine
-xdac F0 F1 F2 F3 F4 VFINE VDD VSS dac
+xdac F0 F1 F2 F3 F4 VFINE VDD_DAC VSS dac $ a pin of its own, so that a bench can run the DAC from a clean supply
 xwire_vfine VFINE VSS cparasitic c=6f $ 30 um from the DAC's follower
 .ends path
