@@ -38,8 +38,9 @@ def hold_point(tables):
     """Band, tap and fine code held under ripple, and the path the tables give for them.
 
     We take the band the search picks and, of the taps that lock at one period inside the fine range, the
-    one whose lock code lies nearest the middle of the range. The fine code is that lock rounded, so RX_CLK
-    to CLK360 lies within half a fine step of one period at this corner.
+    one whose lock code lies nearest the middle of the range. The fine code is that lock rounded. The tables
+    interpolate the fine delay between TABLE_CODES, so RX_CLK to CLK360 lies within about a fine step of one
+    period, and the run prints the path it measures.
     """
     locks = tables.locks()
     if not locks:
@@ -57,8 +58,11 @@ def supplies(ripple_start_ps, dac_on_ripple):
     return source, "vdd_path", "vdd_path" if dac_on_ripple else "vdd"
 
 
-def ripple_run(setting, name, point, dac_on_ripple, ripple_ns, frequency_mhz=core.FREQUENCY_MHZ):
-    """One held-code run: the floor from the warm-up and the figures under ripple."""
+def ripple_run(setting, name, point, dac_on_ripple, ripple_ns, label, frequency_mhz=core.FREQUENCY_MHZ):
+    """One held-code run: the floor from the warm-up and the figures under ripple.
+
+    With dac_on_ripple false, whatever the path level runs from its VDD_DAC pin sees the clean supply.
+    """
     band, coarse, fine, path = point
     period = core.period_ps(frequency_mhz)
     start = WARMUP_CYCLES * period
@@ -77,7 +81,7 @@ def ripple_run(setting, name, point, dac_on_ripple, ripple_ns, frequency_mhz=cor
     cycles = int((stop - start) // period)
     supply_pp = 1000 * float(np.ptp(measure.cycle_means(wave_time, columns["vdd_path"], start, period, cycles)))
     vfine_pp = 1000 * float(np.ptp(measure.cycle_means(wave_time, columns["xpath.vfine"], start, period, cycles)))
-    print(f"# {name}: DAC on the {'rippled' if dac_on_ripple else 'clean'} supply, path {floor.mean:.1f} ps "
+    print(f"# {name}: {label}, path {floor.mean:.1f} ps "
           f"({floor.mean / period:.4f}T) over {floor.cycles} cycles before the ripple, pp {floor.pp:.2f} ps; "
           f"under ripple {rippled.pp:.2f} ps pp over {rippled.cycles} cycles, mean {rippled.mean:.1f} ps, "
           f"cycle means of the path supply {supply_pp:.2f} mV pp and of VFINE {vfine_pp:.2f} mV pp")
@@ -121,7 +125,8 @@ def clean_blocks_run(setting, point, blocks):
     name = "ripple_clean_" + "_".join(blocks)
     path_file = setting.folder / f"{name}_path.spice"
     path_file.write_text(split_path(blocks))
-    _, rippled = ripple_run(SplitSetting(setting, path_file), name, point, False, RIPPLE_NS)
+    _, rippled = ripple_run(SplitSetting(setting, path_file), name, point, False, RIPPLE_NS,
+                            f"{', '.join(blocks)} on the clean supply")
     return rippled
 
 
@@ -145,8 +150,9 @@ def main(argv):
         bench.report({"clk360_pp_clean_blocks_ps": rippled.pp, "minutes": (time.monotonic() - started) / 60})
         return
 
-    floor, rippled = ripple_run(setting, "ripple", point, True, RIPPLE_NS)
-    _, clean = ripple_run(setting, "ripple_clean_vfine", point, False, CLEAN_VFINE_RIPPLE_NS)
+    floor, rippled = ripple_run(setting, "ripple", point, True, RIPPLE_NS, "whole path on the rippled supply")
+    _, clean = ripple_run(setting, "ripple_clean_vfine", point, False, CLEAN_VFINE_RIPPLE_NS,
+                          "DAC on the clean supply")
     bench.report({
         "clk360_pp_ps": rippled.pp,
         "clk360_pp_clean_vfine_ps": clean.pp,
