@@ -17,8 +17,9 @@ RIPPLE_MV_PP = 12.0
 RIPPLE_MHZ = 50.0
 RIPPLE_NS = 200.0
 # 32 reference cycles span 3.002 ripple cycles, so after three ripple cycles the edges sample the sine at the
-# same phases again. The run with the DAC on the clean supply is shown, not judged, and stops after five.
-CLEAN_VFINE_RIPPLE_NS = 100.0
+# same phases again. The runs that are shown and not judged stop there, at 64 ns, and the judged run prints
+# its own figure over its first 64 ns beside the one over 200 ns.
+SHOWN_RIPPLE_NS = 64.0
 # The ripple starts after WARMUP_CYCLES. The edges launched from FLOOR_CYCLE until the ripple starts give the
 # bench's own floor, past the slow first wavefronts of the line.
 WARMUP_CYCLES = 10
@@ -76,6 +77,10 @@ def ripple_run(setting, name, point, dac_on_ripple, ripple_ns, label, frequency_
     floor = measure.path_ripple(wave_time, columns["rx_clk"], columns["clk360"], vdd, period, path,
                                 FLOOR_CYCLE * period, start - path - period / 4)
     rippled = measure.path_ripple(wave_time, columns["rx_clk"], columns["clk360"], vdd, period, path, start, stop)
+    if ripple_ns > SHOWN_RIPPLE_NS:
+        first = measure.path_ripple(wave_time, columns["rx_clk"], columns["clk360"], vdd, period, path, start,
+                                    start + SHOWN_RIPPLE_NS * 1000)
+        print(f"# {name}: {first.pp:.2f} ps pp over the edges of the first {SHOWN_RIPPLE_NS:g} ns of ripple")
 
     # VFINE kicks by tens of mV at every clock edge, so its ripple is read on the mean of each cycle
     cycles = int((stop - start) // period)
@@ -125,7 +130,7 @@ def clean_blocks_run(setting, point, blocks):
     name = "ripple_clean_" + "_".join(blocks)
     path_file = setting.folder / f"{name}_path.spice"
     path_file.write_text(split_path(blocks))
-    _, rippled = ripple_run(SplitSetting(setting, path_file), name, point, False, RIPPLE_NS,
+    _, rippled = ripple_run(SplitSetting(setting, path_file), name, point, False, SHOWN_RIPPLE_NS,
                             f"{', '.join(blocks)} on the clean supply")
     return rippled
 
@@ -151,7 +156,7 @@ def main(argv):
         return
 
     floor, rippled = ripple_run(setting, "ripple", point, True, RIPPLE_NS, "whole path on the rippled supply")
-    _, clean = ripple_run(setting, "ripple_clean_vfine", point, False, CLEAN_VFINE_RIPPLE_NS,
+    _, clean = ripple_run(setting, "ripple_clean_vfine", point, False, SHOWN_RIPPLE_NS,
                           "DAC on the clean supply")
     bench.report({
         "clk360_pp_ps": rippled.pp,
