@@ -27,11 +27,11 @@ BAND_THRESHOLD = 1.067
 
 # retime's registered leaf and group enables
 SELECT = [f"k{leaf}" for leaf in range(16)] + [f"g{group}" for group in range(4)]
-PROBES = ["rx_clk", "clk360", "line_long"] + [f"tap{k}" for k in range(1, 17)]
+WRITTEN = ["rx_clk", "clk360", "line_long"] + [f"tap{k}" for k in range(1, 17)]
 
 
 def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_fine, stop_ps, max_step_ps,
-              options, supplies=None, probes=PROBES):
+              options, probes=(), supplies=None):
     """The receiver, line, tap buffers, multiplexer, fine cell and DAC with their real loads.
 
     The codes come from kit buffers, as retime's register outputs drive them. retime
@@ -39,8 +39,9 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
     stand in for its inputs there. They are lighter than retime's own gates, about
     3.1 against 4.1 um of gate width on CLK360 and 1.9 against 3.8 um on MUXOUT.
 
-    supplies, if given, is (source lines, path supply node, DAC supply node); the
-    receiver, the loads and the code buffers stay on vdd.
+    probes are further nodes written after the taps. supplies, if given, is (source
+    lines, path supply node, DAC supply node); the receiver, the loads and the code
+    buffers stay on vdd.
     """
     period = core.period_ps(frequency_mhz)
     taps = " ".join(f"tap{k}" for k in range(1, 17))
@@ -66,7 +67,7 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
               core.code_bits("f", schedule_fine, 5),
               f".tran 2p {stop_ps:.0f}p 0 {max_step_ps}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata path.txt {' '.join(f'v({name})' for name in probes)}",
+              f"wrdata path.txt {' '.join(f'v({name})' for name in WRITTEN + list(probes))}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", period
 
@@ -148,12 +149,13 @@ def _tap_times(time, columns, rx_edge, vdd):
 
 
 def _run(setting, name, frequency_mhz, band_schedule, select_schedule, fine_schedule, stop, max_step_ps,
-         options, supplies=None, probes=PROBES):
+         options, probes=(), supplies=None):
     text, period = path_deck(setting, frequency_mhz, band_schedule, select_schedule, fine_schedule, stop,
-                             max_step_ps, options, supplies, probes)
+                             max_step_ps, options, probes, supplies)
     setting.run(text, name)
-    time, columns = measure.load_wrdata(setting.folder / "path.txt", [f"v({name})" for name in probes])
-    columns = {name: columns[f"v({name})"] for name in probes}
+    names = WRITTEN + list(probes)
+    time, columns = measure.load_wrdata(setting.folder / "path.txt", [f"v({name})" for name in names])
+    columns = {name: columns[f"v({name})"] for name in names}
     (setting.folder / "path.txt").rename(setting.folder / f"{name}.txt")
     rx = measure.crossings(time, columns["rx_clk"], setting.vdd / 2, "rise", 0.02 * setting.vdd)
     return period, time, columns, rx

@@ -28,7 +28,7 @@ MAX_STEP_PS = 20
 OPTIONS = characterize.KLU_OPTIONS
 TABLE_CODES = [0, 8, 16, 24, 31]
 MIDDLE_CODE = 16
-PROBES = ["rx_clk", "clk360", "vdd_path", "xpath.vfine"]
+PROBES = ["vdd_path", "xpath.vfine"]
 
 # blocks of the path that a by-hand run can move to the clean supply, by the cell they instantiate
 PATH_BLOCKS = {"line": "dline", "tapbuf": "tapbuf", "mux16": "mux16", "fine": "fine", "dac": "dac"}
@@ -70,7 +70,7 @@ def ripple_run(setting, name, point, dac_on_ripple, ripple_ns, label, frequency_
     stop = start + ripple_ns * 1000
     _, wave_time, columns, _ = characterize._run(
         setting, name, frequency_mhz, [(0, band)], [(0, coarse)], [(0, fine)], stop + path + period,
-        MAX_STEP_PS, OPTIONS, supplies(start, dac_on_ripple), PROBES)
+        MAX_STEP_PS, OPTIONS, PROBES, supplies(start, dac_on_ripple))
     vdd = setting.vdd
 
     # launched early enough that CLK360 rises before the ripple starts
