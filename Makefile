@@ -66,6 +66,10 @@ spacing: venv
 	$(PYTHON) -m benches.spacing ss
 	for seed in 1 2 3 4; do $(PYTHON) -m benches.spacing ss --seed $$seed || exit 1; done
 
+# CLK360 against RX_CLK with the codes held and 12 mV pp at 50 MHz on the delay path's supply
+ripple: venv
+	$(PYTHON) -m benches.ripple $(CORNER)
+
 # loop model at one corner: tables from block runs, then start-ups, tracking and the search window
 model: venv
 	$(PYTHON) -m benches.model $(CORNER)
