@@ -102,7 +102,7 @@ def main(argv):
     arrivals = np.array([launch + _tap_times(times, columns, launch, vdd)[k]
                          for k, launch in enumerate(launches)])
     clk360 = edges("clk360", "rise")
-    delays = measure.launch_delays(launches, arrivals, clk360, period)
+    delays = measure.tap_launch_delays(launches, arrivals, clk360, period)
     found = measure.edge_spacing(delays)
 
     # the select changes against the taps at the multiplexer inputs

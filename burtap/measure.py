@@ -641,7 +641,7 @@ def fine_ratio(fine_range, band_delays, band_spacings, f_low=F_LOW_MHZ, f_high=F
 
 # Edge spacing
 
-def launch_delays(launches, arrivals, clk360, period):
+def tap_launch_delays(launches, arrivals, clk360, period):
     """Delay from each launch edge to the first CLK360 edge after its tap's arrival.
 
     That CLK360 edge must come within one period of the arrival, and no other

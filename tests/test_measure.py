@@ -696,42 +696,42 @@ def launch_case(path=700.0, tau=137.0, count=16):
     return launches, arrivals, arrivals + path
 
 
-def test_launch_delays_pair_each_tap_with_its_edge():
+def test_tap_launch_delays_pair_each_tap_with_its_edge():
     launches, arrivals, edges = launch_case()
     # CLK360 edges from the warm-up come before the first tap and are skipped
     edges = np.concatenate([[edges[0] - 2 * T, edges[0] - T], edges])
-    delays = measure.launch_delays(launches, arrivals, edges, T)
+    delays = measure.tap_launch_delays(launches, arrivals, edges, T)
     np.testing.assert_allclose(delays, 850.0 + 137.0 * np.arange(16), atol=1e-9)
     assert measure.edge_spacing(delays).dev_max == pytest.approx(0.0, abs=1e-9)
 
 
-def test_launch_delays_past_a_period():
+def test_tap_launch_delays_past_a_period():
     # taps past one period still pair with the edge after their own arrival
     launches, arrivals, edges = launch_case(path=1200.0)
-    delays = measure.launch_delays(launches, arrivals, edges, T)
+    delays = measure.tap_launch_delays(launches, arrivals, edges, T)
     assert delays[-1] == pytest.approx(150.0 + 15 * 137.0 + 1200.0)
 
 
-def test_launch_delays_missing_edge_raises():
+def test_tap_launch_delays_missing_edge_raises():
     launches, arrivals, edges = launch_case()
     with pytest.raises(MeasureError):
-        measure.launch_delays(launches, arrivals, np.delete(edges, 6), T)
+        measure.tap_launch_delays(launches, arrivals, np.delete(edges, 6), T)
 
 
-def test_launch_delays_extra_edge_raises():
+def test_tap_launch_delays_extra_edge_raises():
     launches, arrivals, edges = launch_case()
     with pytest.raises(MeasureError):
-        measure.launch_delays(launches, arrivals, np.sort(np.append(edges, edges[6] + T / 2)), T)
+        measure.tap_launch_delays(launches, arrivals, np.sort(np.append(edges, edges[6] + T / 2)), T)
 
 
-def test_launch_delays_last_edge_missing_raises():
+def test_tap_launch_delays_last_edge_missing_raises():
     launches, arrivals, edges = launch_case()
     with pytest.raises(MeasureError):
-        measure.launch_delays(launches, arrivals, edges[:-1], T)
+        measure.tap_launch_delays(launches, arrivals, edges[:-1], T)
 
 
 @pytest.mark.parametrize("change", ["short", "early", "unsorted", "period", "nan"])
-def test_launch_delays_bad_input_raises(change):
+def test_tap_launch_delays_bad_input_raises(change):
     launches, arrivals, edges = launch_case()
     period = T
     if change == "short":
@@ -745,7 +745,7 @@ def test_launch_delays_bad_input_raises(change):
     else:
         edges = np.where(np.arange(16) == 2, np.nan, edges)
     with pytest.raises(MeasureError):
-        measure.launch_delays(launches, arrivals, edges, period)
+        measure.tap_launch_delays(launches, arrivals, edges, period)
 
 
 @pytest.mark.parametrize("values, expected", [
