@@ -87,9 +87,19 @@ tables: venv
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' configurations take minutes, so they run beside burtap's, whose log streams;
+# theirs are printed once it ends. Every verdict must be PASS or OPEN.
+MAIN_CONFIG := signoff/burtap.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: venv rtl layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff_$$(basename $$config .toml).log; \
+	@for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	signoff run $(MAIN_CONFIG) | tee build/signoff_$$(basename $(MAIN_CONFIG) .toml).log; \
+	wait; status=0; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
+	for config in $(CONFIGS); do \
 	  tail -n 1 build/signoff_$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
