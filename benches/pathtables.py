@@ -26,12 +26,13 @@ def path_times(time, columns, vdd, rx_edge, taps):
     return rise, float(nearest - fall)
 
 
-def measure_tables(setting, frequency_mhz, codes, max_step_ps, options):
+def measure_tables(setting, frequency_mhz, codes, max_step_ps, options, every_band=False):
     """Every band at fine code 0, stepped upward, then the fine codes on band 7, in one run.
 
     The fine delays over code 0 come from band 7 and are added to the code-0 path of the band the search
     picks. The fine cell sits behind the tap buffer and the multiplexer, which hand it the same edge on
-    every band.
+    every band. With every_band, a list follows: the tables of the band the search picks, then those of
+    each longer band read before the next was set.
     """
     codes = np.asarray(codes)
     if codes.size < 2 or codes[0] != 0 or np.any(np.diff(codes) <= 0):
@@ -77,5 +78,12 @@ def measure_tables(setting, frequency_mhz, codes, max_step_ps, options):
         fine_rise.append(rise)
         fine_fall.append(fall)
     fine_rise, fine_fall = np.array(fine_rise), np.array(fine_fall)
-    return PathTables(period, band_taps[:, 15], band_taps, np.array(line_long), band, SELECT, codes,
-                      rises[band] + fine_rise - fine_rise[0], falls[band] + fine_fall - fine_fall[0])
+
+    def tables(picked):
+        return PathTables(period, band_taps[:, 15], band_taps, np.array(line_long), picked, SELECT, codes,
+                          rises[picked] + fine_rise - fine_rise[0], falls[picked] + fine_fall - fine_fall[0])
+
+    if not every_band:
+        return tables(band)
+    last = int(late[0]) - 1 if late.size else BANDS - 1
+    return [tables(picked) for picked in range(band, last + 1)]

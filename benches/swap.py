@@ -54,6 +54,22 @@ def presets(tables):
             "bottom": (bottom[0] + 1, 0, ratios[bottom[0]])}
 
 
+def pick_band(found):
+    """The first tables, from the search's band upward, that give every preset; fails if none does."""
+    misses = []
+    for tables in found:
+        try:
+            points = presets(tables)
+        except measure.MeasureError as error:
+            misses.append(f"band {tables.band}: {error}")
+            continue
+        for miss in misses:
+            print(f"# {miss}")
+        print(f"# band {tables.band} serves the swaps, the search picks band {found[0].band}")
+        return tables, points
+    raise measure.MeasureError("no band serves the swaps: " + "; ".join(misses))
+
+
 def windows(log, points):
     """(first, last) log lines of each segment's window, from the line after its preset shows to AFTER_CYCLES
     after its re-selection shows."""
@@ -98,9 +114,11 @@ def main(argv):
     setting = bench.Setting(folder, cosimulation.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
 
-    tables = pathtables.measure_tables(setting, arguments.frequency, FINE_CODES, cosimulation.MAX_STEP_PS,
-                                       cosimulation.OPTIONS)
-    points = presets(tables)
+    # With a fine range under two coarse steps, the lock on the search's band can lie below R, where no
+    # up swap reaches. The re-selection in lock then runs on the next longer band whose lock allows one.
+    found = pathtables.measure_tables(setting, arguments.frequency, FINE_CODES, cosimulation.MAX_STEP_PS,
+                                      cosimulation.OPTIONS, every_band=True)
+    tables, points = pick_band(found)
     schedule = ""
     for name, preset_cycle, reselect_cycle in SEGMENTS:
         coarse, fine, ratio = points[name]

@@ -93,7 +93,11 @@ means the part that carries the fix does not exist yet, and its item stands in
      - Medium
      - The budget covers the whole path, and a higher VFINE slows the fine
        cell.
-     - Not built yet (ripple bench).
+     - Row ``supply_ripple`` (ripple bench ``clk360_pp_ps``) at every corner.
+       The bench also prints ``clk360_pp_clean_vfine_ps``, the same run with
+       the DAC on a clean supply, which reads 9.5 to 15.1 ps more on the
+       schematic, so the DAC's tracking cancels part of the path's
+       sensitivity.
    * - R10
      - Long decks and mismatch runs need two waves of CI, about 55 minutes.
      - Medium
@@ -215,7 +219,8 @@ means the part that carries the fix does not exist yet, and its item stands in
        P(14) reads 1.51T, past the 1.5T where the detector's reading turns.
      - Medium
      - The searched coarse codes come from the measured tables, with every P
-       between T/2 + 0.05T and 3T/2 - 0.05T.
+       between T/2 + 0.05T and 3T/2 - 0.05T. With mux16 and fine drawn the
+       window moved from 6 to 12 to 6 to 11.
      - Row ``coarse_search_window`` (model bench ``search_margin_pct``,
        min 0) at every corner, from 480 to 600 MHz.
    * - L5

@@ -79,3 +79,15 @@ def test_picked_band_overtaken_fails(monkeypatch):
     setting = type("Setting", (), {"vdd": VDD})()
     with pytest.raises(MeasureError, match="band 1 reaches TAP16"):
         pathtables.measure_tables(setting, 533.0, [0, 16], 20, "")
+
+
+def test_every_band_stops_before_the_first_overtaken(monkeypatch):
+    from test_characterize import band_run
+
+    # the search picks band 1, and band 4 is overtaken as at ss, so bands 1 to 3 come back in order
+    delays = np.array([1870.0, 2210.0, 2600.0, 2940.0, 3460.0, 4090.0, 4740.0, 5540.0])
+    monkeypatch.setattr(pathtables, "_run", band_run(delays))
+    setting = type("Setting", (), {"vdd": VDD})()
+    found = pathtables.measure_tables(setting, 533.0, [0, 16], 20, "", every_band=True)
+    assert [tables.band for tables in found] == [1, 2, 3]
+    assert [tables.band_taps[tables.band, 15] for tables in found] == pytest.approx(delays[1:4], abs=1.0)

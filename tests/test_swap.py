@@ -63,3 +63,32 @@ def test_windows_need_every_event():
     log = swap_log()
     with pytest.raises(MeasureError):
         swap.windows(LogicLog(log.cycles, log.events[:-1]), POINTS)
+
+
+class Tables:
+    def __init__(self, band):
+        self.band = band
+
+
+def fake_presets(serving):
+    def presets(tables):
+        if tables.band not in serving:
+            raise MeasureError(f"no lock lies in the overlap for an up swap on band {tables.band}")
+        return {"lock": (tables.band, 20, 17)}
+    return presets
+
+
+@pytest.mark.parametrize("serving, picked", [({2, 3}, 2), ({3}, 3), ({4}, 4)])
+def test_pick_band_takes_the_first_that_serves(monkeypatch, serving, picked):
+    monkeypatch.setattr(swap, "presets", fake_presets(serving))
+    tables, points = swap.pick_band([Tables(2), Tables(3), Tables(4)])
+    assert tables.band == picked
+    assert points["lock"][0] == picked
+
+
+def test_pick_band_with_none_serving_raises(monkeypatch):
+    monkeypatch.setattr(swap, "presets", fake_presets(set()))
+    with pytest.raises(MeasureError, match="band 2.*band 3"):
+        swap.pick_band([Tables(2), Tables(3)])
+    with pytest.raises(MeasureError):
+        swap.pick_band([])
