@@ -69,11 +69,16 @@ def leaf(cell, x):
     box(cell, METAL1, kb, lp.gate_pad[1], lp.gate_pad[2], lp.gate_pad[3])
 
     # transmission gate, IN on the left strips and A on the right
-    for column in ln.strips:
-        box(cell, METAL1, column - 0.13, ln.strip_bottom, column + 0.13, lp.strip_top)
-    stack(cell, ln.sources()[0], -0.35)
-    vertical(cell, METAL3, ln.sources()[0], BOTTOM, -0.35)
-    stack(cell, ln.drains()[0], CHANNEL)
+    # A crosses between the devices on Metal3 and its stacks sit clear of the IN stack. Each
+    # input couples into its group's A node, and the next tap's edge then speeds up the
+    # selected one, for every leaf but the group's last.
+    source, drain = ln.sources()[0], ln.drains()[0]
+    box(cell, METAL1, source - 0.13, ln.strip_bottom, source + 0.13, lp.strip_top)
+    stack(cell, source, -0.43)
+    vertical(cell, METAL3, source, BOTTOM, -0.43)
+    stack(cell, drain, 0.07)
+    stack(cell, drain, PMOS_BOTTOM + 0.3)
+    vertical(cell, METAL3, drain, 0.07, PMOS_BOTTOM + 0.3)
 
     # K: one column from the transmission gate's NMOS up to the top edge
     k = dn.gate[0]
