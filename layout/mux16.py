@@ -1,5 +1,6 @@
-"""mux16 layout: four identical groups of four leaves and an output-stage pair along one row."""
+"""mux16 layout: four identical groups of four leaves, mirrored two by two around a short OUT track."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -16,9 +17,8 @@ PMOS_BOTTOM = 1.3
 CHANNEL = 0.65               # A track
 VSS_RAIL = (-2.2, -1.7)
 VDD_RAIL = (PMOS_BOTTOM + 1.7, PMOS_BOTTOM + 2.2)
-OUT_TRACK = PMOS_BOTTOM + 2.75
-BOTTOM = -2.6                # IN pins
-TOP = PMOS_BOTTOM + 3.3      # K and G pins
+OUT_TRACK = sum(VDD_RAIL) / 2  # the upper row is mirrored about this line
+BOTTOM = -2.6                # IN, K and G pins
 
 LEAF_PITCH = 2.2
 TG_OFFSET = 1.15             # transmission gate right of the enable inverter
@@ -26,9 +26,7 @@ STAGE = 4 * LEAF_PITCH       # XN under XP
 ENABLE = STAGE + 1.6         # XE
 HOLD = ENABLE + 2.5          # XH
 G_COLUMN = HOLD + 1.3
-PITCH = G_COLUMN + 0.6
-K_START = -1.16              # K and G columns, bottom ends
-G_START = 0.33
+PITCH = G_COLUMN + 0.6       # the right column is mirrored about this line
 
 
 def stack(cell, x, y):
@@ -80,13 +78,13 @@ def leaf(cell, x):
     stack(cell, drain, PMOS_BOTTOM + 0.3)
     vertical(cell, METAL3, drain, 0.07, PMOS_BOTTOM + 0.3)
 
-    # K: one column from the transmission gate's NMOS up to the top edge
+    # K: one column from the bottom edge past the transmission gate's NMOS
     k = dn.gate[0]
     via(cell, k, CHANNEL)
     via(cell, ln.gate[0], ln.gate[1])
     box(cell, METAL1, ln.gate[0] - 0.18, ln.gate[1] - 0.145, ln.gate[0] + 0.18, ln.gate[1] + 0.145)
     horizontal(cell, METAL2, ln.gate[1], k - TRACK / 2, ln.gate[0])
-    vertical(cell, METAL2, k, K_START, TOP)
+    vertical(cell, METAL2, k, BOTTOM, CHANNEL)
     return ln.sources()[0], k
 
 
@@ -129,12 +127,12 @@ def output_stage(cell):
     vertical(cell, METAL2, xp.drains()[0], PMOS_BOTTOM + 0.6, OUT_TRACK)
     via(cell, xp.drains()[0], OUT_TRACK, lower=2)
 
-    # G to XE and XH, out at the top edge right of XH
+    # G to XE and XH, out at the bottom edge right of XH
     box(cell, METAL1, xe.gate_pad[0], xe.gate_pad[1], G_COLUMN + 0.145, xe.gate_pad[3])
     box(cell, METAL1, xh.gate_pad[0], xe.gate_pad[1], xh.gate_pad[2], xh.gate_pad[3])
     via(cell, G_COLUMN, xe.gate[1])
-    vertical(cell, METAL2, G_COLUMN, G_START, TOP)
-    return xh.sources()[0]
+    vertical(cell, METAL2, G_COLUMN, BOTTOM, xe.gate[1])
+    return xh.sources()[0], xp.drains()[0]
 
 
 def group(library):
@@ -144,10 +142,10 @@ def group(library):
         pin, k = leaf(cell, position * LEAF_PITCH)
         inputs.append(pin)
         enables.append(k)
-    hold = output_stage(cell)
+    hold, out_start = output_stage(cell)
     horizontal(cell, METAL3, CHANNEL, inputs[0] + 0.51 - 0.145, hold + 0.145)
 
-    # rails, taps, wells and one OUT segment that abut in the next group
+    # rails, taps, wells and the OUT segment, which meet their mirror images
     box(cell, METAL1, 0, VSS_RAIL[0], PITCH, VSS_RAIL[1])
     box(cell, METAL1, 0, VDD_RAIL[0], PITCH, VDD_RAIL[1])
     for index in range(7):
@@ -157,7 +155,7 @@ def group(library):
     box(cell, NWELL, 0, PMOS_BOTTOM - 0.31, PITCH, VDD_RAIL[1] + 0.25)
     box(cell, PSD, 0, PMOS_BOTTOM - 0.30, PITCH, PMOS_BOTTOM + 1.5)
     box(cell, PSD, 0, VSS_RAIL[0] - 0.11, PITCH, VSS_RAIL[1] + 0.11)
-    horizontal(cell, METAL3, OUT_TRACK, 0, PITCH)
+    horizontal(cell, METAL3, OUT_TRACK, out_start - 0.145, PITCH)
     return cell, inputs, enables
 
 
@@ -179,30 +177,33 @@ def build(path):
     top = library.new_cell("mux16")
     groups = leaves_by_group()
 
-    # groups placed so that IN1..IN16 run left to right along the bottom edge
+    # Groups sit in two rows of two with their output stages at the middle, so the OUT track
+    # only spans the four stages. Every group then sees the same neighbours.
     order = sorted(groups, key=lambda g: min(int(name[2:]) for _, name in groups[g]))
     for position, g in enumerate(order):
-        origin = position * PITCH
-        top.add(gdstk.Reference(unit, (origin, 0)))
+        right, upper = position % 2, position // 2
+        top.add(gdstk.Reference(unit, (2 * PITCH * right, 2 * OUT_TRACK * upper),
+                                rotation=math.pi * right, x_reflection=bool(right) != bool(upper)))
+
+        def place(x, y):
+            return (2 * PITCH - x if right else x), (2 * OUT_TRACK - y if upper else y)
+
+        pin = BOTTOM + 0.1
         leaves = sorted(groups[g], key=lambda pair: int(pair[1][2:]))
         for slot, (k, name) in enumerate(leaves):
-            label(top, METAL3_TEXT, name, origin + inputs[slot], BOTTOM + 0.1)
-            label(top, METAL2_TEXT, k, origin + enables[slot], TOP - 0.1)
-        label(top, METAL2_TEXT, f"G{g}", origin + G_COLUMN, TOP - 0.1)
+            label(top, METAL3_TEXT, name, *place(inputs[slot], pin))
+            label(top, METAL2_TEXT, k, *place(enables[slot], pin))
+        label(top, METAL2_TEXT, f"G{g}", *place(G_COLUMN, pin))
 
-    # The end groups miss a neighbour's G or K column, so dummy columns tied to VDD stand in
-    # for them to keep K0 and the last G loaded like the others.
-    right = 4 * PITCH + enables[0]
-    vertical(top, METAL2, G_COLUMN - PITCH, G_START, TOP)
-    vertical(top, METAL2, right, K_START, TOP)
-    box(top, METAL1, G_COLUMN - PITCH - 0.3, VDD_RAIL[0], 0, VDD_RAIL[1])
-    box(top, METAL1, 4 * PITCH, VDD_RAIL[0], right + 0.3, VDD_RAIL[1])
-    for x in (G_COLUMN - PITCH, right):
-        via(top, x, sum(VDD_RAIL) / 2)
+    # VSS rails of both rows, joined between the G columns
+    rails = (sum(VSS_RAIL) / 2, 2 * OUT_TRACK - sum(VSS_RAIL) / 2)
+    vertical(top, METAL2, PITCH, *rails)
+    for y in rails:
+        via(top, PITCH, y)
 
-    label(top, METAL3_TEXT, "OUT", PITCH / 2, OUT_TRACK)
-    label(top, METAL1_TEXT, "VDD", 0.1, sum(VDD_RAIL) / 2)
-    label(top, METAL1_TEXT, "VSS", 0.1, sum(VSS_RAIL) / 2)
+    label(top, METAL3_TEXT, "OUT", PITCH, OUT_TRACK)
+    label(top, METAL1_TEXT, "VDD", 0.1, OUT_TRACK)
+    label(top, METAL1_TEXT, "VSS", 0.1, rails[0])
 
     top.flatten()
     library.remove(unit)
