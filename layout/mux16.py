@@ -3,12 +3,13 @@
 import math
 import re
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import gdstk
 
-from layout.devices import (METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, METAL3_TEXT, NWELL, PSD, TRACK,
-                            box, label, mos, tap, via)
+from layout.devices import (ACTIV, CONT, CONT_IN_ACTIV, CONT_SIZE, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT,
+                            METAL3, METAL3_TEXT, NWELL, PSD, TRACK, box, contact_column, label, mos, tap, via)
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "mux16.spice"
 
@@ -20,7 +21,8 @@ VDD_RAIL = (PMOS_BOTTOM + 1.7, PMOS_BOTTOM + 2.2)
 OUT_TRACK = sum(VDD_RAIL) / 2  # the upper row is mirrored about this line
 BOTTOM = -2.6                # IN, K and G pins
 
-LEAF_PITCH = 2.2
+REACH = 0.3                  # extra source diffusion of the transmission gate
+LEAF_PITCH = 2.2 + REACH
 TG_OFFSET = 1.15             # transmission gate right of the enable inverter
 STAGE = 4 * LEAF_PITCH       # XN under XP
 ENABLE = STAGE + 1.6         # XE
@@ -50,13 +52,33 @@ def strip_to(cell, device, x, y):
         x + 0.13, y)
 
 
+def pass_device(cell, kind, x, y, w, gate_side):
+    """A transmission gate device whose source contacts sit REACH further from the gate than mos() puts them.
+
+    Its source and drain columns faced each other 0.25 um apart, and that Metal1 carried most of
+    the coupling from the input into A.
+    """
+    device = mos(cell, kind, x + REACH, y, w, 0.13, gate_side=gate_side)
+    old = device.sources()[0]
+    drawn = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) in (CONT, METAL1)]
+    for polygon in drawn:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if x0 >= old - 0.14 and x1 <= old + 0.14 and y0 >= device.bottom and y1 <= device.top:
+            cell.remove(polygon)
+    source = x + CONT_IN_ACTIV + CONT_SIZE / 2
+    box(cell, ACTIV, x, y, x + REACH + 0.2, y + w)
+    contact_column(cell, source, y, y + w)
+    box(cell, METAL1, source - 0.13, device.strip_bottom, source + 0.13, device.strip_top)
+    return replace(device, strips=[source] + device.strips[1:], left=x)
+
+
 def leaf(cell, x):
     """Enable inverter (XD) and transmission gate (XL) of one leaf, and its wires to the group."""
     dn = mos(cell, "nmos", x, -0.4, 0.4, 0.13, gate_side="top")
     dp = mos(cell, "pmos", x, PMOS_BOTTOM, 0.8, 0.13, gate_side="bottom")
     xl = x + TG_OFFSET
-    ln = mos(cell, "nmos", xl, -0.7, 0.7, 0.13, gate_side="bottom")
-    lp = mos(cell, "pmos", xl, PMOS_BOTTOM, 0.6, 0.13, gate_side="top")
+    ln = pass_device(cell, "nmos", xl, -0.7, 0.7, gate_side="bottom")
+    lp = pass_device(cell, "pmos", xl, PMOS_BOTTOM, 0.6, gate_side="top")
 
     # enable inverter, sources to the rails and drains joined right of the gate contacts
     strip_to(cell, dn, dn.sources()[0], VSS_RAIL[1])
@@ -85,7 +107,7 @@ def leaf(cell, x):
     box(cell, METAL1, ln.gate[0] - 0.18, ln.gate[1] - 0.145, ln.gate[0] + 0.18, ln.gate[1] + 0.145)
     horizontal(cell, METAL2, ln.gate[1], k - TRACK / 2, ln.gate[0])
     vertical(cell, METAL2, k, BOTTOM, CHANNEL)
-    return ln.sources()[0], k
+    return source, drain, k
 
 
 def output_stage(cell):
@@ -137,13 +159,14 @@ def output_stage(cell):
 
 def group(library):
     cell = library.new_cell("mux16_group")
-    inputs, enables = [], []
+    inputs, drains, enables = [], [], []
     for position in range(4):
-        pin, k = leaf(cell, position * LEAF_PITCH)
+        pin, drain, k = leaf(cell, position * LEAF_PITCH)
         inputs.append(pin)
+        drains.append(drain)
         enables.append(k)
     hold, out_start = output_stage(cell)
-    horizontal(cell, METAL3, CHANNEL, inputs[0] + 0.51 - 0.145, hold + 0.145)
+    horizontal(cell, METAL3, CHANNEL, drains[0] - 0.145, hold + 0.145)
 
     # rails, taps, wells and the OUT segment, which meet their mirror images
     box(cell, METAL1, 0, VSS_RAIL[0], PITCH, VSS_RAIL[1])
