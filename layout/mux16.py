@@ -123,6 +123,10 @@ def output_stage(cell):
     stack(cell, xh.sources()[0], PMOS_BOTTOM + 0.25)
     vertical(cell, METAL3, xh.sources()[0], CHANNEL, PMOS_BOTTOM + 0.25)
 
+    # A VSS finger from XN's first source screens the last leaf's input from the A gates, which
+    # would otherwise give that input more coupling into A than the other three have.
+    box(cell, METAL1, xn.sources()[0] - 0.215, xn.strip_bottom, xn.sources()[0] - 0.055, xp.strip_bottom - 0.18)
+
     # rails
     for column in xp.sources():
         strip_to(cell, xp, column, VDD_RAIL[0])
@@ -166,7 +170,7 @@ def group(library):
         drains.append(drain)
         enables.append(k)
     hold, out_start = output_stage(cell)
-    horizontal(cell, METAL3, CHANNEL, drains[0] - 0.145, hold + 0.145)
+    horizontal(cell, METAL3, CHANNEL, 0, hold + 0.145)
 
     # rails, taps, wells and the OUT segment, which meet their mirror images
     box(cell, METAL1, 0, VSS_RAIL[0], PITCH, VSS_RAIL[1])
