@@ -55,8 +55,8 @@ def strip_to(cell, device, x, y):
 def pass_device(cell, kind, x, y, w, gate_side):
     """A transmission gate device whose source contacts sit REACH further from the gate than mos() puts them.
 
-    Its source and drain columns faced each other 0.25 um apart, and that Metal1 carried most of
-    the coupling from the input into A.
+    At mos() spacing the source and drain columns face each other 0.25 um apart in Metal1, and
+    that carries most of the coupling from an input into A.
     """
     device = mos(cell, kind, x + REACH, y, w, 0.13, gate_side=gate_side)
     old = device.sources()[0]
