@@ -150,23 +150,38 @@ PFET gate by 0.30 um), so the device draws its pSD that far past the gate.
 **End groups of the multiplexer loaded less.** K0 and G2 sat at the ends of
 the row with no neighbouring column, so the extracted capacitance of the K
 nets spread by 8.9% and of the G nets by 10.5%. Two dummy Metal2 columns tied
-to VDD at the ends bring them to 1.1% and 1.4%.
+to VDD at the ends brought them to 1.1% and 1.4%. The second layout, with the
+groups two by two, has no ends of that kind and drops them, and its K nets
+spread by 5.2% (1.31 to 1.38 fF).
 
-**Coarse search window at ss with the extracted path.** The drawn multiplexer
-adds 45 to 68 ps from tap to MUXOUT, mostly on its 60 um OUT track (13.4 fF),
-and the drawn fine cell a little more, so the path at fine code 0 at ss grew
+**Coarse search window at ss with the extracted path.** The first drawn
+multiplexer added 45 to 68 ps from tap to MUXOUT, mostly on its
+60 um OUT track (13.4 fF), and the drawn fine cell a little more, so the path at fine code 0 at ss grew
 from 651 to 718 ps (line bench). The window of 6 to 12 then kept -0.001T at
-573 MHz on coarse code 12 (model bench at ss on the extracted blocks). The
-codes whose reading margin holds are now 4 to 13 at tt, 2 to 11 at ss and 5 to
+573 MHz on coarse code 12 (model bench at ss on the first extracted layout). The
+codes whose reading margin holds there are 4 to 13 at tt, 2 to 11 at ss and 5 to
 15 at ff, so the window is 6 to 11, which keeps 0.078T at ss.
 
-**Leaf position shows in the extracted edge spacing.** With mux16 extracted,
-the nominal spacing bench at ss reads 8.05 ps against 3.44 ps on the
-schematic, and the spacings repeat every four taps: the last tap of each group
-comes about 4 ps late and the one before it early. The multiplexer's own
-spread deck, where all inputs switch together, sees only 0.96 ps, so the
-pattern comes from the line's edges arriving 137 ps apart. Each input is
-coupled to its group node by about 0.4 fF of wiring.
+**Leaf position shows in the extracted edge spacing.** With the first mux16
+layout extracted, the nominal spacing bench at ss read 8.05 ps against 3.44 ps
+on the schematic, and the spacings repeated every four taps: the last tap of
+each group came about 4 ps late and the one before it early. The multiplexer's
+own spread deck, where all inputs switch together, saw only 0.96 ps. The
+cause is the coupling of each input into its group node A (0.39 to 0.42 fF,
+mostly the pass gate's two Metal1 columns facing each other 0.25 um apart).
+The multiplexer takes about 240 ps, longer than the 137 ps tap spacing, so the
+group's next input falls while OUT is still rising, pulls A down and speeds
+the selected edge. The last leaf of a group has no such next input. A probe
+run with every input-to-A capacitor removed brought the four leaves within
+0.3 ps. The second layout takes A across the pass devices on Metal3, moves
+the input contacts 0.3 um further from the gate, and gives all four leaves the
+same coupling, which brings the coupling to 0.15 fF and the nominal figure to
+5.99 ps (multiplexer share 2.22 ps against 0.82 ps on the schematic). About
+0.1 fF is the floor with this pass gate's shape. Moving the A track above the
+PMOS row cut only 0.014 fF and made the two rows' A tracks face each other
+(0.39 fF from A0 to A3), so it was reverted. The second layout also places
+the groups two by two around a short OUT track, 8.99 fF against 13.36 fF,
+which saves 10 to 14 ps from tap to OUT.
 
 ## Edge spacing
 
