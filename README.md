@@ -10,7 +10,9 @@ When the fine code pins at either end, the loop swaps to the neighbouring edge
 and re-seeds the fine code from the measured ratio of coarse step to fine
 step, so that CLK360 does not move (closest-edge selection). The circuits are
 hand-written SPICE on the kit's sg13_lv devices, and the loop logic is
-synthesisable SystemVerilog.
+synthesisable SystemVerilog. The multiplexer and the fine cell are drawn by
+short gdstk scripts in `layout/`, and every bench simulates their extracted
+netlists.
 
 ```
 EXT_CLK -> rx -> RX_CLK -+-> dline (16 dstage, band) -> tapbuf x16 -> mux16 (S) -> MUXOUT -> fine (VFINE) -> CLK360
@@ -124,7 +126,9 @@ targets are:
 | Target | What it runs |
 | --- | --- |
 | `make cells` | The gm/ID and delay tables that the sizes come from, and the block testbenches in `benches/blocks/` at tt, ss and ff |
-| `make line`, `make swap`, `make step`, `make model` | One bench at `CORNER` (default tt) |
+| `make line`, `make swap`, `make step`, `make model`, `make ripple` | One bench at `CORNER` (default tt) |
+| `make spacing` | The edge-spacing bench at ss, nominal and four mismatch seeds |
+| `make layout` | The GDS of mux16 and fine in `build/gds/`, from `layout/mux16.py` and `layout/fine.py` |
 | `make logic` | The reset test in Icarus and the cocotb cases of the logic around the model |
 | `make tables` | The model's typical tables that the logic bench reads, `tests/cases/model_tables_tt.json` |
 | `make rtl` | The d_cosim image of the logic and a Yosys gate netlist of `burtap_logic` |
@@ -132,7 +136,9 @@ targets are:
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and
 Icarus support, Icarus Verilog 13, Yosys with read_slang, Python 3.11, the
-IHP SG13G2 kit, and `signoff`, the sign-off command. `signoff run` judges every
+IHP SG13G2 kit, KLayout, Magic and netgen (which the sign-off command runs for
+DRC, LVS and extraction), and `signoff`, the sign-off command. gdstk, numpy,
+matplotlib, cocotb and pytest come from PyPI (`requirements.txt`). `signoff run` judges every
 row of the specification held in `signoff/burtap.limits.toml`; its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every
 failing item is listed in `signoff/pending` with its reason.
@@ -144,8 +150,9 @@ failing item is listed in `signoff/pending` with its reason.
 | `cells/` | One leaf block a file, plus the parent levels `dline`, `path` (line to CLK360 with its wires), `burtap_core` and `monitor` |
 | `rtl/` | Loop logic under `burtap_logic`: start-up sequencer, decision filter, code controller with the edge swap, apply handshake, lock and loss-of-lock detectors, monitor sweep and BIST, register block |
 | `model/` | The sampled loop model in numpy, its plant, its copy of the logic and the block runs that measure its tables |
-| `benches/` | Sign-off benches (`line`, `loop`, `step`, `swap`, `model`, `logic`), the block testbenches in `blocks/`, the d_cosim wrapper, and a behavioural debugging deck |
+| `benches/` | Sign-off benches (`line`, `loop`, `step`, `swap`, `ripple`, `spacing`, `model`, `logic`), the block testbenches in `blocks/`, the drawn blocks' own decks in `signoff/`, the d_cosim wrapper, and a behavioural debugging deck |
+| `layout/` | The gdstk scripts of mux16 and fine, the kit's layers and a MOS device they share, a plot of a GDS, and a report of each net's extracted capacitance |
 | `burtap/` | Kit corners and ngspice runs, measurement code, device tables, the block deck runner |
 | `tests/` | pytest cases, Icarus benches, planted faults and the project's test inputs |
-| `signoff/` | Sign-off configuration, the specification's locked limits, the pending list |
+| `signoff/` | Sign-off configurations (`burtap`, and `mux16` and `fine` for the drawn blocks), the specification's locked limits, the pending list |
 | `doc/` | Start-up sequence, logic, model, design review table, design failures, plots |

@@ -381,6 +381,15 @@ reaches the transistors, because the preset goes through the product's
 register block and its synchronisers. The step deck then runs 54 to 60 logic
 cycles to see the recovery and its hold.
 
+**Operating point of the latency deck with the extracted blocks.** In the
+sign-off run of commit a06580b the step bench at tt stopped in its model
+tables: the whole-deck latency run (`model_latency.sp`) failed dynamic and
+true gmin stepping and source stepping, then the transient operating point
+("Timestep too small" at `ext_clk`). The model bench's deck, which differs
+only in its preset codes, converged. The Newton iterations ran out at the
+default limit of 100 (`itl1`). With 400 the same deck converges in dynamic
+gmin stepping, so the latency deck allows 400.
+
 ## Tools
 
 **d_cosim arguments.** ngspice reads `=` inside a `sim_args` string as a
