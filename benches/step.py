@@ -17,12 +17,13 @@ from model.tables import TAPS
 
 STEP_CODES = 8
 # Logic cycles. The preset shows in the log at cycle 10 and the step at 14, after three decisions at the
-# preset code, since the wrapper's register writes queue behind each other. Eight codes take 36 to 38
-# cycles to come back at tt and ff and about 42 at ss, where the first move waits ten cycles, and the
-# recovery must then hold for eight reference cycles. A process without a row takes the slow one.
+# preset code, since the wrapper's register writes queue behind each other. With the drawn blocks the
+# first move waits ten cycles at every corner, so eight codes take about 42 cycles to come back (the
+# eighth at cycle 56 at ff), and the recovery must then hold for eight reference cycles. A process
+# without a row takes the longest.
 PRESET_CYCLE = 4
 STEP_CYCLE = 9
-LOGIC_CYCLES = {"tt": 54, "ss": 60, "ff": 54}
+LOGIC_CYCLES = {"tt": 64, "ss": 60, "ff": 64}
 
 
 def locks(tables, band):
@@ -143,7 +144,7 @@ def main(argv):
     schedule = (f"{PRESET_CYCLE} preset {band} {coarse} {preset} {ratio}\n"
                 f"{STEP_CYCLE} step {STEP_CODES} {direction}\n")
     with clock("deck"):
-        cycles = 4 * LOGIC_CYCLES.get(setting.corner.process, LOGIC_CYCLES["ss"])
+        cycles = 4 * LOGIC_CYCLES.get(setting.corner.process, max(LOGIC_CYCLES.values()))
         run = cosimulation.run(setting, schedule, cycles, name="step", frequency_mhz=arguments.frequency)
     deck_done = time.monotonic()
     recovery, locked = recovery_from(run, tables, coarse, preset, ratio, direction)
