@@ -265,14 +265,16 @@ PLACE_LOGIC_CYCLES = 120
 
 def placed_error(trace, code, last_cycles=64):
     """Static phase error of one placed run. A detector offset of many fine steps can leave the loop pinned
-    at an end of the fine range, or still walking toward its lock when the run ends, with no whole dither
-    period to average. The error is then the mean over the last last_cycles, the error that run ends with,
-    and no settled figure."""
+    at an end of the fine range, or still walking toward its lock when the run ends, or just turned there,
+    with no whole dither period to average. The error is then the mean over the last last_cycles, the error
+    that run ends with, and no settled figure. A run that turns more than once there dithers, and one too
+    short to average fails."""
     try:
         return static_phase_error(trace, 1, landed(trace, 1, 0, 8, code)).mean
     except measure.MeasureError:
-        fine = trace.fine[-last_cycles // DIVIDE:]
-        if np.any(np.diff(fine) > 0) and np.any(np.diff(fine) < 0):
+        moves = np.diff(trace.fine[-last_cycles // DIVIDE:])
+        moves = moves[moves != 0]
+        if np.count_nonzero(np.diff(np.sign(moves))) > 1:
             raise
         return float(np.mean(trace.errors[-last_cycles:]))
 

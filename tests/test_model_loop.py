@@ -188,3 +188,12 @@ def test_placed_error_of_a_dither_too_short_fails():
     codes = np.concatenate([np.full(8, 16), [17, 16, 17, 16, 17, 16]])
     with pytest.raises(MeasureError):
         loop.placed_error(walking_trace(codes, np.zeros(4 * codes.size)), 16)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_placed_error_of_a_run_that_turns_once_at_its_end(direction):
+    # the code walks from 16 and turns back once in the last cycles, as a loop that reaches a lock many
+    # steps away just before the run ends, so no code is entered twice after the turn
+    codes = np.concatenate([np.full(8, 16), 16 + direction * np.arange(1, 11), [16 + direction * 9]])
+    errors = np.concatenate([np.full(4 * codes.size - 64, -300.0), np.full(64, -40.0)])
+    assert loop.placed_error(walking_trace(codes, errors), 16) == pytest.approx(-40.0)
