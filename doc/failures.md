@@ -381,6 +381,15 @@ reaches the transistors, because the preset goes through the product's
 register block and its synchronisers. The step deck then runs 54 to 60 logic
 cycles to see the recovery and its hold.
 
+**Step deck too short with the drawn blocks.** In the sign-off run of commit
+a06580b the step bench at ff stopped with "the phase error holds within one
+fine step for only the last 3 edges". With the drawn blocks the loop's first
+move after the step waits ten logic cycles at tt and ff as it did at ss, and
+the eighth code came back at logic cycle 56 of 54 simulated at ff. The decks
+at tt and ff now run 64 logic cycles. By hand (`signoff sim
+signoff/burtap.toml step --corner tt` and `ff`) both recover in 155 reference
+cycles, against 159 and 151 in the model (2.6%).
+
 **Operating point of the latency deck with the extracted blocks.** In the
 sign-off run of commit a06580b the step bench at tt stopped in its model
 tables: the whole-deck latency run (`model_latency.sp`) failed dynamic and
