@@ -381,6 +381,16 @@ reaches the transistors, because the preset goes through the product's
 register block and its synchronisers. The step deck then runs 54 to 60 logic
 cycles to see the recovery and its hold.
 
+**Planted detector fault crashed a model sample.** In the sign-off run of
+commit a06580b the planted detector fault (an offset near -111 ps) left one
+mismatch sample's placed run turning back once just as the run ended, so no
+fine code was entered twice after the turn and the model's static phase
+error stopped with an error instead of a figure. The sign-off command counts
+an error as no catch. A placed run that turns at most once in its last 64
+reference cycles now takes the mean error it ends with, as a pinned or still
+walking run did, and one that turns more often still fails as a dither too
+short to average.
+
 **Step deck too short with the drawn blocks.** In the sign-off run of commit
 a06580b the step bench at ff stopped with "the phase error holds within one
 fine step for only the last 3 edges". With the drawn blocks the loop's first
