@@ -34,13 +34,13 @@ path at fine code 0 lies between T/2 + 0.05T and 3T/2 - 0.05T for every band
 the search can choose, at every corner from 480 to 600 MHz, so every reading
 of the search is trustworthy. It is taken from the measured tap and path
 tables, and the model prints its worst margin. With the multiplexer and the
-fine cell drawn and extracted, the codes whose margin holds are 4 to 13 at tt,
-2 to 11 at ss and 5 to 15 at ff, so the window is 6 to 11, with a worst margin
-of 0.170T, 0.078T and 0.099T (model bench on the extracted blocks,
-`signoff sim signoff/burtap.toml model --corner C --samples 0`, 2026-12-21).
-On the schematic the window was 6 to 12, and the drawn path's extra 67 ps at ss
-took code 12 to -0.001T. A longer fixed path from the tap to CLK360 moves
-these codes down and needs a new window.
+fine cell drawn and extracted, the codes whose margin holds are 4 to 14 at tt,
+3 to 12 at ss and 5 to 15 at ff, so the window is 6 to 11, with a worst margin
+of 0.165T, 0.085T and 0.095T (model bench in the sign-off run of commit
+a06580b). Code 12 would keep only 0.006T at ss. On the schematic alone the
+window was 6 to 12, and the first drawn multiplexer's extra delay took code
+12 to -0.001T at ss. A longer fixed path from the tap to CLK360 moves these
+codes down and needs a new window.
 
 ## Edge swap in tracking
 
