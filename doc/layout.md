@@ -11,7 +11,8 @@ extraction, and `signoff/burtap.toml` gives both blocks their `layout` key, so
 that the line, loop, step, swap, ripple, spacing and model benches simulate
 the extracted netlists. The wires between blocks (tap buffers to the
 multiplexer, MUXOUT, VFINE, CLK360) stay as estimated `cparasitic` loads in
-`cells/path.spice` and the decks.
+`cells/path.spice` and the decks. The figures below are from the sign-off
+run of commit 91d07f3 on the extracted layouts.
 
 ## Devices
 
