@@ -64,7 +64,7 @@ the design review.
 | Unknown output bits after reset | logic | 0 | 0 | | | yes |
 | mux16: spread of the sixteen tap-to-OUT rising delays (ps, own) | mux16 spread | ≤ 3 | 0.27 | 0.40 | 0.19 | yes |
 | fine: range of the cell alone (ps) | fine | ≥ 186 | 246.9 | 319.7 | 203.6 | yes |
-| mux16 and fine: DRC errors, LVS | | 0, match | 0, match | | | yes |
+| mux16 and fine: DRC errors and LVS (not by corner) | mux16, fine | 0 errors, match | 0 errors, match | | | yes |
 
 The drawn blocks move the path against the last run on the schematic alone
 (commit da956b7). The path from a tap to CLK360 at fine code 0 grew by 37, 58
