@@ -7,9 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl logic loop step swap line spacing ripple model sweep tables layout test pytest signoff pending clean
+.PHONY: all setup venv cells gmid rtl logic loop plots swap line spacing ripple model sweep tables layout test pytest signoff pending clean
 
-all: venv rtl
+all: setup
+
+# environment, logic and layouts: everything the benches and the sign-off command need
+setup: venv rtl layout
 
 venv: build/venv/.installed
 
@@ -47,19 +50,32 @@ layout: venv
 logic: venv rtl
 	$(PYTHON) -m benches.logic
 
-# closed loop on transistors, logic in d_cosim, lock transient plotted
-loop: venv rtl
-	$(PYTHON) -m benches.loop $(CORNER) --plot doc/plots/lock_transient_$(CORNER).png
+# The main job: the closed loop on transistors with the extracted mux16 and fine, as CI runs it.
+# Model tables, the model's recovery, then the deck from a preset eight fine steps off lock.
+SIM := signoff sim signoff/burtap.toml
+SIM_RUNS := build/signoff/burtap.sim
 
-# eight-step phase step on transistors against the model
-step: venv rtl
-	$(PYTHON) -m benches.step $(CORNER)
+loop: setup
+	$(SIM) loop --corner $(CORNER)
+	mkdir -p build/plots
+	cp $(SIM_RUNS).loop/spec/loop/$(CORNER)/loop.png build/plots/loop_$(CORNER).png
 
-swap: venv rtl
-	$(PYTHON) -m benches.swap $(CORNER)
+swap: setup
+	$(SIM) swap --corner $(CORNER)
 
-line: venv
-	$(PYTHON) -m benches.line $(CORNER) --plot doc/plots/tuning_$(CORNER).png
+line: setup
+	$(SIM) line --corner $(CORNER)
+	mkdir -p build/plots
+	cp $(SIM_RUNS).line/spec/line/$(CORNER)/tuning.png build/plots/tuning_$(CORNER).png
+
+# the committed plots, each titled with its commit and source
+plots: setup
+	$(SIM) loop --corner tt
+	$(SIM) line --corner ff
+	cp $(SIM_RUNS).loop/spec/loop/tt/loop.png doc/plots/lock_transient_tt.png
+	cp $(SIM_RUNS).line/spec/line/ff/tuning.png doc/plots/tuning_ff.png
+	$(PYTHON) -m layout.plot build/gds/mux16.gds doc/plots/layout_mux16.png
+	$(PYTHON) -m layout.plot build/gds/fine.gds doc/plots/layout_fine.png
 
 # every tap through the multiplexer and fine cell at ss, nominal, then mismatch seeds 1 to 4
 spacing: venv
@@ -71,8 +87,8 @@ ripple: venv
 	$(PYTHON) -m benches.ripple $(CORNER)
 
 # loop model at one corner: tables from block runs, then start-ups, tracking and the search window
-model: venv
-	$(PYTHON) -m benches.model $(CORNER)
+model: setup
+	$(SIM) model --corner $(CORNER)
 
 # longer runs than CI makes: block decks at the crossings, the loop and a swap at ss and 600 MHz
 sweep: venv rtl gmid

@@ -7,6 +7,8 @@ import sys
 
 import gdstk
 
+from burtap import revision
+
 from . import devices
 
 # drawing order, bottom first
@@ -53,8 +55,8 @@ def plot(gds, png):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"{cell.name}, {x1 - x0:.1f} um by {y1 - y0:.1f} um (drawn by layout/{cell.name}.py)",
-                   fontsize=9)
+    axes.set_title(f"{cell.name}, {x1 - x0:.1f} um by {y1 - y0:.1f} um, drawn layout (layout/{cell.name}.py, "
+                   f"commit {revision.commit()})", fontsize=9)
     axes.legend(handles=handles, fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     figure.tight_layout()
     figure.savefig(png, dpi=110)

@@ -1,0 +1,17 @@
+"""The commit a plot or report was made from."""
+
+import subprocess
+
+from . import kit
+
+
+def commit():
+    """Short hash of HEAD, with "+changes" when tracked files differ from it; "no git" outside a checkout."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=kit.ROOT, check=True,
+                              capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=kit.ROOT,
+                                 check=True, capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no git"
+    return f"{head}+changes" if changed else head
