@@ -74,11 +74,13 @@ ripple: venv
 model: venv
 	$(PYTHON) -m benches.model $(CORNER)
 
-# longer runs than CI makes: block decks at the crossings, the loop and a swap at ss and 600 MHz
+# longer runs than CI makes: block decks at the crossings, the loop and a swap at ss and 600 MHz, and the
+# ripple at tt with the DAC on a clean supply
 sweep: venv rtl gmid
 	$(PYTHON) -m burtap.blocks --crossings -j 8
 	$(PYTHON) -m benches.loop ss --frequency 600
 	$(PYTHON) -m benches.swap ss --frequency 600
+	$(PYTHON) -m benches.ripple tt --clean-vfine
 
 # typical tables for the logic's bench around the model
 tables: venv

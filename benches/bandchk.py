@@ -52,8 +52,8 @@ def deck(setting, period, schedule, stop, source=None, options=".option method=t
                   f"xwire{k} tb{k} 0 cparasitic c=4f"]
 
     names = " ".join(["v(rx_clk)"] + [f"v(tap{k})" for k in range(1, 17)] + ["v(line_long)"])
-    lines += [f".tran 1p {stop:.0f}p 0 10p", ".control", "run", f"wrdata waves.txt {names}", "quit", ".endc",
-              ".end"]
+    lines += [f".save {names}", f".tran 1p {stop:.0f}p 0 10p", ".control", "run", f"wrdata waves.txt {names}",
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

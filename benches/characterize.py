@@ -17,6 +17,10 @@ CODES = 32
 # next band is set, which bands 4 to 6 at ss do only after 3T. The last band runs on to the end of the run.
 # A process without a row takes the slow one.
 BAND_HOLD_CYCLES = {"tt": (3,) * BANDS, "ss": (3, 3, 3, 3, 4, 4, 4, 3), "ff": (3,) * BANDS}
+# Against 10 ps, a 20 ps maximum step on the fine sweep moved the fine delays by at most 0.5 ps and one step
+# by 0.6 ps, and took 41% off the run (tt, mux16 and fine extracted, `signoff sim signoff/burtap.toml line
+# --corner tt`). The band sweep keeps 10 ps.
+FINE_MAX_STEP_PS = 20
 # KLU gives the same figures as the default solver to 0.001 ps on the line bench at ss, takes the
 # operating point in a quarter of its time and the transient in about nine tenths.
 KLU_OPTIONS = ".option method=trap klu"
@@ -27,11 +31,16 @@ BAND_THRESHOLD = 1.067
 
 # retime's registered leaf and group enables
 SELECT = [f"k{leaf}" for leaf in range(16)] + [f"g{group}" for group in range(4)]
-WRITTEN = ["rx_clk", "clk360", "line_long"] + [f"tap{k}" for k in range(1, 17)]
+
+# nodes a run saves and writes, by what its bench reads
+TAPS = [f"tap{k}" for k in range(1, 17)]
+WRITTEN = ["rx_clk", "clk360", "line_long"] + TAPS
+BAND_WRITTEN = ["rx_clk", "line_long"] + TAPS
+FINE_WRITTEN = ["rx_clk", "clk360"] + TAPS
 
 
 def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_fine, stop_ps, max_step_ps,
-              options, probes=(), divider=True, supplies=None):
+              options, probes=(), divider=True, supplies=None, written=WRITTEN):
     """The receiver, line, tap buffers, multiplexer, fine cell and DAC with their real loads.
 
     The codes come from kit buffers, as retime's register outputs drive them. retime
@@ -39,12 +48,14 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
     stand in for its inputs there. They are lighter than retime's own gates, about
     3.1 against 4.1 um of gate width on CLK360 and 1.9 against 3.8 um on MUXOUT.
 
-    probes are further nodes written after the taps, and divider=False leaves div4 off RX_CLK.
+    The run saves and writes the nodes in written and then probes, further nodes such as those inside
+    the path. divider=False leaves div4 off RX_CLK.
     supplies, if given, is (source lines, path supply node, DAC supply node); the receiver,
     the loads and the code buffers stay on vdd.
     """
     period = core.period_ps(frequency_mhz)
-    taps = " ".join(f"tap{k}" for k in range(1, 17))
+    taps = " ".join(TAPS)
+    saved = " ".join(f"v({name})" for name in list(written) + list(probes))
     sources, path_supply, dac_supply = supplies or ("", "vdd", "vdd")
     lines = [f"* burtap delay path at {frequency_mhz:g} MHz", setting.includes(["dline", "path"]),
              options, core.supply() + sources, core.reference(frequency_mhz),
@@ -65,9 +76,10 @@ def path_deck(setting, frequency_mhz, schedule_band, schedule_select, schedule_f
               core.code_bits("b", schedule_band, 3),
               core.select_enables(schedule_select),
               core.code_bits("f", schedule_fine, 5),
+              f".save {saved}",
               f".tran 2p {stop_ps:.0f}p 0 {max_step_ps}p",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata path.txt {' '.join(f'v({name})' for name in WRITTEN + list(probes))}",
+              f"wrdata path.txt {saved}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", period
 
@@ -149,11 +161,11 @@ def _tap_times(time, columns, rx_edge, vdd):
 
 
 def _run(setting, name, frequency_mhz, band_schedule, select_schedule, fine_schedule, stop, max_step_ps,
-         options, probes=(), supplies=None):
+         options, probes=(), supplies=None, written=WRITTEN):
     text, period = path_deck(setting, frequency_mhz, band_schedule, select_schedule, fine_schedule, stop,
-                             max_step_ps, options, probes=probes, supplies=supplies)
+                             max_step_ps, options, probes=probes, supplies=supplies, written=written)
     setting.run(text, name)
-    names = WRITTEN + list(probes)
+    names = list(written) + list(probes)
     time, columns = measure.load_wrdata(setting.folder / "path.txt", [f"v({name})" for name in names])
     columns = {name: columns[f"v({name})"] for name in names}
     (setting.folder / "path.txt").rename(setting.folder / f"{name}.txt")
@@ -162,7 +174,7 @@ def _run(setting, name, frequency_mhz, band_schedule, select_schedule, fine_sche
 
 
 def characterize(setting, frequency_mhz=core.FREQUENCY_MHZ, codes=None, select=None, max_step_ps=10,
-                 options=".option method=trap"):
+                 options=".option method=trap", fine_max_step_ps=FINE_MAX_STEP_PS):
     """Band sweep at fine code 0, then a fine sweep at the band the search would pick."""
     codes = np.arange(CODES) if codes is None else np.asarray(codes)
     period = core.period_ps(frequency_mhz)
@@ -176,7 +188,7 @@ def characterize(setting, frequency_mhz=core.FREQUENCY_MHZ, codes=None, select=N
     bands = [(0, 0)] + [(float(changes[band]), band) for band in range(1, BANDS)]
     stop = changes[-1] + 2 * period
     period, time, columns, rx = _run(setting, "bands", frequency_mhz, bands, [(0, select)], [(0, 0)], stop,
-                                max_step_ps, options)
+                                     max_step_ps, options, written=BAND_WRITTEN)
     band_taps, line_long = [], []
     for band in range(BANDS):
         edge = _edge_after(rx, changes[band] + 0.5 * period)
@@ -198,7 +210,7 @@ def characterize(setting, frequency_mhz=core.FREQUENCY_MHZ, codes=None, select=N
     fine = [(0, int(codes[0]))] + [(start + index * hold, int(code)) for index, code in enumerate(codes) if index]
     stop = start + len(codes) * hold + 2 * period
     period, time, columns, rx = _run(setting, "fine", frequency_mhz, [(0, band)], [(0, select)], fine, stop,
-                                max_step_ps, options)
+                                     fine_max_step_ps, options, written=FINE_WRITTEN)
     out = measure.crossings(time, columns["clk360"], setting.vdd / 2, "rise", 0.02 * setting.vdd)
     out_fall = measure.crossings(time, columns["clk360"], setting.vdd / 2, "fall", 0.02 * setting.vdd)
     rx_fall = measure.crossings(time, columns["rx_clk"], setting.vdd / 2, "fall", 0.02 * setting.vdd)

@@ -121,9 +121,21 @@ def report_parts(clock):
 
 def placed_error(fine, offset, metastable, frequency_mhz, config):
     error, code, place, latency = loop.placed_static_error(fine, offset, metastable, frequency_mhz, config=config)
-    print(f"# static phase error over the lock's place: worst {error:.2f} ps with the lock {place:.1f} ps above "
-          f"code {code}, latency {latency}")
+    print(f"# static phase error over the lock's place at {frequency_mhz:g} MHz: worst {error:.2f} ps with the "
+          f"lock {place:.1f} ps above code {code}, latency {latency}")
     return error
+
+
+def nominal_errors(tables, config, figures):
+    """Placed static phase error at each frequency on the corner's own tables, and the fine range."""
+    if tables.frequency_mhz not in FREQUENCIES_MHZ:
+        raise measure.MeasureError(f"tables measured at {tables.frequency_mhz:g} MHz, not at one of "
+                                   f"{', '.join(f'{frequency:g}' for frequency in FREQUENCIES_MHZ)} MHz")
+    errors = {frequency: placed_error(tables.fine_ps, tables.detector_offset_ps, tables.metastable_ps, frequency,
+                                      config) for frequency in FREQUENCIES_MHZ}
+    figures["spe_signed_ps"] = errors[tables.frequency_mhz]
+    figures["spe_worst_ps"] = measure.worst_magnitude(list(errors.values()))
+    figures["fine_range_ps"] = measure.fine_range(tables.fine_ps)
 
 
 def sample_error(fine, offset, metastable, config, fill):
@@ -191,8 +203,7 @@ def main(argv):
 
     if arguments.tables:
         tables = Tables.load(arguments.tables)
-        figures["spe_signed_ps"] = placed_error(tables.fine_ps, tables.detector_offset_ps, tables.metastable_ps,
-                                                tables.frequency_mhz, config)
+        nominal_errors(tables, config, figures)
         full_run(tables, None, config, figures)
         bench.report(figures)
         return
@@ -224,8 +235,7 @@ def main(argv):
         tables, notes = characterize.characterize(setting, clock=clock)
         report_parts(clock)
         tables.save(setting.folder / "model_tables.json")
-        figures["spe_signed_ps"] = placed_error(tables.fine_ps, tables.detector_offset_ps, tables.metastable_ps,
-                                                tables.frequency_mhz, config)
+        nominal_errors(tables, config, figures)
         figures["offset_ps"] = tables.detector_offset_ps
         full_run(tables, notes, config, figures)
     figures["minutes"] = (time.monotonic() - started) / 60

@@ -1,6 +1,6 @@
 """Supply ripple bench: CLK360 against RX_CLK with the codes held and a 50 MHz sine on the delay path's supply.
 
-    python3 -m benches.ripple [CORNER]
+    python3 -m benches.ripple [CORNER] [--clean-vfine | --clean BLOCK ...]
 """
 
 import argparse
@@ -15,11 +15,10 @@ from benches import characterize, core, line, pathtables
 
 RIPPLE_MV_PP = 12.0
 RIPPLE_MHZ = 50.0
-RIPPLE_NS = 200.0
 # 32 reference cycles span 3.002 ripple cycles, so after three ripple cycles the edges sample the sine at the
-# same phases again. The runs that are shown and not judged stop there, at 64 ns, and the judged run prints
-# its own figure over its first 64 ns beside the one over 200 ns.
-SHOWN_RIPPLE_NS = 64.0
+# same phases again. At tt, with mux16 and fine extracted, the bench of commit 55b46b1 read 29.97 ps pp over
+# its first 64 ns and 30.01 over 200 ns (`signoff sim signoff/burtap.toml ripple --corner tt`).
+RIPPLE_NS = 64.0
 # The ripple starts after WARMUP_CYCLES. The edges launched from FLOOR_CYCLE until the ripple starts give the
 # bench's own floor, past the slow first wavefronts of the line.
 WARMUP_CYCLES = 10
@@ -28,6 +27,7 @@ MAX_STEP_PS = 20
 OPTIONS = characterize.KLU_OPTIONS
 TABLE_CODES = [0, 8, 16, 24, 31]
 MIDDLE_CODE = 16
+WRITTEN = ["rx_clk", "clk360"]
 PROBES = ["vdd_path", "xpath.vfine"]
 
 # blocks of the path that a by-hand run can move to the clean supply, by the cell they instantiate
@@ -70,17 +70,13 @@ def ripple_run(setting, name, point, dac_on_ripple, ripple_ns, label, frequency_
     stop = start + ripple_ns * 1000
     _, wave_time, columns, _ = characterize._run(
         setting, name, frequency_mhz, [(0, band)], [(0, coarse)], [(0, fine)], stop + path + period,
-        MAX_STEP_PS, OPTIONS, PROBES, supplies(start, dac_on_ripple))
+        MAX_STEP_PS, OPTIONS, PROBES, supplies(start, dac_on_ripple), written=WRITTEN)
     vdd = setting.vdd
 
     # launched early enough that CLK360 rises before the ripple starts
     floor = measure.path_ripple(wave_time, columns["rx_clk"], columns["clk360"], vdd, period, path,
                                 FLOOR_CYCLE * period, start - path - period / 4)
     rippled = measure.path_ripple(wave_time, columns["rx_clk"], columns["clk360"], vdd, period, path, start, stop)
-    if ripple_ns > SHOWN_RIPPLE_NS:
-        first = measure.path_ripple(wave_time, columns["rx_clk"], columns["clk360"], vdd, period, path, start,
-                                    start + SHOWN_RIPPLE_NS * 1000)
-        print(f"# {name}: {first.pp:.2f} ps pp over the edges of the first {SHOWN_RIPPLE_NS:g} ns of ripple")
 
     # VFINE kicks by tens of mV at every clock edge, so its ripple is read on the mean of each cycle
     cycles = int((stop - start) // period)
@@ -130,7 +126,7 @@ def clean_blocks_run(setting, point, blocks):
     name = "ripple_clean_" + "_".join(blocks)
     path_file = setting.folder / f"{name}_path.spice"
     path_file.write_text(split_path(blocks))
-    _, rippled = ripple_run(SplitSetting(setting, path_file), name, point, False, SHOWN_RIPPLE_NS,
+    _, rippled = ripple_run(SplitSetting(setting, path_file), name, point, False, RIPPLE_NS,
                             f"{', '.join(blocks)} on the clean supply")
     return rippled
 
@@ -138,8 +134,11 @@ def clean_blocks_run(setting, point, blocks):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("corner", nargs="?")
-    parser.add_argument("--clean", nargs="+", choices=sorted(PATH_BLOCKS),
-                        help="by hand: run only the rippled deck, with these blocks on the clean supply")
+    by_hand = parser.add_mutually_exclusive_group()
+    by_hand.add_argument("--clean-vfine", action="store_true",
+                       help="by hand: run only the rippled deck, with the DAC on the clean supply")
+    by_hand.add_argument("--clean", nargs="+", choices=sorted(PATH_BLOCKS),
+                       help="by hand: run only the rippled deck, with these blocks on the clean supply")
     arguments = parser.parse_args(argv)
     setting = bench.Setting("ripple", line.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
@@ -155,12 +154,14 @@ def main(argv):
         bench.report({"clk360_pp_clean_blocks_ps": rippled.pp, "minutes": (time.monotonic() - started) / 60})
         return
 
+    if arguments.clean_vfine:
+        _, clean = ripple_run(setting, "ripple_clean_vfine", point, False, RIPPLE_NS, "DAC on the clean supply")
+        bench.report({"clk360_pp_clean_vfine_ps": clean.pp, "minutes": (time.monotonic() - started) / 60})
+        return
+
     floor, rippled = ripple_run(setting, "ripple", point, True, RIPPLE_NS, "whole path on the rippled supply")
-    _, clean = ripple_run(setting, "ripple_clean_vfine", point, False, SHOWN_RIPPLE_NS,
-                          "DAC on the clean supply")
     bench.report({
         "clk360_pp_ps": rippled.pp,
-        "clk360_pp_clean_vfine_ps": clean.pp,
         "clk360_pp_floor_ps": floor.pp,
         "path_over_t": floor.mean / tables.period,
         "minutes": (time.monotonic() - started) / 60,

@@ -11,7 +11,7 @@ import numpy as np
 
 from burtap import bench, measure
 from benches import core
-from benches.characterize import KLU_OPTIONS, _edge_after, _tap_times, path_deck
+from benches.characterize import FINE_WRITTEN, KLU_OPTIONS, _edge_after, _tap_times, path_deck
 
 CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "fine", "dac", "bbpd", "mon_xor"]
 FINE_CODE = 16
@@ -79,9 +79,9 @@ def main(argv):
     probes += [f"g{group}" for group in range(4)]
     # div4 only loads RX_CLK, which every tap shares, and it slows the run by about 30%, so it is left out
     text, period = path_deck(setting, core.FREQUENCY_MHZ, [(0, band)], changes, [(0, FINE_CODE)], stop,
-                             MAX_STEP_PS, KLU_OPTIONS, probes, divider=False)
+                             MAX_STEP_PS, KLU_OPTIONS, probes, divider=False, written=FINE_WRITTEN)
     setting.run(text, "spacing", minutes=10)
-    names = ["rx_clk", "clk360", "line_long"] + [f"tap{k}" for k in range(1, 17)] + probes
+    names = FINE_WRITTEN + probes
     times, columns = measure.load_wrdata(setting.folder / "path.txt", [f"v({name})" for name in names])
     columns = {name: columns[f"v({name})"] for name in names}
     vdd = setting.vdd

@@ -543,6 +543,17 @@ def fine_figures(delays):
     return FineLine(steps, float(delays[-1] - delays[0]), float(steps.max()))
 
 
+def fine_range(delays):
+    """Fine delay at code 31 less code 0, code 0 first, also where the delay does not grow at every code."""
+    delays = _count("fine delays", delays, 32)
+    return float(delays[-1] - delays[0])
+
+
+def worst_magnitude(values):
+    """Size of the largest of some signed figures, such as one static phase error a frequency."""
+    return float(np.max(np.abs(_vector("values", values, 1))))
+
+
 class WindowError(NamedTuple):
     ratio: int
     worst: float

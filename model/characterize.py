@@ -37,7 +37,12 @@ THRESHOLD_MISFITS = 1
 # Fine cell and detector
 # The fine cell's input rises this long after EXT_CLK, so that CLK360 meets RX_CLK near code 16
 START_PS = 1850.0
-MAX_STEP_PS = 10
+# Against 10 ps, a 20 ps maximum step on the fine sweep moved the fine delays by at most 0.74 ps and the
+# static phase error by 1.3 ps, and took 37% off the sweep (tt, mux16 and fine extracted, `signoff sim
+# signoff/burtap.toml model --corner tt`). The offset ramps keep 10 ps, since at 20 ps the dense ramp read
+# EARLY at every skew across the turn.
+FINE_MAX_STEP_PS = 20
+RAMP_MAX_STEP_PS = 10
 HOLD_CODE = 16
 FINE_WARMUP_CYCLES = 2
 # The code changes this share of a period after the fine cell's input rises, once its edge is out
@@ -265,7 +270,7 @@ def _run_wrdata(setting, text, name, nodes):
     return time, {node: waves[f"v({node})"] for node in nodes}
 
 
-def detector_deck(setting, frequency_mhz, rising, codes, stop):
+def detector_deck(setting, frequency_mhz, rising, codes, stop, max_step_ps):
     """RX_CLK from the receiver and CLK360 from the fine cell and DAC, into the detector, with their loads
     as in burtap_core. Two kit inverters fed through a resistor stand in for the multiplexer's output stage,
     with the rising edges at `rising`; codes is the fine schedule, (time, code)."""
@@ -297,7 +302,8 @@ def detector_deck(setting, frequency_mhz, rising, codes, stop):
              "xwire_early early 0 cparasitic c=10f",
              "xlogic early_b early vdd 0 sg13g2_inv_1",
              core.code_bits("f", codes, 5),
-             f".tran 2p {stop:.0f}p 0 {MAX_STEP_PS}p",
+             ".save v(rx_clk) v(muxout) v(clk360) v(early)",
+             f".tran 2p {stop:.0f}p 0 {max_step_ps}p",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata bench.txt v(rx_clk) v(muxout) v(clk360) v(early)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -371,7 +377,7 @@ def _fine_run(setting, frequency_mhz, codes, name, warmup=FINE_WARMUP_CYCLES, ch
                                            checks=checks)
     rising = [START_PS + cycle * period for cycle in range(reads[-1] + 1)]
     schedule = [(0, codes[0])] + [(rising[cycle] + CODE_CHANGE_T * period, code) for cycle, code in changes]
-    text = detector_deck(setting, frequency_mhz, rising, schedule, rising[-1] + TAIL_T * period)
+    text = detector_deck(setting, frequency_mhz, rising, schedule, rising[-1] + TAIL_T * period, FINE_MAX_STEP_PS)
     time, waves = _run_wrdata(setting, text, name, ["rx_clk", "muxout", "clk360", "early"])
     mux = _crossings(time, waves["muxout"], setting.vdd)
     out = _crossings(time, waves["clk360"], setting.vdd)
@@ -485,7 +491,8 @@ def _ramp(setting, name, wanted, sweep, frequency_mhz):
     period = core.period_ps(frequency_mhz)
     # the warm-up already sits at the first skew, since a jump upsets the first decision after it
     rising = ramp_edges(wanted, sweep, RAMP_WARMUP_CYCLES)
-    text = detector_deck(setting, frequency_mhz, rising, [(0, HOLD_CODE)], rising[-1] + TAIL_T * period)
+    text = detector_deck(setting, frequency_mhz, rising, [(0, HOLD_CODE)], rising[-1] + TAIL_T * period,
+                         RAMP_MAX_STEP_PS)
     time, waves = _run_wrdata(setting, text, name, ["rx_clk", "muxout", "clk360", "early"])
     skews, decisions, _ = _skews_and_decisions(time, waves, setting.vdd, period, rising[RAMP_WARMUP_CYCLES:])
     return skews, decisions

@@ -32,7 +32,7 @@ def run(setting, hold):
     rising = [characterize.START_PS + cycle * period for cycle in range(reads[-1] + 1)]
     schedule = [(0, 0)] + [(rising[cycle] + characterize.CODE_CHANGE_T * period, code) for cycle, code in changes]
     text = characterize.detector_deck(setting, characterize.FREQUENCY_MHZ, rising, schedule,
-                                      rising[-1] + characterize.TAIL_T * period)
+                                      rising[-1] + characterize.TAIL_T * period, characterize.FINE_MAX_STEP_PS)
     time, waves = characterize._run_wrdata(setting, text, f"settling_hold{hold}", ["rx_clk", "muxout", "clk360",
                                                                                    "early"])
     mux = characterize._crossings(time, waves["muxout"], setting.vdd)

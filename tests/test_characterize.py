@@ -153,7 +153,7 @@ def square(time, rises, high):
 def band_run(delays, period=1876.0, path=2100.0):
     """A stand-in for the path runs: RX_CLK 300 ps into each cycle, every tap at k/16 of the delay of the
     band set when the wavefront leaves, and CLK360 `path` after RX_CLK."""
-    def run(setting, name, frequency, bands, select, fine, stop, max_step, options):
+    def run(setting, name, frequency, bands, select, fine, stop, max_step, options, written=None):
         time = np.arange(0.0, stop, 2.0)
         rx = 300.0 + period * np.arange(int(stop // period))
         changes = np.array([when for when, _ in bands])
@@ -186,7 +186,7 @@ def test_band_sweep_takes_the_slow_holds_for_an_unknown_process(monkeypatch):
 
     found = []
 
-    def run(setting, name, frequency, bands, *rest):
+    def run(setting, name, frequency, bands, *rest, **options):
         found.append([when for when, _ in bands])
         raise measure.MeasureError("stop")
 
@@ -207,3 +207,35 @@ def test_fine_sweep_fails_where_the_read_edge_meets_the_next_code(monkeypatch):
         characterize.characterize(Setting("tt"), codes=np.arange(2))
     monkeypatch.setattr(characterize, "_run", band_run(delays, path=2400.0))
     assert characterize.characterize(Setting("tt"), codes=np.arange(2)).fine_path == pytest.approx(2400.0, abs=1.0)
+
+
+def test_band_and_fine_runs_save_what_they_read_at_their_own_steps(monkeypatch):
+    from benches import characterize
+
+    calls = []
+    fake = band_run(np.linspace(1300.0, 3600.0, 8))
+
+    def run(setting, name, frequency, bands, select, fine, stop, max_step, options, written=None):
+        calls.append((name, max_step, written))
+        return fake(setting, name, frequency, bands, select, fine, stop, max_step, options)
+
+    monkeypatch.setattr(characterize, "_run", run)
+    characterize.characterize(Setting("tt"), codes=np.arange(2))
+    taps = [f"tap{k}" for k in range(1, 17)]
+    assert calls == [("bands", 10, ["rx_clk", "line_long"] + taps), ("fine", 20, ["rx_clk", "clk360"] + taps)]
+
+
+class DeckSetting:
+    def includes(self, parents=()):
+        return "* models and cells\n"
+
+
+def test_path_deck_saves_and_writes_the_same_nodes():
+    from benches import characterize
+
+    text, _ = characterize.path_deck(DeckSetting(), 533.0, [(0, 4)], [(0, 9)], [(0, 16)], 20000.0, 20, "",
+                                     probes=["vdd_path", "xpath.vfine"], written=["rx_clk", "clk360"])
+    saved = [line.split()[1:] for line in text.splitlines() if line.startswith(".save")]
+    written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata")]
+    assert saved == written == [["v(rx_clk)", "v(clk360)", "v(vdd_path)", "v(xpath.vfine)"]]
+    assert ".tran 2p 20000p 0 20p" in text.splitlines()

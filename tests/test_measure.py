@@ -508,6 +508,46 @@ def test_fine_figures_bad_input_raises(delays):
         measure.fine_figures(delays)
 
 
+def test_fine_range_is_code_31_less_code_0():
+    assert measure.fine_range(fine_delays(np.full(31, 6.0))) == pytest.approx(186.0)
+    # doubled steps double the range, and a table given top code first reads negative
+    assert measure.fine_range(fine_delays(np.full(31, 12.0))) == pytest.approx(372.0)
+    assert measure.fine_range(fine_delays(np.full(31, 6.0))[::-1]) == pytest.approx(-186.0)
+
+
+def test_fine_range_keeps_a_flat_bottom():
+    # the lower codes barely move the delay, as in the cold at ss, and the range still reads
+    steps = np.where(np.arange(31) < 4, 0.0, 3.0)
+    assert measure.fine_range(fine_delays(steps)) == pytest.approx(81.0)
+
+
+@pytest.mark.parametrize("delays", [
+    fine_delays(np.full(30, 6.0)),
+    fine_delays(np.full(32, 6.0)),
+    fine_delays(np.where(np.arange(31) == 30, np.nan, 6.0)),
+    [],
+    ["0", "six"],
+])
+def test_fine_range_bad_input_raises(delays):
+    with pytest.raises(MeasureError):
+        measure.fine_range(delays)
+
+
+@pytest.mark.parametrize("values", [[-12.5, 3.0, 9.0], [9.0, 3.0, -12.5], [3.0, -12.5, 9.0]])
+def test_worst_magnitude_in_any_order(values):
+    assert measure.worst_magnitude(values) == pytest.approx(12.5)
+
+
+def test_worst_magnitude_of_positive_errors():
+    assert measure.worst_magnitude([4.0, 21.0, -20.9]) == pytest.approx(21.0)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, np.nan, 2.0], [np.inf], ["-3 ps"], [[1.0, 2.0], [3.0, 4.0]]])
+def test_worst_magnitude_bad_input_raises(values):
+    with pytest.raises(MeasureError):
+        measure.worst_magnitude(values)
+
+
 SLOW_THEN_FAST = fine_delays(np.where(np.arange(31) < 15, 5.0, 7.0))
 
 

@@ -109,3 +109,45 @@ def test_seeded_setting_has_its_own_folder_and_mismatch_header(tmp_path, monkeyp
     assert plain.header_file.parent == plain.folder
     assert "mos_tt_mismatch" in plain.header_file.read_text()
     assert ".option seed=7\n" in plain.header_file.read_text()
+
+
+def errors_by_frequency(errors):
+    """A stand-in for the placed runs that returns a fixed error at each frequency."""
+    def placed(fine, offset, metastable, frequency_mhz, config=None):
+        return errors[frequency_mhz], 10, 0.0, 3
+    return placed
+
+
+@pytest.mark.parametrize("frequencies", [(480.0, 533.0, 600.0), (600.0, 533.0, 480.0)])
+@pytest.mark.parametrize("errors, worst", [({480.0: -4.0, 533.0: 6.0, 600.0: -23.5}, 23.5),
+                                           ({480.0: 21.0, 533.0: -6.0, 600.0: 2.0}, 21.0),
+                                           ({480.0: -3.0, 533.0: -9.0, 600.0: 4.0}, 9.0)])
+def test_nominal_errors_take_the_worst_frequency(monkeypatch, frequencies, errors, worst):
+    from model import loop
+
+    monkeypatch.setattr(loop, "placed_static_error", errors_by_frequency(errors))
+    monkeypatch.setattr(bench_model, "FREQUENCIES_MHZ", frequencies)
+    figures = {}
+    bench_model.nominal_errors(straight_tables(step=6.0), Config(), figures)
+    assert figures["spe_worst_ps"] == pytest.approx(worst)
+    assert figures["spe_signed_ps"] == pytest.approx(errors[533.0])
+    assert figures["fine_range_ps"] == pytest.approx(186.0)
+
+
+def test_nominal_errors_fail_on_a_garbled_error(monkeypatch):
+    from burtap.measure import MeasureError
+    from model import loop
+
+    monkeypatch.setattr(loop, "placed_static_error", errors_by_frequency({480.0: 3.0, 533.0: float("nan"),
+                                                                          600.0: 4.0}))
+    with pytest.raises(MeasureError):
+        bench_model.nominal_errors(straight_tables(), Config(), {})
+
+
+def test_nominal_errors_need_tables_at_a_listed_frequency():
+    from burtap.measure import MeasureError
+
+    tables = straight_tables()
+    tables.frequency_mhz = 550.0
+    with pytest.raises(MeasureError, match="550 MHz"):
+        bench_model.nominal_errors(tables, Config(), {})
