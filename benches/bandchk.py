@@ -14,10 +14,13 @@ BAND = {"tt": 3, "ss": 1, "ff": 6}
 START_PERIOD_PS = 1876.0
 SETTLE_CYCLES = 4
 READ_CYCLES = 4
-SHORT_RATIO = 1.0
-LONG_RATIO = 1.14
+# The bisection starts from a bracket around the 1.057T to 1.077T that the threshold must meet, and stops
+# once it is 0.005T wide, four steps where each run's D matches the one that set its period.
+SHORT_RATIO = 1.03
+LONG_RATIO = 1.11
+RESOLUTION_T = 0.005
+MAX_STEPS = 6
 ALIAS_RATIO = 0.5
-STEPS = 5
 SOURCE_OHMS = 200
 # KLU leaves the threshold and the alias as the default solver gives them, and runs each sample in 80% of its time
 OPTIONS = ".option method=trap klu"
@@ -110,30 +113,41 @@ def sample(setting, band, period, name, previous=True):
     return delay, line_long(time, waves["line_long"], vdd, stop, period)
 
 
-def threshold(setting):
-    """Band, D/T at which LINE_LONG switches, and 1 if a line shorter than T reads long."""
+def threshold(setting, delay=None):
+    """Band, D/T at which LINE_LONG switches, and 1 if a line shorter than T reads long.
+
+    delay, the band's D from another run, sets the first period tried. Each run reads its own D, which sets
+    the next period. Without it a run at START_PERIOD_PS measures it first.
+    """
     band = BAND.get(setting.corner.process, 3)
-    delay, _ = sample(setting, band, START_PERIOD_PS, "start")
+    if delay is None:
+        delay, _ = sample(setting, band, START_PERIOD_PS, "start")
 
     # bisection on D/T, from the band below as in the band search
     low, high = SHORT_RATIO, LONG_RATIO
     visits = []
-    for step in range(STEPS):
-        ratio = (low + high) / 2
-        measured, long = sample(setting, band, delay / ratio, f"step{step}")
-        actual = measured * ratio / delay
-        visits.append((actual, long))
+    while round(high - low, 9) > RESOLUTION_T and len(visits) < MAX_STEPS:
+        period = delay / ((low + high) / 2)
+        delay, long = sample(setting, band, period, f"step{len(visits)}")
+        ratio = delay / period
+        visits.append((ratio, long))
+        if (long and ratio <= low) or (not long and ratio >= high):
+            raise measure.MeasureError(f"LINE_LONG reads {long} at {ratio:.4f}T against the bracket {low:.4f}T to "
+                                       f"{high:.4f}T, so it turns more than once")
         if long:
-            high = actual
+            high = min(high, ratio)
         else:
-            low = actual
+            low = max(low, ratio)
     if all(long for _, long in visits) or not any(long for _, long in visits):
         raise measure.MeasureError(f"LINE_LONG reads {visits[0][1]} at every D/T from {SHORT_RATIO} to "
                                    f"{LONG_RATIO}, so the threshold is outside")
+    if round(high - low, 9) > RESOLUTION_T:
+        raise measure.MeasureError(f"the threshold lies between {low:.4f}T and {high:.4f}T after {MAX_STEPS} runs")
 
     # a line of half a period, as the first band is at the fast corner and 480 MHz
-    measured, long = sample(setting, band, delay / ALIAS_RATIO, "half", previous=False)
-    visits.append((measured * ALIAS_RATIO / delay, long))
+    period = delay / ALIAS_RATIO
+    measured, long = sample(setting, band, period, "half", previous=False)
+    visits.append((measured / period, long))
     alias = int(any(long for ratio, long in visits if ratio < 1.0))
     return {"band": band, "threshold_t": (low + high) / 2, "alias": alias}
 

@@ -9,7 +9,7 @@ from benches import core
 
 # Tap and path delays settle within two cycles of the start. They alternate by about 0.3 ps with the
 # divider's phase, so the warm-up only ever moves in steps of four cycles.
-WARMUP_CYCLES = 6
+WARMUP_CYCLES = 2
 CYCLES_PER_SETTING = 3
 BANDS = 8
 CODES = 32

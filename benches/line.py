@@ -56,7 +56,8 @@ def main(argv):
     print(f"# line_long by band: {' '.join(map(str, tables.line_long))}")
     print(f"# fine delays ps: {' '.join(f'{delay:.1f}' for delay in tables.fine_delays)}")
     # the band check on the same line, as the search reads it
-    check = bandchk.threshold(setting)
+    taps = tables.band_taps[bandchk.BAND.get(setting.corner.process, 3)]
+    check = bandchk.threshold(setting, 16 / 15 * (taps[15] - taps[0]))
     figures = {"bandchk_threshold_t": check["threshold_t"], "bandchk_alias": check["alias"]}
     if swaps:
         figures["swap_error_ps"] = max(swap.worst for swap in swaps)

@@ -163,10 +163,29 @@ def band_schedule(holds, period, start=LINE_START_PS, warmup=LINE_WARMUP_CYCLES,
     return rising, schedule, reads, stop
 
 
+class LateBand(measure.MeasureError):
+    """A band's wavefront reached TAP16 after the next band was set."""
+
+
 def measure_taps(setting, frequency_mhz=FREQUENCY_MHZ):
-    """Every band's taps at fine code 0, on the line with its tap buffers and the band check, bands upward."""
+    """Every band's taps at fine code 0, on the line with its tap buffers and the band check, bands upward.
+
+    The run holds each band as long as its process needs. A point away from the process's own corner, such
+    as ff at 1.14 V and 125 C, can be slower than that allows, and then runs again with the slow holds.
+    """
+    slow = BAND_HOLD_CYCLES["ss"]
+    holds = BAND_HOLD_CYCLES.get(setting.corner.process, slow)
+    try:
+        return taps_run(setting, frequency_mhz, holds)
+    except LateBand as error:
+        if holds == slow:
+            raise
+        print(f"# {error}, so the taps run again with the slow holds")
+        return taps_run(setting, frequency_mhz, slow)
+
+
+def taps_run(setting, frequency_mhz, holds):
     period = core.period_ps(frequency_mhz)
-    holds = BAND_HOLD_CYCLES.get(setting.corner.process, BAND_HOLD_CYCLES["ss"])
     rising, schedule, reads, stop = band_schedule(holds, period)
     text = bandchk.deck(setting, period, schedule, stop, source=_edges_pwl(rising, period), options=LINE_OPTIONS)
     setting.run(text, "model_taps")
@@ -182,8 +201,8 @@ def measure_taps(setting, frequency_mhz=FREQUENCY_MHZ):
         taps.append(tap_times(time, waves, setting.vdd, launch - 0.3 * period))
         arrival = _first_after(rx, launch - 0.3 * period, "RX_CLK") + taps[-1][-1]
         if arrival > changes[band]:
-            raise measure.MeasureError(f"band {band} reaches TAP16 at {arrival:.0f} ps, after the next band is "
-                                       f"set at {changes[band]:.0f} ps")
+            raise LateBand(f"band {band} reaches TAP16 at {arrival:.0f} ps, after the next band is set at "
+                           f"{changes[band]:.0f} ps")
     return np.array(taps)
 
 
@@ -525,6 +544,12 @@ def sliding_ramps(setting, name, wanted, sweep, frequency_mhz, step):
     return found, found_decisions
 
 
+def dense_skews(offset, bracket):
+    """Skews of a dense ramp across a turn at offset that is bracket wide, a step beyond either side."""
+    return offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
+                              RAMP_DENSE_STEP_PS)
+
+
 def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
     """Detector offset: the fine sweep's decisions place the turn, and a dense ramp at code 16 across it
     measures it. Where the sweep holds no turn, a wide ramp finds it first, slid on while it holds none."""
@@ -535,11 +560,15 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
         wide, wide_decisions = sliding_ramps(setting, "model_offset_wide", wanted, sweep, frequency_mhz,
                                              RAMP_WIDE_STEP_PS)
         offset, _, bracket = offset_from(wide, wide_decisions)
-    wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
-                                RAMP_DENSE_STEP_PS)
-    dense, dense_decisions = sliding_ramps(setting, "model_offset_dense", wanted, sweep, frequency_mhz,
-                                           RAMP_DENSE_STEP_PS)
+    dense, dense_decisions = sliding_ramps(setting, "model_offset_dense", dense_skews(offset, bracket), sweep,
+                                           frequency_mhz, RAMP_DENSE_STEP_PS)
     offset, metastable, bracket = offset_from(dense, dense_decisions)
+
+    # The ramps aim with the sweep's RX_CLK edges, read at its larger time step, so slid ramps can leave a
+    # gap at the turn. One more ramp across that gap fills it.
+    if bracket > 2 * RAMP_DENSE_STEP_PS:
+        skews, decisions = _ramp(setting, "model_offset_fill", dense_skews(offset, bracket), sweep, frequency_mhz)
+        offset, metastable, bracket = offset_from(np.append(dense, skews), np.append(dense_decisions, decisions))
     if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
         raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")
     return offset, metastable

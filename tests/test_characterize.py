@@ -239,3 +239,77 @@ def test_path_deck_saves_and_writes_the_same_nodes():
     written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata")]
     assert saved == written == [["v(rx_clk)", "v(clk360)", "v(vdd_path)", "v(xpath.vfine)"]]
     assert ".tran 2p 20000p 0 20p" in text.splitlines()
+
+
+class BandCheckLine:
+    """A stand-in for bandchk.sample: a line of `delay` ps, 1% longer at a period over 3000 ps, whose
+    LINE_LONG turns true at `threshold` D/T, or at every D/T for a line that aliases."""
+
+    def __init__(self, threshold, alias=False, delay=1800.0, flips=()):
+        self.threshold, self.alias, self.delay, self.flips, self.names = threshold, alias, delay, flips, []
+
+    def __call__(self, setting, band, period, name, previous=True):
+        self.names.append(name)
+        delay = self.delay * (1.01 if period > 3000.0 else 1.0)
+        long = self.alias or delay / period >= self.threshold
+        return delay, long != (name in self.flips)
+
+
+@pytest.mark.parametrize("wanted", [1.057, 1.067, 1.0765])
+def test_band_check_threshold_bisects_in_four_runs_from_its_own_start(monkeypatch, wanted):
+    from benches import bandchk
+
+    line = BandCheckLine(wanted)
+    monkeypatch.setattr(bandchk, "sample", line)
+    found = bandchk.threshold(Setting("tt"))
+    assert found["threshold_t"] == pytest.approx(wanted, abs=0.0025)
+    assert found["alias"] == 0 and found["band"] == 3
+    assert line.names == ["start", "step0", "step1", "step2", "step3", "half"]
+
+
+@pytest.mark.parametrize("wanted", [1.057, 1.067, 1.0765])
+@pytest.mark.parametrize("delay", [1780.0, 1800.0, 1830.0])
+def test_band_check_threshold_from_a_given_delay_needs_no_start(monkeypatch, wanted, delay):
+    from benches import bandchk
+
+    line = BandCheckLine(wanted)
+    monkeypatch.setattr(bandchk, "sample", line)
+    found = bandchk.threshold(Setting("tt"), delay)
+    assert found["threshold_t"] == pytest.approx(wanted, abs=0.0025)
+    # a D off by 1.7% costs at most one more run
+    assert line.names[0] == "step0" and line.names[-1] == "half"
+    assert len(line.names) - 1 == (4 if delay == 1800.0 else pytest.approx(4.5, abs=0.5))
+
+
+def test_band_check_alias_fails_the_bisection():
+    from benches import bandchk
+
+    pytest.MonkeyPatch().setattr(bandchk, "sample", BandCheckLine(1.067, alias=True))
+    with pytest.raises(measure.MeasureError, match="threshold is outside"):
+        bandchk.threshold(Setting("tt"), 1800.0)
+
+
+def test_band_check_alias_at_half_a_period_reads_one(monkeypatch):
+    from benches import bandchk
+
+    monkeypatch.setattr(bandchk, "sample", BandCheckLine(1.067, flips=("half",)))
+    assert bandchk.threshold(Setting("tt"), 1800.0)["alias"] == 1
+
+
+@pytest.mark.parametrize("wanted", [1.02, 1.12])
+def test_band_check_threshold_outside_the_bracket_fails(monkeypatch, wanted):
+    from benches import bandchk
+
+    monkeypatch.setattr(bandchk, "sample", BandCheckLine(wanted))
+    with pytest.raises(measure.MeasureError, match="threshold is outside"):
+        bandchk.threshold(Setting("tt"), 1800.0)
+
+
+def test_band_check_reading_against_its_bracket_fails(monkeypatch):
+    from benches import bandchk
+
+    # long at 1.07T, then long again where a shorter D puts the second run at 1.027T, under the bracket
+    readings = iter([(1800.0, True), (1760.0, True)])
+    monkeypatch.setattr(bandchk, "sample", lambda setting, band, period, name, previous=True: next(readings))
+    with pytest.raises(measure.MeasureError, match="turns more than once"):
+        bandchk.threshold(Setting("tt"), 1800.0)

@@ -411,3 +411,103 @@ def test_fill_ties_each_run_to_its_anchor(monkeypatch):
     assert all(warmup == characterize.FINE_WARMUP_CYCLES + 1 for _, warmup in runs)
     assert filled[:4] == pytest.approx([0.0, 9.0, 18.0, 27.0])
     assert filled[28:] == pytest.approx([252.0, 262.0, 272.0, 282.0])
+
+
+class TapsSetting:
+    def __init__(self, process):
+        self.corner = type("Corner", (), {"process": process})()
+
+
+@pytest.mark.parametrize("process", ["tt", "ff"])
+def test_taps_run_again_with_the_slow_holds_when_a_band_is_late(monkeypatch, process):
+    holds = []
+
+    def run(setting, frequency, hold):
+        holds.append(hold)
+        if hold != characterize.BAND_HOLD_CYCLES["ss"]:
+            raise characterize.LateBand("band 3 reaches TAP16 at 18752 ps, after the next band is set at 18674 ps")
+        return np.ones((8, 16))
+
+    monkeypatch.setattr(characterize, "taps_run", run)
+    assert characterize.measure_taps(TapsSetting(process)).shape == (8, 16)
+    assert holds == [characterize.BAND_HOLD_CYCLES[process], characterize.BAND_HOLD_CYCLES["ss"]]
+
+
+@pytest.mark.parametrize("process", ["ss", "sf"])
+def test_taps_late_at_the_slow_holds_fail(monkeypatch, process):
+    holds = []
+
+    def run(setting, frequency, hold):
+        holds.append(hold)
+        raise characterize.LateBand("band 7 reaches TAP16 after the run ends")
+
+    monkeypatch.setattr(characterize, "taps_run", run)
+    with pytest.raises(MeasureError, match="band 7"):
+        characterize.measure_taps(TapsSetting(process))
+    assert holds == [characterize.BAND_HOLD_CYCLES["ss"]]
+
+
+def test_taps_other_errors_are_not_run_again(monkeypatch):
+    holds = []
+
+    def run(setting, frequency, hold):
+        holds.append(hold)
+        raise MeasureError("no TAP16 edge")
+
+    monkeypatch.setattr(characterize, "taps_run", run)
+    with pytest.raises(MeasureError, match="no TAP16"):
+        characterize.measure_taps(TapsSetting("tt"))
+    assert len(holds) == 1
+
+
+def aimed_ramps(turn, errors):
+    """A stand-in for the ramp runs whose skews land errors[name] ps from those wanted, per ramp name,
+    with EARLY while CLK360 is early of the turn."""
+    names = []
+
+    def ramp(setting, name, wanted, sweep, frequency):
+        names.append(name)
+        skews = np.asarray(wanted) + errors.get(name, 0.0)
+        return skews, skews < turn
+
+    return ramp, names
+
+
+def gap_sweep():
+    # the sweep brackets -110 to -101 ps, so the first dense ramp runs from -110.5 to -100.5 ps
+    return characterize.Sweep(np.array([-120.0, -110.0, -101.0, -90.0]), np.array([True, True, False, False]),
+                              0.0, 0, np.zeros(0), 0, 1876.0)
+
+
+def test_gap_between_slid_ramps_is_filled(monkeypatch):
+    # the ramp slid upward lands 0.6 ps late, 1.1 ps from the first one's last skew, across the turn
+    ramp, names = aimed_ramps(-100.2, {"model_offset_dense": 0.0})
+    first = []
+
+    def aimed(setting, name, wanted, sweep, frequency):
+        error = 0.6 if name == "model_offset_dense" and first else 0.0
+        first.append(name)
+        return ramp(setting, name, np.asarray(wanted) + error, sweep, frequency)
+
+    monkeypatch.setattr(characterize, "_ramp", aimed)
+    offset, metastable = characterize.measure_offset(None, gap_sweep())
+    assert names == ["model_offset_dense", "model_offset_dense", "model_offset_fill"]
+    assert abs(offset - -100.2) <= 0.5 and metastable == 0.0
+
+
+def test_turn_inside_one_ramp_needs_no_fill(monkeypatch):
+    ramp, names = aimed_ramps(-105.3, {})
+    monkeypatch.setattr(characterize, "_ramp", ramp)
+    assert characterize.measure_offset(None, gap_sweep())[0] == pytest.approx(-105.25)
+    assert names == ["model_offset_dense"]
+
+
+def test_gap_left_by_the_fill_fails(monkeypatch):
+    # every skew of the ramps lands on a 1.5 ps grid, so no ramp closes the turn to 1 ps
+    def coarse(setting, name, wanted, sweep, frequency):
+        skews = np.unique(np.round(np.asarray(wanted) / 1.5) * 1.5)
+        return skews, skews < -100.2
+
+    monkeypatch.setattr(characterize, "_ramp", coarse)
+    with pytest.raises(MeasureError, match="gap of 1.50 ps"):
+        characterize.measure_offset(None, gap_sweep())
