@@ -15,7 +15,7 @@ START_PERIOD_PS = 1876.0
 SETTLE_CYCLES = 4
 READ_CYCLES = 4
 # The bisection starts from a bracket around the 1.057T to 1.077T that the threshold must meet, and stops
-# once it is 0.005T wide, four steps where each run's D matches the one that set its period.
+# once the bracket is 0.005T wide, after four or five runs.
 SHORT_RATIO = 1.03
 LONG_RATIO = 1.11
 RESOLUTION_T = 0.005

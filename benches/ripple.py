@@ -136,9 +136,9 @@ def main(argv):
     parser.add_argument("corner", nargs="?")
     by_hand = parser.add_mutually_exclusive_group()
     by_hand.add_argument("--clean-vfine", action="store_true",
-                       help="by hand: run only the rippled deck, with the DAC on the clean supply")
+                         help="by hand: run only the rippled deck, with the DAC on the clean supply")
     by_hand.add_argument("--clean", nargs="+", choices=sorted(PATH_BLOCKS),
-                       help="by hand: run only the rippled deck, with these blocks on the clean supply")
+                         help="by hand: run only the rippled deck, with these blocks on the clean supply")
     arguments = parser.parse_args(argv)
     setting = bench.Setting("ripple", line.CELLS, [arguments.corner] if arguments.corner else [])
     started = time.monotonic()
