@@ -73,6 +73,7 @@ def main(argv):
         "rise_fall_ps": tables.rise_fall_ps(),
         "d7_over_d0": float(tables.band_delays[-1] / tables.band_delays[0]),
         **figures,
+        "cpu_minutes": bench.cpu_minutes(),
     })
 
 

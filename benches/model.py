@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
 
@@ -239,8 +238,7 @@ def main(argv):
         figures["offset_ps"] = tables.detector_offset_ps
         full_run(tables, notes, config, figures)
     figures["minutes"] = (time.monotonic() - started) / 60
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_minutes"] = sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+    figures["cpu_minutes"] = bench.cpu_minutes()
     bench.report(figures)
 
 

@@ -165,6 +165,7 @@ def main(argv):
         "clk360_pp_floor_ps": floor.pp,
         "path_over_t": floor.mean / tables.period,
         "minutes": (time.monotonic() - started) / 60,
+        "cpu_minutes": bench.cpu_minutes(),
     })
 
 

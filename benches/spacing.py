@@ -141,7 +141,7 @@ def main(argv):
     print(f"# worst spacing by part ps: {shares}")
     print(f"# least select change margin ps: {min(margins):.0f}")
     print(f"# minutes: {(time.monotonic() - started) / 60:.2f}")
-    bench.report({"dev_max_ps": found.dev_max})
+    bench.report({"dev_max_ps": found.dev_max, "cpu_minutes": bench.cpu_minutes()})
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Where a bench runs and what it includes, under the sign-off command or by hand."""
 
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -64,3 +65,9 @@ def report(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
+
+
+def cpu_minutes():
+    """CPU minutes of this process and of the simulator runs it has waited for."""
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60

@@ -26,3 +26,17 @@ def test_run_statistics():
 def test_run_statistics_bad_log_raises(text):
     with pytest.raises(kit.SimulationError):
         kit.run_statistics(text)
+
+
+def test_cpu_minutes_count_a_waited_child():
+    import subprocess
+    import sys
+
+    from burtap import bench
+
+    before = bench.cpu_minutes()
+    busy = "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass"
+    subprocess.run([sys.executable, "-c", busy], check=True)
+    spent = 60 * (bench.cpu_minutes() - before)
+    # the child's 0.6 s and the start-up of its interpreter, and not a minute for a second
+    assert 0.55 < spent < 5.0
