@@ -37,7 +37,12 @@ THRESHOLD_MISFITS = 1
 # Fine cell and detector
 # The fine cell's input rises this long after EXT_CLK, so that CLK360 meets RX_CLK near code 16
 START_PS = 1850.0
-MAX_STEP_PS = 10
+# Against 10 ps, a 20 ps maximum step on the fine sweep moved the fine delays by at most 0.74 ps and the
+# static phase error by 1.3 ps, and took 37% off the sweep (tt, mux16 and fine extracted, `signoff sim
+# signoff/burtap.toml model --corner tt`). The offset ramps keep 10 ps, since at 20 ps the dense ramp read
+# EARLY at every skew across the turn.
+FINE_MAX_STEP_PS = 20
+RAMP_MAX_STEP_PS = 10
 HOLD_CODE = 16
 FINE_WARMUP_CYCLES = 2
 # The code changes this share of a period after the fine cell's input rises, once its edge is out
@@ -158,10 +163,29 @@ def band_schedule(holds, period, start=LINE_START_PS, warmup=LINE_WARMUP_CYCLES,
     return rising, schedule, reads, stop
 
 
+class LateBand(measure.MeasureError):
+    """A band's wavefront reached TAP16 after the next band was set."""
+
+
 def measure_taps(setting, frequency_mhz=FREQUENCY_MHZ):
-    """Every band's taps at fine code 0, on the line with its tap buffers and the band check, bands upward."""
+    """Every band's taps at fine code 0, on the line with its tap buffers and the band check, bands upward.
+
+    The run holds each band as long as its process needs. A point away from the process's own corner, such
+    as ff at 1.14 V and 125 C, can be slower than that allows, and then runs again with the slow holds.
+    """
+    slow = BAND_HOLD_CYCLES["ss"]
+    holds = BAND_HOLD_CYCLES.get(setting.corner.process, slow)
+    try:
+        return taps_run(setting, frequency_mhz, holds)
+    except LateBand as error:
+        if holds == slow:
+            raise
+        print(f"# {error}, so the taps run again with the slow holds")
+        return taps_run(setting, frequency_mhz, slow)
+
+
+def taps_run(setting, frequency_mhz, holds):
     period = core.period_ps(frequency_mhz)
-    holds = BAND_HOLD_CYCLES.get(setting.corner.process, BAND_HOLD_CYCLES["ss"])
     rising, schedule, reads, stop = band_schedule(holds, period)
     text = bandchk.deck(setting, period, schedule, stop, source=_edges_pwl(rising, period), options=LINE_OPTIONS)
     setting.run(text, "model_taps")
@@ -177,8 +201,8 @@ def measure_taps(setting, frequency_mhz=FREQUENCY_MHZ):
         taps.append(tap_times(time, waves, setting.vdd, launch - 0.3 * period))
         arrival = _first_after(rx, launch - 0.3 * period, "RX_CLK") + taps[-1][-1]
         if arrival > changes[band]:
-            raise measure.MeasureError(f"band {band} reaches TAP16 at {arrival:.0f} ps, after the next band is "
-                                       f"set at {changes[band]:.0f} ps")
+            raise LateBand(f"band {band} reaches TAP16 at {arrival:.0f} ps, after the next band is set at "
+                           f"{changes[band]:.0f} ps")
     return np.array(taps)
 
 
@@ -265,7 +289,7 @@ def _run_wrdata(setting, text, name, nodes):
     return time, {node: waves[f"v({node})"] for node in nodes}
 
 
-def detector_deck(setting, frequency_mhz, rising, codes, stop):
+def detector_deck(setting, frequency_mhz, rising, codes, stop, max_step_ps):
     """RX_CLK from the receiver and CLK360 from the fine cell and DAC, into the detector, with their loads
     as in burtap_core. Two kit inverters fed through a resistor stand in for the multiplexer's output stage,
     with the rising edges at `rising`; codes is the fine schedule, (time, code)."""
@@ -297,7 +321,8 @@ def detector_deck(setting, frequency_mhz, rising, codes, stop):
              "xwire_early early 0 cparasitic c=10f",
              "xlogic early_b early vdd 0 sg13g2_inv_1",
              core.code_bits("f", codes, 5),
-             f".tran 2p {stop:.0f}p 0 {MAX_STEP_PS}p",
+             ".save v(rx_clk) v(muxout) v(clk360) v(early)",
+             f".tran 2p {stop:.0f}p 0 {max_step_ps}p",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "wrdata bench.txt v(rx_clk) v(muxout) v(clk360) v(early)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -371,7 +396,7 @@ def _fine_run(setting, frequency_mhz, codes, name, warmup=FINE_WARMUP_CYCLES, ch
                                            checks=checks)
     rising = [START_PS + cycle * period for cycle in range(reads[-1] + 1)]
     schedule = [(0, codes[0])] + [(rising[cycle] + CODE_CHANGE_T * period, code) for cycle, code in changes]
-    text = detector_deck(setting, frequency_mhz, rising, schedule, rising[-1] + TAIL_T * period)
+    text = detector_deck(setting, frequency_mhz, rising, schedule, rising[-1] + TAIL_T * period, FINE_MAX_STEP_PS)
     time, waves = _run_wrdata(setting, text, name, ["rx_clk", "muxout", "clk360", "early"])
     mux = _crossings(time, waves["muxout"], setting.vdd)
     out = _crossings(time, waves["clk360"], setting.vdd)
@@ -485,7 +510,8 @@ def _ramp(setting, name, wanted, sweep, frequency_mhz):
     period = core.period_ps(frequency_mhz)
     # the warm-up already sits at the first skew, since a jump upsets the first decision after it
     rising = ramp_edges(wanted, sweep, RAMP_WARMUP_CYCLES)
-    text = detector_deck(setting, frequency_mhz, rising, [(0, HOLD_CODE)], rising[-1] + TAIL_T * period)
+    text = detector_deck(setting, frequency_mhz, rising, [(0, HOLD_CODE)], rising[-1] + TAIL_T * period,
+                         RAMP_MAX_STEP_PS)
     time, waves = _run_wrdata(setting, text, name, ["rx_clk", "muxout", "clk360", "early"])
     skews, decisions, _ = _skews_and_decisions(time, waves, setting.vdd, period, rising[RAMP_WARMUP_CYCLES:])
     return skews, decisions
@@ -518,6 +544,12 @@ def sliding_ramps(setting, name, wanted, sweep, frequency_mhz, step):
     return found, found_decisions
 
 
+def dense_skews(offset, bracket):
+    """Skews of a dense ramp across a turn at offset that is bracket wide, a step beyond either side."""
+    return offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
+                              RAMP_DENSE_STEP_PS)
+
+
 def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
     """Detector offset: the fine sweep's decisions place the turn, and a dense ramp at code 16 across it
     measures it. Where the sweep holds no turn, a wide ramp finds it first, slid on while it holds none."""
@@ -528,11 +560,15 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
         wide, wide_decisions = sliding_ramps(setting, "model_offset_wide", wanted, sweep, frequency_mhz,
                                              RAMP_WIDE_STEP_PS)
         offset, _, bracket = offset_from(wide, wide_decisions)
-    wanted = offset + np.arange(-bracket / 2 - RAMP_DENSE_STEP_PS, bracket / 2 + 1.01 * RAMP_DENSE_STEP_PS,
-                                RAMP_DENSE_STEP_PS)
-    dense, dense_decisions = sliding_ramps(setting, "model_offset_dense", wanted, sweep, frequency_mhz,
-                                           RAMP_DENSE_STEP_PS)
+    dense, dense_decisions = sliding_ramps(setting, "model_offset_dense", dense_skews(offset, bracket), sweep,
+                                           frequency_mhz, RAMP_DENSE_STEP_PS)
     offset, metastable, bracket = offset_from(dense, dense_decisions)
+
+    # The ramps aim with the sweep's RX_CLK edges, read at its larger time step, so slid ramps can leave a
+    # gap at the turn. One more ramp across that gap fills it.
+    if bracket > 2 * RAMP_DENSE_STEP_PS:
+        skews, decisions = _ramp(setting, "model_offset_fill", dense_skews(offset, bracket), sweep, frequency_mhz)
+        offset, metastable, bracket = offset_from(np.append(dense, skews), np.append(dense_decisions, decisions))
     if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
         raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")
     return offset, metastable
