@@ -1,6 +1,8 @@
 """Line and multiplexer bench: band delays, tap spacings and the fine delay at all 32 codes.
 
-    python3 -m benches.line [CORNER]
+    python3 -m benches.line [CORNER] [--plot FILE]
+
+The tuning curves are always drawn into the run folder as tuning.png.
 """
 
 import argparse
@@ -8,7 +10,7 @@ import sys
 
 import numpy as np
 
-from burtap import bench, measure
+from burtap import bench, measure, revision
 from benches import bandchk, characterize
 
 CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "fine", "dac", "bbpd", "div4", "mon_xor"]
@@ -27,7 +29,7 @@ def plot(path, tables, title):
     right.axhspan(1.05, 1.3, color="grey", alpha=0.2)
     right.set_xlabel("band")
     right.set_ylabel("line delay (T at 533 MHz)")
-    figure.suptitle(title)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -39,8 +41,9 @@ def main(argv):
     arguments = parser.parse_args(argv)
     setting = bench.Setting("line", CELLS, [arguments.corner] if arguments.corner else [])
     tables = characterize.characterize(setting, options=characterize.KLU_OPTIONS)
-    if arguments.plot:
-        plot(arguments.plot, tables, f"tuning curves, {setting.corner.name} (schematic)")
+    title = f"tuning curves, {setting.corner.name}, {revision.source(setting)}, commit {revision.commit()}"
+    for path in [setting.folder / "tuning.png"] + ([arguments.plot] if arguments.plot else []):
+        plot(path, tables, title)
 
     spacings = np.array([measure.tap_spacings(taps) for taps in tables.band_taps])
     fine = measure.fine_figures(tables.fine_path)

@@ -1,5 +1,6 @@
 """The commit a plot or report was made from."""
 
+import re
 import subprocess
 
 from . import kit
@@ -15,3 +16,13 @@ def commit():
     except (OSError, subprocess.CalledProcessError):
         return "no git"
     return f"{head}+changes" if changed else head
+
+
+def source(setting):
+    """What a bench simulated, for a plot's title: the blocks the sign-off netlist holds as extracted, or the schematic."""
+    if not setting.signoff:
+        return "schematic"
+    extracted = re.findall(r"(?m)^\*\s*(\w+), extracted by", setting.netlist_file.read_text())
+    if not extracted:
+        return "schematic"
+    return f"{' and '.join(extracted)} extracted, other blocks schematic"

@@ -21,3 +21,22 @@ def test_commit_names_a_dirty_tree(monkeypatch, tmp_path):
     assert len(clean) >= 7 and "+" not in clean
     (tmp_path / "file.txt").write_text("two\n")
     assert revision.commit() == f"{clean}+changes"
+
+
+class _Setting:
+    def __init__(self, signoff, netlist_file=None):
+        self.signoff, self.netlist_file = signoff, netlist_file
+
+
+def test_source_names_the_extracted_blocks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* rx\n.subckt rx A B\n.ends\n* mux16, extracted by Magic\n.subckt mux16 A\n.ends\n"
+                       "* fine, extracted by Magic\n.subckt fine A\n.ends\n")
+    assert revision.source(_Setting(True, netlist)) == "mux16 and fine extracted, other blocks schematic"
+
+
+def test_source_of_a_schematic_run(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* mux16\n.subckt mux16 A\n* no block here is extracted by anyone\n.ends\n")
+    assert revision.source(_Setting(True, netlist)) == "schematic"
+    assert revision.source(_Setting(False)) == "schematic"
