@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all venv cells gmid rtl logic loop step swap line spacing ripple model sweep tables layout test pytest signoff pending clean
+.PHONY: all venv cells gmid rtl logic loop swap line spacing ripple model sweep tables layout test pytest signoff pending clean
 
 all: venv rtl
 
@@ -47,13 +47,10 @@ layout: venv
 logic: venv rtl
 	$(PYTHON) -m benches.logic
 
-# closed loop on transistors, logic in d_cosim, lock transient plotted
+# model tables, then the closed loop on transistors from a preset eight fine steps off the lock, logic in
+# d_cosim, against the model; the recovery and lock plotted
 loop: venv rtl
 	$(PYTHON) -m benches.loop $(CORNER) --plot doc/plots/lock_transient_$(CORNER).png
-
-# eight-step phase step on transistors against the model
-step: venv rtl
-	$(PYTHON) -m benches.step $(CORNER)
 
 swap: venv rtl
 	$(PYTHON) -m benches.swap $(CORNER)

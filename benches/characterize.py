@@ -1,4 +1,4 @@
-"""Short tap and fine runs of the delay path, for the line bench and the loop and swap presets."""
+"""Short tap and fine runs of the delay path, for the line bench and the swap presets."""
 
 from dataclasses import dataclass
 

@@ -5,6 +5,8 @@ import numpy as np
 FREQUENCY_MHZ = 533.0
 EDGE_PS = 150.0
 SOURCE_OHMS = 50.0
+# EXT_CLK's first rising edge
+REFERENCE_DELAY_PS = 200.0
 
 
 def period_ps(frequency_mhz=FREQUENCY_MHZ):
@@ -19,7 +21,8 @@ def reference(frequency_mhz=FREQUENCY_MHZ, swing="{vdd}", node="ext_clk"):
     """EXT_CLK from a 50 ohm source with 150 ps edges, as the controller's clock tree gives it."""
     period = period_ps(frequency_mhz)
     high = period / 2 - EDGE_PS
-    return (f"vref ref_source 0 pulse(0 {swing} 200p {EDGE_PS}p {EDGE_PS}p {high:.3f}p {period:.3f}p)\n"
+    return (f"vref ref_source 0 pulse(0 {swing} {REFERENCE_DELAY_PS:.0f}p {EDGE_PS}p {EDGE_PS}p {high:.3f}p "
+            f"{period:.3f}p)\n"
             f"rref ref_source {node} {SOURCE_OHMS}\n")
 
 

@@ -1,4 +1,4 @@
-"""One run of the delay path that gives the tables the loop, step and swap benches preset from."""
+"""One run of the delay path that gives the tables the swap bench presets from."""
 
 import numpy as np
 

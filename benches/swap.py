@@ -13,18 +13,18 @@ import time
 
 import numpy as np
 
-from burtap import bench, measure
+from burtap import bench, logiclog, measure
 from benches import core, cosimulation, pathtables
 
 FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 # Logic cycles of each preset and re-selection. Codes reach CLK360 three to four reference cycles after the
 # log first shows them, so each window opens a logic cycle after the preset shows and closes AFTER_CYCLES
-# after the re-selection shows. A command shows in the log about two cycles after the cycle it is
-# scheduled for, but the first ones queue behind the wrapper's own register writes: the preset at 4 shows
-# at 10 and the swap in lock, which comes as tracking starts, at 14.
-SEGMENTS = (("lock", 4, 9), ("top", 16, 19), ("bottom", 23, 26))
+# after the re-selection shows. The first preset is in place at reset and shows as taken at cycle 6, where
+# tracking starts. The later commands go through the register block and show in the log about two cycles
+# after the cycle they are scheduled for, so the swap in lock shows at 10, four cycles after the take.
+SEGMENTS = (("lock", 0, 8), ("top", 12, 15), ("bottom", 19, 22))
 AFTER_CYCLES = 3
-LOGIC_CYCLES = 34
+LOGIC_CYCLES = 30
 
 
 def presets(tables):
@@ -72,7 +72,11 @@ def pick_band(found):
 
 def windows(log, points):
     """(first, last) log lines of each segment's window, from the line after its preset shows to AFTER_CYCLES
-    after its re-selection shows."""
+    after its re-selection shows.
+
+    The first preset shows from the first line, since it is in place at reset, and counts as shown once the
+    code controller has taken it.
+    """
     coarse_log, fine_log = log.column("coarse"), log.column("fine")
     events = [int(np.searchsorted(log.column("cycle"), cycle)) for cycle, kind, _ in log.events
               if kind in ("preset", "reselect")]
@@ -80,6 +84,7 @@ def windows(log, points):
         raise measure.MeasureError(f"the log holds {len(events)} presets and re-selections, expected "
                                    f"{2 * len(SEGMENTS)}")
     presets_at, reselects_at = events[0::2] + [coarse_log.size], events[1::2]
+    presets_at[0] = max(presets_at[0], logiclog.preset_taken(log) + 1)
 
     landings = []
     for index, (name, _, _) in enumerate(SEGMENTS):

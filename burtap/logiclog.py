@@ -35,6 +35,27 @@ class LogicLog(NamedTuple):
         return self.cycles["time_ps"], self.cycles["coarse"] * ratio + self.cycles["fine"]
 
 
+def preset_taken(log):
+    """Index of the log line of the logic edge that takes the first preset.
+
+    The code controller sets ratio_valid as it takes a preset with a ratio, and a line shows the state
+    before its edge, so the edge is the one logged just before ratio_valid first reads 1.
+    """
+    presets = [(cycle, values) for cycle, kind, values in log.events if kind == "preset"]
+    if not presets:
+        raise MeasureError("the log holds no preset")
+    cycle, values = presets[0]
+    if len(values) != 4 or values[3] == "0":
+        raise MeasureError(f"the first preset carries no ratio, so its landing can't be read: {values}")
+    cycles = log.column("cycle")
+    valid = np.flatnonzero((log.column("ratio_valid") == 1) & (cycles > cycle))
+    if valid.size == 0:
+        raise MeasureError(f"the preset scheduled for cycle {cycle} was never taken")
+    if valid[0] == 0 or np.any(log.column("ratio_valid")[:valid[0]] != 0):
+        raise MeasureError("ratio_valid reads 1 before the first preset is taken")
+    return int(valid[0]) - 1
+
+
 def dither_start(times, position, after):
     """Time of the code change that ends the approach: the last change before the first reversal after `after`."""
     times = np.asarray(times, dtype=float)

@@ -662,8 +662,8 @@ def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=Non
 
     Without threshold the band check is left out, which tracking and recovery runs do not need.
     latency_codes(taps, fixed, fine, period, offset, previous) gives the (band, coarse, fine) of the latency
-    run in place of lock_codes, with previous the (band, coarse) of the run before or None, and the run is
-    repeated once if it would move to another tap with the measured fixed path.
+    run in place of lock_codes, with previous the (band, coarse) of the run before or None. The run is
+    repeated once where latency_codes, given the measured fixed path, leaves the run's tap for another.
     """
     clock = clock or PartClock()
     period = core.period_ps(frequency_mhz)
@@ -700,7 +700,7 @@ def characterize(setting, frequency_mhz=FREQUENCY_MHZ, threshold=True, clock=Non
               f"from the fine cell and DAC, detector offset from skew ramps at the detector, fixed path and "
               f"latency from burtap_core")
     notes = {"fine_code0_ps": fine_code0, "latency_codes": (band, coarse, code, code + LATENCY_STEP_CODES),
-             "latency_error_ps": error, "cpu_minutes": clock.minutes()}
+             "latency_error_ps": error, "latency_runs": attempt + 1, "cpu_minutes": clock.minutes()}
     tables = Tables(setting.corner.name, taps.tolist(), fixed, fine.tolist(), threshold, offset, metastable,
                     latency, source, frequency_mhz)
     return tables, notes

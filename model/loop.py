@@ -11,12 +11,12 @@ from .plant import Plant
 
 DIVIDE = 4
 
-# the step bench's schedule on transistors, in logic cycles: tracking from cycle 9
+# a preset through the register block, in logic cycles: tracking from cycle 8
 PRESET_CYCLE = 4
 ENABLE_CYCLE = 8
-STEP_CYCLE = 9
-STEP_LOGIC_CYCLES = 54
 LOCK_LIMIT_CYCLES = 4096
+# the loop bench's run on transistors: the codes in place from reset, and this many logic cycles
+RECOVERY_LOGIC_CYCLES = 80
 
 
 @dataclass
@@ -185,41 +185,60 @@ def track(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles=160, co
     return static_phase_error(trace, ratio, landed(trace, ratio, band, coarse, fine))
 
 
-def locked_phase(trace, ratio, band, coarse, fine, stop_ps, tables):
-    """Phase the loop preset to one code will dither about: midway between that code and the neighbour its
-    decisions point to, from the edges between the preset's landing on CLK360 and stop_ps. The codes
-    reach CLK360 a logic cycle or the plant's latency after the logic shows them, whichever is later."""
-    delay = max(DIVIDE, tables.latency_cycles + 1)
-    start = landed(trace, ratio, band, coarse, fine) + delay * trace.period_ps
-    edges = trace.edge_times()
-    inside = (edges >= start) & (edges < stop_ps)
-    if np.count_nonzero(inside) < 4:
-        raise measure.MeasureError(f"{np.count_nonzero(inside)} edges at the preset code before the step")
-    seen = trace.logic_cycles[(trace.logic_times() > start) & (trace.logic_times() <= stop_ps)] - 1
-    early = int(np.count_nonzero(trace.early[seen]))
-    if 2 * early == seen.size:
-        raise measure.MeasureError("as many early as late decisions at the preset code, so its side is unknown")
-    mean = float(np.mean(trace.errors[inside]))
-    if 2 * early > seen.size:
-        return mean + (tables.fine_ps[fine + 1] - tables.fine_ps[fine]) / 2
-    return mean - (tables.fine_ps[fine] - tables.fine_ps[fine - 1]) / 2
+def preset_in_place(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles=RECOVERY_LOGIC_CYCLES,
+                    config=None, seed=1):
+    """The loop bench's run: (band, coarse, fine) in the analog part and in the logic's codes from reset, the
+    loop enabled, and the preset command taken as soon as the apply handshake is ready, from which the loop
+    tracks. Returns the trace and the logic cycle that took the preset."""
+    loop = Loop(tables, frequency_mhz, config, seed)
+    loop.plant.preset(band, coarse, fine)
+    codes = loop.controller.codes
+    codes.band, codes.coarse, codes.fine = band, coarse, fine
+    loop.controller.enable = True
+    loop.controller.preset(band, coarse, fine, ratio)
+    taken = None
+    for cycle in range(logic_cycles):
+        loop.run(DIVIDE)
+        if loop.controller.last.preset:
+            taken = cycle
+    if taken is None:
+        raise measure.MeasureError("the model never took the preset")
+    return loop.trace(), taken
 
 
-def recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, step=8, direction="up",
-                    step_cycle=STEP_CYCLE, logic_cycles=STEP_LOGIC_CYCLES, config=None, seed=1):
-    """Reference cycles to recover from a forced fine step, as the step bench measures it on transistors.
+def recovery(clk360, rx_clk, code_times, codes, period, taken_ps, fine_step, minimum_cycles=64):
+    """Recovery from a preset off the lock, and the static phase error of the dither that follows.
 
-    The loop is preset to (band, coarse, fine) with the ratio at logic cycle 4, tracks from cycle 9, and
-    takes a jump of the fine code by step through force_step at step_cycle. Recovery ends when CLK360 is back
-    within one mean fine step of its locked phase and stays there, by burtap.measure.recovery_cycles. The
-    locked phase lies midway between the preset code and the neighbour the detector points to.
+    The loop tracks from the logic edge at taken_ps. Each CLK360 edge counts at the RX_CLK edge it is
+    paired with, the first after that logic edge being cycle 1, so that the model and the transistors count
+    alike. The locked phase is the mean over whole dither periods from the end of the approach, or from the
+    end of the recovery where that comes later. Returns (cycles, StaticPhase).
     """
-    trace = preset_run(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles,
-                       step=(step_cycle, step, direction), config=config, seed=seed)
-    step_time = step_cycle * DIVIDE * trace.period_ps
-    locked = locked_phase(trace, ratio, band, coarse, fine, step_time, tables)
-    return measure.recovery_cycles(trace.edge_times(), trace.errors, step_time, locked,
-                                   tables.mean_fine_step_ps())
+    clk360 = np.asarray(clk360, dtype=float)
+    errors = measure.phase_errors(clk360, rx_clk, period)
+    paired = clk360 - errors
+    start = logiclog.dither_start(code_times, codes, taken_ps)
+    phase = measure.static_phase_error(clk360, rx_clk, code_times, codes, period, start, minimum_cycles)
+    cycles = measure.recovery_cycles(paired, errors, taken_ps, phase.mean, fine_step)
+    settled = float(paired[paired > taken_ps][cycles - 1])
+    if settled > start:
+        phase = measure.static_phase_error(clk360, rx_clk, code_times, codes, period, settled, minimum_cycles)
+        cycles = measure.recovery_cycles(paired, errors, taken_ps, phase.mean, fine_step)
+    return cycles, phase
+
+
+def recovery_cycles(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles=RECOVERY_LOGIC_CYCLES,
+                    config=None, seed=1):
+    """Reference cycles to recover from the preset (band, coarse, fine) off the lock, as the loop bench
+    counts them on transistors. Returns (cycles, StaticPhase, trace, time of the logic edge that took the
+    preset)."""
+    trace, taken = preset_in_place(tables, frequency_mhz, band, coarse, fine, ratio, logic_cycles, config, seed)
+    # The model's logic edge falls on its RX_CLK edge, where the transistors' comes the divider's delay
+    # later, so the edge is placed a quarter period on.
+    taken_ps = float(trace.logic_times()[taken]) + trace.period_ps / 4
+    cycles, phase = recovery(trace.edge_times(), trace.rx_times(), trace.logic_times(), trace.position(ratio),
+                             trace.period_ps, taken_ps, tables.mean_fine_step_ps())
+    return cycles, phase, trace, taken_ps
 
 
 # Static phase error over the lock's place within a fine step

@@ -1,4 +1,4 @@
-"""Known-answer cases for the path tables that the loop and swap benches preset from."""
+"""Known-answer cases for the path tables that the swap bench presets from."""
 
 import numpy as np
 import pytest
@@ -53,78 +53,6 @@ def test_swap_presets_pin_both_ends():
     assert points["top"] == (8, 31, 17)
     assert points["bottom"] == (11, 0, 17)
     assert points["lock"] == (9, 22, 17)
-
-
-def test_loop_presets_below_the_lock_nearest_the_middle():
-    from benches import loop
-
-    # taps 150 ps apart and 9 ps fine steps: tap 9 locks at code 22.2 and tap 10 at 5.6
-    delays = 9.0 * np.arange(32)
-    taps = 150.0 * np.arange(16)
-    tables = PathTables(500.0 + taps[9] + 200.0, np.full(8, taps[15]), np.tile(taps, (8, 1)), np.zeros(8), 0, 0,
-                        np.arange(32), 500.0 + delays, 500.0 + delays)
-    coarse, fine = loop.choose_lock(tables)
-    assert coarse == 9
-    assert fine == pytest.approx(200.0 / 9.0)
-
-
-@pytest.mark.parametrize("offset, coarse, expected", [(0.0, 9, (9, 22, "up")), (0.0, 10, (10, 6, "up")),
-                                                      (8.0, 9, (9, 23, "down")), (-50.0, 10, (9, 16, "up"))])
-def test_step_presets_the_latency_tap_nearest_its_lock(offset, coarse, expected):
-    from benches import step
-    from model_cases import straight_tables
-
-    # band 3 at 533 MHz with 8 ps fine steps: tap 10 locks at code 22.02 and tap 11 at 5.77. At +8 ps tap 10
-    # locks at 23.02, which leaves room only for a step down. At -50 ps tap 11 locks below code 0, so its
-    # neighbour tap 10 serves, at 15.77.
-    tables = straight_tables(offset=offset)
-    coarse, _, preset, direction = step.choose_lock(tables, 3, coarse)
-    assert (coarse, preset, direction) == expected
-
-
-def test_step_fails_with_no_lock_in_range():
-    from benches import step
-    from model_cases import straight_tables
-
-    # a fixed path of 4000 ps puts every tap more than a period late
-    with pytest.raises(measure.MeasureError):
-        step.choose_lock(straight_tables(fixed=4000.0), 3, 9)
-
-
-def test_step_ratio_from_the_neighbouring_tap():
-    from benches import step
-    from model_cases import straight_tables
-
-    # a 130 ps coarse step over 8 ps and over 5 ps fine steps, found downward near the top and upward below
-    assert step.calibrated_ratio(straight_tables(), 3, 9, 22) == 16
-    assert step.calibrated_ratio(straight_tables(), 3, 10, 5) == 16
-    assert step.calibrated_ratio(straight_tables(step=5.0), 3, 10, 5) == 26
-    assert step.calibrated_ratio(straight_tables(step=5.0), 3, 10, 29) == 26
-
-
-@pytest.mark.parametrize("fixed, expected", [(400.0, (3, 10, 6)), (350.0, (3, 10, 12)), (450.0, (3, 9, 16))])
-def test_step_latency_run_on_the_tap_locking_nearest_the_middle(fixed, expected):
-    from benches import step
-
-    # 16 tau is 1.109T on band 3 and 1.194T on band 4 at 533 MHz. With a 400 ps fixed path tap 10 locks at
-    # code 22.0 and tap 11 at 5.8, nearer the middle at 11.5; 50 ps less moves them to 28.3 and 12.0, and
-    # 50 ps more puts tap 11 below code 0 and tap 10 at 15.8.
-    taps = np.array([[tau * (k + 1) for k in range(16)] for tau in range(100, 180, 10)], dtype=float)
-    fine = 8.0 * np.arange(32)
-    assert step.central_codes(taps, fixed, fine, 1e6 / 533.0, 0.0) == expected
-
-
-@pytest.mark.parametrize("previous, expected", [((3, 9), (3, 9, 16)), ((3, 10), (3, 9, 16)), (None, (3, 9, 16))])
-def test_step_latency_run_keeps_a_tap_that_still_fits(previous, expected):
-    from benches import step
-
-    # with a 450 ps fixed path tap 10 locks at 15.8 and tap 11 below code 0; at 400 ps tap 10 locks at 22.0,
-    # which still fits a step up, and is kept over tap 11 at 5.8
-    taps = np.array([[tau * (k + 1) for k in range(16)] for tau in range(100, 180, 10)], dtype=float)
-    fine = 8.0 * np.arange(32)
-    assert step.central_codes(taps, 450.0, fine, 1e6 / 533.0, 0.0, previous) == expected
-    assert step.central_codes(taps, 400.0, fine, 1e6 / 533.0, 0.0, (3, 9)) == (3, 9, 22)
-    assert step.central_codes(taps, 400.0, fine, 1e6 / 533.0, 0.0, (3, 10)) == (3, 10, 6)
 
 
 class Corner:

@@ -97,3 +97,36 @@ def test_start_event():
     assert log.column("coarse")[4] == 6
     with pytest.raises(MeasureError):
         log.event_time("preset")
+
+
+def test_preset_taken_where_ratio_valid_rises():
+    log = logiclog.read(CASES / "cosim_early_edges" / "logic.log")
+    assert logiclog.preset_taken(log) == 1
+    assert log.column("time_ps")[1] == 12530.0
+
+
+def preset_log(ratio_valid, events):
+    lines = len(ratio_valid)
+    cycles = {name: np.zeros(lines, dtype=int) for name in logiclog.COLUMNS}
+    cycles["cycle"] = np.arange(lines)
+    cycles["time_ps"] = 7504.0 * (np.arange(lines) + 1)
+    cycles["ratio_valid"] = np.array(ratio_valid)
+    return logiclog.LogicLog(cycles, events)
+
+
+def test_preset_taken_through_the_register_block():
+    log = preset_log([0] * 11 + [1] * 3, [(4, "preset", ["3", "9", "20", "16"])])
+    assert logiclog.preset_taken(log) == 10
+
+
+@pytest.mark.parametrize("ratio_valid, events", [
+    ([0, 0, 1, 1], []),                                                          # no preset
+    ([0, 0, 0, 0], [(0, "preset", ["3", "9", "20", "16"])]),                     # never taken
+    ([1, 1, 1, 1], [(0, "preset", ["3", "9", "20", "16"])]),                     # taken before the log
+    ([0, 0, 1, 1], [(0, "preset", ["3", "9", "20", "0"])]),                      # no ratio
+    ([0, 0, 1, 1], [(0, "preset", ["3", "9"])]),                                 # short event
+    ([0, 1, 0, 1], [(2, "preset", ["3", "9", "20", "16"])]),                     # valid before the preset
+])
+def test_preset_taken_fails_where_the_log_does_not_show_it(ratio_valid, events):
+    with pytest.raises(MeasureError):
+        logiclog.preset_taken(preset_log(ratio_valid, events))

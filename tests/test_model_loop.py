@@ -84,38 +84,89 @@ def test_pinned_relock_sets_cal_fail():
     assert run.ratio == Config().ratio_default
 
 
-def test_larger_step_recovers_later():
+def test_preset_in_place_is_taken_at_the_third_edge():
+    tables = straight_tables(step=10.0, latency=5)
+    trace, taken = loop.preset_in_place(tables, lock_frequency(tables, 3, 9, 16), 3, 9, 24, 13, logic_cycles=20)
+    # the apply handshake sends its first codes at the first edge and is ready two edges later, as the RTL
+    # is after reset, and the first step follows six decisions after the take
+    assert taken == 2
+    assert list(trace.fine[:10]) == [24] * 9 + [23]
+
+
+def test_larger_offset_recovers_later():
     tables = straight_tables(step=10.0, latency=5)
     frequency = lock_frequency(tables, 3, 9, 16)
-    small = loop.recovery_cycles(tables, frequency, 3, 9, 16, 13, step=4)
-    large = loop.recovery_cycles(tables, frequency, 3, 9, 16, 13, step=8)
+    small = loop.recovery_cycles(tables, frequency, 3, 9, 20, 13)[0]
+    large = loop.recovery_cycles(tables, frequency, 3, 9, 24, 13)[0]
     assert small < large
 
 
-@pytest.mark.parametrize("direction", ["up", "down"])
-def test_recovery_from_an_eight_step_jump(direction):
+@pytest.mark.parametrize("fine", [24, 8])
+def test_recovery_from_eight_steps_off_the_lock(fine):
     tables = straight_tables(step=10.0, latency=5)
-    cycles = loop.recovery_cycles(tables, lock_frequency(tables, 3, 9, 16), 3, 9, 16, 13, direction=direction)
+    cycles, phase, _, taken_ps = loop.recovery_cycles(tables, lock_frequency(tables, 3, 9, 16), 3, 9, fine, 13)
     # eight steps back at one per round trip of four logic cycles, after the run of 24 decisions
     assert 100 < cycles < 250
+    assert taken_ps == pytest.approx(8.25 * tables_period(tables, 3, 9, 16))
+    assert phase.cycles >= 64
+    assert phase.dither_pp == pytest.approx(10.0)
+
+
+def tables_period(tables, band, coarse, fine):
+    return 1e6 / lock_frequency(tables, band, coarse, fine)
 
 
 def test_recovery_needs_no_band_check():
     with_check = straight_tables(step=10.0, latency=5)
     without = straight_tables(step=10.0, latency=5, threshold=None)
     frequency = lock_frequency(with_check, 3, 9, 16)
-    assert loop.recovery_cycles(without, frequency, 3, 9, 16, 13) == \
-        loop.recovery_cycles(with_check, frequency, 3, 9, 16, 13)
+    assert loop.recovery_cycles(without, frequency, 3, 9, 24, 13)[0] == \
+        loop.recovery_cycles(with_check, frequency, 3, 9, 24, 13)[0]
+
+
+# A preset at code 31 taken at the edge of log line 1, four lines of 31 more, then 30, 29 and 28, and a
+# dither of 27 and 28 four lines each. Codes reach CLK360 two reference cycles after their edge, and each
+# fine step moves it 8 ps, with the dither's middle at 0 ps.
+RECOVERY_PERIOD = 1000.0
+RECOVERY_CODES = [31] * 6 + [30] * 3 + [29] * 2 + [28] * 2 + [27, 27, 27, 27, 28, 28, 28, 28] * 5
+
+
+def recovery_case(sign=1):
+    lines = len(RECOVERY_CODES)
+    code_times = 4 * RECOVERY_PERIOD * np.arange(lines) + 100.0
+    codes = 27.5 + sign * (np.array(RECOVERY_CODES) - 27.5)
+    rx = RECOVERY_PERIOD * np.arange(4 * lines + 2)
+    active = [codes[min((n - 2) // 4 + 1, lines - 1)] if n >= 2 else codes[0] for n in range(rx.size - 1)]
+    errors = 8.0 * (np.array(active) - 27.5)
+    return rx[:-1] + errors, rx, code_times, codes, code_times[1]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_counts_from_the_take(sign):
+    clk360, rx, code_times, codes, taken = recovery_case(sign)
+    cycles, phase = loop.recovery(clk360, rx, code_times, codes, RECOVERY_PERIOD, taken, 8.0)
+    # code 29 (or 26), 12 ps out, reaches CLK360 last at RX_CLK edge 41, and edge 5 is the first after the take
+    assert cycles == 38
+    assert phase.mean == pytest.approx(0.0)
+    assert phase.dither_pp == pytest.approx(8.0)
+    assert phase.cycles >= 64
+
+
+def test_recovery_with_twice_the_fine_step():
+    clk360, rx, code_times, codes, taken = recovery_case()
+    # code 29 now lies inside the band, and code 30 reaches CLK360 last at edge 33
+    assert loop.recovery(clk360, rx, code_times, codes, RECOVERY_PERIOD, taken, 16.0)[0] == 30
+
+
+def test_recovery_that_never_settles_fails():
+    clk360, rx, code_times, codes, taken = recovery_case()
+    with pytest.raises(MeasureError):
+        loop.recovery(clk360, rx, code_times, codes, RECOVERY_PERIOD, taken, 3.0)
 
 
 def test_band_search_without_a_band_check_fails():
     with pytest.raises(ValueError, match="band check"):
         loop.lock_from_reset(straight_tables(threshold=None), 533.0)
-
-
-def test_bad_direction_fails():
-    with pytest.raises(ValueError):
-        loop.recovery_cycles(straight_tables(), 533.0, 3, 9, 16, 13, direction="sideways")
 
 
 def test_filter_steps_after_threshold_decisions():

@@ -155,6 +155,33 @@ def test_cosim_cold_start(tmp_path):
     assert all(row[8] == 0 for row in rows)
 
 
+def test_cosim_preset_in_place(tmp_path):
+    """A preset for cycle 0 is in place at reset. The outputs show it from the d_cosim delay on, the code
+    controller takes it through its preset path once the apply handshake is ready, which sets ratio_valid,
+    and a later step still goes through the register block."""
+    compile_sources([WRAPPER] + RTL, "burtap_cosim", tmp_path / "burtap_cosim.vvp")
+    (tmp_path / "schedule.txt").write_text("0 preset 5 6 19 9\n20 step 8 up\n")
+    kit.run(deck("300n"), tmp_path, "cosim", minutes=10)
+
+    log = (tmp_path / "logic.log").read_text().splitlines()
+    assert [line for line in log if line.startswith("event")] == ["event 0 preset 5 6 19 9", "event 20 step 8 up"]
+    rows = [[int(float(field)) for field in line.split()] for line in log if line[:1].isdigit()]
+    assert all(tuple(row[3:6]) == (5, 6, 19) for row in rows[:7])
+    assert [row[6] for row in rows[:8]] == [0] * 6 + [1] * 2
+
+    # the outputs hold the preset from the first nanosecond, before any clock edge
+    data = np.loadtxt(tmp_path / "outputs.txt", skiprows=1)
+    early = data[(data[:, 0] > 0.1e-9) & (data[:, 0] < rows[0][1] * 1e-12)]
+    high = early[:, 1:] > 0.6
+    assert early.shape[0] > 0
+    assert all((bits(row[0:5]), bits(row[5:9]), bits(row[10:13])) == (19, 6 ^ 3, 5) for row in high)
+
+    # the loop steps down on late decisions, and the forced step jumps eight codes up
+    fine = [row[5] for row in rows]
+    jumps = [index for index in range(21, len(fine)) if fine[index] - fine[index - 1] == 8]
+    assert len(jumps) == 1 and jumps[0] <= 24
+
+
 @pytest.mark.parametrize("scheduled", [1, 4])
 def test_cosim_preset_lands_at_cycle_10(scheduled, tmp_path):
     """The register writes that precede a preset and its synchroniser set when it reaches the codes, so a

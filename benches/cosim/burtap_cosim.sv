@@ -11,6 +11,17 @@
 // burtap_logic for d_cosim. An APB master on CLK_LOGIC (PCLK is CLK_LOGIC
 // here) writes the schedule's commands into the register block, so the codes
 // on the transistors come from the product's own registers and sequencer.
+//
+// A preset scheduled for cycle 0 is in place at reset instead. From time zero
+// the wrapper forces the register block's stored fields (enable, preset_en,
+// CONFIG and PRESET) with the preset's command toggle, the CLK_LOGIC side of
+// the control and preset synchronisers, the code registers and the apply
+// outputs, and releases them all once both resets are over. The analog part
+// then holds the preset codes from its operating point, and the code
+// controller takes the preset through its own preset path in the first logic
+// cycles, so tracking starts at once. The register block still acts on the
+// rest of the run: later commands (force_step, reselect and further presets)
+// are written over APB and cross the synchronisers as before.
 module burtap_cosim (
     input  logic       clk_logic,
     input  logic       early,
@@ -103,6 +114,8 @@ module burtap_cosim (
     int    reversals = 2;
     int    lol_run = 16;
     bit    cold_start = 0;
+    bit    in_place = 0;
+    bit    enabled = 0;
 
     task automatic read_schedule(input string name);
         int    file;
@@ -151,6 +164,11 @@ module burtap_cosim (
             end
             if (event_count > 0 && cycle < event_cycle[event_count - 1])
                 $fatal(1, "schedule out of order: %s", line);
+            if (cycle == 0) begin
+                if (event_kind[event_count] != KindPreset || event_count > 0)
+                    $fatal(1, "only one preset can be scheduled for cycle 0: %s", line);
+                in_place = 1;
+            end
             event_count++;
         end
         $fclose(file);
@@ -178,14 +196,93 @@ module burtap_cosim (
     endtask
 
     task automatic plan_writes();
-        if (reversals != 2 || lol_run != 16)
-            queue(-Lead - 1, KindConfig, -1);
-        queue(-Lead - 1, KindPresetEnable, -1);
-        if (!cold_start)
-            queue(EnableCycle - Lead, KindEnable, -1);
-        for (int i = 0; i < event_count; i++)
+        if (in_place) begin
+            enabled = 1;
+        end else begin
+            if (reversals != 2 || lol_run != 16)
+                queue(-Lead - 1, KindConfig, -1);
+            queue(-Lead - 1, KindPresetEnable, -1);
+            if (!cold_start)
+                queue(EnableCycle - Lead, KindEnable, -1);
+        end
+        for (int i = in_place; i < event_count; i++)
             queue(event_cycle[i] - Lead, event_kind[i], i);
     endtask
+
+    // Preset in place at reset
+    logic [2:0]  preset_band;
+    logic [3:0]  preset_coarse;
+    logic [4:0]  preset_fine;
+    logic [4:0]  preset_ratio;
+    logic [3:0]  preset_select;
+    logic [3:0]  preset_reversals;
+    logic [5:0]  preset_lol_run;
+    logic [19:0] preset_controls;
+
+    // Icarus evaluates the right side of a force once, so every value is set first
+    task automatic place_preset();
+        preset_band = 3'(event_value[0][0]);
+        preset_coarse = 4'(event_value[0][1]);
+        preset_fine = 5'(event_value[0][2]);
+        preset_ratio = 5'(event_value[0][3]);
+        preset_select = preset_coarse ^ (preset_coarse >> 1);
+        preset_reversals = 4'(reversals);
+        preset_lol_run = 6'(lol_run);
+        preset_controls = {1'b1, preset_reversals, preset_lol_run, 4'd6, 5'd12};
+
+        // register block, as the writes of CTRL, CONFIG and PRESET leave it
+        force dut.registers.enable = 1'b1;
+        force dut.registers.preset_en = 1'b1;
+        force dut.registers.lock_reversals = preset_reversals;
+        force dut.registers.lol_run = preset_lol_run;
+        force dut.registers.preset_band = preset_band;
+        force dut.registers.preset_coarse = preset_coarse;
+        force dut.registers.preset_fine = preset_fine;
+        force dut.registers.preset_ratio = preset_ratio;
+        force dut.registers.command_toggles = 6'b100000;
+
+        // CLK_LOGIC side: the controls settled, and the preset's toggle one
+        // stage from its pulse, which it gives at the first edge after release
+        force dut.control_synchroniser.first = preset_controls;
+        force dut.control_synchroniser.out = preset_controls;
+        force dut.commands[5].synchroniser.stages = 3'b011;
+
+        // codes and the outputs to retime and the line
+        force dut.control.codes.band = preset_band;
+        force dut.control.codes.coarse = preset_coarse;
+        force dut.control.codes.fine = preset_fine;
+        force dut.control.apply.fine_next = preset_fine;
+        force dut.control.apply.select_next = preset_select;
+    endtask
+
+    task automatic release_preset();
+        release dut.registers.enable;
+        release dut.registers.preset_en;
+        release dut.registers.lock_reversals;
+        release dut.registers.lol_run;
+        release dut.registers.preset_band;
+        release dut.registers.preset_coarse;
+        release dut.registers.preset_fine;
+        release dut.registers.preset_ratio;
+        release dut.registers.command_toggles;
+        release dut.control_synchroniser.first;
+        release dut.control_synchroniser.out;
+        release dut.commands[5].synchroniser.stages;
+        release dut.control.codes.band;
+        release dut.control.codes.coarse;
+        release dut.control.codes.fine;
+        release dut.control.apply.fine_next;
+        release dut.control.apply.select_next;
+    endtask
+
+    // The forced flip-flops keep their values once released, since the
+    // clock edges that would load them have passed while reset held them
+    initial begin
+        wait (in_place);
+        wait (dut.logic_rst_n && dut.register_rst_n);
+        @(negedge clk_logic);
+        release_preset();
+    end
 
     // The reset is asserted by an edge at 1 ps, so that the asynchronous
     // reset acts before the first clock edge whatever the process order
@@ -204,6 +301,11 @@ module burtap_cosim (
             || $value$plusargs("schedule+%s", schedule_name))
             read_schedule(schedule_name);
         plan_writes();
+        if (in_place) begin
+            place_preset();
+            $fdisplay(log_file, "event 0 preset %0d %0d %0d %0d", event_value[0][0], event_value[0][1],
+                      event_value[0][2], event_value[0][3]);
+        end
         #1 rst_n = 1'b0;
     end
 
@@ -246,7 +348,6 @@ module burtap_cosim (
     // APB master: setup at one edge, access at the next, and the register
     // takes the write at the third, where the next setup can start
     int next_write = 0;
-    bit enabled = 0;
 
     function automatic logic [31:0] ctrl_word(input bit enable, input bit start, input bit reselect,
                                               input bit step, input int amount, input bit down);
