@@ -155,8 +155,8 @@ def plot(path, run, trace, model_taken_ps, title):
     shown = (model_cycles >= cycles[0]) & (model_cycles <= cycles[-1])
     top.plot(model_cycles[shown], trace.errors[shown], color="tab:orange", linewidth=1, label="model")
     top.plot(cycles, run.errors, ".", markersize=2, color="tab:blue", label="transistors")
-    for level in (LIMIT_PS, -LIMIT_PS):
-        top.axhline(level, color="tab:red", linestyle="--", linewidth=0.8)
+    for level, label in ((LIMIT_PS, f"static phase error limit, +-{LIMIT_PS:g} ps"), (-LIMIT_PS, None)):
+        top.axhline(level, color="tab:red", linestyle="--", linewidth=0.8, label=label)
     top.set_ylabel("CLK360 - RX_CLK - T (ps)")
     top.legend(loc="upper right", fontsize=8)
     top.set_title(title, fontsize=9)
