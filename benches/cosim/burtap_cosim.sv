@@ -16,12 +16,11 @@
 // the wrapper forces the register block's stored fields (enable, preset_en,
 // CONFIG and PRESET) with the preset's command toggle, the CLK_LOGIC side of
 // the control and preset synchronisers, the code registers and the apply
-// outputs, and releases them all once both resets are over. The analog part
-// then holds the preset codes from its operating point, and the code
-// controller takes the preset through its own preset path in the first logic
-// cycles, so tracking starts at once. The register block still acts on the
-// rest of the run: later commands (force_step, reselect and further presets)
-// are written over APB and cross the synchronisers as before.
+// outputs, and releases them once both resets are over. The outputs show the
+// preset from the start, and the code controller takes it through its own
+// preset path in the first logic cycles, so tracking starts at once. Later
+// commands (force_step, reselect and further presets) are still written over
+// APB and cross the synchronisers.
 module burtap_cosim (
     input  logic       clk_logic,
     input  logic       early,
@@ -164,9 +163,9 @@ module burtap_cosim (
             end
             if (event_count > 0 && cycle < event_cycle[event_count - 1])
                 $fatal(1, "schedule out of order: %s", line);
-            if (cycle == 0) begin
-                if (event_kind[event_count] != KindPreset || event_count > 0)
-                    $fatal(1, "only one preset can be scheduled for cycle 0: %s", line);
+            if (cycle == 0 && event_kind[event_count] == KindPreset) begin
+                if (event_count > 0)
+                    $fatal(1, "a preset for cycle 0 must come first: %s", line);
                 in_place = 1;
             end
             event_count++;
@@ -275,8 +274,8 @@ module burtap_cosim (
         release dut.control.apply.select_next;
     endtask
 
-    // The forced flip-flops keep their values once released, since the
-    // clock edges that would load them have passed while reset held them
+    // Each flip-flop keeps its forced value once released, until the next
+    // clock edge loads it with reset over
     initial begin
         wait (in_place);
         wait (dut.logic_rst_n && dut.register_rst_n);
