@@ -129,8 +129,10 @@ def main(argv):
         coarse, fine, ratio = points[name]
         schedule += f"{preset_cycle} preset {tables.band} {coarse} {fine} {ratio}\n"
         schedule += f"{reselect_cycle} reselect\n"
+    deck_started = time.monotonic()
     run = cosimulation.run(setting, schedule, LOGIC_CYCLES * 4, name="swap", frequency_mhz=arguments.frequency)
     minutes = (time.monotonic() - started) / 60
+    deck_minutes = (time.monotonic() - deck_started) / 60
 
     logic_times = run.log.column("time_ps")
     worst_pp, runts, missing, extra = 0.0, 0, 0, 0
@@ -147,7 +149,7 @@ def main(argv):
         missing += edges.missing
         extra += edges.extra
     bench.report({"pp_ps": worst_pp, "runts": runts, "missing_edges": missing, "extra_edges": extra,
-                  "minutes": minutes})
+                  "deck_minutes": deck_minutes, "minutes": minutes})
 
 
 if __name__ == "__main__":
