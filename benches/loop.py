@@ -19,10 +19,11 @@ from model import characterize, loop
 from model.tables import TAPS
 
 STEP_CODES = 8
-# Logic cycles of the deck. By hand at tt (python -m benches.loop tt, schematic) the preset was taken at
-# cycle 5, the eight codes came back in 155 reference cycles, the dither turned twice by cycle 65 and the
-# lock flag showed at 66, the deck's last line at 68 cycles. Two more cycles show it held. A process
-# without a row takes the longest.
+# Logic cycles of the deck. The preset is taken at cycle 5. By hand at tt (python -m benches.loop tt,
+# schematic) the eight codes came back in 155 reference cycles and the lock flag showed at cycle 66, the
+# last line of a deck of 68 cycles. With mux16 and fine extracted (signoff sim signoff/burtap.toml loop)
+# the recovery took 139 cycles and the flag showed at 62 at tt, ss and ff. A process without a row takes
+# the longest.
 LOGIC_CYCLES = {"tt": 70, "ss": 70, "ff": 70}
 LIMIT_PS = 20.0
 

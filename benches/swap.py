@@ -21,7 +21,8 @@ FINE_CODES = [0, 4, 8, 12, 16, 20, 24, 28, 31]
 # log first shows them, so each window opens a logic cycle after the preset shows and closes AFTER_CYCLES
 # after the re-selection shows. The first preset is in place at reset and shows as taken at cycle 6, where
 # tracking starts. The later commands go through the register block and show in the log about two cycles
-# after the cycle they are scheduled for, so the swap in lock shows at 10, four cycles after the take.
+# after the cycle they are scheduled for, so the swap in lock shows at 10, four cycles after the take
+# (signoff sim signoff/burtap.toml swap --corner tt, mux16 and fine extracted).
 SEGMENTS = (("lock", 0, 8), ("top", 12, 15), ("bottom", 19, 22))
 AFTER_CYCLES = 3
 LOGIC_CYCLES = 30
