@@ -51,7 +51,8 @@ logic: venv rtl
 	$(PYTHON) -m benches.logic
 
 # The main job: the closed loop on transistors with the extracted mux16 and fine, as CI runs it.
-# Model tables, the model's recovery, then the deck from a preset eight fine steps off lock.
+# Model tables, the model's recovery, then the deck from a preset eight fine steps off the lock,
+# logic in d_cosim; the recovery and the lock plotted.
 SIM := signoff sim signoff/burtap.toml
 SIM_RUNS := build/signoff/burtap.sim
 

@@ -33,6 +33,8 @@ def test_source_names_the_extracted_blocks(tmp_path):
     netlist.write_text("* rx\n.subckt rx A B\n.ends\n* mux16, extracted by Magic\n.subckt mux16 A\n.ends\n"
                        "* fine, extracted by Magic\n.subckt fine A\n.ends\n")
     assert revision.source(_Setting(True, netlist)) == "mux16 and fine extracted, other blocks schematic"
+    netlist.write_text(netlist.read_text().replace("* fine, extracted by Magic\n", "* fine\n"))
+    assert revision.source(_Setting(True, netlist)) == "mux16 extracted, other blocks schematic"
 
 
 def test_source_of_a_schematic_run(tmp_path):
