@@ -7,7 +7,8 @@ sequences. A second reading of the plan against the specification added six
 more cases (S1 to S6). After the first loop landed, its netlists, benches and
 the swap waveform at ss were read again (L1 to L5), and the revised plan was
 read against the measured figures, with cases worked by hand through start-up
-and calibration (V1 to V4). Each row gives the failing case, its severity, the fix
+and calibration (V1 to V4). A study of the sign-off run's time and a trial of
+the README as a new user added M9 to M11. Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. "Not built yet"
 means the part that carries the fix does not exist yet, and its item stands in
 ``signoff/pending``.
@@ -268,3 +269,36 @@ means the part that carries the fix does not exist yet, and its item stands in
        period.
      - model bench ``lock_cycles`` at every corner, worst of 480, 533 and
        600 MHz.
+   * - M9
+     - CI took 91 minutes and 447 CPU-minutes on eight cores. The step bench
+       repeated the loop's settling and the model's tables, every d_cosim deck
+       spent 40 reference cycles writing its preset through the register
+       block, the ripple ran 200 ns, and the planted detector fault reran the
+       20-sample model row at every corner.
+     - High
+     - The loop bench carries the eight-step recovery and the model's
+       comparison, and the step bench is gone. The bench's wrapper puts the
+       first preset in place at reset. The ripple is judged over 64 ns, the
+       fine sweeps run at a 20 ps maximum step, decks save only the nodes
+       their bench reads, and the detector fault aims at the nominal row
+       ``model_static_phase_error``.
+     - The CPU-minutes and minutes that ``.ci/run`` prints (RUNTIMEREF).
+   * - M10
+     - A finished loop or swap run was thrown away for CLK360 edges before any
+       window that had no RX_CLK edge within half a period.
+     - Medium
+     - Edges are judged from one period before the logic edge that takes the
+       preset.
+     - ``test_edges_are_judged_from_the_take_of_the_preset`` and
+       ``test_edges_before_the_receiver_settles_have_no_partner`` in
+       ``tests/test_cosimulation.py``,
+       on the written case ``tests/cases/cosim_early_edges``.
+   * - M11
+     - The README named no set-up command, ``make loop`` simulated the
+       schematic while the results were extracted, and the run rewrote a
+       tracked plot.
+     - Medium
+     - ``make setup``, then ``make loop`` through ``signoff sim`` on the
+       extracted blocks, writing its plot under ``build/``. Only ``make plots``
+       rewrites ``doc/plots``, and every plot names its commit and source.
+     - The README's Use section, tried from a clean clone (RUNTIMEREF).

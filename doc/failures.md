@@ -322,7 +322,10 @@ ends the recovery. The deck runs 60 logic cycles at ss.
 **Detector decks at a 20 ps time step.** To save time the detector's sweep and
 ramp were tried at a 20 ps maximum step. At tt the dense ramp then read EARLY
 at every skew from -10.5 to -6.1 ps, against the sweep's turn inside that
-span, and the bench stopped. These decks stay at 10 ps.
+span, and the bench stopped. The offset ramps stay at 10 ps. The fine sweep
+alone runs at 20 ps since the run-time cuts of the loop bench's revision, which
+moved the fine delays at tt by at most 0.5 ps and one step by at most 0.6 ps
+(`signoff sim signoff/burtap.toml model --corner tt`, extracted blocks).
 
 **Offset ramp beside the turn.** Under the planted detector fault the sweep put
 the turn near -105 ps, but the ramp read late at every skew from -108 to
@@ -408,6 +411,33 @@ true gmin stepping and source stepping, then the transient operating point
 only in its preset codes, converged. The Newton iterations ran out at the
 default limit of 100 (`itl1`). With 400 the same deck converges in dynamic
 gmin stepping, so the latency deck allows 400.
+
+**Taps at ff, 1.14 V and 125 °C.** The model bench chooses how long it holds
+each band from the process alone, and ff's holds assume its fast corner. At
+ff, 1.14 V and 125 °C band 3 reached TAP16 at 18752 ps, after the next band
+was set at 18674 ps, and the bench stopped. Where a band overruns, the taps
+now run again with the slow corner's holds, which costs one more run of about
+half a CPU minute at such a point only.
+
+**A gap at the detector's turn under the planted fault.** With the fine sweep
+at 20 ps, the ramps are aimed from that sweep's RX_CLK edges. At ff under the
+planted detector fault two slid ramps read late and then early at every skew
+and left 1.05 ps uncovered at the turn, so the bench stopped. One more dense
+ramp (`model_offset_fill`) now covers such a gap.
+
+**No edge before the preset's take.** The loop bench first judged CLK360 edges
+only from the logic edge that takes the preset, which left no edge before it,
+and the recovery count, which needs one, stopped after a finished deck with
+"step at 45701.0 lies outside the edges" (`python -m benches.loop tt`). Edges
+are now judged from one period before the take.
+
+**Latency run twice at tt and ff.** The loop bench keeps the latency run's
+tap whenever its lock leaves room for an eight-code step either way, but the
+first guess of the fixed path (the code-0 fine delay and 1.3 coarse steps)
+lies about 100 ps short of the extracted path. At tt and ff the first tap's
+lock then sat about five codes below code 0, so the latency deck ran a second
+time on the next tap (about 0.7 CPU minutes a corner). A better first guess
+would move the tap that the tables measure at ss, and is not made.
 
 ## Tools
 
