@@ -78,14 +78,13 @@ plots: setup
 	$(PYTHON) -m layout.plot build/gds/mux16.gds doc/plots/layout_mux16.png
 	$(PYTHON) -m layout.plot build/gds/fine.gds doc/plots/layout_fine.png
 
-# every tap through the multiplexer and fine cell at ss, nominal, then mismatch seeds 1 to 4
-spacing: venv
-	$(PYTHON) -m benches.spacing ss
-	for seed in 1 2 3 4; do $(PYTHON) -m benches.spacing ss --seed $$seed || exit 1; done
+# every tap through the multiplexer and fine cell at ss, four of the row's mismatch samples
+spacing: setup
+	$(SIM) spacing --samples 4
 
 # CLK360 against RX_CLK with the codes held and 12 mV pp at 50 MHz on the delay path's supply
-ripple: venv
-	$(PYTHON) -m benches.ripple $(CORNER)
+ripple: setup
+	$(SIM) ripple --corner $(CORNER)
 
 # loop model at one corner: tables from block runs, then start-ups, tracking and the search window
 model: setup
