@@ -412,6 +412,25 @@ only in its preset codes, converged. The Newton iterations ran out at the
 default limit of 100 (`itl1`). With 400 the same deck converges in dynamic
 gmin stepping, so the latency deck allows 400.
 
+**No operating point at ss and -40 °C, and under the detector fault.** The
+model bench at ss, 1.14 V and -40 °C found no operating point in its fine and
+detector deck, and the planted detector fault made the whole-deck latency run
+fail the same way at tt (`signoff sim signoff/burtap.toml model`, mux16 and
+fine extracted). Both converge with `rshunt`, and a shunt on one cell's nodes
+at a time showed that div4's first-stage node YA alone is enough. With RX_CLK
+high at the operating point the precharge device is off, and with XA low the
+evaluate device is off too, so YA is held by leakage inside the loop YA, HALF,
+XA. The design review had placed the node in the DAC's tree, but the DAC's
+nodes move by under 2 µV between shunts of 1e11 and 1e12 ohm. A weak keeper on
+YA driven from HALF cured both operating points but stopped the divider at tt,
+because HALF falling couples through the keeper's gate and pulls YA to about
+0.5 V at the clock edge, so it was taken out. With that keeper the slow and
+cold latency deck still failed, with `rshunt` as well, so it has a second
+cause. The repair needs a DC path for YA that leaves the clock edge alone (a
+weak, long path from HALFB, which equals YA in both held states) or a static
+divider, and the rows at slow and cold and the detector fault stay open
+until then.
+
 **Taps at ff, 1.14 V and 125 °C.** The model bench chooses how long it holds
 each band from the process alone, and ff's holds assume its fast corner. At
 ff, 1.14 V and 125 °C band 3 reached TAP16 at 18752 ps, after the next band
