@@ -282,7 +282,8 @@ means the part that carries the fix does not exist yet, and its item stands in
        fine sweeps run at a 20 ps maximum step, decks save only the nodes
        their bench reads, and the detector fault aims at the nominal row
        ``model_static_phase_error``.
-     - The CPU-minutes and minutes that ``.ci/run`` prints (RUNTIMEREF).
+     - The minutes and CPU-minutes that ``.ci/run`` printed on a clean clone of
+       commit 1ed1064 (22.9 and 151.5), each bench's in Run time.
    * - M10
      - A finished loop or swap run was thrown away for CLK360 edges before any
        window that had no RX_CLK edge within half a period.
@@ -301,4 +302,5 @@ means the part that carries the fix does not exist yet, and its item stands in
      - ``make setup``, then ``make loop`` through ``signoff sim`` on the
        extracted blocks, writing its plot under ``build/``. Only ``make plots``
        rewrites ``doc/plots``, and every plot names its commit and source.
-     - The README's Use section, tried from a clean clone (RUNTIMEREF).
+     - The README's Use section, tried from a clean clone of commit 1ed1064
+       (``make setup``, then ``make loop``).

@@ -153,42 +153,42 @@ code 5. The difference comes from the ramp's 0.5 ps spacing and not from the
 codes left out, and it shows that the figure of one sample can move by about
 1 ps within that spacing.
 
-## The step bench
+## The loop bench
 
-`python3 -m benches.step CORNER` (`make step`) compares the model with the
-transistors on the cycles needed to recover an eight-code phase step. It
-measures the tables at the corner as above, less the band check threshold,
-because a run started in tracking never reads LINE_LONG. The whole transistor
-deck with the logic in d_cosim is then preset near lock, takes a forced step of
-eight fine codes up, and must recover and hold. The model runs the same preset
-and step on the same tables. Both count reference cycles from the logic edge
-that loads the step until CLK360 stays within one mean fine step of the locked
-phase, which lies midway between the preset code and the neighbour that the
-detector's decisions at the preset code point to.
+`signoff sim signoff/burtap.toml loop --corner CORNER` (`make loop`) compares
+the model with the transistors on the cycles needed to recover an eight-code
+phase step. It measures the tables at the corner as above, less the band check
+threshold, because a run started in tracking never reads LINE_LONG. The whole
+transistor deck with the logic in d_cosim then starts eight fine codes off the
+lock, recovers and holds. The wrapper puts that preset into the register
+block, its synchronisers, the code registers and the apply outputs at reset,
+so the first reference cycle already runs on it, and the code controller takes
+it through its own preset path as the product does after a register write.
+The model runs the same preset on the same tables. Both count reference cycles
+from the logic edge that takes the preset until CLK360 stays within one mean
+fine step of the locked phase, which lies midway between the code nearest the
+lock and the neighbour that the detector's decisions at that code point to.
 
-The preset must be one of the two codes the loop dithers between, or the
-locked phase is a step or more off and the recovery never ends. The tables'
-fixed path holds exactly only on the tap that the latency run used, because
-each tap's route through the multiplexer differs. On another tap of the same
-band the preset sat two codes below the lock at tt. The latency run therefore
-goes to the tap whose lock lies nearest the middle of the codes a step up can
-start from (1 to 22), and the deck is preset on that tap at the code nearest
-its lock. Where the first latency run would move to another tap with the
-measured fixed path, it runs once more. A preset above code 22 steps down
-instead.
+The preset must lie a whole step from one of the two codes the loop dithers
+between, or the locked phase is a step or more off and the recovery never
+ends. The tables' fixed path holds exactly only on the tap that the latency run
+used, because each tap's route through the multiplexer differs. The latency run
+therefore goes to the tap whose lock lies nearest the middle of the codes a
+step up can start from (1 to 22), and the deck is preset on that tap. Where the
+first latency run would move to another tap with the measured fixed path, it
+runs once more. A lock above code 22 is preset eight codes below instead.
 
-| Corner | Band | Coarse | Preset | Ratio | Transistors (cycles) | Model (cycles) | Error (%) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4 | 8 | 17 | 17 | 143 | 151 | 5.6 |
-| ss | 1 | 7 | 8 | 13 | 155 | 164 | 5.8 |
-| ff | 6 | 11 | 2 | 18 | 143 | 151 | 5.6 |
+| Corner | Transistors (cycles) | Model (cycles) | Error (%) |
+| --- | --- | --- | --- |
+| tt | 139 | 139 | 0 |
+| ss | 139 | 140 | 0.72 |
+| ff | 139 | 155 | 11.51 |
 
-These come from one run at each corner on the schematic (the table of run
-times below). At ss the first move after the step waits ten logic cycles and
-the recovery takes 155 cycles, so the ss deck runs 60 logic cycles instead of
-54. Note that the latency depends on the tap as well. At ss the step bench's
-latency run measured 4 cycles on coarse 7, where the model bench's measured 3
-on coarse 8.
+These come from the clean-clone `.ci/run` of commit 1ed1064 on 2026-12-22,
+with mux16 and fine extracted and the other blocks from their schematics. The
+lock flag shows at logic cycle 62 of the deck's 70 at every corner. The 11.5% at ff
+is within the 20% of the model agreement row, and its cause has not been
+traced.
 
 ## Run time
 
@@ -202,50 +202,25 @@ with its load):
 | --- | --- | --- | --- |
 | Taps | line, tap buffers and band check | 27 | 1.1 |
 | Band check threshold | line, tap buffers and band check | 15 | 0.6 |
-| Fine sweep | fine cell, DAC and detector | 70 | 2.2 |
+| Fine sweep | fine cell, DAC and detector | 70 | 1.2 |
 | Offset ramp | fine cell, DAC and detector | 13 to 29 | 0.5 |
 | Latency and fixed path | `burtap_core` | 13 | 1.4 |
-| Whole corner | | | 5.9 |
-| Mismatch sample | fine cell, DAC and detector | 56, then 13 to 29 | 2.7 to 3.3 |
+| Whole corner | | | 2.7 to 2.9 |
+| Mismatch sample | fine cell, DAC and detector | 56, then 13 to 29 | about 1.0 |
 
 The fine sweep is most of it. A code must be held two cycles for VFINE to
 settle, and the deck needs its real loads and the detector, whose decisions
 place the offset ramp. At ss the first edge after a code change, 0.45T after
 it, lies up to 12.3 ps from the settled delay (code 8) and the second edge
 0.15 ps (`python3 -m model.settling ss --hold 3`), so a code held for one
-cycle would give steps several picoseconds wrong. Leaving the receiver,
-divider and first line stage out of a sample's fine sweep would save about a
-fifth of its devices, but the sweep's decisions would then no longer place
-the offset ramp, and a wide ramp of some 35 cycles would cost more than that
-saves. A 20 ps time step ceiling in these decks
-(`MAX_STEP_PS` in `model/characterize.py`) would shorten them, but at tt its
-sweep placed the detector's turn below -6.6 ps while its ramp read CLK360 early
-at every skew from -10.5 to -6.1 ps, so they keep 10 ps. On a busier machine, `signoff sim` of the model bench took 7.3 CPU
-minutes for the tt corner and 2.5 and 3.6 for its first two samples, and
-`python3 -m benches.model` took 8.5 at ss and 7.8 at ff.
+cycle would give steps several picoseconds wrong. The fine sweeps run at a
+20 ps time step ceiling (`MAX_STEP_PS` in `model/characterize.py`), which
+moved a band delay by at most 0.86%, a fine step by at most 0.55 ps and a
+mismatch sample's static phase error by 0.2 ps. The offset ramps keep 10 ps,
+because at 20 ps the sweep placed the detector's turn below -6.6 ps at tt while
+its ramp read CLK360 early at every skew from -10.5 to -6.1 ps.
 
-The step bench is dominated by its transistor deck, which costs 5.5 to 5.8 CPU
-seconds a reference cycle. The recovery itself takes about 150 of its cycles,
-so the deck alone takes about 20 minutes at every corner, and the bench misses
-the 20 minutes a corner that the design review (L3) sets for each transistor
-deck. The separate path run that used to place the preset (about 3 minutes)
-and the band check threshold are gone. Each corner below is one run of
-`python3 -m benches.step CORNER` on one thread of the shared machine, in CPU
-minutes:
-
-| Corner | Taps | Fine sweep | Offset ramp | Latency | Deck (cycles) | Whole bench |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt | 1.10 | 2.20 | 0.45 | 2.87 (two runs) | 19.8 (216) | 26.5 |
-| ss | 1.20 | 2.78 | 0.61 | 1.68 | 22.1 (240) | 28.4 |
-| ff | 1.11 | 2.17 | 0.63 | 1.71 | 20.7 (216) | 26.4 |
-
-Every deck with the logic in d_cosim (loop, step and swap) spends its first ten
-logic cycles, 40 reference cycles or a quarter of the loop deck's 43, before the
-preset reaches the codes. The wrapper's register writes and the command
-synchroniser set that time, and a preset scheduled at logic cycle 1 lands at
-cycle 10 just as one scheduled at 4 does (`test_cosim_preset_lands_at_cycle_10`
-in `tests/test_rtl.py`). Starting the decks nearer their events would take a
-wrapper that loads the preset during reset.
-
-The 0.4T error at the start is put into the analog registers before reset.
-The reset's own apply overwrites it, so it does not change the lock time.
+The loop bench is dominated by its transistor deck of 70 logic cycles, about
+12 to 13.5 minutes a corner under CI's load, against the 30 minutes a corner
+allowed. Its tables take about 4 more, so the whole bench takes 15 to 18
+minutes. The run times of every bench are in Run time.
