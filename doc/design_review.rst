@@ -302,5 +302,7 @@ means the part that carries the fix does not exist yet, and its item stands in
      - ``make setup``, then ``make loop`` through ``signoff sim`` on the
        extracted blocks, writing its plot under ``build/``. Only ``make plots``
        rewrites ``doc/plots``, and every plot names its commit and source.
-     - The README's Use section, tried from a clean clone of commit 1ed1064
-       (``make setup``, then ``make loop``).
+     - The README's Use section, tried from a clean clone of commit eedc1a5
+       with an empty HOME: ``make setup``, then ``make loop``, which printed
+       the results table's loop figures at tt and wrote
+       ``build/plots/loop_tt.png``.

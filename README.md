@@ -132,7 +132,9 @@ make loop       # the closed loop on transistors at tt, as CI runs it
 blocks, exactly as CI does. It measures the model's tables (about 4 minutes),
 runs the model's recovery on them, and then simulates the whole transistor
 deck with the logic in ngspice's d_cosim for 70 logic cycles (about 13
-minutes at tt under CI's load, 17 for the whole bench). It prints the bench's figures and the rows they
+minutes at tt under CI's load and 17 for the whole bench; from a clean clone of
+commit eedc1a5, on a machine running nine other simulations, `make setup`
+took 32 seconds and `make loop` 27.7 minutes). It prints the bench's figures and the rows they
 meet, and should print `locked = 1`, `spe_ps` near 3.6,
 `recovery_cycles = 139`, `model_recovery_cycles = 139` and
 `recovery_error_pct = 0`, as in the results table. The plot of
