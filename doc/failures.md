@@ -426,10 +426,18 @@ YA driven from HALF cured both operating points but stopped the divider at tt,
 because HALF falling couples through the keeper's gate and pulls YA to about
 0.5 V at the clock edge, so it was taken out. With that keeper the slow and
 cold latency deck still failed, with `rshunt` as well, so it has a second
-cause. The repair needs a DC path for YA that leaves the clock edge alone (a
-weak, long path from HALFB, which equals YA in both held states) or a static
-divider, and the rows at slow and cold and the detector fault stay open
-until then.
+cause. XA and, while CLK is low, HALF are held the same way, and so are the
+second stage's XB, YB and QUARTER. Every one of these nodes now has a weak
+path that agrees with its held value. YA is tied to HALFB through a 0.15/2 um
+pmos, XA is pulled down by a 0.15/4 um pmos, and HALF has a keeper driven
+from XA, which is its complement while CLK is low. The second stage has the
+same three with CLK_LOGIC in the place of HALFB. The divider then finds its
+operating point with RX_CLK high and toggles at 480, 600 and 900 MHz at
+every corner `burtap.blocks` knows (`div4` deck). Stronger paths stopped it
+at ss and -40 °C, and longer ones loaded YA and HALF with their channels.
+The paths cost 24, 34 and 18 ps on the rising CLK_LOGIC edge and 36, 46 and
+28 ps on the falling one at tt, ss and ff (`div4` deck at 600 MHz, 216 to
+240 ps rising at tt, against the cell of commit 1ed1064 in the same deck).
 
 **Taps at ff, 1.14 V and 125 °C.** The model bench chooses how long it holds
 each band from the process alone, and ff's holds assume its fast corner. At
