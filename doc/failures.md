@@ -435,7 +435,7 @@ same three with CLK_LOGIC in the place of HALFB. The divider then finds its
 operating point with RX_CLK high and toggles at 480, 600 and 900 MHz at
 every corner `burtap.blocks` knows (`div4` deck). Stronger paths stopped it
 at ss and -40 °C, and longer ones loaded YA and HALF with their channels.
-The paths cost 24, 34 and 18 ps on the rising CLK_LOGIC edge and 36, 46 and
+The paths cost 23, 34 and 18 ps on the rising CLK_LOGIC edge and 36, 46 and
 28 ps on the falling one at tt, ss and ff (`div4` deck at 600 MHz, 216 to
 240 ps rising at tt, against the cell of commit 1ed1064 in the same deck).
 
