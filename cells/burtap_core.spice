@@ -4,6 +4,7 @@
 
 * receiver and path
 xrx EXT_CLK RX_CLK VDD VSS rx
+* RX_CLK's route is estimated here alone, and the receiver carries no wire of its own.
 xwire_rx RX_CLK VSS cparasitic c=30f $ 150 um to the line, detector, divider and monitor
 xpath RX_CLK TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16
 + K0 K1 K2 K3 K4 K5 K6 K7 K8 K9 K10 K11 K12 K13 K14 K15 G0 G1 G2 G3

@@ -19,5 +19,4 @@ XP3 C B VDD VDD sg13_lv_pmos w=6u l=0.13u $ fanout 2
 XN3 C B VSS VSS sg13_lv_nmos w=3u l=0.13u $ fanout 2
 XP4 RX_CLK C VDD VDD sg13_lv_pmos w=12u l=0.13u $ about 90 fF load, equal edges at 2:1 (FO4 45.8/46.0 ps, tt)
 XN4 RX_CLK C VSS VSS sg13_lv_nmos w=6u l=0.13u $ about 90 fF load at fanout near 5
-XW RX_CLK VSS cparasitic c=40f $ 200 um clock wire to line, detector, divider and monitor
 .ends
