@@ -72,9 +72,7 @@ RAMP_SLIDES = 4
 
 # Latency and fixed path on the whole analog part
 LATENCY_STEP_CODES = 8
-# The whole deck's operating point with the extracted blocks ran out of the default 100 DC iterations at
-# tt, and gmin and source stepping failed after it, so the deck allows 400.
-LATENCY_OPTIONS = ".option method=trap klu itl1=400"
+LATENCY_OPTIONS = ".option method=trap klu"
 # APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1 and falls at the first after 5.05T, one logic
 # cycle later while the first comes before cycle 5. The fine code changes in between, after the first
 # toggle's codes are taken and before the second's.
