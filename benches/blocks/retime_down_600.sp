@@ -1,13 +1,13 @@
 retime select timing, swap down from tap 9 to tap 8 at 600 MHz
-* corners: ss ff
 * t_s runs from the old tap's fall at its leaf (TB9 rising) to the new leaf enable (K4)
 * crossing VDD/2, and tau is the spacing of TB8 and TB9 on that edge. The window is
 * tau + 50 ps < t_s < T/2 - tau - 50 ps. Every enable that moves is held to it, and
 * rise_margin_ps is left between the last of them and the new tap's next rise at its leaf.
 
 .param period=1666.667p
-* the band the search picks, the first at least 1.067T long (1.14 V is ss, 1.26 V is ff)
-.param band={vdd < 1.2 ? 0 : 6}
+* the band the search picks, the first at least 1.067T long (1.14 V is ss, 1.2 V tt and 1.26 V ff,
+* tt's from the typical tables). A crossing takes the band of its supply.
+.param band={vdd < 1.17 ? 0 : (vdd > 1.23 ? 6 : 3)}
 .csparam vhalf={vdd/2}
 .csparam half_ps={period/2*1e12}
 
