@@ -12,7 +12,7 @@ from burtap import bench, kit, measure
 CELLS = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "retime", "fine", "dac", "bbpd", "div4", "mon_xor"]
 DECKS = ["retime_up_480", "retime_down_480", "retime_up_600", "retime_down_600"]
 PARENTS = ["dline", "path", "burtap_core"]
-FIGURES = ("t_s_ps", "window_low_ps", "window_high_ps")
+FIGURES = ("t_s_ps", "window_low_ps", "window_high_ps", "margin_low_ps", "margin_high_ps")
 
 
 def deck_text(setting, name):
@@ -22,7 +22,10 @@ def deck_text(setting, name):
 
 
 def deck_figures(text, name):
-    """t_s and the two ends of its window from one deck's log; fails on a missing or non-finite value."""
+    """t_s, the two ends of its window and the margins of every enable that moves, from one deck's log.
+
+    Fails on a missing, repeated or non-finite value.
+    """
     found = {}
     for figure in FIGURES:
         values = measure_lines(text, figure)
@@ -56,12 +59,24 @@ def margins(figures):
     return figures["t_s_ps"] - figures["window_low_ps"], figures["window_high_ps"] - figures["t_s_ps"]
 
 
-def window_margin(results):
+def t_s_margin(results):
     """The least distance of t_s to either end of its window over every deck, and the deck that holds it."""
     if not results:
         raise measure.MeasureError("no retime deck ran")
     worst = min(results, key=lambda name: min(margins(results[name])))
     return min(margins(results[worst])), worst
+
+
+def window_margin(results):
+    """The least margin of any enable that moves, the new leaf's (t_s) among them, over every deck.
+
+    The decks hold every enable that moves to t_s's window, and a group enable can move a few ps
+    before or after t_s, so this is at most the margin of t_s itself.
+    """
+    if not results:
+        raise measure.MeasureError("no retime deck ran")
+    worst = min(results, key=lambda name: min(results[name]["margin_low_ps"], results[name]["margin_high_ps"]))
+    return min(results[worst]["margin_low_ps"], results[worst]["margin_high_ps"]), worst
 
 
 def main(argv):
@@ -78,8 +93,9 @@ def main(argv):
         print(f"# {name}: t_s {results[name]['t_s_ps']:.1f} ps in {results[name]['window_low_ps']:.1f} to "
               f"{results[name]['window_high_ps']:.1f} ps, {low:.1f} ps from the start and {high:.1f} from the end")
     margin, worst = window_margin(results)
-    print(f"# least margin in {worst}")
-    bench.report({"window_margin_ps": margin, "cpu_minutes": bench.cpu_minutes()})
+    print(f"# least margin of a moving enable in {worst}")
+    bench.report({"window_margin_ps": margin, "t_s_margin_ps": t_s_margin(results)[0],
+                  "cpu_minutes": bench.cpu_minutes()})
 
 
 if __name__ == "__main__":
