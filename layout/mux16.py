@@ -17,7 +17,7 @@ SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "mux16.spice"
 PMOS_BOTTOM = 1.3
 CHANNEL = 0.65               # A track
 VSS_RAIL = (-2.2, -1.7)
-VDD_RAIL = (PMOS_BOTTOM + 1.7, PMOS_BOTTOM + 2.2)
+VDD_RAIL = (PMOS_BOTTOM + 2.0, PMOS_BOTTOM + 2.5)  # clear of the 1.2 um leaf PMOS's gate pad
 OUT_TRACK = sum(VDD_RAIL) / 2  # the upper row is mirrored about this line
 BOTTOM = -2.6                # IN, K and G pins
 
@@ -78,7 +78,7 @@ def leaf(cell, x):
     dp = mos(cell, "pmos", x, PMOS_BOTTOM, 0.8, 0.13, gate_side="bottom")
     xl = x + TG_OFFSET
     ln = pass_device(cell, "nmos", xl, -0.7, 0.7, gate_side="bottom")
-    lp = pass_device(cell, "pmos", xl, PMOS_BOTTOM, 0.6, gate_side="top")
+    lp = pass_device(cell, "pmos", xl, PMOS_BOTTOM, 1.2, gate_side="top")
 
     # enable inverter, sources to the rails and drains joined right of the gate contacts
     strip_to(cell, dn, dn.sources()[0], VSS_RAIL[1])
