@@ -468,6 +468,10 @@ XCW1 CLK_F PULSE cap_cmim w=2.5u l=2.5u $ about 10 fF, couples each CLK_F edge o
 XNW1 PULSE VDD VSS VSS sg13_lv_nmos w=0.15u l=2u $ bleeds PULSE back to VSS within a period
 XNW2 SLOW PULSE VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties SLOW on every rising CLK_F edge
 XPWC SLOW VSS VDD VDD sg13_lv_pmos w=0.15u l=8u $ weak refill, a small part of what one pulse takes out
+* SLOW's rest level came from XPWC alone, which gmin stepping overrides at ss and -40 C, so DEAD fell
+* and the operating point went round the loop through the latches and mux16. A keeper from SLOWB
+* holds SLOW high once it has crossed SLOWB's threshold, which is where DEAD rises anyway.
+XPWK SLOW SLOWB VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ keeper, weak against XNW2, so an edge still empties SLOW
 XCW SLOW VSS cap_cmim w=4u l=4u $ about 25 fF, sets the stall time with XPWC
 XPWD SLOWB SLOW VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 XNWD SLOWB SLOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
