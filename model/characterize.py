@@ -74,10 +74,9 @@ RAMP_SLIDES = 4
 LATENCY_STEP_CODES = 8
 LATENCY_OPTIONS = ".option method=trap klu"
 # APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1 and falls at the first after 5.05T, one logic
-# cycle later while the first comes before cycle 5. The fine code changes in between, after the first
-# toggle's codes are taken and before the second's.
+# cycle later while the first comes before cycle 5. The fine code is registered on the same CLK_LOGIC edges,
+# as the logic presents it, so it changes with the second toggle whichever RX_CLK edge the divider starts on.
 LATENCY_SECOND_TOGGLE_T = 5.05
-LATENCY_CODE_CHANGE_T = 9.5
 LATENCY_CYCLES = 13
 # The fixed path is read on the edges at the first codes before the one that loads the step, which comes
 # about 2 ps late while retime's fine gate switches on CLK360.
@@ -575,11 +574,11 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
 # Fixed path and latency on the whole analog part
 
 def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, stop):
-    """burtap_core with its codes from kit buffers and APPLY_REQ from a kit flip-flop on CLK_LOGIC.
+    """burtap_core with its codes from kit buffers and APPLY_REQ and FN from kit flip-flops on CLK_LOGIC.
 
-    The flip-flop is reset for the first cycle, and toggles APPLY_REQ at the first CLK_LOGIC edge after
-    cycle 1, which loads the first codes, and again at the first after LATENCY_SECOND_TOGGLE_T, which loads
-    the second fine code.
+    The flip-flops are reset for the first cycle. APPLY_REQ toggles at the first CLK_LOGIC edge after cycle
+    1, which loads the first codes, and again at the first after LATENCY_SECOND_TOGGLE_T, where FN takes the
+    second fine code, which that toggle loads.
     """
     period = core.period_ps(frequency_mhz)
     select = core.gray(coarse)
@@ -591,7 +590,8 @@ def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, sto
              core.bit_pwl("mon_en", "mon_en", [(0, 0)]),
              core.code_bits("b", [(0, band)], 3),
              core.code_bits("sn", [(0, select)], 4),
-             core.code_bits("fn", [(0, first_fine), (LATENCY_CODE_CHANGE_T * period, second_fine)], 5),
+             core.code_bits("fn_d", [(0, first_fine), (LATENCY_SECOND_TOGGLE_T * period, second_fine)], 5),
+             "".join(f"xfn{bit} fn{bit} clk_logic fn_d{bit} apply_reset vdd 0 sg13g2_dfrbpq_1\n" for bit in range(5)),
              core.bit_pwl("apply_d", "apply_d", [(0, 0), (period, 1), (LATENCY_SECOND_TOGGLE_T * period, 0)]),
              core.bit_pwl("apply_reset", "apply_reset", [(0, 0), (0.8 * period, 1)]),
              "xapply apply_req clk_logic apply_d apply_reset vdd 0 sg13g2_dfrbpq_1",
