@@ -462,21 +462,13 @@ XNG3_7 G3X G3 VSS VSS sg13_lv_nmos w=0.15u l=0.4u $ same as XNK0_7
 * MUXOUT and CLK_S can then stop, and no load would ever clear that. Every CLK_F edge
 * empties SLOW through a coupling capacitor, and a weak PMOS refills it in 14 to 43 ns, so
 * DEAD rises only when the clock has stopped. It then holds the latches open on the decoded
-* SN until edges return. The coupling and a keeper on SLOW keep DEAD high at any operating
-* point, whatever level CLK_F settles at, so no bench starts from a select that the clock loop
-* picked.
-XCW1 CLK_F PULSE cap_cmim w=3.5u l=3.5u $ about 20 fF, couples each CLK_F edge onto PULSE past XNW2's gate
-XNW1 PULSE VDD VSS VSS sg13_lv_nmos w=0.15u l=1u $ bleeds PULSE back to VSS within a period, past XNW2's gate
-XNW2 SLOW PULSE VSS VSS sg13_lv_nmos w=4u l=0.13u $ empties SLOW on every rising CLK_F edge, in one edge at ss and -40 C
+* SN until edges return. The coupling keeps DEAD high at any operating point, whatever level
+* CLK_F settles at, so no bench starts from a select that the clock loop picked.
+XCW1 CLK_F PULSE cap_cmim w=2.5u l=2.5u $ about 10 fF, couples each CLK_F edge onto PULSE
+XNW1 PULSE VDD VSS VSS sg13_lv_nmos w=0.15u l=2u $ bleeds PULSE back to VSS within a period
+XNW2 SLOW PULSE VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties SLOW on every rising CLK_F edge
 XPWC SLOW VSS VDD VDD sg13_lv_pmos w=0.15u l=8u $ weak refill, a small part of what one pulse takes out
-* SLOW's rest level came from XPWC alone, which gmin stepping overrides at ss and -40 C, so DEAD fell
-* and the operating point went round the loop through the latches and mux16. A keeper from SLOWB
-* holds SLOW high once it has crossed SLOWB's threshold, which is where DEAD rises anyway. PULSE
-* turns the keeper off while XNW2 empties SLOW, and XNW2 and XCW1 are sized so that one edge takes
-* SLOW past that threshold at ss and -40 C, or the keeper would refill it between edges.
-XPWK KW SLOWB VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ keeper, far weaker than XNW2
-XPWP SLOW PULSE KW VDD sg13_lv_pmos w=0.15u l=0.13u $ keeper off during each pulse
-XCW SLOW VSS cap_cmim w=3.5u l=3.5u $ about 19 fF, sets the stall time with XPWC and the bleed
+XCW SLOW VSS cap_cmim w=4u l=4u $ about 25 fF, sets the stall time with XPWC
 XPWD SLOWB SLOW VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
 XNWD SLOWB SLOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
 XPWE DEAD SLOWB VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one AOI input
