@@ -76,6 +76,34 @@ is defined at any operating point. The `retime_stall` deck shows the time-out
 at 23.4, 43.3 and 13.5 ns at tt, ss and ff, and a new select through a stopped
 clock in 188 to 369 ps.
 
+**Stall timer at the operating point.** With the divider mended, the
+whole-core latency deck of the model bench at ss, 1.14 V and -40 °C still
+finds no operating point, with KLU or the default solver (`signoff sim
+signoff/burtap.toml model --corner ss --at temp=-40`, commit b963726).
+By-hand operating point runs of that deck, not kept, converged with RX_CLK
+forced to a rail, with retime left out, with DEAD tied high or with SLOW
+tied to VDD, and failed with a refill PMOS four times stronger. SLOW's rest
+level comes from the 8 um long refill PMOS alone, gmin stepping pulls it
+low, DEAD falls, and the solver goes round the loop through the select
+latches, mux16 and CLK_S. A keeper on SLOW from SLOWB found the operating
+point in one netlist and lost it again after small changes elsewhere in the
+deck, and it held DEAD high for good at ss and -40 °C unless PULSE switched
+it off and a stronger pulse emptied SLOW, which lengthened the time-out at
+ss past the `retime_stall` deck's new select. It was taken out again. A
+repair that suits gmin stepping would give the timer a rest state at VSS:
+edges charge SLOW through a PMOS from an inverted PULSE, a weak device
+drains it, and DEAD is its complement. That needs its own time-out runs at
+every corner and was not made, so the slow and cold rows of the model and
+loop benches stay without a figure.
+
+**Select window with the drawn multiplexer.** The retime bench, which runs
+the four `retime_*` decks on the whole core with mux16 extracted, read a
+window margin of 6.4 ps at ss (`signoff sim signoff/burtap.toml retime
+--corner ss`, commit b963726). On the swap down at 600 MHz the new group
+enable rose 6.4 ps and t_s came 9.2 ps before the window's end. The leaf
+PMOS is now 1.2 um instead of 0.6 um, so MUXOUT falls sooner, and the VDD
+rail of the layout moved up 0.3 um to clear its taller gate pad. SELECT_RESULTS
+
 **DAC too slow at ss.** A 31-code change missed the 2 ps settling rule by
 0.7 ps at ss. The selector tree was widened toward VSEL, which added more
 junction capacitance than it saved in resistance. A tree 3, 3, 3, 4 and 4 um
@@ -133,6 +161,26 @@ RX_CLK at both. A fourth design would need a sharp reset for the second load,
 equal stage gains, an output stage with equal edges, and a path before MUXOUT
 whose rising and falling delays match over corners. The product keeps the rising-edge cell, and the rows `rise_fall` and
 `fine_over_coarse_calibration` stay open with these three attempts.
+
+**Fine range at ss and -40 °C.** The line bench at ss, 1.14 V and -40 °C
+found its operating points but stopped on its fine sweep, whose delay does
+not grow from code 0 to code 1 (`signoff sim signoff/burtap.toml
+line --corner ss --at temp=-40`, commit b963726). Its tuning plot shows the
+first eight codes nearly flat and about 70 ps over all 32, against 321 ps at
+ss and 125 °C. At low codes VFINE stays below the fine switch's threshold,
+which is highest at slow and cold. The fine cell and the DAC were not
+changed here, and the row fine_range_slow_cold stays open.
+
+**Detector's inner nodes with D held.** The `rx` deck at fs, 1.26 V and
+-40 °C found no operating point (`python -m burtap.blocks --crossings rx`).
+It holds D low and RX_CLK settles high, so the sense amplifier is in its
+evaluate phase with DI low. SD then sits between XND, XNLD and XPSD, all
+three off, and is held by leakage alone. Runs of the deck's operating point
+by hand, not kept, converged without the detector, or with 1 Gohm from SD
+and SR (or from ON and OP) to VDD. The loop never holds D still, but a
+deck that does needs a path for SD and SR, for example a matched pair of
+weak PMOS to VDD, whose effect on the offset would have to be measured
+first. It was not changed here.
 
 ## Layout
 
@@ -426,7 +474,8 @@ YA driven from HALF cured both operating points but stopped the divider at tt,
 because HALF falling couples through the keeper's gate and pulls YA to about
 0.5 V at the clock edge, so it was taken out. With that keeper the slow and
 cold latency deck still failed, with `rshunt` as well, so it has a second
-cause. XA and, while CLK is low, HALF are held the same way, and so are the
+cause, the stall timer in retime (Stall timer at the operating point, under
+Multiplexer, fine cell and DAC). XA and, while CLK is low, HALF are held the same way, and so are the
 second stage's XB, YB and QUARTER. Every one of these nodes now has a weak
 path that agrees with its held value. YA is tied to HALFB through a 0.15/2 um
 pmos, XA is pulled down by a 0.15/4 um pmos, and HALF has a keeper driven
@@ -438,6 +487,10 @@ at ss and -40 °C, and longer ones loaded YA and HALF with their channels.
 The paths cost 23, 34 and 18 ps on the rising CLK_LOGIC edge and 36, 46 and
 28 ps on the falling one at tt, ss and ff (`div4` deck at 600 MHz, 216 to
 240 ps rising at tt, against the cell of commit 1ed1064 in the same deck).
+Under the planted detector fault the latency deck at tt now finds its
+operating point, and the model bench reads a static phase error of
+115.0 ps there, so the fault is caught at tt too (`signoff sim
+signoff/burtap.toml model --corner tt` on a patched copy of commit a69fb76).
 
 **Taps at ff, 1.14 V and 125 °C.** The model bench chooses how long it holds
 each band from the process alone, and ff's holds assume its fast corner. At
@@ -465,6 +518,23 @@ lies about 100 ps short of the extracted path. At tt and ff the first tap's
 lock then sat about five codes below code 0, so the latency deck ran a second
 time on the next tap (about 0.7 CPU minutes a corner). A better first guess
 would move the tap that the tables measure at ss, and is not made.
+
+**Fine step of the latency deck before the first codes were taken.** The
+latency deck changed FN at a fixed 9.5 reference cycles, which holds only
+while the divider starts on the RX_CLK edge that the schedule assumed. In
+the run at ss and -40 °C with the keeper on SLOW (Stall timer at the
+operating point, under Multiplexer, fine cell and DAC), CLK_LOGIC came two
+cycles earlier,
+retime took the second toggle's codes at 15.5 ns, before FN changed at
+17.9 ns, and the bench stopped with "no CLK360 edge moved by the 39 ps of
+the fine step" (a by-hand rerun of that deck with retime's nodes written
+out, not kept). FN now comes from kit flip-flops on CLK_LOGIC that take the
+second code on the same edge as the second toggle, as the logic presents
+them.
+
+**RX_CLK's wire counted twice.** The receiver carried 40 fF for its route
+and burtap_core 30 fF for the same route, so every deck with the receiver
+saw both. The route's only estimate is now the 30 fF in burtap_core.
 
 ## Tools
 
