@@ -12,7 +12,11 @@ that the line, loop, step, swap, ripple, spacing and model benches simulate
 the extracted netlists. The wires between blocks (tap buffers to the
 multiplexer, MUXOUT, VFINE, CLK360) stay as estimated `cparasitic` loads in
 `cells/path.spice` and the decks. The figures below are from the sign-off
-run of commit 91d07f3 on the extracted layouts.
+run of commit 91d07f3 on the extracted layouts, except those of mux16, which
+come from `signoff run signoff/mux16.toml` on commit 53a71c9, where its leaf
+PMOS grew to 1.2 um and the VDD rail moved up 0.3 um to clear their gate
+pads (OUT's capacitance read by `python -m layout.netcaps` on that run's
+extracted netlist).
 
 ## Devices
 
@@ -47,9 +51,9 @@ every group (Design failures, Layout). The drawn layout brings the coupling to
 
 | Figure | Value |
 | --- | --- |
-| Size | 32.6 um by 11.7 um, 381.65 um² |
-| Wiring capacitance | 69.34 fF, of which 8.99 fF on OUT |
-| Spread of the sixteen tap-to-OUT rising delays (row `rise_spread`, at most 3 ps) | 0.27, 0.40 and 0.19 ps at tt, ss and ff |
+| Size | 32.6 um by 12.3 um, 401.23 um² |
+| Wiring capacitance on OUT | 9.13 fF |
+| Spread of the sixteen tap-to-OUT rising delays (row `rise_spread`, at most 3 ps) | 0.23, 0.35 and 0.16 ps at tt, ss and ff |
 
 ## fine
 
