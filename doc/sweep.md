@@ -37,4 +37,98 @@ own are exercised by the decks that include them:
 | retime, bandchk | `retime_up_480`, `retime_down_480`, `retime_up_600` and `retime_down_600` (the whole core) |
 | mon_avg, mon_ladder, mon_cmp | no deck includes them, so they were not run |
 
-CROSSING_RESULTS
+The runs were made on 2026-12-22 with `build/venv/bin/python -m
+burtap.blocks`, on the commits named below, with the crossings added by
+`--crossings` or named with `--corner`. Every figure is from the schematic
+of each block, mux16 included.
+
+### Receiver (`rx`)
+
+Commit 53a71c9, `--crossings -j 1 rx`. Delays run from EXT_CLK at 0.6 V to
+RX_CLK at VDD/2 with 0.4 V pp at 533 MHz.
+
+| Corner | Rising delay (ps) | Falling delay (ps) | Duty cycle (%) |
+| --- | --- | --- | --- |
+| tt | 145.6 | 145.4 | 50.0 |
+| ss | 214.5 | 217.7 | 50.2 |
+| ff | 90.5 | 88.6 | 49.9 |
+| ss_cold | 227.6 | 231.8 | 50.2 |
+| ff_hot_low | 118.8 | 118.1 | 50.0 |
+| ss_fast_passives | 198.8 | 202.4 | 50.2 |
+| ff_slow_passives | 107.6 | 104.9 | 49.9 |
+| sf | 146.6 | 140.3 | 49.7 |
+| fs | 144.7 | 151.6 | 50.4 |
+| sf_hot_low | 169.3 | 163.6 | 49.7 |
+| fs_cold_high | no operating point | | |
+
+The miss at fs_cold_high is the detector's, not the receiver's. The deck
+holds the detector's D input low, and with RX_CLK high the sense amplifier's
+inner node SD is held by leakage alone. The deck converges without the
+detector (Design failures, Detector's inner nodes with D held).
+
+### Divider (`div4`)
+
+Commit 53a71c9, `--crossings -j 1 div4`. The divider divides by four at 480,
+600 and 900 MHz at every corner, starting from an operating point with
+RX_CLK high. The delays run from the RX_CLK rise to the CLK_LOGIC edge it
+causes, at 600 MHz.
+
+| Corner | Divides by four | Rising delay (ps) | Falling delay (ps) |
+| --- | --- | --- | --- |
+| tt | yes | 239.9 | 290.4 |
+| ss | yes | 337.6 | 400.7 |
+| ff | yes | 180.2 | 216.7 |
+| ss_cold | yes | 336.9 | 398.1 |
+| ff_hot_low | yes | 227.9 | 269.0 |
+| ss_fast_passives | yes | 331.5 | 394.1 |
+| ff_slow_passives | yes | 183.4 | 220.0 |
+| sf | yes | 247.2 | 293.4 |
+| fs | yes | 235.2 | 288.6 |
+| sf_hot_low | yes | 284.9 | 334.6 |
+| fs_cold_high | yes | 207.4 | 255.8 |
+
+### Fine cell and DAC (`fine_drive`)
+
+Commit c79bfc0, `--crossings -j 1 fine_drive`. VFINE at the two end codes,
+the DAC's output resistance there with 10 uA drawn, and MUXOUT's rise from
+20 to 80%.
+
+| Corner | VFINE at code 0 (V) | VFINE at code 31 (V) | Output resistance, code 0 (ohm) | Code 31 (ohm) | MUXOUT rise (ps) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.380 | 0.669 | 688 | 545 | 60.1 |
+| ss | 0.385 | 0.632 | 733 | 693 | 84.7 |
+| ff | 0.388 | 0.724 | 545 | 444 | 44.9 |
+| ss_cold | 0.307 | 0.548 | 793 | 622 | 70.9 |
+| ff_hot_low | 0.430 | 0.709 | 648 | 554 | 62.2 |
+| ss_fast_passives | 0.390 | 0.625 | 718 | 642 | 82.8 |
+| ff_slow_passives | 0.386 | 0.731 | 594 | 485 | 46.0 |
+| sf | 0.370 | 0.648 | 695 | 561 | 57.9 |
+| fs | 0.389 | 0.690 | 674 | 524 | 63.4 |
+| sf_hot_low | 0.396 | 0.654 | 810 | 670 | 71.4 |
+| fs_cold_high | 0.380 | 0.703 | 599 | 462 | 53.3 |
+
+At ss_cold VFINE sits about 80 mV lower than at ss over the whole range,
+which is where the fine range collapses (Design failures, Fine range at ss
+and -40 °C). The deck has no row of its own, so it shows the cause rather
+than a miss.
+
+### Multiplexer (`mux16`)
+
+Commit 53a71c9, `--crossings -j 1 mux16` and then `--corner` for
+ss_fast_passives. The deck is the longest of these, so the other five
+crossings were left to `fine_drive`, which passes a tap edge through mux16
+at every corner. Delays run from a tap to MUXOUT, the largest of the sixteen
+taps, and the spread is of the rising delays. The taps switch together from
+identical line stages and the schematic has no wires, so the spread reads far
+below the drawn block's own row.
+
+| Corner | Rising delay (ps) | Rising spread (ps) | Falling delay (ps) |
+| --- | --- | --- | --- |
+| tt | 214.2 | 0.014 | 212.3 |
+| ss | 317.9 | 0.033 | 306.5 |
+| ff | 150.8 | 0.004 | 146.9 |
+| ss_cold | 306.0 | 0.016 | 305.1 |
+| ff_hot_low | 194.2 | 0.016 | 182.9 |
+| ss_fast_passives | 304.4 | 0.036 | 294.7 |
+
+RETIME_SECTION
