@@ -79,7 +79,7 @@ clock in 188 to 369 ps.
 **Stall timer at the operating point.** With the divider mended, the
 whole-core latency deck of the model bench at ss, 1.14 V and -40 °C still
 finds no operating point, with KLU or the default solver (`signoff sim
-signoff/burtap.toml model --corner ss --at temp=-40`, commit b963726).
+signoff/burtap.toml model --corner ss --at temp=-40`, commit 7df9771).
 By-hand operating point runs of that deck, not kept, converged with RX_CLK
 forced to a rail, with retime left out, with DEAD tied high or with SLOW
 tied to VDD, and failed with a refill PMOS four times stronger. SLOW's rest
@@ -178,7 +178,7 @@ whose rising and falling delays match over corners. The product keeps the rising
 **Fine range at ss and -40 °C.** The line bench at ss, 1.14 V and -40 °C
 found its operating points but stopped on its fine sweep, whose delay does
 not grow from code 0 to code 1 (`signoff sim signoff/burtap.toml
-line --corner ss --at temp=-40`, commit b963726). Its tuning plot shows the
+line --corner ss --at temp=-40`, commit 7df9771). Its tuning plot shows the
 first eight codes nearly flat and about 70 ps over all 32, against 321 ps at
 ss and 125 °C. At low codes VFINE stays below the fine switch's threshold,
 which is highest at slow and cold. The fine cell and the DAC were not
