@@ -131,4 +131,64 @@ below the drawn block's own row.
 | ff_hot_low | 194.2 | 0.016 | 182.9 |
 | ss_fast_passives | 304.4 | 0.036 | 294.7 |
 
-RETIME_SECTION
+### Select timing (`retime_up_600`, `retime_down_600`)
+
+Commit 247def8, `-j 1` with the eight crossings named by `--corner`, one
+command a deck. These decks run the whole core (receiver, line, tap buffers,
+multiplexer, fine cell, DAC, retime, band check, detector, divider and the
+monitor's XOR) through a swap up and a swap down at 600 MHz. They no longer
+carry a corners line. At tt they take the bands of the typical tables, and a
+crossing takes the band of its supply (band 0 at 1.14 V, 3 at 1.2 V and 6 at
+1.26 V). The window is tau + 50 ps to T/2 - tau - 50 ps, the t_s margin is
+t_s's distance to its nearer end, and the enable margin is the same for the
+first and the last enable that moves. The 480 MHz decks, whose windows are
+wider, were not run at the crossings. At tt, ss and ff all four decks run in
+the retime bench on the extracted mux16 (row `retime_window_margin`, Design
+failures, Select window with the drawn multiplexer).
+
+| Corner | Swap | t_s (ps) | Window (ps) | t_s margin (ps) | Enable margin (ps) |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold | up | 554.8 | 136.9 to 696.4 | 141.6 | 139.6 |
+| ss_cold | down | 554.4 | 182.3 to 651.1 | 96.7 | 94.7 |
+| ff_hot_low | up | 357.9 | 105.7 to 727.6 | 252.2 | 216.3 |
+| ff_hot_low | down | 357.6 | 138.7 to 694.6 | 218.9 | 183.0 |
+| ss_fast_passives | up | 551.8 | 135.9 to 697.4 | 145.6 | 143.2 |
+| ss_fast_passives | down | 551.3 | 186.9 to 646.4 | 95.1 | 92.7 |
+| ff_slow_passives | up | 290.1 | 177.0 to 656.3 | 113.1 | 86.1 |
+| ff_slow_passives | down | 289.8 | 204.6 to 628.7 | 85.2 | 58.4 |
+| sf | up | 390.4 | 151.0 to 682.3 | 239.4 | 206.6 |
+| sf | down | 390.2 | 182.5 to 650.8 | 207.7 | 174.9 |
+| fs | up | 401.0 | 152.4 to 680.9 | 248.6 | 206.9 |
+| fs | down | 401.0 | 198.2 to 635.1 | 202.8 | 161.0 |
+| sf_hot_low | up | 443.2 | 123.4 to 709.9 | 266.8 | 265.1 |
+| sf_hot_low | down | 442.9 | 158.3 to 675.1 | 232.1 | 230.5 |
+| fs_cold_high | up | 351.8 | 198.0 to 635.3 | 153.8 | 118.5 |
+| fs_cold_high | down | 351.8 | 236.1 to 597.2 | 115.6 | 80.4 |
+
+Every crossing keeps more than 58 ps, the least at ff_slow_passives on the
+swap down. The schematic's mux16 has no wires, so its t_s comes earlier than
+the extracted block's (554 ps at ss_cold here, against 611 ps at ss and
+125 °C in the retime bench). The detector that stops the `rx` deck at
+fs_cold_high finds its operating point in these decks, with D on CLK360.
+
+## Benches at ss, 1.14 V and -40 °C
+
+Each bench was run as `signoff sim signoff/burtap.toml BENCH --corner ss
+--at temp=-40 --samples 0 -j 1 --out build/signoff/cross-BENCH-sscold` on
+2026-12-22, with mux16 and fine extracted and no `itl1`, `rshunt` or `gmin`
+option in any deck. The mismatch samples were left out.
+
+| Bench | Commit | Operating points | Result |
+| --- | --- | --- | --- |
+| model | 7df9771 | taps, fine and detector decks found; the whole-core latency deck found none | no figure |
+| line | 7df9771 | found in both decks | stopped on the fine sweep, whose delay does not grow from code 0 to code 1 |
+| swap | 247def8 | path tables' deck found | stopped before its transistor deck: no band has a tap that locks inside the fine range |
+| ripple | b248352 | found in its path deck | 47.3 ps pp of CLK360 under the 12 mV ripple, against at most 45 ps |
+| loop | | not run | its tables come from the same latency deck as the model bench's |
+
+The latency deck's missing operating point is the stall timer in retime, and
+the line and swap benches stop on the fine range, which is about 70 ps at
+this crossing (Design failures, Stall timer at the operating point and Fine
+range at ss and -40 °C). The ripple bench runs to its end and misses its
+row by 2.3 ps. Before the divider was mended, the model bench's fine and
+detector deck found no operating point here either.
