@@ -89,7 +89,7 @@ causes, at 600 MHz.
 
 ### Fine cell and DAC (`fine_drive`)
 
-Commit c79bfc0, `--crossings -j 1 fine_drive`. VFINE at the two end codes,
+Commit a69fb76, `--crossings -j 1 fine_drive`. VFINE at the two end codes,
 the DAC's output resistance there with 10 uA drawn, and MUXOUT's rise from
 20 to 80%.
 
