@@ -7,7 +7,7 @@ Each section gives the command, the date and the commit it ran on.
 ## Blocks at the crossings
 
 The block decks in `benches/blocks/` run on the schematics of every cell,
-so the drawn mux16 and fine cell are simulated from their netlists here.
+so the drawn mux16 and fine cell are simulated here without their wires.
 Besides tt, ss and ff, `burtap.blocks` knows eight crossings of the
 specification's ranges:
 
@@ -32,9 +32,9 @@ own are exercised by the decks that include them:
 | div4 | `div4`, and `rx` as a load on RX_CLK |
 | bbpd, mon_xor | `rx` as loads on RX_CLK, and the retime decks inside burtap_core |
 | tapbuf | `fine_drive` and the retime decks |
-| mux16 | `mux16` |
+| mux16 | `mux16` at six corners, and `fine_drive` at all |
 | fine, dac | `fine_drive` |
-| retime, bandchk | `retime_up_480`, `retime_down_480`, `retime_up_600` and `retime_down_600` (the whole core) |
+| retime, bandchk | `retime_up_600` and `retime_down_600` (the whole core) |
 | mon_avg, mon_ladder, mon_cmp | no deck includes them, so they were not run |
 
 The runs were made on 2026-12-22 with `build/venv/bin/python -m
@@ -44,7 +44,8 @@ of each block, mux16 included.
 
 ### Receiver (`rx`)
 
-Commit 53a71c9, `--crossings -j 1 rx`. Delays run from EXT_CLK at 0.6 V to
+Commit 53a71c9, `--crossings -j 1 rx div4 mux16 fine_drive`, a run that was
+stopped during mux16 to free its core. Delays run from EXT_CLK at 0.6 V to
 RX_CLK at VDD/2 with 0.4 V pp at 533 MHz.
 
 | Corner | Rising delay (ps) | Falling delay (ps) | Duty cycle (%) |
@@ -68,7 +69,7 @@ detector (Design failures, Detector's inner nodes with D held).
 
 ### Divider (`div4`)
 
-Commit 53a71c9, `--crossings -j 1 div4`. The divider divides by four at 480,
+Commit 53a71c9, the same run. The divider divides by four at 480,
 600 and 900 MHz at every corner, starting from an operating point with
 RX_CLK high. The delays run from the RX_CLK rise to the CLK_LOGIC edge it
 causes, at 600 MHz.
@@ -114,8 +115,8 @@ than a miss.
 
 ### Multiplexer (`mux16`)
 
-Commit 53a71c9, `--crossings -j 1 mux16` and then `--corner` for
-ss_fast_passives. The deck is the longest of these, so the other five
+Commit 53a71c9, the same run, and then `--corner` for
+ss_fast_passives on commit 247def8. The deck is the longest of these, so the other five
 crossings were left to `fine_drive`, which passes a tap edge through mux16
 at every corner. Delays run from a tap to MUXOUT, the largest of the sixteen
 taps, and the spread is of the rising delays. The taps switch together from
