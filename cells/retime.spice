@@ -459,18 +459,19 @@ XNG3_7 G3X G3 VSS VSS sg13_lv_nmos w=0.15u l=0.4u $ same as XNK0_7
 
 * stalled select clock
 * The select latches have no reset, so they may power up with no leaf or several enabled.
-* MUXOUT and CLK_S can then stop, and no load would ever clear that. Every CLK_F edge
-* empties SLOW through a coupling capacitor, and a weak PMOS refills it in 14 to 43 ns, so
-* DEAD rises only when the clock has stopped. It then holds the latches open on the decoded
-* SN until edges return. The coupling keeps DEAD high at any operating point, whatever level
-* CLK_F settles at, so no bench starts from a select that the clock loop picked.
+* MUXOUT and CLK_S can then stop, and no load would ever clear that. Every rising CLK_F edge
+* fills LIVE through a coupled pulse, and a weak NMOS bleeds it in 13 to 38 ns, so DEAD
+* rises only when the clock has stopped. It then holds the latches open on the decoded SN
+* until edges return.
+* LIVE rests at VSS, the level gmin stepping pulls it toward, so DEAD is high at any
+* operating point and the solver never goes round the loop through the latches and mux16.
 XCW1 CLK_F PULSE cap_cmim w=2.5u l=2.5u $ about 10 fF, couples each CLK_F edge onto PULSE
 XNW1 PULSE VDD VSS VSS sg13_lv_nmos w=0.15u l=2u $ bleeds PULSE back to VSS within a period
-XNW2 SLOW PULSE VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties SLOW on every rising CLK_F edge
-XPWC SLOW VSS VDD VDD sg13_lv_pmos w=0.15u l=8u $ weak refill, a small part of what one pulse takes out
-XCW SLOW VSS cap_cmim w=4u l=4u $ about 25 fF, sets the stall time with XPWC
-XPWD SLOWB SLOW VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ minimum inverter
-XNWD SLOWB SLOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum inverter
-XPWE DEAD SLOWB VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one AOI input
-XNWE DEAD SLOWB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ one AOI input
+XPWP PULSEB PULSE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ low threshold, so the fill stays on through the pulse
+XNWP PULSEB PULSE VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ low threshold
+XPWF LIVE PULSEB VDD VDD sg13_lv_pmos w=1u l=0.13u $ fills LIVE to VDD in one pulse
+XNWB LIVE VDD VSS VSS sg13_lv_nmos w=0.15u l=24u $ weak bleed, sets the stall time with XCW
+XCW LIVE VSS cap_cmim w=4u l=4u $ about 25 fF
+XPWD DEAD LIVE VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one AOI input
+XNWD DEAD LIVE VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ one AOI input
 .ends
