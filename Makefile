@@ -69,7 +69,8 @@ line: setup
 	mkdir -p build/plots
 	cp $(SIM_RUNS).line/spec/line/$(CORNER)/tuning.png build/plots/tuning_$(CORNER).png
 
-# the committed plots, each titled with its commit and source
+# the committed plots, each titled with its commit and source. The fine steps' plot is kept when a corner
+# misses (exit status 3), since the plot is what shows the miss.
 plots: setup
 	$(SIM) loop --corner tt
 	$(SIM) line --corner ff
@@ -77,6 +78,7 @@ plots: setup
 	cp $(SIM_RUNS).line/spec/line/ff/tuning.png doc/plots/tuning_ff.png
 	$(PYTHON) -m layout.plot build/gds/mux16.gds doc/plots/layout_mux16.png
 	$(PYTHON) -m layout.plot build/gds/fine.gds doc/plots/layout_fine.png
+	$(PYTHON) -m benches.blocks.fine_steps -j 3 --plot doc/plots/fine_steps.png || [ $$? -eq 3 ]
 
 # every tap through the multiplexer and fine cell at ss, four of the row's mismatch samples
 spacing: setup
@@ -90,13 +92,16 @@ ripple: setup
 model: setup
 	$(SIM) model --corner $(CORNER)
 
-# longer runs than CI makes: block decks at the crossings, the loop and a swap at ss and 600 MHz, and the
-# ripple at tt with the DAC on a clean supply
+# longer runs than CI makes: block decks at the crossings, the loop and a swap at ss and 600 MHz, the
+# ripple at tt with the DAC on a clean supply, and the fine steps at the process skews. The fine and dline
+# decks run once, in the last, at its thirteen corners.
+BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 sweep: venv rtl gmid
-	$(PYTHON) -m burtap.blocks --crossings -j 8
+	$(PYTHON) -m burtap.blocks --crossings -j 8 $(filter-out fine dline,$(BLOCK_DECKS))
 	$(PYTHON) -m benches.loop ss --frequency 600
 	$(PYTHON) -m benches.swap ss --frequency 600
 	$(PYTHON) -m benches.ripple tt --clean-vfine
+	$(PYTHON) -m benches.blocks.fine_steps -j 3
 
 # typical tables for the logic's bench around the model
 tables: venv

@@ -24,7 +24,9 @@ LEAVES = ["rx", "dstage", "tapbuf", "bandchk", "mux16", "retime", "fine", "dac",
           "mon_xor", "mon_avg", "mon_ladder", "mon_cmp"]
 PARENTS = ["dline", "path", "burtap_core", "monitor"]
 
-# The crossings that the specification's ranges allow, beside the three sign-off corners
+# The crossings that the specification's ranges allow, beside the three sign-off corners. The passives follow
+# the process at ss and ff. At sf and fs they follow temperature and supply where both point the same way (hot
+# and low to wcs, cold and high to bcs) and stay typical where they point apart.
 CROSSINGS = {
     "ss_cold": kit.Corner("ss_cold", "ss", 1.14, -40, "wcs", "wcs", "wcs"),
     "ff_hot_low": kit.Corner("ff_hot_low", "ff", 1.14, 125, "bcs", "bcs", "bcs"),
@@ -32,8 +34,14 @@ CROSSINGS = {
     "ff_slow_passives": kit.Corner("ff_slow_passives", "ff", 1.26, -40, "wcs", "wcs", "wcs"),
     "sf": kit.Corner("sf", "sf", 1.2, 27),
     "fs": kit.Corner("fs", "fs", 1.2, 27),
+    "sf_cold_low": kit.Corner("sf_cold_low", "sf", 1.14, -40),
+    "sf_cold_high": kit.Corner("sf_cold_high", "sf", 1.26, -40, "bcs", "bcs", "bcs"),
     "sf_hot_low": kit.Corner("sf_hot_low", "sf", 1.14, 125, "wcs", "wcs", "wcs"),
+    "sf_hot_high": kit.Corner("sf_hot_high", "sf", 1.26, 125),
+    "fs_cold_low": kit.Corner("fs_cold_low", "fs", 1.14, -40),
     "fs_cold_high": kit.Corner("fs_cold_high", "fs", 1.26, -40, "bcs", "bcs", "bcs"),
+    "fs_hot_low": kit.Corner("fs_hot_low", "fs", 1.14, 125, "wcs", "wcs", "wcs"),
+    "fs_hot_high": kit.Corner("fs_hot_high", "fs", 1.26, 125),
 }
 
 MEAS = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\w+)", re.IGNORECASE | re.MULTILINE)

@@ -1,4 +1,4 @@
-* fine cell and DAC: MUXOUT to CLK360 delay of both edges at all 32 codes, 533 MHz
+* fine cell and DAC: MUXOUT to CLK360 delay of both edges and VFINE at all 32 codes, 533 MHz
 * Written by benches/blocks/fine_table.py; change that script and run it again rather than this deck.
 
 vsupply vdd 0 {vdd}
@@ -54,135 +54,169 @@ vfn fn 0 0
 
 .tran 2p 133408p 0 10p
 
-* delays, taken in the last cycle of each code
-.meas tran rise_c00 trig v(muxout) val={vdd/2} rise=1 td=13239.4p targ v(clk360) val={vdd/2} rise=1 
-+ td=13239.4p
+* delays, taken on the last rising MUXOUT edge of each code and the falling edge before it
+.meas tran rise_c00 trig v(muxout) val={vdd/2} rise=1 td=15115.6p targ v(clk360) val={vdd/2} rise=1 
++ td=15115.6p
 .meas tran fall_c00 trig v(muxout) val={vdd/2} fall=1 td=14177.5p targ v(clk360) val={vdd/2} fall=1 
 + td=14177.5p
-.meas tran rise_c01 trig v(muxout) val={vdd/2} rise=1 td=16991.7p targ v(clk360) val={vdd/2} rise=1 
-+ td=16991.7p
+.meas tran rise_c01 trig v(muxout) val={vdd/2} rise=1 td=18867.9p targ v(clk360) val={vdd/2} rise=1 
++ td=18867.9p
 .meas tran fall_c01 trig v(muxout) val={vdd/2} fall=1 td=17929.8p targ v(clk360) val={vdd/2} fall=1 
 + td=17929.8p
-.meas tran rise_c02 trig v(muxout) val={vdd/2} rise=1 td=20744.1p targ v(clk360) val={vdd/2} rise=1 
-+ td=20744.1p
+.meas tran rise_c02 trig v(muxout) val={vdd/2} rise=1 td=22620.3p targ v(clk360) val={vdd/2} rise=1 
++ td=22620.3p
 .meas tran fall_c02 trig v(muxout) val={vdd/2} fall=1 td=21682.2p targ v(clk360) val={vdd/2} fall=1 
 + td=21682.2p
-.meas tran rise_c03 trig v(muxout) val={vdd/2} rise=1 td=24496.4p targ v(clk360) val={vdd/2} rise=1 
-+ td=24496.4p
+.meas tran rise_c03 trig v(muxout) val={vdd/2} rise=1 td=26372.6p targ v(clk360) val={vdd/2} rise=1 
++ td=26372.6p
 .meas tran fall_c03 trig v(muxout) val={vdd/2} fall=1 td=25434.5p targ v(clk360) val={vdd/2} fall=1 
 + td=25434.5p
-.meas tran rise_c04 trig v(muxout) val={vdd/2} rise=1 td=28248.8p targ v(clk360) val={vdd/2} rise=1 
-+ td=28248.8p
+.meas tran rise_c04 trig v(muxout) val={vdd/2} rise=1 td=30125.0p targ v(clk360) val={vdd/2} rise=1 
++ td=30125.0p
 .meas tran fall_c04 trig v(muxout) val={vdd/2} fall=1 td=29186.9p targ v(clk360) val={vdd/2} fall=1 
 + td=29186.9p
-.meas tran rise_c05 trig v(muxout) val={vdd/2} rise=1 td=32001.1p targ v(clk360) val={vdd/2} rise=1 
-+ td=32001.1p
+.meas tran rise_c05 trig v(muxout) val={vdd/2} rise=1 td=33877.3p targ v(clk360) val={vdd/2} rise=1 
++ td=33877.3p
 .meas tran fall_c05 trig v(muxout) val={vdd/2} fall=1 td=32939.2p targ v(clk360) val={vdd/2} fall=1 
 + td=32939.2p
-.meas tran rise_c06 trig v(muxout) val={vdd/2} rise=1 td=35753.5p targ v(clk360) val={vdd/2} rise=1 
-+ td=35753.5p
+.meas tran rise_c06 trig v(muxout) val={vdd/2} rise=1 td=37629.6p targ v(clk360) val={vdd/2} rise=1 
++ td=37629.6p
 .meas tran fall_c06 trig v(muxout) val={vdd/2} fall=1 td=36691.6p targ v(clk360) val={vdd/2} fall=1 
 + td=36691.6p
-.meas tran rise_c07 trig v(muxout) val={vdd/2} rise=1 td=39505.8p targ v(clk360) val={vdd/2} rise=1 
-+ td=39505.8p
+.meas tran rise_c07 trig v(muxout) val={vdd/2} rise=1 td=41382.0p targ v(clk360) val={vdd/2} rise=1 
++ td=41382.0p
 .meas tran fall_c07 trig v(muxout) val={vdd/2} fall=1 td=40443.9p targ v(clk360) val={vdd/2} fall=1 
 + td=40443.9p
-.meas tran rise_c08 trig v(muxout) val={vdd/2} rise=1 td=43258.2p targ v(clk360) val={vdd/2} rise=1 
-+ td=43258.2p
+.meas tran rise_c08 trig v(muxout) val={vdd/2} rise=1 td=45134.3p targ v(clk360) val={vdd/2} rise=1 
++ td=45134.3p
 .meas tran fall_c08 trig v(muxout) val={vdd/2} fall=1 td=44196.2p targ v(clk360) val={vdd/2} fall=1 
 + td=44196.2p
-.meas tran rise_c09 trig v(muxout) val={vdd/2} rise=1 td=47010.5p targ v(clk360) val={vdd/2} rise=1 
-+ td=47010.5p
+.meas tran rise_c09 trig v(muxout) val={vdd/2} rise=1 td=48886.7p targ v(clk360) val={vdd/2} rise=1 
++ td=48886.7p
 .meas tran fall_c09 trig v(muxout) val={vdd/2} fall=1 td=47948.6p targ v(clk360) val={vdd/2} fall=1 
 + td=47948.6p
-.meas tran rise_c10 trig v(muxout) val={vdd/2} rise=1 td=50762.9p targ v(clk360) val={vdd/2} rise=1 
-+ td=50762.9p
+.meas tran rise_c10 trig v(muxout) val={vdd/2} rise=1 td=52639.0p targ v(clk360) val={vdd/2} rise=1 
++ td=52639.0p
 .meas tran fall_c10 trig v(muxout) val={vdd/2} fall=1 td=51700.9p targ v(clk360) val={vdd/2} fall=1 
 + td=51700.9p
-.meas tran rise_c11 trig v(muxout) val={vdd/2} rise=1 td=54515.2p targ v(clk360) val={vdd/2} rise=1 
-+ td=54515.2p
+.meas tran rise_c11 trig v(muxout) val={vdd/2} rise=1 td=56391.4p targ v(clk360) val={vdd/2} rise=1 
++ td=56391.4p
 .meas tran fall_c11 trig v(muxout) val={vdd/2} fall=1 td=55453.3p targ v(clk360) val={vdd/2} fall=1 
 + td=55453.3p
-.meas tran rise_c12 trig v(muxout) val={vdd/2} rise=1 td=58267.5p targ v(clk360) val={vdd/2} rise=1 
-+ td=58267.5p
+.meas tran rise_c12 trig v(muxout) val={vdd/2} rise=1 td=60143.7p targ v(clk360) val={vdd/2} rise=1 
++ td=60143.7p
 .meas tran fall_c12 trig v(muxout) val={vdd/2} fall=1 td=59205.6p targ v(clk360) val={vdd/2} fall=1 
 + td=59205.6p
-.meas tran rise_c13 trig v(muxout) val={vdd/2} rise=1 td=62019.9p targ v(clk360) val={vdd/2} rise=1 
-+ td=62019.9p
+.meas tran rise_c13 trig v(muxout) val={vdd/2} rise=1 td=63896.1p targ v(clk360) val={vdd/2} rise=1 
++ td=63896.1p
 .meas tran fall_c13 trig v(muxout) val={vdd/2} fall=1 td=62958.0p targ v(clk360) val={vdd/2} fall=1 
 + td=62958.0p
-.meas tran rise_c14 trig v(muxout) val={vdd/2} rise=1 td=65772.2p targ v(clk360) val={vdd/2} rise=1 
-+ td=65772.2p
+.meas tran rise_c14 trig v(muxout) val={vdd/2} rise=1 td=67648.4p targ v(clk360) val={vdd/2} rise=1 
++ td=67648.4p
 .meas tran fall_c14 trig v(muxout) val={vdd/2} fall=1 td=66710.3p targ v(clk360) val={vdd/2} fall=1 
 + td=66710.3p
-.meas tran rise_c15 trig v(muxout) val={vdd/2} rise=1 td=69524.6p targ v(clk360) val={vdd/2} rise=1 
-+ td=69524.6p
+.meas tran rise_c15 trig v(muxout) val={vdd/2} rise=1 td=71400.8p targ v(clk360) val={vdd/2} rise=1 
++ td=71400.8p
 .meas tran fall_c15 trig v(muxout) val={vdd/2} fall=1 td=70462.7p targ v(clk360) val={vdd/2} fall=1 
 + td=70462.7p
-.meas tran rise_c16 trig v(muxout) val={vdd/2} rise=1 td=73276.9p targ v(clk360) val={vdd/2} rise=1 
-+ td=73276.9p
+.meas tran rise_c16 trig v(muxout) val={vdd/2} rise=1 td=75153.1p targ v(clk360) val={vdd/2} rise=1 
++ td=75153.1p
 .meas tran fall_c16 trig v(muxout) val={vdd/2} fall=1 td=74215.0p targ v(clk360) val={vdd/2} fall=1 
 + td=74215.0p
-.meas tran rise_c17 trig v(muxout) val={vdd/2} rise=1 td=77029.3p targ v(clk360) val={vdd/2} rise=1 
-+ td=77029.3p
+.meas tran rise_c17 trig v(muxout) val={vdd/2} rise=1 td=78905.4p targ v(clk360) val={vdd/2} rise=1 
++ td=78905.4p
 .meas tran fall_c17 trig v(muxout) val={vdd/2} fall=1 td=77967.4p targ v(clk360) val={vdd/2} fall=1 
 + td=77967.4p
-.meas tran rise_c18 trig v(muxout) val={vdd/2} rise=1 td=80781.6p targ v(clk360) val={vdd/2} rise=1 
-+ td=80781.6p
+.meas tran rise_c18 trig v(muxout) val={vdd/2} rise=1 td=82657.8p targ v(clk360) val={vdd/2} rise=1 
++ td=82657.8p
 .meas tran fall_c18 trig v(muxout) val={vdd/2} fall=1 td=81719.7p targ v(clk360) val={vdd/2} fall=1 
 + td=81719.7p
-.meas tran rise_c19 trig v(muxout) val={vdd/2} rise=1 td=84534.0p targ v(clk360) val={vdd/2} rise=1 
-+ td=84534.0p
+.meas tran rise_c19 trig v(muxout) val={vdd/2} rise=1 td=86410.1p targ v(clk360) val={vdd/2} rise=1 
++ td=86410.1p
 .meas tran fall_c19 trig v(muxout) val={vdd/2} fall=1 td=85472.0p targ v(clk360) val={vdd/2} fall=1 
 + td=85472.0p
-.meas tran rise_c20 trig v(muxout) val={vdd/2} rise=1 td=88286.3p targ v(clk360) val={vdd/2} rise=1 
-+ td=88286.3p
+.meas tran rise_c20 trig v(muxout) val={vdd/2} rise=1 td=90162.5p targ v(clk360) val={vdd/2} rise=1 
++ td=90162.5p
 .meas tran fall_c20 trig v(muxout) val={vdd/2} fall=1 td=89224.4p targ v(clk360) val={vdd/2} fall=1 
 + td=89224.4p
-.meas tran rise_c21 trig v(muxout) val={vdd/2} rise=1 td=92038.6p targ v(clk360) val={vdd/2} rise=1 
-+ td=92038.6p
+.meas tran rise_c21 trig v(muxout) val={vdd/2} rise=1 td=93914.8p targ v(clk360) val={vdd/2} rise=1 
++ td=93914.8p
 .meas tran fall_c21 trig v(muxout) val={vdd/2} fall=1 td=92976.7p targ v(clk360) val={vdd/2} fall=1 
 + td=92976.7p
-.meas tran rise_c22 trig v(muxout) val={vdd/2} rise=1 td=95791.0p targ v(clk360) val={vdd/2} rise=1 
-+ td=95791.0p
+.meas tran rise_c22 trig v(muxout) val={vdd/2} rise=1 td=97667.2p targ v(clk360) val={vdd/2} rise=1 
++ td=97667.2p
 .meas tran fall_c22 trig v(muxout) val={vdd/2} fall=1 td=96729.1p targ v(clk360) val={vdd/2} fall=1 
 + td=96729.1p
-.meas tran rise_c23 trig v(muxout) val={vdd/2} rise=1 td=99543.3p targ v(clk360) val={vdd/2} rise=1 
-+ td=99543.3p
+.meas tran rise_c23 trig v(muxout) val={vdd/2} rise=1 td=101419.5p targ v(clk360) val={vdd/2} 
++ rise=1 td=101419.5p
 .meas tran fall_c23 trig v(muxout) val={vdd/2} fall=1 td=100481.4p targ v(clk360) val={vdd/2} 
 + fall=1 td=100481.4p
-.meas tran rise_c24 trig v(muxout) val={vdd/2} rise=1 td=103295.7p targ v(clk360) val={vdd/2} 
-+ rise=1 td=103295.7p
+.meas tran rise_c24 trig v(muxout) val={vdd/2} rise=1 td=105171.9p targ v(clk360) val={vdd/2} 
++ rise=1 td=105171.9p
 .meas tran fall_c24 trig v(muxout) val={vdd/2} fall=1 td=104233.8p targ v(clk360) val={vdd/2} 
 + fall=1 td=104233.8p
-.meas tran rise_c25 trig v(muxout) val={vdd/2} rise=1 td=107048.0p targ v(clk360) val={vdd/2} 
-+ rise=1 td=107048.0p
+.meas tran rise_c25 trig v(muxout) val={vdd/2} rise=1 td=108924.2p targ v(clk360) val={vdd/2} 
++ rise=1 td=108924.2p
 .meas tran fall_c25 trig v(muxout) val={vdd/2} fall=1 td=107986.1p targ v(clk360) val={vdd/2} 
 + fall=1 td=107986.1p
-.meas tran rise_c26 trig v(muxout) val={vdd/2} rise=1 td=110800.4p targ v(clk360) val={vdd/2} 
-+ rise=1 td=110800.4p
+.meas tran rise_c26 trig v(muxout) val={vdd/2} rise=1 td=112676.5p targ v(clk360) val={vdd/2} 
++ rise=1 td=112676.5p
 .meas tran fall_c26 trig v(muxout) val={vdd/2} fall=1 td=111738.5p targ v(clk360) val={vdd/2} 
 + fall=1 td=111738.5p
-.meas tran rise_c27 trig v(muxout) val={vdd/2} rise=1 td=114552.7p targ v(clk360) val={vdd/2} 
-+ rise=1 td=114552.7p
+.meas tran rise_c27 trig v(muxout) val={vdd/2} rise=1 td=116428.9p targ v(clk360) val={vdd/2} 
++ rise=1 td=116428.9p
 .meas tran fall_c27 trig v(muxout) val={vdd/2} fall=1 td=115490.8p targ v(clk360) val={vdd/2} 
 + fall=1 td=115490.8p
-.meas tran rise_c28 trig v(muxout) val={vdd/2} rise=1 td=118305.1p targ v(clk360) val={vdd/2} 
-+ rise=1 td=118305.1p
+.meas tran rise_c28 trig v(muxout) val={vdd/2} rise=1 td=120181.2p targ v(clk360) val={vdd/2} 
++ rise=1 td=120181.2p
 .meas tran fall_c28 trig v(muxout) val={vdd/2} fall=1 td=119243.2p targ v(clk360) val={vdd/2} 
 + fall=1 td=119243.2p
-.meas tran rise_c29 trig v(muxout) val={vdd/2} rise=1 td=122057.4p targ v(clk360) val={vdd/2} 
-+ rise=1 td=122057.4p
+.meas tran rise_c29 trig v(muxout) val={vdd/2} rise=1 td=123933.6p targ v(clk360) val={vdd/2} 
++ rise=1 td=123933.6p
 .meas tran fall_c29 trig v(muxout) val={vdd/2} fall=1 td=122995.5p targ v(clk360) val={vdd/2} 
 + fall=1 td=122995.5p
-.meas tran rise_c30 trig v(muxout) val={vdd/2} rise=1 td=125809.8p targ v(clk360) val={vdd/2} 
-+ rise=1 td=125809.8p
+.meas tran rise_c30 trig v(muxout) val={vdd/2} rise=1 td=127685.9p targ v(clk360) val={vdd/2} 
++ rise=1 td=127685.9p
 .meas tran fall_c30 trig v(muxout) val={vdd/2} fall=1 td=126747.8p targ v(clk360) val={vdd/2} 
 + fall=1 td=126747.8p
-.meas tran rise_c31 trig v(muxout) val={vdd/2} rise=1 td=129562.1p targ v(clk360) val={vdd/2} 
-+ rise=1 td=129562.1p
+.meas tran rise_c31 trig v(muxout) val={vdd/2} rise=1 td=131438.3p targ v(clk360) val={vdd/2} 
++ rise=1 td=131438.3p
 .meas tran fall_c31 trig v(muxout) val={vdd/2} fall=1 td=130500.2p targ v(clk360) val={vdd/2} 
 + fall=1 td=130500.2p
+
+* VFINE, mean over the last whole cycle of each code
+.meas tran vfine_c00 avg v(vfine) from=14177.5p to=16053.7p
+.meas tran vfine_c01 avg v(vfine) from=17929.8p to=19806.0p
+.meas tran vfine_c02 avg v(vfine) from=21682.2p to=23558.3p
+.meas tran vfine_c03 avg v(vfine) from=25434.5p to=27310.7p
+.meas tran vfine_c04 avg v(vfine) from=29186.9p to=31063.0p
+.meas tran vfine_c05 avg v(vfine) from=32939.2p to=34815.4p
+.meas tran vfine_c06 avg v(vfine) from=36691.6p to=38567.7p
+.meas tran vfine_c07 avg v(vfine) from=40443.9p to=42320.1p
+.meas tran vfine_c08 avg v(vfine) from=44196.2p to=46072.4p
+.meas tran vfine_c09 avg v(vfine) from=47948.6p to=49824.8p
+.meas tran vfine_c10 avg v(vfine) from=51700.9p to=53577.1p
+.meas tran vfine_c11 avg v(vfine) from=55453.3p to=57329.5p
+.meas tran vfine_c12 avg v(vfine) from=59205.6p to=61081.8p
+.meas tran vfine_c13 avg v(vfine) from=62958.0p to=64834.1p
+.meas tran vfine_c14 avg v(vfine) from=66710.3p to=68586.5p
+.meas tran vfine_c15 avg v(vfine) from=70462.7p to=72338.8p
+.meas tran vfine_c16 avg v(vfine) from=74215.0p to=76091.2p
+.meas tran vfine_c17 avg v(vfine) from=77967.4p to=79843.5p
+.meas tran vfine_c18 avg v(vfine) from=81719.7p to=83595.9p
+.meas tran vfine_c19 avg v(vfine) from=85472.0p to=87348.2p
+.meas tran vfine_c20 avg v(vfine) from=89224.4p to=91100.6p
+.meas tran vfine_c21 avg v(vfine) from=92976.7p to=94852.9p
+.meas tran vfine_c22 avg v(vfine) from=96729.1p to=98605.3p
+.meas tran vfine_c23 avg v(vfine) from=100481.4p to=102357.6p
+.meas tran vfine_c24 avg v(vfine) from=104233.8p to=106109.9p
+.meas tran vfine_c25 avg v(vfine) from=107986.1p to=109862.3p
+.meas tran vfine_c26 avg v(vfine) from=111738.5p to=113614.6p
+.meas tran vfine_c27 avg v(vfine) from=115490.8p to=117367.0p
+.meas tran vfine_c28 avg v(vfine) from=119243.2p to=121119.3p
+.meas tran vfine_c29 avg v(vfine) from=122995.5p to=124871.7p
+.meas tran vfine_c30 avg v(vfine) from=126747.8p to=128624.0p
+.meas tran vfine_c31 avg v(vfine) from=130500.2p to=132376.4p
 
 * step table, ps
 .meas tran rise_step01 param='(rise_c01-rise_c00)*1e12'

@@ -14,7 +14,7 @@ def main():
     period = 1e6 / FREQUENCY_MHZ
     first = 200.0 + (WARMUP + CHANGE) * period
     lines = [
-        "* fine cell and DAC: MUXOUT to CLK360 delay of both edges at all 32 codes, 533 MHz",
+        "* fine cell and DAC: MUXOUT to CLK360 delay of both edges and VFINE at all 32 codes, 533 MHz",
         "* Written by benches/blocks/fine_table.py; change that script and run it again rather than this deck.",
         "",
         "vsupply vdd 0 {vdd}",
@@ -65,15 +65,20 @@ def main():
         "",
         f".tran 2p {200 + (WARMUP + HOLD * (CODES - 1) + 1) * period:.0f}p 0 10p",
         "",
-        "* delays, taken in the last cycle of each code",
+        "* delays, taken on the last rising MUXOUT edge of each code and the falling edge before it",
     ]
     for code in range(CODES):
-        cycle = WARMUP - 1 if code == 0 else WARMUP + HOLD * (code - 1) + HOLD - 1
+        cycle = WARMUP + HOLD * code
         start = 200.0 + (cycle - 0.05) * period
-        for name, edge, offset in (("rise", "rise", 0.0), ("fall", "fall", period / 2)):
+        for name, edge, offset in (("rise", "rise", 0.0), ("fall", "fall", -period / 2)):
             at = start + offset
             lines.append(f".meas tran {name}_c{code:02d} trig v(muxout) val={{vdd/2}} {edge}=1 td={at:.1f}p "
                          f"targ v(clk360) val={{vdd/2}} {edge}=1 td={at:.1f}p")
+    lines += ["", "* VFINE, mean over the last whole cycle of each code"]
+    for code in range(CODES):
+        end = 200.0 + (WARMUP + CHANGE + HOLD * code) * period
+        lines.append(f".meas tran vfine_c{code:02d} avg v(vfine) from={end - 1.1 * period:.1f}p "
+                     f"to={end - 0.1 * period:.1f}p")
     lines += ["", "* step table, ps"]
     for name in ("rise", "fall"):
         for code in range(1, CODES):

@@ -343,6 +343,15 @@ three cycles, even with 0.6T to settle. The sweep holds each code long enough
 for its settling, and the loop's first CLK360 edge after a code change across
 several DAC bits is not settled either.
 
+**Fine block deck read each code on its first edge.** The fine deck's
+comment said it read each code in its last cycle, but its cycle index read
+the first MUXOUT edge after the change, about 1.1 ns later, where VFINE was
+still settling after a carry. Its steps at tt ran from 4.8 to 12.4 ps and
+alternated from code to code, against 7.3 to 9.2 ps on the last edge with the
+same 262.0 ps range (`python -m burtap.blocks fine --corner tt`, schematic).
+The deck now reads the last rising edge of each code and the falling edge
+before it.
+
 **Pinned-calibration case placed its lock without the offset.** The logic
 bench's case for a relock that pins put the lock point at fine code 12.5 but
 left out the detector's offset, so the loop settled near code 10 and the case
