@@ -27,7 +27,8 @@ BANDS = 8
 TAPS = 16
 PERIOD_PS = 1e6 / 533.0
 
-# limits of the fine_step, fine_range, fine_over_coarse and swap_window rows
+# Limits of the fine_step, fine_range, fine_over_coarse and swap_window rows. A step must stay under 20 ps,
+# so one of exactly 20 ps is a miss here.
 STEP_LIMIT_PS = 20.0
 SWAP_LIMIT_PS = 25.0
 RANGE_LIMIT_PS = 186.0

@@ -194,3 +194,147 @@ range at ss and -40 °C). The loop bench would run the same latency deck as
 the model bench next. The ripple bench runs to its end and misses its
 row by 2.3 ps. Before the divider was mended, the model bench's fine and
 detector deck found no operating point here either.
+
+## Fine steps at the process skews
+
+The fine cell's delay must rise evenly with the code at every corner the
+specification allows, not only at tt, ss and ff. Calibration measures the
+ratio of coarse step to fine step at the code where the loop happens to be, so
+a curve that bends gives a different ratio at each end and a swap that lands
+off its target. We therefore run the fine table at thirteen corners: tt, ss
+(1.14 V, 125 °C), ss at -40 °C, ff (1.26 V, -40 °C), ff at 1.14 V and 125 °C,
+and sf and fs at each end of temperature and supply.
+
+| Corner | Process | Supply (V) | Temperature (°C) | Passives |
+| --- | --- | --- | --- | --- |
+| tt | tt | 1.2 | 27 | typ |
+| ss | ss | 1.14 | 125 | wcs |
+| ss_cold | ss | 1.14 | -40 | wcs |
+| ff | ff | 1.26 | -40 | bcs |
+| ff_hot_low | ff | 1.14 | 125 | bcs |
+| sf_cold_low, fs_cold_low | sf, fs | 1.14 | -40 | typ |
+| sf_cold_high, fs_cold_high | sf, fs | 1.26 | -40 | bcs |
+| sf_hot_low, fs_hot_low | sf, fs | 1.14 | 125 | wcs |
+| sf_hot_high, fs_hot_high | sf, fs | 1.26 | 125 | typ |
+
+The passives go with the process at ss and ff. At sf and fs the process
+points neither way, so they go with temperature and supply where both point
+the same way and stay typical where they point apart. The corners are kept
+in `burtap/blocks.py` beside the other crossings.
+
+### How the tables are made
+
+`python -m benches.blocks.fine_steps -j 3`, the last step of `make sweep`,
+runs two block testbenches at each corner, three at a time:
+
+- `fine.sp` drives MUXOUT through a tap buffer and the multiplexer and
+  steps the DAC through all 32 codes, two cycles each at 533 MHz. The delay
+  from MUXOUT to CLK360 is read on the last rising edge of each code, and
+  VFINE is its mean over the last whole cycle.
+- `dline.sp` gives RX_CLK to every tap of all eight bands, each band on its
+  own receiver and line with a static code.
+
+Both decks simulate the schematic of every block from `cells/`, the
+multiplexer and the fine cell included, which the sign-off benches take from
+their extracted layouts instead. Each deck is written by a script of the same
+name (`fine_table.py`, `dline_table.py`).
+
+The coarse step is the largest tap spacing of any band that serves 480 to
+600 MHz at that corner, that is, whose line delay lies within 1.05T to 1.3T
+somewhere in that range (the rule of the `fine_over_coarse` row). The swap
+jump is `burtap.measure.swap_error` against every tap spacing of those bands,
+with every ratio that calibration can find in the fine table, and the worst is
+given with the spacing it came from. A corner misses when any of these holds:
+
+| Figure | Miss |
+| --- | --- |
+| Largest fine step | 20 ps or more |
+| Delay against code | falls or stays flat at any code |
+| Fine range | under 186 ps |
+| Fine range over the coarse step | under 1.1 |
+| Swap jump | over 25 ps, or no swap because the range is under the coarse step |
+
+The script prints a table for each corner (VFINE, the delay and each step),
+then its misses. Once every corner has printed it exits with status 3 if any
+corner missed, and with status 1 if a run failed or a measure is missing. It
+writes the tables below to `build/fine_steps/tables.md` and the curves to
+`build/plots/fine_steps.png`. `make plots` writes the same plot to
+`doc/plots/fine_steps.png`.
+
+At tt the dline deck's tap spacings in band 4 lie within 1.4 ps of those the
+line bench measures on the whole path (`signoff sim signoff/burtap.toml line
+--corner tt`, mux16 and fine extracted). Its band delays are 14 to 24 ps
+shorter, 16.5 of the 20.2 ps in band 4 at TAP1, since the detector, divider
+and monitor are left off RX_CLK.
+
+### Present DAC
+
+Run on 2026-12-22 from 15:08 to 15:46 UTC at commit 89f7cbd, with the DAC of
+that commit (the NMOS follower on a string from VDD), by
+`python -m benches.blocks.fine_steps -j 3`, schematic of every block. It took
+38.3 minutes and 108.0 CPU-minutes on a machine shared with two other
+workers' runs. The step's code is the lower of its two codes, so 0 is the
+step from code 0 to code 1.
+
+| Corner | Process, supply, temperature, passives | VFINE code 0 to 31 (mV) | Fine range (ps) | Range over coarse step | Largest step (ps, code) | Smallest step (ps, code) | Coarse step (ps) | Swap jump (ps) | Ratios | Met |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | tt, 1.2 V, 27 C, typical passives | 380 to 670 | 262.0 | 1.59 | 9.2 (22) | 7.3 (0) | 164.6 | 10.4 | 14 to 20 | yes |
+| ss | ss, 1.14 V, 125 C, wcs passives | 385 to 633 | 336.6 | 2.09 | 12.3 (0) | 9.5 (23) | 161.1 | 14.3 | 10 to 15 | yes |
+| ss_cold | ss, 1.14 V, -40 C, wcs passives | 307 to 549 | 79.8 | 0.51 | 6.7 (30) | 0.2 (0) | 156.8 | not measured |  | no |
+| ff | ff, 1.26 V, -40 C, bcs passives | 388 to 725 | 215.1 | 1.46 | 7.6 (8) | 6.0 (0) | 147.1 | 6.4 | 15 to 21 | yes |
+| ff_hot_low | ff, 1.14 V, 125 C, bcs passives | 430 to 709 | 302.9 | 1.87 | 22.7 (0) | 6.9 (23) | 161.7 | 67.2 | 8 to 21 | no |
+| sf_cold_low | sf, 1.14 V, -40 C, typical passives | 317 to 566 | 86.6 | 0.53 | 5.9 (30) | 0.5 (0) | 162.7 | not measured |  | no |
+| sf_cold_high | sf, 1.26 V, -40 C, bcs passives | 364 to 663 | 133.8 | 0.81 | 6.7 (30) | 1.5 (0) | 164.3 | not measured |  | no |
+| sf_hot_low | sf, 1.14 V, 125 C, wcs passives | 396 to 654 | 269.8 | 1.59 | 12.1 (0) | 7.1 (23) | 169.3 | 26.4 | 13 to 21 | no |
+| sf_hot_high | sf, 1.26 V, 125 C, typical passives | 448 to 751 | 272.7 | 1.73 | 15.4 (0) | 6.7 (23) | 157.4 | 47.2 | 10 to 21 | no |
+| fs_cold_low | fs, 1.14 V, -40 C, typical passives | 334 to 606 | 237.6 | 1.53 | 10.5 (30) | 3.3 (0) | 155.6 | 62.3 | 12 to 23 | no |
+| fs_cold_high | fs, 1.26 V, -40 C, bcs passives | 380 to 704 | 261.1 | 1.68 | 9.4 (22) | 6.0 (0) | 155.4 | 20.2 | 13 to 19 | yes |
+| fs_hot_low | fs, 1.14 V, 125 C, wcs passives | 416 to 697 | 422.0 | 2.55 | 31.0 (0) | 9.6 (23) | 165.8 | 97.2 | 5 to 16 | no |
+| fs_hot_high | fs, 1.26 V, 125 C, typical passives | 468 to 794 | 385.9 | 2.52 | 30.8 (0) | 8.7 (23) | 153.3 | 89.5 | 5 to 16 | no |
+
+Nine of the thirteen corners miss. In the cold the range collapses at low
+supply and at sf, down to 79.8 ps at ss_cold, where VFINE spans 307 to
+549 mV against 385 to 633 mV at ss and the lowest codes barely move the delay
+(0.2 to 1.5 ps from code 0 to 1). At fs_cold_low the steps still grow from
+3.3 ps at code 0 to 10.5 ps at the top, so calibration finds ratios from 12 to
+23 and a swap misses by 62.3 ps. In the heat the curve bends the other way.
+The first step reaches 22.7 ps at ff_hot_low and 31.0 ps at fs_hot_low against
+about 10 ps above code 20, so calibration finds ratios from 5 to 16 at
+fs_hot_low and a swap lands up to 97.2 ps off. Only tt, ss, ff and
+fs_cold_high meet every figure.
+
+Steps in ps, by code:
+
+| Code | tt | ss | ss_cold | ff | ff_hot_low | sf_cold_low | sf_cold_high | sf_hot_low | sf_hot_high | fs_cold_low | fs_cold_high | fs_hot_low | fs_hot_high |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 0 to 1 | 7.3 | 12.3 | 0.2 | 6.0 | 22.7 | 0.5 | 1.5 | 12.1 | 15.4 | 3.3 | 6.0 | 31.0 | 30.8 |
+| 1 to 2 | 7.4 | 12.1 | 0.3 | 6.7 | 19.1 | 0.7 | 1.7 | 11.6 | 14.3 | 3.9 | 6.3 | 26.7 | 25.2 |
+| 2 to 3 | 7.6 | 11.8 | 0.3 | 6.6 | 16.2 | 0.8 | 2.1 | 10.9 | 13.0 | 4.2 | 6.7 | 22.9 | 21.2 |
+| 3 to 4 | 7.7 | 11.4 | 0.4 | 6.5 | 14.3 | 0.9 | 2.2 | 10.3 | 11.9 | 4.4 | 7.0 | 20.0 | 18.2 |
+| 4 to 5 | 7.8 | 11.3 | 0.5 | 6.9 | 12.7 | 1.0 | 2.3 | 9.9 | 11.2 | 4.8 | 7.2 | 18.1 | 16.3 |
+| 5 to 6 | 7.7 | 11.0 | 0.6 | 6.8 | 11.5 | 1.2 | 2.3 | 9.5 | 10.4 | 4.9 | 7.3 | 16.3 | 14.7 |
+| 6 to 7 | 7.9 | 11.0 | 0.7 | 6.7 | 10.8 | 1.4 | 2.6 | 9.3 | 9.9 | 5.3 | 7.8 | 15.2 | 13.7 |
+| 7 to 8 | 8.3 | 11.1 | 0.8 | 7.2 | 10.4 | 1.5 | 2.9 | 9.2 | 9.7 | 5.6 | 8.1 | 14.6 | 13.1 |
+| 8 to 9 | 8.9 | 11.8 | 1.1 | 7.6 | 10.4 | 1.7 | 3.1 | 9.6 | 9.8 | 6.3 | 8.7 | 14.6 | 13.1 |
+| 9 to 10 | 8.6 | 11.2 | 1.2 | 7.2 | 9.5 | 1.7 | 3.1 | 9.0 | 9.0 | 6.4 | 8.6 | 13.3 | 12.0 |
+| 10 to 11 | 8.4 | 10.9 | 1.3 | 7.0 | 8.9 | 1.7 | 3.5 | 8.6 | 8.5 | 6.4 | 8.5 | 12.5 | 11.2 |
+| 11 to 12 | 8.6 | 10.9 | 1.5 | 7.3 | 8.8 | 1.9 | 3.5 | 8.6 | 8.4 | 6.9 | 8.7 | 12.2 | 11.0 |
+| 12 to 13 | 8.4 | 10.7 | 1.6 | 7.0 | 8.4 | 2.1 | 3.6 | 8.3 | 8.0 | 7.1 | 8.7 | 11.5 | 10.4 |
+| 13 to 14 | 8.5 | 10.5 | 1.7 | 6.8 | 8.1 | 2.2 | 4.0 | 8.1 | 7.7 | 7.3 | 8.8 | 11.4 | 10.2 |
+| 14 to 15 | 8.8 | 10.7 | 1.9 | 7.2 | 8.1 | 2.3 | 4.0 | 8.2 | 7.7 | 7.8 | 9.0 | 11.4 | 10.2 |
+| 15 to 16 | 8.8 | 10.7 | 2.2 | 7.2 | 7.9 | 2.4 | 4.5 | 8.1 | 7.7 | 8.2 | 9.0 | 11.1 | 10.1 |
+| 16 to 17 | 8.7 | 10.5 | 2.3 | 6.9 | 7.8 | 2.7 | 4.4 | 8.0 | 7.5 | 8.4 | 8.9 | 10.8 | 9.8 |
+| 17 to 18 | 9.0 | 10.8 | 2.6 | 7.1 | 8.1 | 3.0 | 4.9 | 8.2 | 7.7 | 8.9 | 9.2 | 11.1 | 10.1 |
+| 18 to 19 | 8.6 | 10.5 | 2.7 | 7.0 | 7.7 | 2.9 | 4.9 | 7.9 | 7.2 | 8.8 | 8.9 | 10.7 | 9.6 |
+| 19 to 20 | 8.9 | 10.7 | 3.1 | 7.1 | 7.8 | 3.3 | 5.3 | 8.0 | 7.6 | 9.3 | 9.1 | 10.9 | 9.8 |
+| 20 to 21 | 8.7 | 10.5 | 3.3 | 6.8 | 7.6 | 3.5 | 5.3 | 7.9 | 7.4 | 9.4 | 8.9 | 10.5 | 9.6 |
+| 21 to 22 | 9.1 | 10.9 | 3.6 | 7.3 | 8.0 | 3.8 | 5.9 | 8.3 | 7.6 | 10.0 | 9.3 | 11.0 | 9.9 |
+| 22 to 23 | 9.2 | 10.9 | 4.1 | 7.3 | 8.0 | 4.2 | 5.8 | 8.3 | 7.6 | 10.2 | 9.4 | 11.1 | 10.1 |
+| 23 to 24 | 8.0 | 9.5 | 3.7 | 6.2 | 6.9 | 3.8 | 5.6 | 7.1 | 6.7 | 9.0 | 8.3 | 9.6 | 8.7 |
+| 24 to 25 | 9.0 | 10.8 | 4.6 | 7.2 | 7.7 | 4.4 | 6.2 | 8.0 | 7.5 | 10.2 | 9.2 | 10.7 | 9.8 |
+| 25 to 26 | 8.9 | 10.6 | 4.9 | 7.1 | 7.8 | 4.8 | 6.3 | 8.0 | 7.4 | 10.2 | 9.1 | 10.7 | 9.7 |
+| 26 to 27 | 8.5 | 10.1 | 5.0 | 6.7 | 7.4 | 4.6 | 6.3 | 7.7 | 7.0 | 9.8 | 8.7 | 10.1 | 9.3 |
+| 27 to 28 | 8.9 | 10.6 | 5.6 | 7.1 | 7.7 | 5.3 | 6.5 | 8.0 | 7.5 | 10.3 | 9.2 | 10.7 | 9.8 |
+| 28 to 29 | 8.7 | 10.5 | 5.8 | 7.0 | 7.5 | 5.3 | 6.6 | 7.8 | 7.3 | 10.2 | 9.0 | 10.6 | 9.6 |
+| 29 to 30 | 8.2 | 9.7 | 5.7 | 6.5 | 7.2 | 5.3 | 6.3 | 7.3 | 6.8 | 9.6 | 8.4 | 9.9 | 8.9 |
+| 30 to 31 | 9.0 | 10.7 | 6.7 | 7.1 | 7.9 | 5.9 | 6.7 | 8.1 | 7.5 | 10.5 | 9.2 | 10.8 | 9.7 |
