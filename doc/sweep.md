@@ -261,6 +261,11 @@ writes the tables below to `build/fine_steps/tables.md` and the curves to
 `build/plots/fine_steps.png`. `make plots` writes the same plot to
 `doc/plots/fine_steps.png`.
 
+The block decks of `make sweep`'s first step leave out these two, so that
+each runs once. The other crossings of `burtap/blocks.py` (sf and fs at 1.2 V
+and 27 °C, and ss and ff with the opposite passives) are not in this sweep,
+and `--corner NAME` runs any of them.
+
 At tt the dline deck's tap spacings in band 4 lie within 1.4 ps of those the
 line bench measures on the whole path (`signoff sim signoff/burtap.toml line
 --corner tt`, mux16 and fine extracted). Its band delays are 14 to 24 ps
