@@ -125,6 +125,57 @@ wide from the leaves settled within 1.6 ps on a bench that was not kept. The
 0.83, 2.28 and 0.21 ps at tt, ss and ff, so the plan's 2 ps is still missed at
 ss.
 
+**VFINE's ends stand still while the switch's threshold rises in the cold.**
+The DAC hangs its string from VDD to an NMOS diode and drives VFINE through an
+NMOS follower, whose ceiling is VDD less its own Vgs. In the cold that ceiling
+falls with the NMOS threshold, while the fine switch (XS0 in the fine cell)
+needs a higher VFINE for the same overdrive. At ss, 1.14 V and -40 °C most of
+VFINE's range lies below the switch's threshold, so the switch stays nearly
+off over the lower codes and the fine range falls to 79.8 ps, half a coarse
+step (Sweeps beyond CI, Fine steps at the process skews). An op-amp follower
+would not do either, since a PMOS pair's input range tops out near 0.45 V
+there and an NMOS pair's starts near 0.6 V. This is still the product's DAC.
+
+**A replica-referenced DAC, not kept.** The first repair (commits 69dc144 to
+b3b3145 on the branch `dac` of this repository) feeds the string from a
+mirror of (VDD - |Vgs|)/R, selects the tap with an NMOS tree, since every tap
+then lies below 0.35 V, and drives VFINE with a PMOS source follower (body on
+its source, 120 uA), whose ceiling is VDD less its current source's
+saturation voltage. A slow loop sets the string's foot so that a copy of the
+follower, with the foot on its gate, drives a copy of the fine switch through
+a small level shift, and a flipped follower holds the foot low-impedance down
+to a few mV, where it sits at fs. Its `dac_ends` deck put code 0 within -0.02
+to +0.07 V of the switch's threshold at every corner it knows, with 0.21 V of
+headroom under the follower's ceiling at ss, 1.14 V and -40 °C. On an even
+string the model bench there read a fine range of 303.7 ps and a lock in 532
+cycles (`signoff sim signoff/burtap.toml model --corner ss --at temp=-40
+--samples 0`, commit 68b7d81, mux16 and fine extracted). It was not kept for
+four faults, each found in one run:
+- With an even string, code 0 sits where the fine delay still rises slowly
+  with VFINE, so the line bench at tt read steps from 4.2 to 9.8 ps and a swap
+  jump of 39.4 ps against 25. A string graded from 17 mV at the foot to 7 mV
+  (commit b3b3145) was sized on the fine deck's first edge after each change,
+  which that deck then read by mistake. On the last edge the steps still grew
+  from 2.9 to 7.5 ps at code 0 to 8 to 12 ps above code 12, and the swap jump
+  missed at ten of the thirteen corners of the step tables, 25.3 to 48.2 ps
+  (`python -m benches.blocks.fine_steps`, commit f4f46cf, schematic).
+- The loop bench at tt walked from the preset at code 17 down to 8 and crept
+  up to 10 with no dither and no lock by the deck's end. The `dac_settle` deck
+  read 12.5 ps at tt and 20.1 ps at ss on the first edge after the carry from
+  16 down to 15, against the plan's 2 ps, so we suspect the tree's recovery
+  into the follower's large gate after a carry and the slow tails of the 5, 2
+  and 1 pF capacitors on the loop's node, the string's top and its foot.
+- With the graded string the model bench at ss, 1.14 V and -40 °C found no
+  operating point in its fine and detector deck, although the DAC alone
+  converges there.
+- At ff it drew 0.479 mW against the plan's 0.45 mW.
+
+The next attempt keeps the replica's ends and the PMOS follower and changes
+the string and the settling. The string's grading comes from the step tables'
+last-edge reading at all thirteen corners. The tree's output gets a smaller
+load, or the follower a buffer between it and the tree, so a carry settles
+within 2 ps in 600 ps. The crossing rows stay in `signoff/pending` until then.
+
 **Only the rising edge is tuned.** The fine cell's switched load acts on the
 rising edge of CLK360 alone, so the falling edge stays put and the high time
 shrinks by the whole fine range. The `fine` deck gives 262, 337 and 215 ps of
