@@ -78,23 +78,52 @@ clock in 188 to 369 ps.
 
 **Stall timer at the operating point.** With the divider mended, the
 whole-core latency deck of the model bench at ss, 1.14 V and -40 °C still
-finds no operating point, with KLU or the default solver (`signoff sim
+found no operating point, with KLU or the default solver (`signoff sim
 signoff/burtap.toml model --corner ss --at temp=-40`, commit 7df9771).
 By-hand operating point runs of that deck, not kept, converged with RX_CLK
 forced to a rail, with retime left out, with DEAD tied high or with SLOW
-tied to VDD, and failed with a refill PMOS four times stronger. SLOW's rest
-level comes from the 8 um long refill PMOS alone, gmin stepping pulls it
-low, DEAD falls, and the solver goes round the loop through the select
-latches, mux16 and CLK_S. A keeper on SLOW from SLOWB found the operating
-point in one netlist and lost it again after small changes elsewhere in the
-deck, and it held DEAD high for good at ss and -40 °C unless PULSE switched
-it off and a stronger pulse emptied SLOW, which lengthened the time-out at
-ss past the `retime_stall` deck's new select. It was taken out again. A
-repair that suits gmin stepping would give the timer a rest state at VSS:
-edges charge SLOW through a PMOS from an inverted PULSE, a weak device
-drains it, and DEAD is its complement. That needs its own time-out runs at
-every corner and was not made, so the slow and cold rows of the model and
-loop benches stay without a figure.
+tied to VDD, and failed with a refill PMOS four times stronger. SLOW
+rested at VDD and was held there by the 0.15/8 um refill PMOS alone. Gmin
+stepping pulls every node toward VSS, so SLOW sagged, DEAD fell,
+and the solver went round the loop through the select latches, mux16 and
+CLK_S. A keeper on SLOW from SLOWB found the operating point in one netlist
+and lost it again after small changes elsewhere in the deck. It also held
+DEAD high for good at ss and -40 °C unless PULSE switched it off, and the
+stronger pulse that this needed lengthened the time-out at ss past the
+`retime_stall` deck's new select. It was taken out again (commit a69fb76).
+
+The timer now rests at VSS. Every rising CLK_F edge fills a node LIVE to VDD
+through a 1/0.13 um PMOS driven by PULSE inverted, and a 0.15/24 um NMOS with
+its gate at VDD bleeds LIVE's 25 fF back down. DEAD is LIVE inverted. At DC
+PULSE and LIVE are held at VSS by their NMOS bleeds, the same level that gmin
+stepping pulls them toward, and DEAD is driven high, so the latches are open
+at the operating point whatever the solver does with the clock. The latency
+deck of the model bench at ss, 1.14 V and -40 °C then found its operating
+point and latency 4 cycles (`signoff sim signoff/burtap.toml model --corner ss
+--at temp=-40 --samples 0`, schematic, commit dc654e4). That run stops later
+on a start-up at 600 MHz with no lock in 4096 reference cycles, on a fine
+range of 70.7 ps (Fine range at ss and -40 °C). The model bench at tt still
+runs to its figures at all three of its points, and misses only the fine
+range at -40 °C (167.3 ps). The `retime_stall` deck, on the schematic at commit
+dc654e4, gives these time-outs from the last MUXOUT edge to DEAD, how far
+DEAD rises ahead of the new select at 90 ns, and how soon K12 follows it:
+
+| Corner | Time-out (ns) | Ahead of the new select (ns) | K12 after the new select (ps) |
+| --- | --- | --- | --- |
+| tt | 20.7 | 23.9 | 259 |
+| ss | 37.2 | 6.9 | 369 |
+| ff | 12.7 | 32.2 | 188 |
+| ss_cold | 21.8 | 22.3 | 362 |
+| ff_hot_low | 27.1 | 17.7 | 238 |
+| ss_fast_passives | 31.6 | 12.6 | 366 |
+| ff_slow_passives | 14.8 | 30.1 | 190 |
+| sf | 20.0 | 24.6 | 260 |
+| fs | 21.5 | 23.1 | 261 |
+| sf_hot_low | 32.0 | 12.5 | 295 |
+| fs_cold_high | 14.4 | 30.4 | 229 |
+
+The retime bench at ss still reads a window margin of 26.2 ps and a t_s
+margin of 29.2 ps on the same commit.
 
 **Select window with the drawn multiplexer.** The retime bench, which runs
 the four `retime_*` decks on the whole core with mux16 extracted, read a

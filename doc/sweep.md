@@ -182,15 +182,18 @@ option in any deck. The mismatch samples were left out.
 | Bench | Commit | Operating points | Result |
 | --- | --- | --- | --- |
 | model | 7df9771 | taps, fine and detector decks found; the whole-core latency deck found none | no figure |
+| model | dc654e4 | every deck found, the latency deck included (latency 4 cycles) | stopped on a start-up at 600 MHz with no lock within 4096 reference cycles, fine range 70.7 ps |
 | line | 7df9771 | found in both decks | stopped on the fine sweep, whose delay does not grow from code 0 to code 1 |
 | swap | 247def8 | path tables' deck found | stopped before its transistor deck: no band has a tap that locks inside the fine range |
 | ripple | b248352 | found in its path deck | 47.3 ps pp of CLK360 under the 12 mV ripple, against at most 45 ps |
 | loop | e4d615c | taps, fine and detector decks found | stopped before its latency deck: no tap of band 1 locks inside the fine range |
 
-The latency deck's missing operating point is the stall timer in retime, and
-the line, swap and loop benches stop on the fine range, which is about 70 ps at
-this crossing (Design failures, Stall timer at the operating point and Fine
-range at ss and -40 °C). The loop bench would run the same latency deck as
-the model bench next. The ripple bench runs to its end and misses its
+The latency deck's missing operating point at 7df9771 was the stall timer in
+retime. With the timer resting at VSS (dc654e4, run folder
+`build/signoff/stall-model-sscold`) the deck finds it, and the model bench
+then stops on the fine range like the line, swap and loop benches. That range
+is about 70 ps at this crossing (Design failures, Stall timer at the
+operating point and Fine range at ss and -40 °C). The loop bench would run
+the same latency deck as the model bench next, and was not rerun. The ripple bench runs to its end and misses its
 row by 2.3 ps. Before the divider was mended, the model bench's fine and
 detector deck found no operating point here either.
