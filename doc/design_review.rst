@@ -7,7 +7,8 @@ sequences. A second reading of the plan against the specification added six
 more cases (S1 to S6). After the first loop landed, its netlists, benches and
 the swap waveform at ss were read again (L1 to L5), and the revised plan was
 read against the measured figures, with cases worked by hand through start-up
-and calibration (V1 to V4). A study of the sign-off run's time and a trial of
+and calibration (V1 to V4). Runs of the drawn blocks at the crossings of the specification's ranges
+added M1 to M8, and a study of the sign-off run's time and a trial of
 the README as a new user added M9 to M11. Each row gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. "Not built yet"
 means the part that carries the fix does not exist yet, and its item stands in
@@ -269,6 +270,49 @@ means the part that carries the fix does not exist yet, and its item stands in
        period.
      - model bench ``lock_cycles`` at every corner, worst of 480, 533 and
        600 MHz.
+   * - M1
+     - At ss, 1.14 V and -40 °C the fine range collapses to about 70 ps and
+       the model never locks, because VFINE's ends stand still while the fine
+       switch's threshold rises in the cold.
+     - High
+     - Not built yet. The string's ends must follow a replica of the switch
+       through an output device whose ceiling does not fall with the NMOS
+       threshold. One such DAC was tried and not kept (Design failures,
+       Multiplexer, fine cell and DAC).
+     - Rows ``fine_range_slow_cold``, ``lock_time_slow_cold`` and
+       ``lock_time_fast_hot_low`` on the model bench; the first two stand in
+       ``signoff/pending``.
+   * - M2
+     - At ss below about 60 °C the whole-core decks found no operating point
+       without ``itl1`` or ``rshunt``. div4's TSPC nodes and retime's stall
+       timer node were held by leakage alone, not a node of the DAC's tree.
+     - High
+     - Every held node of div4 has a weak path that agrees with its held
+       value, and the stall timer's node rests at VSS, filled by each clock
+       edge and bled by a long NMOS. The latency deck has no ``itl1``.
+     - ``div4`` and ``retime_stall`` block decks at every corner and crossing
+       ``burtap.blocks`` knows, and the model, line, swap, ripple and loop
+       benches at ss, 1.14 V and -40 °C (Sweeps beyond CI, Benches at ss,
+       1.14 V and -40 °C). The detector's node SD at fs, 1.26 V and -40 °C
+       stands in ``signoff/pending``.
+   * - M3
+     - At the process skews the fine steps bend, so calibration's ratio
+       depends on the code it is measured at and a swap lands far off.
+     - High
+     - Not built yet, with M1's DAC. The string's grading is to come from the
+       step tables' last-edge reading at all thirteen corners.
+     - ``python -m benches.blocks.fine_steps`` in ``make sweep``, whose
+       tables are in Sweeps beyond CI, Fine steps at the process skews; the
+       misses stand in ``signoff/pending``.
+   * - M8
+     - With the drawn multiplexer the swap down at ss and 600 MHz left retime's
+       select 6.4 ps inside the end of its window.
+     - High
+     - mux16's leaf PMOS is 1.2 um, in the netlist and the layout, so MUXOUT
+       falls sooner. DRC, LVS and the rise spread row of
+       ``signoff/mux16.toml`` pass.
+     - Project row ``retime_window_margin`` (bench ``retime``, at least 25 ps
+       over the four retime decks at 480 and 600 MHz) at tt, ss and ff.
    * - M9
      - CI took 91 minutes and 447 CPU-minutes on eight cores. The step bench
        repeated the loop's settling and the model's tables, every d_cosim deck

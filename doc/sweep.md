@@ -346,3 +346,23 @@ Steps in ps, by code:
 | 28 to 29 | 8.7 | 10.5 | 5.8 | 7.0 | 7.5 | 5.3 | 6.6 | 7.8 | 7.3 | 10.2 | 9.0 | 10.6 | 9.6 |
 | 29 to 30 | 8.2 | 9.7 | 5.7 | 6.5 | 7.2 | 5.3 | 6.3 | 7.3 | 6.8 | 9.6 | 8.4 | 9.9 | 8.9 |
 | 30 to 31 | 9.0 | 10.7 | 6.7 | 7.1 | 7.9 | 5.9 | 6.7 | 8.1 | 7.5 | 10.5 | 9.2 | 10.8 | 9.7 |
+
+## DAC settling across the mid-scale carry
+
+`build/venv/bin/python -m burtap.blocks dac_settle -j 3` on 2026-12-22, commit
+0bf4200, schematic of every block. The deck changes all five code bits 380 ps
+ahead of a tap edge and reads the first CLK360 edge after the change against
+the settled delay, in ps. The plan asks 2 ps.
+
+| Change | tt | ss | ff |
+| --- | --- | --- | --- |
+| 0 to 31 | 0.76 | 2.06 | 0.20 |
+| 31 to 0 | 0.06 | 0.53 | 0.18 |
+| 15 to 16 | 9.37 | 15.56 | 4.63 |
+| 16 to 15 | 1.36 | 2.09 | 1.07 |
+| DAC power (mW) | 0.231 | 0.172 | 0.307 |
+
+The carry up misses at every corner. F4 and F0 to F3 come from separate
+buffers, so for a moment the tree selects a code far from both ends of the
+change, and VFINE has to come back from it. The miss stands in
+`signoff/pending`.
