@@ -362,7 +362,7 @@ the settled delay, in ps. The plan asks 2 ps.
 | 16 to 15 | 1.36 | 2.09 | 1.07 |
 | DAC power (mW) | 0.231 | 0.172 | 0.307 |
 
-The carry up misses at every corner. F4 and F0 to F3 come from separate
-buffers, so for a moment the tree selects a code far from both ends of the
-change, and VFINE has to come back from it. The miss stands in
+The carry up misses at every corner. The DAC's own bit buffers are sized to
+their loads and differ in delay, so for a moment the tree selects a code far
+from both ends of the change, and VFINE has to come back from it. The miss stands in
 `signoff/pending`.
