@@ -156,7 +156,7 @@ then the list of open items in `signoff/pending`. The other targets are:
 | `make logic` | The reset test in Icarus and the cocotb cases of the logic around the model |
 | `make tables` | The model's typical tables that the logic bench reads, `tests/cases/model_tables_tt.json` |
 | `make rtl` | The d_cosim image of the logic and a Yosys gate netlist of `burtap_logic` |
-| `make sweep` | Runs longer than CI makes, on the schematic: the block decks at the crossings, the loop and a swap at ss and 600 MHz, and the ripple with the DAC on a clean supply |
+| `make sweep` | Runs longer than CI makes, on the schematic: the block decks at the crossings, the loop and a swap at ss and 600 MHz, the ripple with the DAC on a clean supply, and the fine step tables at thirteen corners (`benches/blocks/fine_steps.py`); results in `doc/sweep.md` |
 
 A bench also runs by hand, `build/venv/bin/python -m benches.NAME CORNER`, on
 the schematic alone, in `build/bench/NAME/CORNER`.
@@ -177,7 +177,7 @@ means every failing item is listed in `signoff/pending` with its reason.
 | `cells/` | One leaf block a file, plus the parent levels `dline`, `path` (line to CLK360 with its wires), `burtap_core` and `monitor` |
 | `rtl/` | Loop logic under `burtap_logic`: start-up sequencer, decision filter, code controller with the edge swap, apply handshake, lock and loss-of-lock detectors, monitor sweep and BIST, register block |
 | `model/` | The sampled loop model in numpy, its plant, its copy of the logic and the block runs that measure its tables |
-| `benches/` | Sign-off benches (`line`, `loop`, `swap`, `ripple`, `spacing`, `model`, `logic`), the block testbenches in `blocks/`, the drawn blocks' own decks in `signoff/`, the d_cosim wrapper, and a behavioural debugging deck |
+| `benches/` | Sign-off benches (`line`, `loop`, `swap`, `ripple`, `spacing`, `model`, `retime`, `logic`), the block testbenches in `blocks/`, the drawn blocks' own decks in `signoff/`, the d_cosim wrapper, and a behavioural debugging deck |
 | `layout/` | The gdstk scripts of mux16 and fine, the kit's layers and a MOS device they share, a plot of a GDS, and a report of each net's extracted capacitance |
 | `burtap/` | Kit corners and ngspice runs, measurement code, device tables, the block deck runner |
 | `tests/` | pytest cases, Icarus benches, planted faults and the project's test inputs |
