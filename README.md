@@ -182,4 +182,4 @@ means every failing item is listed in `signoff/pending` with its reason.
 | `burtap/` | Kit corners and ngspice runs, measurement code, device tables, the block deck runner |
 | `tests/` | pytest cases, Icarus benches, planted faults and the project's test inputs |
 | `signoff/` | Sign-off configurations (`burtap`, and `mux16` and `fine` for the drawn blocks), the specification's locked limits, the pending list |
-| `doc/` | Start-up sequence, logic, model, layout, run time, design review table, design failures, plots |
+| `doc/` | Start-up sequence, logic, model, layout, run time, sweeps beyond CI, design review table, design failures, plots |
