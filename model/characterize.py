@@ -73,13 +73,13 @@ RAMP_SLIDES = 4
 # Latency and fixed path on the whole analog part
 LATENCY_STEP_CODES = 8
 LATENCY_OPTIONS = ".option method=trap klu"
-# APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1 and falls at the first after 5.05T, one logic
-# cycle later while the first comes before cycle 5. The fine code is registered on the same CLK_LOGIC edges,
+# APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1 and falls at the first after 9.05T, two logic
+# cycles later while the first comes before cycle 5. The fine code is registered on the same CLK_LOGIC edges,
 # as the logic presents it, so it changes with the second toggle whichever RX_CLK edge the divider starts on.
-LATENCY_SECOND_TOGGLE_T = 5.05
-LATENCY_CYCLES = 13
-# The fixed path is read on the edges at the first codes before the one that loads the step, which comes
-# about 2 ps late while retime's fine gate switches on CLK360.
+LATENCY_SECOND_TOGGLE_T = 9.05
+LATENCY_CYCLES = 18
+# The fixed path is read on the last edges launched before the second toggle. Once FN has changed, the
+# edges still at the first codes move by about 2 ps a cycle through retime's inputs, so they are not used.
 SETTLED_EDGES = 2
 SETTLED_SPREAD_PS = 2.0
 LOCK_WINDOW_T = 0.1
@@ -608,9 +608,9 @@ def latency_from(rx, out, logic, toggles, period, jump):
 
     The second toggle is launched by the RX_CLK edge before its CLK_LOGIC edge. Each CLK360 edge is taken
     against the RX_CLK edge nearest it, which samples it in lock, and the first edge after that launch
-    whose path has moved by more than half the jump carries the new code. The SETTLED_EDGES before the
-    edge that loads it, a cycle or more after the first toggle's codes arrived, give the path at the
-    first codes.
+    whose path has moved by more than half the jump carries the new code. The last SETTLED_EDGES edges
+    launched before the second toggle, a cycle or more after the first toggle's codes arrived, give the
+    path at the first codes.
     """
     rx, out, logic, toggles = (np.asarray(values, dtype=float) for values in (rx, out, logic, toggles))
     if toggles.size != 2:
@@ -634,8 +634,9 @@ def latency_from(rx, out, logic, toggles, period, jump):
         raise measure.MeasureError(f"no CLK360 edge moved by the {jump:.0f} ps of the fine step")
     moved = int(changed[0])
     latency = int(nearest[moved] - launched_by)
-    settled = np.arange(moved - 1 - SETTLED_EDGES, moved - 1)
-    if settled[0] < 0 or nearest[settled[0]] < first_launch + latency + 1:
+    before = np.flatnonzero(nearest[:moved] <= launched_by)
+    settled = before[-SETTLED_EDGES:]
+    if settled.size < SETTLED_EDGES or nearest[settled[0]] < first_launch + latency + 1:
         raise measure.MeasureError(f"fewer than {SETTLED_EDGES} edges at the first codes before the step")
     spread = float(np.ptp(paths[settled]))
     if spread > SETTLED_SPREAD_PS:

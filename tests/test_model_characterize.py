@@ -277,7 +277,7 @@ def test_drift_outside_the_sweep_fails():
 
 # Latency
 
-def latency_edges(latency=3, jump=60.0, second_logic=8, period=1000.0):
+def latency_edges(latency=3, jump=60.0, second_logic=12, period=1000.0):
     """RX_CLK at whole periods, CLK_LOGIC after every fourth edge from edge 4, toggles 20 ps after the
     CLK_LOGIC edges after edges 4 and second_logic, and CLK360 edges that take the first code `latency`
     edges after the first launch and the second after the second."""
@@ -297,8 +297,8 @@ def test_latency_counts_from_the_launching_edge(jump):
     rx, out, logic, toggles = latency_edges(jump=jump)
     latency, paths, moved = characterize.latency_from(rx, out, logic, toggles, 1000.0, jump)
     assert latency == 3
-    assert moved == 11
-    # edges 8 and 9, before the late one
+    assert moved == 15
+    # edges 11 and 12, the last launched before the second toggle
     assert paths == pytest.approx([997.0] * 2)
 
 
@@ -347,7 +347,7 @@ def test_settling_errors_of_a_broken_sweep_fail(delays, hold):
 
 def test_latency_with_the_first_codes_still_moving_fails():
     rx, out, logic, toggles = latency_edges()
-    out[8] += 3.0
+    out[12] += 3.0
     with pytest.raises(MeasureError):
         characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)
 
@@ -511,3 +511,13 @@ def test_gap_left_by_the_fill_fails(monkeypatch):
     monkeypatch.setattr(characterize, "_ramp", coarse)
     with pytest.raises(MeasureError, match="gap of 1.50 ps"):
         characterize.measure_offset(None, gap_sweep())
+
+
+def test_latency_ignores_edges_that_drift_after_the_second_toggle():
+    # FN changes with the second toggle and moves the edges still at the first codes by 2 ps a cycle
+    rx, out, logic, toggles = latency_edges()
+    out[13] += 2.0
+    out[14] += 4.0
+    latency, paths, moved = characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)
+    assert (latency, moved) == (3, 15)
+    assert paths == pytest.approx([997.0] * 2)
