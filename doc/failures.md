@@ -638,6 +638,19 @@ them.
 and burtap_core 30 fF for the same route, so every deck with the receiver
 saw both. The route's only estimate is now the 30 fF in burtap_core.
 
+**Latency deck read the path while FN was changing.** With FN registered on
+CLK_LOGIC and changing with the second APPLY_REQ toggle, one logic cycle
+after the first, the loop bench at ff stopped in its tables: the two edges it
+read as the path at the first codes spread over 2.1 ps, against the 2 ps that
+show the codes settled (clean-clone `.ci/run` of commit 0bf4200, stopped).
+The edges from the first codes ran 1754.4, 1755.5, 1755.9, 1758.0 and
+1760.0 ps, so they stood still until FN changed and then moved by about 2 ps a
+cycle through retime's inputs. The second toggle now comes two logic cycles
+after the first, and the path is read on the last two edges launched before
+it (`test_latency_ignores_edges_that_drift_after_the_second_toggle` in
+`tests/test_model_characterize.py`). The deck runs 18 reference cycles
+instead of 13.
+
 ## Tools
 
 **d_cosim arguments.** ngspice reads `=` inside a `sim_args` string as a
