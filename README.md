@@ -98,6 +98,16 @@ items passed, one of its two planted faults caught) and SIGNOFF PASS for
 on eight cores. Each bench's minutes and what was cut to get there are in Run
 time (`doc/runtime.md`).
 
+Since that run div4's held nodes, retime's stall timer, mux16's leaf PMOS and
+the latency deck have changed (Design review, M2 and M8), and the project row
+`retime_window_margin` has been added (184.5, 26.2 and 73.3 ps at tt, ss and
+ff, at least 25). By hand on the commit of those changes the loop bench at tt
+read a static phase error of 12.1 ps and a recovery of 155 cycles, and the
+model bench's worst static phase error read 13.3 and 18.3 ps at tt and ss. In
+the clean-clone run of commit 7d12ab0 the loop bench at ff stops in its
+tables, which stands in `signoff/pending`. This table is refreshed from the
+next whole run.
+
 Runs outside CI, with the command that makes each (`make sweep`, `make
 cells`), on the schematic alone:
 
