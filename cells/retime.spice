@@ -460,7 +460,7 @@ XNG3_7 G3X G3 VSS VSS sg13_lv_nmos w=0.15u l=0.4u $ same as XNK0_7
 * stalled select clock
 * The select latches have no reset, so they may power up with no leaf or several enabled.
 * MUXOUT and CLK_S can then stop, and no load would ever clear that. Every rising CLK_F edge
-* fills LIVE through a coupled pulse, and a weak NMOS bleeds it in 13 to 38 ns, so DEAD
+* fills LIVE through a coupled pulse, and a weak NMOS bleeds it in 13 to 37 ns, so DEAD
 * rises only when the clock has stopped. It then holds the latches open on the decoded SN
 * until edges return.
 * LIVE rests at VSS, the level gmin stepping pulls it toward, so DEAD is high at any

@@ -312,7 +312,9 @@ means the part that carries the fix does not exist yet, and its item stands in
        falls sooner. DRC, LVS and the rise spread row of
        ``signoff/mux16.toml`` pass.
      - Project row ``retime_window_margin`` (bench ``retime``, at least 25 ps
-       over the four retime decks at 480 and 600 MHz) at tt, ss and ff.
+       over the four retime decks at 480 and 600 MHz) at tt, ss and ff:
+       184.54, 26.21 and 73.34 ps in the clean-clone ``.ci/run`` of commit
+       7d12ab0, mux16 extracted.
    * - M9
      - CI took 91 minutes and 447 CPU-minutes on eight cores. The step bench
        repeated the loop's settling and the model's tables, every d_cosim deck

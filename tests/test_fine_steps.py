@@ -45,17 +45,11 @@ def test_fine_table_reads_delays_in_ps_and_vfine_in_v():
     assert vfine == pytest.approx(VFINE)
 
 
-def test_fine_table_fails_on_a_missing_code():
+@pytest.mark.parametrize("missing", ["rise_c17", "vfine_c31"])
+def test_fine_table_fails_on_a_missing_measure(missing):
     values = fine_values(LINEAR)
-    del values["rise_c17"]
-    with pytest.raises(fine_steps.StepsError, match="rise_c17"):
-        fine_steps.fine_table(values)
-
-
-def test_fine_table_fails_on_a_missing_vfine():
-    values = fine_values(LINEAR)
-    del values["vfine_c31"]
-    with pytest.raises(fine_steps.StepsError, match="vfine_c31"):
+    del values[missing]
+    with pytest.raises(fine_steps.StepsError, match=missing):
         fine_steps.fine_table(values)
 
 

@@ -1,5 +1,5 @@
 retime stalled select clock at 533 MHz
-* EXT_CLK stops after 24 cycles. DEAD must fall once edges arrive, rise again about 30 ns
+* EXT_CLK stops after 24 cycles. DEAD must fall once edges arrive, rise again 13 to 37 ns
 * after the last one, and then hold the select latches open, so that a new SN (tap 9
 * instead of tap 8) reaches the enables with no clock at all.
 

@@ -100,12 +100,25 @@ time (`doc/runtime.md`).
 
 Since that run div4's held nodes, retime's stall timer, mux16's leaf PMOS and
 the latency deck have changed (Design review, M2 and M8), and the project row
-`retime_window_margin` has been added (184.5, 26.2 and 73.3 ps at tt, ss and
-ff, at least 25). By hand on the commit of those changes the loop bench at tt
-read a static phase error of 12.1 ps and a recovery of 155 cycles, and the
-model bench's worst static phase error read 13.3 and 18.3 ps at tt and ss. In
-the clean-clone run of commit 7d12ab0 the loop bench at ff stops in its
-tables, which stands in `signoff/pending`. This table is refreshed from the
+`retime_window_margin` has been added. The clean-clone `.ci/run` of commit
+7d12ab0 on 2026-12-22 (mux16 and fine extracted, the other blocks from their
+schematics) read these figures at tt, ss and ff:
+
+| Figure | Bench | Limit | tt | ss | ff | Met |
+| --- | --- | --- | --- | --- | --- | --- |
+| Select window margin (ps, own) | retime | ≥ 25 | 184.54 | 26.21 | 73.34 | yes |
+| Static phase error after the recovery (ps) | loop | ≤ 20 | 12.10 | 11.30 | no figure | no |
+| Recovery, transistors and model (reference cycles) | loop | | 155, 155 | 139, 140 | no figure | |
+| Model against transistors (%) | loop | ≤ 20 | 0 | 0.72 | no figure | no |
+| Static phase error in the model, worst of three frequencies (ps, own) | model | ≤ 20 | 13.34 | 18.29 | 9.48 | yes |
+| Coarse search window margin (% of T, own) | model | ≥ 0 | 16.60 | 8.20 | 9.60 | yes |
+| Re-selection, CLK360 peak to peak (ps) | swap | ≤ 80 | 20.46 | 11.33 | 11.14 | yes |
+| Path from a tap to CLK360 at fine code 0 (ps) | line | | 496.6 | 731.8 | 355.6 | |
+| Rise less fall path delay (ps, own) | line | ≤ 10 | 296.1 | 435.3 | 247.0 | no |
+
+The loop bench at ff stops in its tables in that run, because the tap it keeps
+from its first latency run locks outside the fine range. That and the other
+unmet rows stand in `signoff/pending`. The main table is refreshed from the
 next whole run.
 
 Runs outside CI, with the command that makes each (`make sweep`, `make
