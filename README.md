@@ -115,6 +115,7 @@ schematics) read these figures at tt, ss and ff:
 | Re-selection, CLK360 peak to peak (ps) | swap | ≤ 80 | 20.46 | 11.33 | 11.14 | yes |
 | Path from a tap to CLK360 at fine code 0 (ps) | line | | 496.6 | 731.8 | 355.6 | |
 | Rise less fall path delay (ps, own) | line | ≤ 10 | 296.1 | 435.3 | 247.0 | no |
+| Edge spacing deviation, mean + 3σ of 20 mismatch samples (ps) | spacing | ≤ 15 | | 51.71 | | no |
 
 The loop bench at ff stops in its tables in that run, because the tap it keeps
 from its first latency run locks outside the fine range. That and the other
