@@ -69,15 +69,22 @@ RAMP_DENSE_STEP_PS = 0.5
 MISFIT_SHARE = 0.1
 METASTABLE_SEARCH_PS = 4.0
 RAMP_SLIDES = 4
+RAMP_FILLS = 3
 
 # Latency and fixed path on the whole analog part
 LATENCY_STEP_CODES = 8
 LATENCY_OPTIONS = ".option method=trap klu"
-# APPLY_REQ rises at the first CLK_LOGIC edge after cycle 1 and falls at the first after 9.05T, two logic
-# cycles later while the first comes before cycle 5. The fine code is registered on the same CLK_LOGIC edges,
+# APPLY_REQ rises at the first CLK_LOGIC edge after cycle 3 and falls at the first after 11.05T, two logic
+# cycles later while the first comes before cycle 7. The fine code is registered on the same CLK_LOGIC edges,
 # as the logic presents it, so it changes with the second toggle whichever RX_CLK edge the divider starts on.
-LATENCY_SECOND_TOGGLE_T = 9.05
-LATENCY_CYCLES = 18
+# retime's toggle synchroniser has no reset and starts where the operating point leaves it, so the first
+# toggle waits until MUXOUT has clocked it; a toggle before that can be lost, and then the first codes are
+# never loaded.
+LATENCY_FIRST_TOGGLE_T = 3.0
+LATENCY_SECOND_TOGGLE_T = 11.05
+LATENCY_CYCLES = 20
+# the step must move the path by this share of the fine table's step, or the deck did not load the codes
+LATENCY_JUMP_SHARE = (0.5, 1.5)
 # The fixed path is read on the last edges launched before the second toggle. Once FN has changed, the
 # edges still at the first codes move by about 2 ps a cycle through retime's inputs, so they are not used.
 SETTLED_EDGES = 2
@@ -561,11 +568,20 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
                                            frequency_mhz, RAMP_DENSE_STEP_PS)
     offset, metastable, bracket = offset_from(dense, dense_decisions)
 
-    # The ramps aim with the sweep's RX_CLK edges, read at its larger time step, so slid ramps can leave a
-    # gap at the turn. One more ramp across that gap fills it.
-    if bracket > 2 * RAMP_DENSE_STEP_PS:
-        skews, decisions = _ramp(setting, "model_offset_fill", dense_skews(offset, bracket), sweep, frequency_mhz)
-        offset, metastable, bracket = offset_from(np.append(dense, skews), np.append(dense_decisions, decisions))
+    # The ramps aim with the sweep's RX_CLK edges, read at its larger time step, so their skews land a few ps
+    # off and unevenly, and slid ramps can leave a gap at the turn. Fills across the gap close it, each twice
+    # as dense as the last and aimed by where the last one landed.
+    aim = 0.0
+    for fill in range(RAMP_FILLS):
+        if bracket <= 2 * RAMP_DENSE_STEP_PS:
+            break
+        step = RAMP_DENSE_STEP_PS / 2 ** fill
+        wanted = offset - aim + np.arange(-bracket / 2 - step, bracket / 2 + 1.01 * step, step)
+        name = "model_offset_fill" if fill == 0 else f"model_offset_fill{fill + 1}"
+        skews, decisions = _ramp(setting, name, wanted, sweep, frequency_mhz)
+        aim = float(np.median(np.asarray(skews) - wanted))
+        dense, dense_decisions = np.append(dense, skews), np.append(dense_decisions, decisions)
+        offset, metastable, bracket = offset_from(dense, dense_decisions)
     if bracket > 2 * RAMP_DENSE_STEP_PS or metastable > METASTABLE_SEARCH_PS:
         raise measure.MeasureError(f"the dense ramp left a gap of {bracket:.2f} ps at the turn of EARLY")
     return offset, metastable
@@ -576,8 +592,8 @@ def measure_offset(setting, sweep, frequency_mhz=FREQUENCY_MHZ):
 def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, stop):
     """burtap_core with its codes from kit buffers and APPLY_REQ and FN from kit flip-flops on CLK_LOGIC.
 
-    The flip-flops are reset for the first cycle. APPLY_REQ toggles at the first CLK_LOGIC edge after cycle
-    1, which loads the first codes, and again at the first after LATENCY_SECOND_TOGGLE_T, where FN takes the
+    The flip-flops are reset for the first cycle. APPLY_REQ toggles at the first CLK_LOGIC edge after
+    LATENCY_FIRST_TOGGLE_T, which loads the first codes, and again at the first after LATENCY_SECOND_TOGGLE_T, where FN takes the
     second fine code, which that toggle loads.
     """
     period = core.period_ps(frequency_mhz)
@@ -592,7 +608,8 @@ def core_deck(setting, frequency_mhz, band, coarse, first_fine, second_fine, sto
              core.code_bits("sn", [(0, select)], 4),
              core.code_bits("fn_d", [(0, first_fine), (LATENCY_SECOND_TOGGLE_T * period, second_fine)], 5),
              "".join(f"xfn{bit} fn{bit} clk_logic fn_d{bit} apply_reset vdd 0 sg13g2_dfrbpq_1\n" for bit in range(5)),
-             core.bit_pwl("apply_d", "apply_d", [(0, 0), (period, 1), (LATENCY_SECOND_TOGGLE_T * period, 0)]),
+             core.bit_pwl("apply_d", "apply_d", [(0, 0), (LATENCY_FIRST_TOGGLE_T * period, 1),
+                                                   (LATENCY_SECOND_TOGGLE_T * period, 0)]),
              core.bit_pwl("apply_reset", "apply_reset", [(0, 0), (0.8 * period, 1)]),
              "xapply apply_req clk_logic apply_d apply_reset vdd 0 sg13g2_dfrbpq_1",
              "xwire_apply apply_req 0 cparasitic c=10f",
@@ -642,6 +659,11 @@ def latency_from(rx, out, logic, toggles, period, jump):
     if spread > SETTLED_SPREAD_PS:
         raise measure.MeasureError(f"the {SETTLED_EDGES} edges before the step spread over {spread:.1f} ps, so the "
                                    f"first codes had not settled")
+    moved_by = float(paths[moved] - np.mean(paths[settled]))
+    low, high = LATENCY_JUMP_SHARE
+    if not low <= moved_by / jump <= high:
+        raise measure.MeasureError(f"the step moved the path by {moved_by:.1f} ps against the fine table's "
+                                   f"{jump:.1f} ps, so the first codes were not the ones loaded")
     return latency, paths[settled], moved
 
 

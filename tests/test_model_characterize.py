@@ -505,7 +505,7 @@ def test_turn_inside_one_ramp_needs_no_fill(monkeypatch):
 def test_gap_left_by_the_fill_fails(monkeypatch):
     # every skew of the ramps lands on a 1.5 ps grid, so no ramp closes the turn to 1 ps
     def coarse(setting, name, wanted, sweep, frequency):
-        skews = np.unique(np.round(np.asarray(wanted) / 1.5) * 1.5)
+        skews = np.round(np.asarray(wanted) / 1.5) * 1.5
         return skews, skews < -100.2
 
     monkeypatch.setattr(characterize, "_ramp", coarse)
@@ -521,3 +521,41 @@ def test_latency_ignores_edges_that_drift_after_the_second_toggle():
     latency, paths, moved = characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)
     assert (latency, moved) == (3, 15)
     assert paths == pytest.approx([997.0] * 2)
+
+
+
+def test_fill_aimed_by_where_the_last_one_landed(monkeypatch):
+    # as in the slid-ramp case the gap is 1.1 ps, but every fill lands 1.6 ps late, so the first one misses it
+    # and the second is aimed back by 1.6 ps at half the step
+    ramp, names = aimed_ramps(-100.2, {"model_offset_fill": 1.6, "model_offset_fill2": 1.6})
+    slid = []
+
+    def aimed(setting, name, wanted, sweep, frequency):
+        error = 0.6 if name == "model_offset_dense" and slid else 0.0
+        slid.append(name)
+        return ramp(setting, name, np.asarray(wanted) + error, sweep, frequency)
+
+    monkeypatch.setattr(characterize, "_ramp", aimed)
+    offset, metastable = characterize.measure_offset(None, gap_sweep())
+    assert names == ["model_offset_dense", "model_offset_dense", "model_offset_fill", "model_offset_fill2"]
+    assert abs(offset - -100.2) <= 0.25 and metastable == 0.0
+
+
+
+@pytest.mark.parametrize("table_jump, message", [(20.0, "moved the path by 60.0"), (-60.0, "moved the path by 60.0"),
+                                                  (180.0, "no CLK360 edge moved")])
+def test_latency_step_unlike_the_table_fails(table_jump, message):
+    # the deck moved the path by 60 ps; a third of that, the opposite sign or three times it means other codes
+    rx, out, logic, toggles = latency_edges(jump=60.0)
+    with pytest.raises(MeasureError, match=message):
+        characterize.latency_from(rx, out, logic, toggles, 1000.0, table_jump)
+
+
+def test_latency_with_the_first_toggle_lost_fails():
+    # the first codes never arrive, so the step starts from code 0, 110 ps below the second code, not 60
+    rx, out, logic, toggles = latency_edges(jump=60.0)
+    out[7:15] = rx[7:15] + 5.0
+    out[14] += 2.0
+    out[15:] = rx[15:] + 115.0
+    with pytest.raises(MeasureError, match="moved the path by 110.0"):
+        characterize.latency_from(rx, out, logic, toggles, 1000.0, 60.0)

@@ -56,3 +56,19 @@ the first run's fixed path moves the lock to another tap (tt and ff in this
 run). A leaner select register in retime, which holds 431 of the 950
 transistors of the closed-loop deck, was not tried, since the run met its 40
 minutes and 260 CPU-minutes without it.
+
+## The machine's own speed
+
+The same work does not always take the same CPU time here. The clean-clone
+`.ci/run` of commit 7d12ab0 took 47.2 minutes and 286.4 CPU-minutes, and most
+benches read about twice their figures above (spacing about 0.9 CPU-minutes a
+sample, the loop bench 25.7 and 28.8 at ss and tt). To tell the circuit's
+changes since 1ed1064 (div4's weak paths, retime's stall timer, mux16's wider
+leaf PMOS) from the machine, the spacing bench ran on clean clones of both
+commits side by side (`signoff sim signoff/burtap.toml spacing --corner ss
+--schematic --samples 2 -j 2`): 1.05 and 1.08 CPU-minutes a sample on 1ed1064
+and 1.08 and 1.09 on 8e5dc5a. On 1ed1064 alone, with the machine otherwise
+idle, the same command read 0.82 and 0.83. The circuit changes cost about 2%,
+and the rest is the machine, which ran the 1ed1064 sign-off at about half these
+times. The run time of a `.ci/run` here should therefore be read with a
+reference, such as one spacing sample, from the same hour.
