@@ -651,6 +651,33 @@ it (`test_latency_ignores_edges_that_drift_after_the_second_toggle` in
 `tests/test_model_characterize.py`). The deck runs 18 reference cycles
 instead of 13.
 
+**Latency deck lost its first toggle.** In the clean-clone `.ci/run` of
+commit 7d12ab0 the loop bench at ff stopped in its tables with band 6 tap 10
+locking at 222.7 ps, outside the 0 to 204.4 ps fine range. Latency runs of
+that corner's deck by hand (not kept) measured the fixed path at 366.6,
+367.0 and 368.0 ps at tap 11 code 11, tap 10 code 11 and tap 11 code 17, but
+256.6 ps at tap 10 code 17, the run the bench had kept. With the codes
+written out, F0 and F4 inside retime rose only at the second toggle, so the
+first codes were never loaded and the step ran from code 0 to code 25. The
+toggle synchroniser in retime has no reset, and APPLY_REQ rose at 1.3
+periods, before MUXOUT had clocked it, so the operating point's state could
+swallow the toggle. The first toggle now waits for the first CLK_LOGIC edge
+after three periods, the second for the first after 11.05, and the deck runs
+20 cycles. The same run of tap 10 code 17 then read 365.6 ps. The bench also
+stops when the step moves the path by more than one and a half times the fine
+table's step or by less than half of it
+(`test_latency_with_the_first_toggle_lost_fails` and
+`test_latency_step_unlike_the_table_fails`).
+
+**A gap at the detector's turn in two mismatch samples.** In the same run
+samples 11 and 16 of the model bench at tt stopped with 1.03 and 1.34 ps
+uncovered at the detector's turn after the fill. The ramps' skews landed up
+to 6 ps from where they were aimed and 0.15 to 0.8 ps apart for 0.5 ps
+steps (sample 16's last dense ramp, read again from its saved waves). Up to
+three fills now run, each at half the last one's step and aimed back by the
+median error of the last one's landing
+(`test_fill_aimed_by_where_the_last_one_landed`).
+
 ## Tools
 
 **d_cosim arguments.** ngspice reads `=` inside a `sim_args` string as a
