@@ -89,14 +89,17 @@ placed the turn near -105 ps at tt, the first ramp read CLK360 late at every
 skew from -108 to -103.4 ps, and the slid ramps found the turn at -108.2 ps.
 
 The latency run starts from reset. APPLY_REQ rises at the first CLK_LOGIC edge
-after cycle 1, which loads the first codes, and falls one logic cycle later
-with the step. The logic waits two logic cycles between toggles, which here
-would only add idle cycles. The fine code changes between the two loads, from
-kit buffers as before, since a flip-flop for it on CLK_LOGIC delayed APPLY_REQ
-enough to move the latency at ss from 3 to 4 cycles. The fixed path is read on
-the two edges before the one that loads the step, which comes about 2 ps late
-while retime's fine gate switches, and the run fails if those two edges differ
-by more than 2 ps or were loaded less than a cycle after the first codes.
+after three reference cycles, which loads the first codes, and falls two logic
+cycles later with the step, as the logic spaces its toggles. Retime's toggle
+synchroniser has no reset, so the first toggle waits until MUXOUT has clocked
+it, or the operating point's state can swallow it. FN comes from kit
+flip-flops on CLK_LOGIC and takes the second code on the edge of the second
+toggle, as the logic presents it. The fixed path is read on the last two
+edges launched before the second toggle, since the edges after it drift by
+about 2 ps a cycle through retime's inputs. The run fails if those two edges
+differ by more than 2 ps, were loaded less than a cycle after the first
+codes, or if the step moves the path by less than half or more than one and a
+half times the fine table's step over the same codes.
 
 KLU loses the operating point of some mismatch samples (seed 7 at tt), so the
 detector decks use the default solver. The line and core decks run at the
