@@ -45,3 +45,17 @@ def test_a_garbled_print_line_yields_no_value():
     values = kit.measures("t_s_ps = 4.2e+02\nmargin_ps = nan\n")
     with pytest.raises(kit.SimulationError, match="margin_ps"):
         blocks.pick(values, ["t_s_ps", "margin_ps"], "deck")
+
+
+def test_detector_deck_needs_its_held_states_turn_and_decision_times():
+    text = (blocks.DECKS / "bbpd.sp").read_text()
+    assert blocks.deck_corners(text) is None
+    assert blocks.wanted(text) == ["early_low_eval_v", "early_high_eval_v", "early_low_pre_v", "early_high_pre_v",
+                                   "t_first", "t_last", "resolve_early", "resolve_late", "offset_ps",
+                                   "turn_span_ps", "resolve_early_ps", "resolve_late_ps"]
+
+
+def test_detector_deck_fails_without_its_turn():
+    values = kit.measures("early_low_eval_v = 1e-07\nt_first = 3.4e-08\noffset_ps = -1.75\n")
+    with pytest.raises(kit.SimulationError, match="t_last"):
+        blocks.pick(values, blocks.wanted((blocks.DECKS / "bbpd.sp").read_text()), "bbpd.sp at tt")
