@@ -270,10 +270,58 @@ It holds D low and RX_CLK settles high, so the sense amplifier is in its
 evaluate phase with DI low. SD then sits between XND, XNLD and XPSD, all
 three off, and is held by leakage alone. Runs of the deck's operating point
 by hand, not kept, converged without the detector, or with 1 Gohm from SD
-and SR (or from ON and OP) to VDD. The loop never holds D still, but a
-deck that does needs a path for SD and SR, for example a matched pair of
-weak PMOS to VDD, whose effect on the offset would have to be measured
-first. It was not changed here.
+and SR (or from ON and OP) to VDD. The `bbpd_held` deck, which ties CLK
+and D of four detectors to the rails, shows how loose these nodes were. On
+the cell of commit 8e5dc5a, with CLK high and D low, SD rested anywhere from
+0.006 to 0.686 V over the seventeen corners of `burtap.blocks`, and at
+ff_hot_low, fs_cold_low and fs_hot_low ON had settled low on it (0.41, 0.47
+and 0.01 V), so the held detector read D as early. With CLK and D both low,
+TAIL sat between XNT, XND and XNR, all off, at 0.08 to 0.14 V.
+
+SD and SR now have a path in every held state. XPKD, a 0.15/0.13 um PMOS
+from VDD to SD with its gate on DI, holds SD at VDD whenever XND is off and
+turns off as DI rises, and XPKR does the same for SR from CI. Neither is
+on while its input device holds its node low, so they draw no static
+current. A
+0.15/4 um NMOS with its gate at VDD bleeds TAIL to VSS, and as it is common
+to both sides it adds no offset. The hold latch is left as it is. Its outputs
+are driven in every held state, and the nodes between its series NMOS are
+held the way those inside every kit NAND are. Keepers that are always on
+(PMOS with the gate at VSS) were tried first, in by-hand runs of the `bbpd`
+deck on copies of the cell that were not kept. They slowed the decision by
+more than a picosecond and moved the turn, the longer ones most, since the
+inverted channel loads SD, and keepers gated from ON and OP slowed it through
+their load on the latch.
+
+With the gated keepers the `bbpd_held` deck puts SD within 1.2 mV of VDD, ON
+at VDD and OP at VSS with CLK high and D low, and TAIL at 0 to 21 mV with
+both low, at all seventeen corners (schematic, commit 586cd03). The `rx` deck
+now finds its operating point at fs_cold_high (`python -m
+burtap.blocks --crossings`, schematic, commit 68065bc, Sweeps beyond CI,
+Blocks at the crossings). The model bench at tt (`signoff sim
+signoff/burtap.toml model --corner tt --samples 0`, mux16 and fine
+extracted) ran on commit 8e5dc5a before and on commit 68065bc after. The
+`bbpd` deck (schematic, ideal inputs with 50 ps edges) ran on the cell of
+each of those commits:
+
+| Figure | Source | Before | After |
+| --- | --- | --- | --- |
+| Detector offset at tt (ps) | model bench | -9.09 | -8.82 |
+| The same at tt, -40 °C (ps) | model bench | -9.61 | -9.42 |
+| The same at tt, 1.14 V and 125 °C (ps) | model bench | -9.50 | -9.52 |
+| Metastable window at all three (ps) | model bench | 0.00 | 0.00 |
+| Static phase error, worst of three frequencies at tt (ps) | model bench | 13.34 | 13.34 |
+| Turn at tt, ss and ff (ps) | `bbpd` deck | -1.75, -2.75, -1.75 | -1.75, -2.75, -1.75 |
+| Decision time with D 9 ps early, tt, ss and ff (ps) | `bbpd` deck | 104.07, 154.14, 76.24 | 104.02, 154.38, 75.99 |
+| Decision time with D 10 ps late, tt, ss and ff (ps) | `bbpd` deck | 108.06, 154.30, 81.94 | 108.02, 154.51, 81.81 |
+
+The offset moves by at most 0.27 ps, about half the dense ramp's 0.5 ps step,
+and the decision time by at most 0.25 ps. A metastable window of 0.00 means
+that no decision near the turn disagreed with it at that step, before or
+after. The keepers' mismatch was not
+simulated. At 0.15/0.13 um their Vt spread is large, but each conducts only
+until its input edge passes about VDD less the PMOS threshold, early in the
+race.
 
 ## Layout
 
