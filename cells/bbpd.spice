@@ -29,8 +29,8 @@ XPSR SR CLK VDD VDD sg13_lv_pmos w=1u l=0.13u $ clears the inner node, equal to 
 
 * DC paths in the held states
 * With CLK high and D held low, SD would sit between XND, XNLD and XPSD, all off, and ON could
-* rest low on it. XPKD holds SD at VDD whenever XND is off, and turns off as DI rises, before
-* XND conducts much, so it draws no static current and does not load the race.
+* rest low on it. XPKD holds SD at VDD while DI is low and is off once DI is high, so it never
+* meets a path to VSS and draws no static current. Gated from ON and OP it would load the latch.
 XPKD SD DI VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum gate, adds 0.02 um2 to DI
 XPKR SR CI VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ equal to XPKD
 XNKT TAIL VDD VSS VSS sg13_lv_nmos w=0.15u l=4u $ TAIL while CLK and D are low, common to both sides
