@@ -31,9 +31,11 @@ XPSR SR CLK VDD VDD sg13_lv_pmos w=1u l=0.13u $ clears the inner node, equal to 
 * With CLK high and D held low, SD would sit between XND, XNLD and XPSD, all off, and ON could
 * rest low on it. XPKD holds SD at VDD while DI is low and is off once DI is high, so it never
 * meets a path to VSS and draws no static current. Gated from ON and OP it would load the latch.
+* XPKT holds TAIL at or below the PMOS threshold while CLK is low. A bleed that stays on with
+* CLK high cost the whole-core operating point at ss_cold and sf_cold_low with CLK and D high.
 XPKD SD DI VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum gate, adds 0.02 um2 to DI
 XPKR SR CI VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ equal to XPKD
-XNKT TAIL VDD VSS VSS sg13_lv_nmos w=0.15u l=4u $ TAIL while CLK and D are low, common to both sides
+XPKT TAIL CLK VSS VDD sg13_lv_pmos w=0.15u l=0.13u $ TAIL while CLK is low, off with XNT on
 
 * hold latch
 * ON and OP drive the grounded transistor of each NAND. On the upper one the gate load would
