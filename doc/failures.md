@@ -279,49 +279,72 @@ and 0.01 V), so the held detector read D as early. With CLK and D both low,
 TAIL sat between XNT, XND and XNR, all off, at 0.08 to 0.14 V.
 
 SD and SR now have a path in every held state. XPKD, a 0.15/0.13 um PMOS
-from VDD to SD with its gate on DI, holds SD at VDD whenever XND is off and
-turns off as DI rises, and XPKR does the same for SR from CI. Neither is
-on while its input device holds its node low, so they draw no static
-current. A
-0.15/4 um NMOS with its gate at VDD bleeds TAIL to VSS, and as it is common
-to both sides it adds no offset. The hold latch is left as it is. Its outputs
-are driven in every held state, and the nodes between its series NMOS are
-held the way those inside every kit NAND are. Keepers that are always on
-(PMOS with the gate at VSS) were tried first, in by-hand runs of the `bbpd`
-deck on copies of the cell that were not kept. They slowed the decision by
-more than a picosecond and moved the turn, the longer ones most, since the
-inverted channel loads SD, and keepers gated from ON and OP slowed it through
-their load on the latch.
+from VDD to SD with its gate on DI, holds SD at VDD while DI is low and is
+off once DI is high, and XPKR does the same for SR from CI. Neither is on
+while its input device holds its node low, so they draw no static current.
+XPKT, a 0.15/0.13 um PMOS from TAIL to VSS with its gate on CLK, pulls TAIL
+toward VSS while CLK is low and is off while XNT holds TAIL. The hold latch is left as it is. Its outputs are driven in every held
+state, and the nodes between its series NMOS are held the way those inside
+every kit NAND are.
 
-With the gated keepers the `bbpd_held` deck puts SD within 1.2 mV of VDD, ON
-at VDD and OP at VSS with CLK high and D low, and TAIL at 0 to 21 mV with
-both low, at all seventeen corners (schematic, commit 586cd03). The `rx` deck
-now finds its operating point at fs_cold_high (`python -m
-burtap.blocks --crossings`, schematic, commit 68065bc, Sweeps beyond CI,
-Blocks at the crossings). The model bench at tt (`signoff sim
+Keepers that are always on (PMOS with the gate at VSS) were tried first, in
+by-hand runs of the `bbpd` deck on copies of the cell that were not kept.
+They slowed the decision by more than a picosecond and moved the turn, the
+longer ones most, since the inverted channel loads SD, and keepers gated
+from ON and OP slowed it through their load on the latch.
+
+The `bbpd_held` deck now puts SD within 1.2 mV of VDD, ON at VDD and OP
+at VSS with CLK high and D low, at all seventeen corners (schematic, commit
+df10da9). With CLK low and D high, XPKT holds TAIL at 0.68 to 0.88 V against
+XND, where it reached 1.00 to 1.14 V before. With both low TAIL is a stack
+node between three off NMOS, and the leakage of XND and XNR into it falls as
+it rises, so it rests where it did before, at 80 to 143 mV. The `rx` deck
+finds its operating point at fs_cold_high. The model bench at tt (`signoff sim
 signoff/burtap.toml model --corner tt --samples 0`, mux16 and fine
-extracted) ran on commit 8e5dc5a before and on commit 68065bc after. The
+extracted) ran on commit 8e5dc5a before and on commit df10da9 after. The
 `bbpd` deck (schematic, ideal inputs with 50 ps edges) ran on the cell of
 each of those commits:
 
 | Figure | Source | Before | After |
 | --- | --- | --- | --- |
-| Detector offset at tt (ps) | model bench | -9.09 | -8.82 |
-| The same at tt, -40 °C (ps) | model bench | -9.61 | -9.42 |
-| The same at tt, 1.14 V and 125 °C (ps) | model bench | -9.50 | -9.52 |
+| Detector offset at tt (ps) | model bench | -9.09 | -8.77 |
+| The same at tt, -40 °C (ps) | model bench | -9.61 | -9.32 |
+| The same at tt, 1.14 V and 125 °C (ps) | model bench | -9.50 | -9.55 |
 | Metastable window at all three (ps) | model bench | 0.00 | 0.00 |
 | Static phase error, worst of three frequencies at tt (ps) | model bench | 13.34 | 13.34 |
 | Turn at tt, ss and ff (ps) | `bbpd` deck | -1.75, -2.75, -1.75 | -1.75, -2.75, -1.75 |
-| Decision time with D 9 ps early, tt, ss and ff (ps) | `bbpd` deck | 104.07, 154.14, 76.24 | 104.02, 154.38, 75.99 |
-| Decision time with D 10 ps late, tt, ss and ff (ps) | `bbpd` deck | 108.06, 154.30, 81.94 | 108.02, 154.51, 81.81 |
+| Decision time with D 9 ps early, tt, ss and ff (ps) | `bbpd` deck | 104.07, 154.14, 76.24 | 104.19, 154.50, 76.26 |
+| Decision time with D 10 ps late, tt, ss and ff (ps) | `bbpd` deck | 108.06, 154.30, 81.94 | 108.16, 154.59, 81.94 |
 
-The offset moves by at most 0.27 ps, about half the dense ramp's 0.5 ps step,
-and the decision time by at most 0.25 ps. A metastable window of 0.00 means
-that no decision near the turn disagreed with it at that step, before or
-after. The keepers' mismatch was not
+The offset moves by at most 0.32 ps, less than the dense ramp's 0.5 ps step,
+and the decision time by at most 0.36 ps. A metastable window of 0.00
+means that no decision near the turn disagreed with it at the ramp's 0.5 ps
+step. The keepers' mismatch was not
 simulated. At 0.15/0.13 um their Vt spread is large, but each conducts only
 until its input edge passes about VDD less the PMOS threshold, early in the
 race.
+
+**The detector's balance point in the whole core.** With the first TAIL
+bleed of commit 68065bc, a 0.15/4 um NMOS with its gate at VDD, the
+`retime_down_600` deck found no operating point at ss_cold and sf_cold_low
+(`python -m burtap.blocks`, commit 68065bc's cell). RX_CLK and CLK360 both
+rest high there, so the sense amplifier evaluates two equal inputs and its
+latch sits at its balance point, with ON and OP near 0.5 V (`bbpd_held`
+deck, CLK and D high). By-hand
+operating point runs of the ss_cold deck, not kept, found the point with the
+keepers alone, with the bleed alone and with the cell of commit 8e5dc5a, and
+shunts on the detector's nodes alone rescued it, while shunts on every node
+of mux16 did not. The bleed is now XPKT, off with CLK high, so the detector
+in that state is the same circuit as with the keepers alone. On commit
+df10da9 both retime decks at 600 MHz find their operating points at ss_cold,
+and `retime_down_600` does at sf_cold_low, but `retime_up_600` now finds
+none at sf_cold_low. On the cell of commit 8e5dc5a, before any of these
+changes, `retime_down_600` finds none at sf_cold_low either (the same
+command on a copy of that commit). A latch held with equal inputs has three
+operating points, and the way gmin stepping passes the balance point moves
+with any device in the cell, so this is not a node without a path. It stays
+open. A DC preference in that state that does not act in the race would
+remove it, and was not tried.
 
 ## Layout
 
