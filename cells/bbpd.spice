@@ -31,8 +31,8 @@ XPSR SR CLK VDD VDD sg13_lv_pmos w=1u l=0.13u $ clears the inner node, equal to 
 * With CLK high and D held low, SD would sit between XND, XNLD and XPSD, all off, and ON could
 * rest low on it. XPKD holds SD at VDD while DI is low and is off once DI is high, so it never
 * meets a path to VSS and draws no static current. Gated from ON and OP it would load the latch.
-* XPKT holds TAIL at or below the PMOS threshold while CLK is low. A bleed that stays on with
-* CLK high cost the whole-core operating point at ss_cold and sf_cold_low with CLK and D high.
+* XPKT pulls TAIL toward VSS while CLK is low. A bleed that stayed on with CLK high cost the
+* whole core its operating point at ss_cold, where CLK and D rest high.
 XPKD SD DI VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum gate, adds 0.02 um2 to DI
 XPKR SR CI VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ equal to XPKD
 XPKT TAIL CLK VSS VDD sg13_lv_pmos w=0.15u l=0.13u $ TAIL while CLK is low, off with XNT on

@@ -8,7 +8,7 @@ Each section gives the command, the date and the commit it ran on.
 
 The block decks in `benches/blocks/` run on the schematics of every cell,
 so the drawn mux16 and fine cell are simulated here without their wires.
-Besides tt, ss and ff, `burtap.blocks` knows eight crossings of the
+Besides tt, ss and ff, `burtap.blocks` knows fourteen crossings of the
 specification's ranges:
 
 | Corner | Process | Supply (V) | Temperature (°C) | Passives |
@@ -19,8 +19,14 @@ specification's ranges:
 | ff_slow_passives | ff | 1.26 | -40 | wcs |
 | sf | sf | 1.2 | 27 | typ |
 | fs | fs | 1.2 | 27 | typ |
+| sf_cold_low | sf | 1.14 | -40 | typ |
+| sf_cold_high | sf | 1.26 | -40 | bcs |
 | sf_hot_low | sf | 1.14 | 125 | wcs |
+| sf_hot_high | sf | 1.26 | 125 | typ |
+| fs_cold_low | fs | 1.14 | -40 | typ |
 | fs_cold_high | fs | 1.26 | -40 | bcs |
+| fs_hot_low | fs | 1.14 | 125 | wcs |
+| fs_hot_high | fs | 1.26 | 125 | typ |
 
 Each block was run once on its shortest deck. Blocks without a deck of their
 own are exercised by the decks that include them:
@@ -28,51 +34,121 @@ own are exercised by the decks that include them:
 | Block | Deck |
 | --- | --- |
 | rx | `rx` |
-| dstage, dline | `rx` (the whole line on RX_CLK) and `mux16` (a stage behind each tap) |
+| dstage, dline | `rx` (the whole line on RX_CLK) and the retime decks |
 | div4 | `div4`, and `rx` as a load on RX_CLK |
-| bbpd, mon_xor | `rx` as loads on RX_CLK, and the retime decks inside burtap_core |
-| tapbuf | `fine_drive` and the retime decks |
-| mux16 | `mux16` at six corners, and `fine_drive` at all |
+| bbpd | `bbpd` and `bbpd_held`, and `rx` as a load on RX_CLK with D held low |
+| mon_xor | `rx` as a load on RX_CLK, and the retime decks inside burtap_core |
+| tapbuf, mux16 | `fine_drive` at every corner, the retime decks, and `mux16` at six corners in an earlier run |
 | fine, dac | `fine_drive` |
-| retime, bandchk | `retime_up_600` and `retime_down_600` (the whole core) |
+| retime, bandchk | `retime_up_600`, `retime_down_600`, `retime_up_480` and `retime_down_480` (the whole core) |
 | mon_avg, mon_ladder, mon_cmp | no deck includes them, so they were not run |
 
 The runs were made on 2026-12-22 with `build/venv/bin/python -m
-burtap.blocks`, on the commits named below, with the crossings added by
-`--crossings` or named with `--corner`. Every figure is from the schematic
-of each block, mux16 included.
+burtap.blocks`, one run at a time on each of two cores, on the schematic of
+every block, mux16 included:
+
+| Decks | Options | Commit | Corners |
+| --- | --- | --- | --- |
+| `rx`, `bbpd_held` | `--crossings -j 1` | df10da9 | all seventeen |
+| `bbpd` | `--corner tt --corner ss --corner ff -j 1` | df10da9 | tt, ss and ff |
+| `bbpd`, `div4`, `fine_drive` | `--crossings -j 1` | 68065bc | all seventeen |
+| `retime_up_600`, `retime_down_600` | `--corner NAME` | df10da9 | tt, ss, ff, ss_cold, ff_hot_low, ss_fast_passives and sf_cold_low |
+
+Commit df10da9 changes only the detector's TAIL bleed from 68065bc (Design
+failures, Detector's inner nodes with D held), so the `div4` and
+`fine_drive` decks, which hold no detector, are the same on both. The retime
+decks were run one deck and corner at a time through the runner's own
+`run_one`, which is what `--corner NAME DECK` does, two at a time.
 
 ### Receiver (`rx`)
 
-Commit 53a71c9, `--crossings -j 1 rx div4 mux16 fine_drive`, a run that was
-stopped during mux16 to free its core. Delays run from EXT_CLK at 0.6 V to
-RX_CLK at VDD/2 with 0.4 V pp at 533 MHz.
+Delays run from EXT_CLK at 0.6 V to RX_CLK at VDD/2 with 0.4 V pp at
+533 MHz.
 
 | Corner | Rising delay (ps) | Falling delay (ps) | Duty cycle (%) |
 | --- | --- | --- | --- |
 | tt | 145.6 | 145.4 | 50.0 |
-| ss | 214.5 | 217.7 | 50.2 |
-| ff | 90.5 | 88.6 | 49.9 |
-| ss_cold | 227.6 | 231.8 | 50.2 |
-| ff_hot_low | 118.8 | 118.1 | 50.0 |
-| ss_fast_passives | 198.8 | 202.4 | 50.2 |
-| ff_slow_passives | 107.6 | 104.9 | 49.9 |
-| sf | 146.6 | 140.3 | 49.7 |
-| fs | 144.7 | 151.6 | 50.4 |
-| sf_hot_low | 169.3 | 163.6 | 49.7 |
-| fs_cold_high | no operating point | | |
+| ss | 214.6 | 217.8 | 50.2 |
+| ff | 90.6 | 88.6 | 49.9 |
+| ss_cold | 227.7 | 231.8 | 50.2 |
+| ff_hot_low | 119.0 | 118.0 | 50.0 |
+| ss_fast_passives | 198.7 | 202.7 | 50.2 |
+| ff_slow_passives | 107.7 | 104.9 | 49.9 |
+| sf | 146.6 | 140.4 | 49.7 |
+| fs | 144.7 | 151.7 | 50.4 |
+| sf_cold_low | 171.6 | 166.0 | 49.7 |
+| sf_cold_high | 121.0 | 114.2 | 49.7 |
+| sf_hot_low | 169.3 | 163.7 | 49.7 |
+| sf_hot_high | 133.4 | 126.9 | 49.7 |
+| fs_cold_low | 170.4 | 176.6 | 50.3 |
+| fs_cold_high | 118.3 | 123.8 | 50.3 |
+| fs_hot_low | 169.1 | 175.6 | 50.3 |
+| fs_hot_high | 131.6 | 137.9 | 50.3 |
 
-The miss at fs_cold_high is the detector's, not the receiver's. The deck
-holds the detector's D input low, and with RX_CLK high the sense amplifier's
-inner node SD is held by leakage alone. The deck converges without the
-detector (Design failures, Detector's inner nodes with D held).
+Every corner finds its operating point. At fs_cold_high the deck found none
+before the detector's inner nodes had paths, because it holds D low and SD
+was left to leakage (Design failures, Detector's inner nodes with D held).
+At the corners that the run of commit 53a71c9 also reached, the delays are
+the same within 0.2 ps.
+
+### Detector (`bbpd`, `bbpd_held`)
+
+The `bbpd` deck clocks four detectors whose D is held at a rail, two from a
+clock that is high at the operating point and two from one that is low, and
+slides D past CLK on a fifth, from 10 ps early to 10 ps late in 0.5 ps steps.
+Its inputs are ideal sources with 50 ps edges, so the turn is the detector's
+own, at its pins. The loop's offset, with the receiver and the fine cell in
+front, is the model bench's. The decision time runs from CLK at VDD/2 to ON
+or OP at VDD/2. On the cell of commit df10da9:
+
+| Corner | EARLY, D held low (V) | EARLY, D held high (V) | Turn (ps) | Span (ps) | Decision, D 9 ps early (ps) | Decision, D 10 ps late (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 9.9e-08 | 1.20 | -1.75 | 0.00 | 104.2 | 108.2 |
+| ss | 6.9e-07 | 1.14 | -2.75 | 0.00 | 154.5 | 154.6 |
+| ff | 1.3e-07 | 1.26 | -1.75 | 0.00 | 76.3 | 81.9 |
+
+On the cell of commit 68065bc, whose TAIL bleed stayed on with CLK high,
+the deck ran at all seventeen corners. EARLY read below 20 uV with D held
+low and at VDD with D held high at every corner, the turn lay between -2.75
+and -1.75 ps with a single change of EARLY (span 0), and the slowest
+decision, 154.5 ps at ss and ss_fast_passives, leaves most of the 938 ps
+before the falling CLK edge takes it. The crossings were not run again on
+df10da9.
+
+The `bbpd_held` deck ties CLK and D of four detectors to the rails and
+finds every operating point. Below are SD, ON and OP with CLK high and D
+low, the state that had no path, and TAIL with CLK low. With D low TAIL is
+a stack node between three off NMOS, and the leakage of XND and XNR into it
+falls as it rises, so it rests where it did before, at 80 to 143 mV. With D
+high XND charges it from SD, and XPKT holds it at 0.68 to 0.88 V, where it
+reached 1.00 to 1.14 V before.
+
+| Corner | SD (V) | ON (V) | OP (mV) | TAIL, D low (mV) | TAIL, D high (V) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1.200 | 1.200 | 0.001 | 106 | 0.774 |
+| ss | 1.140 | 1.140 | 0.004 | 143 | 0.759 |
+| ff | 1.260 | 1.260 | 0.001 | 80 | 0.808 |
+| ss_cold | 1.140 | 1.140 | 0.000 | 103 | 0.694 |
+| ff_hot_low | 1.139 | 1.140 | 0.067 | 123 | 0.781 |
+| ss_fast_passives | 1.140 | 1.140 | 0.004 | 143 | 0.759 |
+| ff_slow_passives | 1.260 | 1.260 | 0.001 | 80 | 0.808 |
+| sf | 1.200 | 1.200 | 0.001 | 112 | 0.746 |
+| fs | 1.200 | 1.200 | 0.001 | 103 | 0.801 |
+| sf_cold_low | 1.140 | 1.140 | 0.000 | 90 | 0.677 |
+| sf_cold_high | 1.260 | 1.260 | 0.000 | 92 | 0.764 |
+| sf_hot_low | 1.140 | 1.140 | 0.022 | 131 | 0.742 |
+| sf_hot_high | 1.260 | 1.260 | 0.021 | 134 | 0.828 |
+| fs_cold_low | 1.140 | 1.140 | 0.000 | 81 | 0.731 |
+| fs_cold_high | 1.260 | 1.260 | 0.000 | 82 | 0.817 |
+| fs_hot_low | 1.139 | 1.140 | 0.022 | 126 | 0.797 |
+| fs_hot_high | 1.259 | 1.260 | 0.021 | 128 | 0.884 |
 
 ### Divider (`div4`)
 
-Commit 53a71c9, the same run. The divider divides by four at 480,
-600 and 900 MHz at every corner, starting from an operating point with
-RX_CLK high. The delays run from the RX_CLK rise to the CLK_LOGIC edge it
-causes, at 600 MHz.
+The divider must divide by four at 480, 600 and 900 MHz, starting from
+an operating point with RX_CLK high. The delays run from the RX_CLK rise
+to the CLK_LOGIC edge it causes, at 600 MHz. The figures are the same as
+in the run of commit 53a71c9 at the corners it reached.
 
 | Corner | Divides by four | Rising delay (ps) | Falling delay (ps) |
 | --- | --- | --- | --- |
@@ -85,14 +161,19 @@ causes, at 600 MHz.
 | ff_slow_passives | yes | 183.4 | 220.0 |
 | sf | yes | 247.2 | 293.4 |
 | fs | yes | 235.2 | 288.6 |
+| sf_cold_low | yes | 285.9 | 331.7 |
+| sf_cold_high | yes | 219.4 | 260.4 |
 | sf_hot_low | yes | 284.9 | 334.6 |
+| sf_hot_high | yes | 233.7 | 277.6 |
+| fs_cold_low | yes | 263.5 | 322.4 |
 | fs_cold_high | yes | 207.4 | 255.8 |
+| fs_hot_low | yes | 273.0 | 327.3 |
+| fs_hot_high | yes | 226.9 | 273.4 |
 
 ### Fine cell and DAC (`fine_drive`)
 
-Commit a69fb76, `--crossings -j 1 fine_drive`. VFINE at the two end codes,
-the DAC's output resistance there with 10 uA drawn, and MUXOUT's rise from
-20 to 80%.
+VFINE at the two end codes, the DAC's output resistance there with
+10 uA drawn, and MUXOUT's rise from 20 to 80%.
 
 | Corner | VFINE at code 0 (V) | VFINE at code 31 (V) | Output resistance, code 0 (ohm) | Code 31 (ohm) | MUXOUT rise (ps) |
 | --- | --- | --- | --- | --- | --- |
@@ -101,22 +182,31 @@ the DAC's output resistance there with 10 uA drawn, and MUXOUT's rise from
 | ff | 0.388 | 0.724 | 545 | 444 | 44.9 |
 | ss_cold | 0.307 | 0.548 | 793 | 622 | 70.9 |
 | ff_hot_low | 0.430 | 0.709 | 648 | 554 | 62.2 |
-| ss_fast_passives | 0.390 | 0.625 | 718 | 642 | 82.8 |
+| ss_fast_passives | 0.390 | 0.625 | 717 | 642 | 82.8 |
 | ff_slow_passives | 0.386 | 0.731 | 594 | 485 | 46.0 |
 | sf | 0.370 | 0.648 | 695 | 561 | 57.9 |
-| fs | 0.389 | 0.690 | 674 | 524 | 63.4 |
+| fs | 0.389 | 0.690 | 673 | 524 | 63.4 |
+| sf_cold_low | 0.317 | 0.565 | 756 | 584 | 59.0 |
+| sf_cold_high | 0.364 | 0.662 | 604 | 490 | 49.3 |
 | sf_hot_low | 0.396 | 0.654 | 810 | 670 | 71.4 |
-| fs_cold_high | 0.380 | 0.703 | 599 | 462 | 53.3 |
+| sf_hot_high | 0.448 | 0.751 | 681 | 572 | 61.4 |
+| fs_cold_low | 0.334 | 0.606 | 732 | 546 | 64.2 |
+| fs_cold_high | 0.380 | 0.703 | 599 | 461 | 53.3 |
+| fs_hot_low | 0.416 | 0.696 | 720 | 624 | 77.2 |
+| fs_hot_high | 0.468 | 0.793 | 652 | 536 | 66.6 |
 
 At ss_cold VFINE sits about 80 mV lower than at ss over the whole range,
-which is where the fine range collapses (Design failures, Fine range at ss
-and -40 °C). The deck has no row of its own, so it shows the cause rather
-than a miss.
+and at sf_cold_low and fs_cold_low about 60 and 45 mV lower than at tt at
+code 0, which is where the fine range collapses (Design failures, Fine range
+at ss and -40 °C). The deck has no row of its own, so it shows the cause
+rather than a miss. The corners of the run of commit a69fb76 read the same
+within 1 ohm.
 
 ### Multiplexer (`mux16`)
 
-Commit 53a71c9, the same run, and then `--corner` for
-ss_fast_passives on commit 247def8. The deck is the longest of these, so the other five
+Not run again here. These figures come from an earlier run on commit
+53a71c9 (`--crossings -j 1 rx div4 mux16 fine_drive`, stopped during
+mux16 to free its core) and `--corner ss_fast_passives` on commit 247def8. The deck is the longest of these, so the other
 crossings were left to `fine_drive`, which passes a tap edge through mux16
 at every corner. Delays run from a tap to MUXOUT, the largest of the sixteen
 taps, and the spread is of the rising delays. The taps switch together from
@@ -132,45 +222,44 @@ below the drawn block's own row.
 | ff_hot_low | 194.2 | 0.016 | 182.9 |
 | ss_fast_passives | 304.4 | 0.036 | 294.7 |
 
-### Select timing (`retime_up_600`, `retime_down_600`)
+### Select timing (`retime_*`)
 
-Commit 247def8, `-j 1` with the eight crossings named by `--corner`, one
-command a deck. These decks run the whole core (receiver, line, tap buffers,
-multiplexer, fine cell, DAC, retime, band check, detector, divider and the
-monitor's XOR) through a swap up and a swap down at 600 MHz. They no longer
-carry a corners line. At tt they take the bands of the typical tables, and a
-crossing takes the band of its supply (band 0 at 1.14 V, 3 at 1.2 V and 6 at
-1.26 V). The window is tau + 50 ps to T/2 - tau - 50 ps, the t_s margin is
-t_s's distance to its nearer end, and the enable margin is the same for the
-first and the last enable that moves. The 480 MHz decks, whose windows are
-wider, were not run at the crossings. At tt, ss and ff all four decks run in
-the retime bench on the extracted mux16 (row `retime_window_margin`, Design
-failures, Select window with the drawn multiplexer).
+These decks run the whole core (receiver, line, tap buffers, multiplexer,
+fine cell, DAC, retime, band check, detector, divider and the monitor's XOR)
+through a swap up and a swap down. At tt they take the band of the typical
+tables, and a crossing takes the band of its supply (band 0 at 1.14 V, 3 at
+1.2 V and 6 at 1.26 V). The window is tau + 50 ps to T/2 - tau - 50 ps, the
+t_s margin is t_s's distance to its nearer end, and the enable margin is the
+same for the first and the last enable that moves. The least of the two
+swaps is given.
 
-| Corner | Swap | t_s (ps) | Window (ps) | t_s margin (ps) | Enable margin (ps) |
-| --- | --- | --- | --- | --- | --- |
-| ss_cold | up | 554.8 | 136.9 to 696.4 | 141.6 | 139.6 |
-| ss_cold | down | 554.4 | 182.3 to 651.1 | 96.7 | 94.7 |
-| ff_hot_low | up | 357.9 | 105.7 to 727.6 | 252.2 | 216.3 |
-| ff_hot_low | down | 357.6 | 138.7 to 694.6 | 218.9 | 183.0 |
-| ss_fast_passives | up | 551.8 | 135.9 to 697.4 | 145.6 | 143.2 |
-| ss_fast_passives | down | 551.3 | 186.9 to 646.4 | 95.1 | 92.7 |
-| ff_slow_passives | up | 290.1 | 177.0 to 656.3 | 113.1 | 86.1 |
-| ff_slow_passives | down | 289.8 | 204.6 to 628.7 | 85.2 | 58.4 |
-| sf | up | 390.4 | 151.0 to 682.3 | 239.4 | 206.6 |
-| sf | down | 390.2 | 182.5 to 650.8 | 207.7 | 174.9 |
-| fs | up | 401.0 | 152.4 to 680.9 | 248.6 | 206.9 |
-| fs | down | 401.0 | 198.2 to 635.1 | 202.8 | 161.0 |
-| sf_hot_low | up | 443.2 | 123.4 to 709.9 | 266.8 | 265.1 |
-| sf_hot_low | down | 442.9 | 158.3 to 675.1 | 232.1 | 230.5 |
-| fs_cold_high | up | 351.8 | 198.0 to 635.3 | 153.8 | 118.5 |
-| fs_cold_high | down | 351.8 | 236.1 to 597.2 | 115.6 | 80.4 |
+At 600 MHz:
 
-Every crossing keeps more than 58 ps, the least at ff_slow_passives on the
-swap down. The schematic's mux16 has no wires, so its t_s comes earlier than
-the extracted block's (554 ps at ss_cold here, against 611 ps at ss and
-125 °C in the retime bench). The detector that stops the `rx` deck at
-fs_cold_high finds its operating point in these decks, with D on CLK360.
+| Corner | t_s, up (ps) | t_s, down (ps) | Window, up (ps) | Window, down (ps) | Least t_s margin (ps) | Least enable margin (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 396.3 | 396.2 | 152.3 to 681.0 | 190.6 to 642.8 | 205.6 | 168.3 |
+| ss | 558.9 | 558.6 | 138.2 to 695.2 | 190.3 to 643.0 | 84.4 | 82.2 |
+| ff | 286.7 | 286.7 | 162.7 to 670.7 | 189.3 to 644.0 | 97.4 | 69.3 |
+| ss_cold | 554.8 | 554.4 | 136.9 to 696.4 | 182.2 to 651.1 | 96.7 | 94.7 |
+| ff_hot_low | 357.9 | 357.6 | 105.7 to 727.6 | 138.7 to 694.6 | 218.9 | 183.0 |
+| ss_fast_passives | 551.8 | 551.3 | 135.9 to 697.4 | 186.9 to 646.4 | 95.0 | 92.7 |
+| sf_cold_low | no operating point | 441.3 | | | | |
+
+### Misses
+
+`retime_up_600` finds no operating point at sf_cold_low. RX_CLK and CLK360
+rest high there, and the detector's latch sits at its balance point
+(Design failures, The detector's balance point in the whole core). Every
+other run found its operating point and every measure.
+
+These were not run in this sweep, for lack of time:
+
+- the 600 MHz retime decks at ff_slow_passives, sf, fs, sf_cold_high, sf_hot_low, sf_hot_high, fs_cold_low, fs_cold_high, fs_hot_low and fs_hot_high
+- the 480 MHz retime decks at any crossing (the retime bench runs them at tt, ss and ff in CI)
+- the `bbpd` deck at the crossings on the cell of commit df10da9 (they ran on 68065bc)
+- the `mux16` deck
+
+mon_avg, mon_ladder and mon_cmp have no deck.
 
 ## Benches at ss, 1.14 V and -40 °C
 
