@@ -283,9 +283,9 @@ from VDD to SD with its gate on DI, holds SD at VDD while DI is low and is
 off once DI is high, and XPKR does the same for SR from CI. Neither is on
 while its input device holds its node low, so they draw no static current.
 XPKT, a 0.15/0.13 um PMOS from TAIL to VSS with its gate on CLK, pulls TAIL
-toward VSS while CLK is low and is off while XNT holds TAIL. The hold latch is left as it is. Its outputs are driven in every held
-state, and the nodes between its series NMOS are held the way those inside
-every kit NAND are.
+toward VSS while CLK is low and is off while XNT holds TAIL. The hold latch
+is left as it is. Its outputs are driven in every held state, and the nodes
+between its series NMOS are held the way those inside every kit NAND are.
 
 Keepers that are always on (PMOS with the gate at VSS) were tried first, in
 by-hand runs of the `bbpd` deck on copies of the cell that were not kept.
