@@ -52,13 +52,16 @@ every block, mux16 included:
 | `rx`, `bbpd_held` | `--crossings -j 1` | df10da9 | all seventeen |
 | `bbpd` | `--corner tt --corner ss --corner ff -j 1` | df10da9 | tt, ss and ff |
 | `bbpd`, `div4`, `fine_drive` | `--crossings -j 1` | 68065bc | all seventeen |
-| `retime_up_600`, `retime_down_600` | `--corner NAME` | df10da9 | tt, ss, ff, ss_cold, ff_hot_low, ss_fast_passives and sf_cold_low |
+| `retime_up_600`, `retime_down_600` | `--corner NAME` | df10da9 | all seventeen |
+| `retime_up_480`, `retime_down_480` | `--corner NAME` | df10da9 | ss_cold |
 
 Commit df10da9 changes only the detector's TAIL bleed from 68065bc (Design
 failures, Detector's inner nodes with D held), so the `div4` and
 `fine_drive` decks, which hold no detector, are the same on both. The retime
 decks were run one deck and corner at a time through the runner's own
-`run_one`, which is what `--corner NAME DECK` does, two at a time.
+`run_one`, which is what `--corner NAME DECK` does, two at a time. The
+480 MHz decks were left out at tt, ss and ff, where the retime bench runs
+them in CI on the extracted mux16.
 
 ### Receiver (`rx`)
 
@@ -243,7 +246,26 @@ At 600 MHz:
 | ss_cold | 554.8 | 554.4 | 136.9 to 696.4 | 182.2 to 651.1 | 96.7 | 94.7 |
 | ff_hot_low | 357.9 | 357.6 | 105.7 to 727.6 | 138.7 to 694.6 | 218.9 | 183.0 |
 | ss_fast_passives | 551.8 | 551.3 | 135.9 to 697.4 | 186.9 to 646.4 | 95.0 | 92.7 |
+| ff_slow_passives | 290.1 | 289.8 | 177.0 to 656.3 | 204.6 to 628.7 | 85.2 | 58.4 |
+| sf | 390.4 | 390.2 | 151.0 to 682.3 | 182.5 to 650.8 | 207.7 | 174.9 |
+| fs | 401.1 | 401.1 | 152.4 to 680.9 | 198.2 to 635.2 | 202.9 | 161.0 |
 | sf_cold_low | no operating point | 441.3 | | | | |
+| sf_cold_high | 343.0 | 343.0 | 190.3 to 643.1 | 217.6 to 615.7 | 125.4 | 96.6 |
+| sf_hot_low | 443.2 | 442.9 | 123.4 to 709.9 | 158.3 to 675.1 | 232.1 | 230.5 |
+| sf_hot_high | 362.2 | 362.3 | 201.3 to 632.0 | 234.5 to 598.9 | 127.8 | 95.3 |
+| fs_cold_low | 452.7 | 452.4 | 115.9 to 717.4 | 161.2 to 672.1 | 219.8 | 217.9 |
+| fs_cold_high | 351.8 | 351.8 | 198.0 to 635.3 | 236.1 to 597.2 | 115.7 | 80.4 |
+| fs_hot_low | 454.2 | 454.0 | 117.1 to 716.2 | 169.0 to 664.3 | 210.4 | 208.1 |
+| fs_hot_high | 371.7 | 371.6 | 211.1 to 622.3 | 257.1 to 576.3 | 114.6 | 72.3 |
+
+At 480 MHz:
+
+| Corner | t_s, up (ps) | t_s, down (ps) | Window, up (ps) | Window, down (ps) | Least t_s margin (ps) | Least enable margin (ps) |
+| --- | --- | --- | --- | --- | --- | --- |
+| ss_cold | 555.5 | 555.2 | 181.8 to 859.9 | 227.6 to 814.0 | 258.9 | 257.2 |
+
+Every run that found its operating point keeps at least 58.4 ps of enable
+margin, the least at ff_slow_passives, as in the run of commit 247def8.
 
 ### Misses
 
@@ -254,8 +276,7 @@ other run found its operating point and every measure.
 
 These were not run in this sweep, for lack of time:
 
-- the 600 MHz retime decks at ff_slow_passives, sf, fs, sf_cold_high, sf_hot_low, sf_hot_high, fs_cold_low, fs_cold_high, fs_hot_low and fs_hot_high
-- the 480 MHz retime decks at any crossing (the retime bench runs them at tt, ss and ff in CI)
+- the 480 MHz retime decks at ff_hot_low, ss_fast_passives, ff_slow_passives, sf, fs, sf_cold_low, sf_cold_high, sf_hot_low, sf_hot_high, fs_cold_low, fs_cold_high, fs_hot_low and fs_hot_high
 - the `bbpd` deck at the crossings on the cell of commit df10da9 (they ran on 68065bc)
 - the `mux16` deck
 
