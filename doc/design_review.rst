@@ -289,11 +289,17 @@ means the part that carries the fix does not exist yet, and its item stands in
      - High
      - Every held node of div4 has a weak path that agrees with its held
        value, and the stall timer's node rests at VSS, filled by each clock
-       edge and bled by a long NMOS. The latency deck has no ``itl1``.
+       edge and bled by a long NMOS. The detector's SD and SR are held by
+       PMOS gated from DI and CI, and TAIL by one gated from CLK. The
+       latency deck has no ``itl1``.
      - ``div4`` and ``retime_stall`` block decks at every corner and crossing
        ``burtap.blocks`` knows, and the model, line, swap, ripple and loop
        benches at ss, 1.14 V and -40 °C (Sweeps beyond CI, Benches at ss,
-       1.14 V and -40 °C). The detector's node SD at fs, 1.26 V and -40 °C
+       1.14 V and -40 °C). The detector's SD, SR and TAIL have gated weak
+       paths, and the ``bbpd_held`` and ``rx`` block decks find their
+       operating points at all seventeen corners of ``burtap.blocks`` (Sweeps
+       beyond CI, Blocks at the crossings). ``retime_up_600`` at sf, 1.14 V
+       and -40 °C, where the detector's latch rests at its balance point,
        stands in ``signoff/pending``.
    * - M3
      - At the process skews the fine steps bend, so calibration's ratio
