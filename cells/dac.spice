@@ -91,9 +91,10 @@ XRL VFINE FOOT VSS rppd w=2u l=13.5u b=0 ; 1.5 kohm, 0.22 V at 33 units at tt, a
 * so the foot sits at XD1's Vgs. XM1 and XM2 form a flipped follower, which sinks the cells' current
 * at a few tens of ohms.
 XIR G PB VDD VDD sg13_lv_pmos w=2.9u l=1u ; 12 uA down the replica stack
-XD2 G G H VSS sg13_lv_nmos w=4u l=0.13u ; copy of XM1 at its density and source voltage
+XD2 G G H VSS sg13_lv_nmos w=2.7u l=0.13u ; copy of XM1 at its density and source voltage
 XD1 H H VSS VSS sg13_lv_nmos w=1.7u l=0.13u ; copy of the fine switch XS0, same length
-XI1 X PB VDD VDD sg13_lv_pmos w=2.9u l=1u ; as XIR
-XM1 X G FOOT VSS sg13_lv_nmos w=4u l=0.13u
-XM2 FOOT X VSS VSS sg13_lv_nmos w=6u l=0.13u ; Vgs about 0.2 V over the foot, so XM1 stays saturated
+XI1 X PB VDD VDD sg13_lv_pmos w=8.7u l=1u ; 36 uA into XM1
+XM1 X G FOOT VSS sg13_lv_nmos w=8u l=0.13u
+XM2 FOOT X VSS VSS sg13_lv_nmos w=3u l=0.13u ; Vgs about 0.2 V over the foot, so XM1 stays saturated
+XCG G VSS cap_cmim w=18u l=18u ; 0.5 pF
 .ends dac
