@@ -36,13 +36,13 @@ XLN3 LOWB F3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLN4 LOWB F4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLHN LOWT LOWB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XLHP LOWT LOWB VDD VDD sg13_lv_pmos w=1u l=0.13u
-XE1P1 E1B F1T VDD VDD sg13_lv_pmos w=1u l=0.13u ; NAND of F1 and LOWB, low when the half-weight cell pair is on
+XE1P1 E1B F1T VDD VDD sg13_lv_pmos w=1u l=0.13u ; NAND of F1 and LOWB, low at codes 2 and 3
 XE1P2 E1B LOWB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XE1N1 E1B F1T E1M VSS sg13_lv_nmos w=1u l=0.13u
 XE1N2 E1M LOWB VSS VSS sg13_lv_nmos w=1u l=0.13u
 XE1HN E1T E1B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XE1HP E1T E1B VDD VDD sg13_lv_pmos w=1u l=0.13u
-XE0P1 E0B F0T VDD VDD sg13_lv_pmos w=1u l=0.13u ; NAND of F0 and LOWB
+XE0P1 E0B F0T VDD VDD sg13_lv_pmos w=1u l=0.13u ; NAND of F0 and LOWB, low at codes 1 and 3
 XE0P2 E0B LOWB VDD VDD sg13_lv_pmos w=1u l=0.13u
 XE0N1 E0B F0T E0M VSS sg13_lv_nmos w=1u l=0.13u
 XE0N2 E0M LOWB VSS VSS sg13_lv_nmos w=1u l=0.13u
@@ -53,13 +53,13 @@ XE0HP E0T E0B VDD VDD sg13_lv_pmos w=1u l=0.13u
 * The span is a unit current times RL. The unit follows the on current of a PMOS like the fine cell's
 * tuned pull-up, whose charging current sets the cell's delay per volt, so the range in ps holds over
 * process, supply and temperature.
-XPON NB VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ; gate at VSS, as the tuned pull-up when it charges N2
+XPON NB VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ; gate at VSS, as the pull-up's while it charges N2
 XNB NB NB VSS VSS sg13_lv_nmos w=4u l=1u
-XNM PB NB VSS VSS sg13_lv_nmos w=1.3u l=1u ; a third of the on current into PB
-XPB PB PB VDD VDD sg13_lv_pmos w=3u l=1u ng=3 ; unit cell 1u of the same length carries a third of PB
+XNM PB NB VSS VSS sg13_lv_nmos w=1.3u l=1u ; 12.5 uA into PB at tt
+XPB PB PB VDD VDD sg13_lv_pmos w=3u l=1u ng=3 ; three unit fingers, so a unit is 4.1 uA at tt
 
 * cells, each steered to VFINE or straight to the foot, so the foot's current never changes
-XU0 S0 PB VDD VDD sg13_lv_pmos w=1u l=1u ; 1 unit
+XU0 S0 PB VDD VDD sg13_lv_pmos w=1u l=1u ; 1 unit, and every cell of 1 um fingers so the weights hold
 XV0 VFINE F0B S0 VDD sg13_lv_pmos w=0.5u l=0.13u
 XW0 FOOT F0T S0 VDD sg13_lv_pmos w=0.5u l=0.13u
 XU1 S1 PB VDD VDD sg13_lv_pmos w=2u l=1u ng=2 ; 2 units
@@ -83,18 +83,18 @@ XWE1 FOOT E1T SE1 VDD sg13_lv_pmos w=0.5u l=0.13u
 XUE0 SE0 PB VDD VDD sg13_lv_pmos w=1u l=2u ; half a unit at codes 1 and 3
 XVE0 VFINE E0B SE0 VDD sg13_lv_pmos w=0.5u l=0.13u
 XWE0 FOOT E0T SE0 VDD sg13_lv_pmos w=0.5u l=0.13u
-XRL VFINE FOOT VSS rppd w=2u l=13.5u b=0 ; 1.5 kohm, 0.22 V at 33 units at tt, and about 80 ps with VFINE's load
+XRL VFINE FOOT VSS rppd w=2u l=13.5u b=0 ; 1.75 kohm, 0.24 V over 33 units at tt, as low as the power allows
 
 * foot
-* XD1 copies the fine switch at 3 uA/um, which puts its Vgs 0 to 45 mV above the switch's threshold at
-* every corner. XD2 adds a copy of XM1's Vgs, and XM1 takes it off again with its source on the foot,
-* so the foot sits at XD1's Vgs. XM1 and XM2 form a flipped follower, which sinks the cells' current
-* at a few tens of ohms.
-XIR G PB VDD VDD sg13_lv_pmos w=2.9u l=1u ; 12 uA down the replica stack
-XD2 G G H VSS sg13_lv_nmos w=2.7u l=0.13u ; copy of XM1 at its density and source voltage
+* XD1 copies the fine switch at 5.6 uA/um, which puts code 0 between 9 and 108 mV above the switch's
+* threshold over the thirteen corners of the step tables. XD2 adds a copy of XM1's Vgs, and XM1 takes it
+* off again with its source on the foot, so the foot sits at XD1's Vgs. XM1 and XM2 form a flipped
+* follower, which sinks the cells' current at low impedance.
+XIR G PB VDD VDD sg13_lv_pmos w=2.9u l=1u ; 9.5 uA down the replica stack at tt
+XD2 G G H VSS sg13_lv_nmos w=2.7u l=0.13u ; copy of XM1 at about its density and source voltage
 XD1 H H VSS VSS sg13_lv_nmos w=1.7u l=0.13u ; copy of the fine switch XS0, same length
-XI1 X PB VDD VDD sg13_lv_pmos w=8.7u l=1u ; 36 uA into XM1
+XI1 X PB VDD VDD sg13_lv_pmos w=8.7u l=1u ; 31 uA at tt, so X slews fast enough after a full-scale step
 XM1 X G FOOT VSS sg13_lv_nmos w=8u l=0.13u
 XM2 FOOT X VSS VSS sg13_lv_nmos w=3u l=0.13u ; Vgs about 0.2 V over the foot, so XM1 stays saturated
-XCG G VSS cap_cmim w=18u l=18u ; 0.5 pF
+XCG G VSS cap_cmim w=18u l=18u ; 0.5 pF, holds G while XM1's gate couples the foot's dip onto it
 .ends dac

@@ -2,8 +2,7 @@
 * All five code bits switch together, up from 0 to 31 and back down, then across the mid-scale carry from
 * 15 to 16 and back. The bits change 380 ps ahead of a tap edge, which puts the next MUXOUT edge about
 * 600 ps after them at ss. The window figures give the time each run actually had, from F4 at the DAC to
-* MUXOUT. At the carry the DAC's own bit buffers differ in delay, so the tree can pass a far tap for a
-* moment on its way from 15 to 16.
+* MUXOUT. The carry moves every cell at once, so a skew between the bits shows there as a brief far code.
 
 vsupply vdd 0 {vdd}
 vdac_meter vdd vdd_dac 0
