@@ -57,7 +57,7 @@ XPON NB VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ; gate at VSS, as the pull-up's
 XNB NB NB VSS VSS sg13_lv_nmos w=4u l=1u
 XNM PB NB VSS VSS sg13_lv_nmos w=1.3u l=1u ; 12.5 uA into PB at tt
 XPB PB PB VDD VDD sg13_lv_pmos w=3u l=1u ng=3 ; three unit fingers, so a unit is 4.1 uA at tt
-XCB PB VDD cap_cmim w=37u l=37u ; 2 pF, so the cells' switching leaves PB within a fraction of a mV, where alone it took ns to recover
+XCB PB VDD cap_cmim w=37u l=37u ; 2 pF, holds PB while the cells switch, since PB alone took several cycles to recover
 
 * cells, each steered to VFINE or straight to the foot, so the foot's current never changes
 XU0 S0 PB VDD VDD sg13_lv_pmos w=1u l=1u ; 1 unit, and every cell of 1 um fingers so the weights hold

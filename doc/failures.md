@@ -163,7 +163,8 @@ VFINE's range lies below the switch's threshold, so the switch stays nearly
 off over the lower codes and the fine range falls to 79.8 ps, half a coarse
 step (Sweeps beyond CI, Fine steps at the process skews). An op-amp follower
 would not do either, since a PMOS pair's input range tops out near 0.45 V
-there and an NMOS pair's starts near 0.6 V. This is still the product's DAC.
+there and an NMOS pair's starts near 0.6 V. The current-steering DAC below
+replaced it.
 
 **A replica-referenced DAC, not kept.** The first repair (commits 69dc144 to
 b3b3145 on the branch `dac` of this repository) feeds the string from a
@@ -199,11 +200,51 @@ four faults, each found in one run:
   converges there.
 - At ff it drew 0.479 mW against the plan's 0.45 mW.
 
-The next attempt keeps the replica's ends and the PMOS follower and changes
-the string and the settling. The string's grading comes from the step tables'
-last-edge reading at all thirteen corners. The tree's output gets a smaller
-load, or the follower a buffer between it and the tree, so a carry settles
-within 2 ps in 600 ps. The crossing rows stay in `signoff/pending` until then.
+**A current-steering DAC, kept.** The second attempt has no string, tree or
+follower. Binary-weighted PMOS cells (1, 2, 4, 8 and 16 units of 4.1 uA at tt)
+each steer their current either into VFINE, which hangs from a 1.75 kohm
+resistor on a foot node, or straight into the foot, so the foot's current
+never changes. The foot sits at the Vgs of a copy of the fine switch
+(sg13_lv_nmos, L 0.13 um, 5.6 uA/um), held there by a flipped follower. The
+unit is a fixed fraction of the on current of a PMOS like the fine cell's
+tuned pull-up, so the span in volts follows the charging current that sets the
+cell's delay per volt (0.16 V at ss, 0.24 V at tt and 0.31 V at ff). Three
+small cells add half a unit to each of the first four codes, where the delay
+still rises slowly just above the threshold. The cells' ceiling is VDD less
+their own saturation voltage and their switch's drop, which does not fall with
+the NMOS threshold. The `dac_ends` deck puts code 0 between 9 and 108 mV above
+the switch's threshold at all thirteen corners of the step tables, with
+0.169 V of headroom under the ceiling at ss, 1.14 V and -40 °C, and the DAC
+draws 0.436 mW at ff. The step tables meet every figure at all thirteen
+corners (Sweeps beyond CI, Fine steps at the process skews). The model bench
+at ss, 1.14 V and -40 °C reads a fine range of 217.5 ps and a lock in 524
+cycles, and at ff, 1.14 V and 125 °C a lock in 564 cycles (commit ebe4f40,
+mux16 and fine extracted). Since code 0 now sits above the threshold, the path
+at code 0 grew from 496.6 to 578.8 ps at tt, 731.8 to 821.0 ps at ss and
+355.6 to 420.3 ps at ff (line bench, commits ebe4f40 and 38d02cc), and the
+model bench's coarse search window margin is 19.3 % of T at tt and 2.9 % at ss
+(16.6 and 8.2 % before). Every other line and model row that was met at tt
+and ss is still met there.
+
+**Slow bias line in the current-steering DAC.** Without a capacitor on
+the cells' common gate PB, the `dac_settle` deck read 2.83 ps at tt and
+4.19 ps at ff on the first edge after the change from code 0 to 31 (commit
+ebe4f40). The model bench at ff stopped on its fine sweep, where code 24
+moved 0.11 ps from its second to its third cycle against the sweep's 0.1 ps
+(`signoff sim signoff/burtap.toml model --corner ff --samples 0`, commit
+38d02cc, the same DAC). PB is the gate of every cell, so the cells' drain
+swings couple onto it, and the 12.5 uA diode that drives it recovers slowly
+into that much gate. A cascoded variant with the DAC's nodes written out, not
+kept, still showed PB about 1 mV off two cycles after the change and took
+only 0.3 ps off at tt. A 2 pF capacitor from PB to VDD now holds PB, and the
+deck reads 0.25, 0.05 and 0.44 ps at tt, ss and ff on the change from 0 to
+31 and at most 0.32 ps on the others (commit fa462c8). The ripple bench at ss, 1.14 V
+and -40 °C moved from 46.95 to 47.41 ps with it, against 45, probably because
+the cells' current now follows the supply less at 50 MHz. With the
+capacitor the model bench at ff gets past its fine sweep but stops in its
+latency deck, which sat 231 ps from lock on both of its attempts at ff and at
+ff and -40 °C (working copy equal to commit fa462c8). Its cause was not
+found, so the model rows at ff have no figure on this DAC.
 
 **Only the rising edge is tuned.** The fine cell's switched load acts on the
 rising edge of CLK360 alone, so the falling edge stays put and the high time

@@ -187,6 +187,8 @@ option in any deck. The mismatch samples were left out.
 | swap | 247def8 | path tables' deck found | stopped before its transistor deck: no band has a tap that locks inside the fine range |
 | ripple | b248352 | found in its path deck | 47.3 ps pp of CLK360 under the 12 mV ripple, against at most 45 ps |
 | loop | e4d615c | taps, fine and detector decks found | stopped before its latency deck: no tap of band 1 locks inside the fine range |
+| model | ebe4f40 | every deck found | lock in 524 cycles, fine range 217.5 ps, static phase error 18.3 ps, search window margin 5.2 % of T |
+| ripple | ebe4f40 | found in its path deck | 46.95 ps pp of CLK360, against at most 45 ps |
 
 The latency deck's missing operating point at 7df9771 was the stall timer in
 retime. With the timer resting at VSS (dc654e4, run folder
@@ -196,7 +198,10 @@ is about 70 ps at this crossing (Design failures, Stall timer at the
 operating point and Fine range at ss and -40 °C). The loop bench would run
 the same latency deck as the model bench next, and was not rerun. The ripple bench runs to its end and misses its
 row by 2.3 ps. Before the divider was mended, the model bench's fine and
-detector deck found no operating point here either.
+detector deck found no operating point here either. With the
+current-steering DAC (ebe4f40, run folders `build/signoff/dac2-model-sscold`
+and `build/signoff/dac2-ripple-sscold`) the model bench runs to its figures
+and meets them, and the ripple bench still misses by 1.95 ps.
 
 ## Fine steps at the process skews
 
@@ -277,92 +282,99 @@ and monitor are left off RX_CLK.
 
 ### Present DAC
 
-Run on 2026-12-22 from 15:08 to 15:46 UTC at commit 89f7cbd, with the DAC of
-that commit (the NMOS follower on a string from VDD), by
-`python -m benches.blocks.fine_steps -j 3`, schematic of every block. It took
-38.3 minutes and 108.0 CPU-minutes on a machine shared with two other
-workers' runs. The step's code is the lower of its two codes, so 0 is the
-step from code 0 to code 1.
+Run on 2026-12-22 from 22:18 to 23:17 UTC at commit ebe4f40, with the
+current-steering DAC of that commit, by `python -m benches.blocks.fine_steps
+-j 2`, schematic of every block. The working copy differed from the commit
+only in a comment of `dac_settle.sp`. It took 58.9 minutes and 113.8
+CPU-minutes on a machine shared with two other workers' runs. The step's code
+is the lower of its two codes, so 0 is the step from code 0 to code 1.
 
 | Corner | Process, supply, temperature, passives | VFINE code 0 to 31 (mV) | Fine range (ps) | Range over coarse step | Largest step (ps, code) | Smallest step (ps, code) | Coarse step (ps) | Swap jump (ps) | Ratios | Met |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | tt, 1.2 V, 27 C, typical passives | 380 to 670 | 262.0 | 1.59 | 9.2 (22) | 7.3 (0) | 164.6 | 10.4 | 14 to 20 | yes |
-| ss | ss, 1.14 V, 125 C, wcs passives | 385 to 633 | 336.6 | 2.09 | 12.3 (0) | 9.5 (23) | 161.1 | 14.3 | 10 to 15 | yes |
-| ss_cold | ss, 1.14 V, -40 C, wcs passives | 307 to 549 | 79.8 | 0.51 | 6.7 (30) | 0.2 (0) | 156.8 | not measured |  | no |
-| ff | ff, 1.26 V, -40 C, bcs passives | 388 to 725 | 215.1 | 1.46 | 7.6 (8) | 6.0 (0) | 147.1 | 6.4 | 15 to 21 | yes |
-| ff_hot_low | ff, 1.14 V, 125 C, bcs passives | 430 to 709 | 302.9 | 1.87 | 22.7 (0) | 6.9 (23) | 161.7 | 67.2 | 8 to 21 | no |
-| sf_cold_low | sf, 1.14 V, -40 C, typical passives | 317 to 566 | 86.6 | 0.53 | 5.9 (30) | 0.5 (0) | 162.7 | not measured |  | no |
-| sf_cold_high | sf, 1.26 V, -40 C, bcs passives | 364 to 663 | 133.8 | 0.81 | 6.7 (30) | 1.5 (0) | 164.3 | not measured |  | no |
-| sf_hot_low | sf, 1.14 V, 125 C, wcs passives | 396 to 654 | 269.8 | 1.59 | 12.1 (0) | 7.1 (23) | 169.3 | 26.4 | 13 to 21 | no |
-| sf_hot_high | sf, 1.26 V, 125 C, typical passives | 448 to 751 | 272.7 | 1.73 | 15.4 (0) | 6.7 (23) | 157.4 | 47.2 | 10 to 21 | no |
-| fs_cold_low | fs, 1.14 V, -40 C, typical passives | 334 to 606 | 237.6 | 1.53 | 10.5 (30) | 3.3 (0) | 155.6 | 62.3 | 12 to 23 | no |
-| fs_cold_high | fs, 1.26 V, -40 C, bcs passives | 380 to 704 | 261.1 | 1.68 | 9.4 (22) | 6.0 (0) | 155.4 | 20.2 | 13 to 19 | yes |
-| fs_hot_low | fs, 1.14 V, 125 C, wcs passives | 416 to 697 | 422.0 | 2.55 | 31.0 (0) | 9.6 (23) | 165.8 | 97.2 | 5 to 16 | no |
-| fs_hot_high | fs, 1.26 V, 125 C, typical passives | 468 to 794 | 385.9 | 2.52 | 30.8 (0) | 8.7 (23) | 153.3 | 89.5 | 5 to 16 | no |
+| tt | tt, 1.2 V, 27 C, typical passives | 494 to 733 | 277.8 | 1.69 | 12.3 (3) | 8.2 (4) | 164.6 | 12.8 | 13 to 19 | yes |
+| ss | ss, 1.14 V, 125 C, wcs passives | 462 to 621 | 252.6 | 1.57 | 10.6 (3) | 7.1 (4) | 161.1 | 11.4 | 14 to 21 | yes |
+| ss_cold | ss, 1.14 V, -40 C, wcs passives | 508 to 667 | 227.7 | 1.45 | 8.2 (3) | 5.7 (4) | 156.9 | 15.2 | 14 to 22 | yes |
+| ff | ff, 1.26 V, -40 C, bcs passives | 510 to 823 | 249.3 | 1.70 | 11.6 (3) | 7.1 (30) | 147.1 | 19.0 | 13 to 19 | yes |
+| ff_hot_low | ff, 1.14 V, 125 C, bcs passives | 405 to 643 | 247.8 | 1.53 | 11.2 (3) | 7.3 (4) | 161.7 | 14.1 | 14 to 21 | yes |
+| sf_cold_low | sf, 1.14 V, -40 C, typical passives | 503 to 719 | 235.6 | 1.45 | 9.2 (3) | 6.1 (4) | 162.7 | 10.3 | 16 to 22 | yes |
+| sf_cold_high | sf, 1.26 V, -40 C, bcs passives | 549 to 807 | 223.5 | 1.36 | 9.8 (3) | 6.4 (4) | 164.3 | 10.9 | 16 to 24 | yes |
+| sf_hot_low | sf, 1.14 V, 125 C, wcs passives | 459 to 695 | 276.7 | 1.63 | 12.6 (3) | 8.0 (4) | 169.3 | 14.6 | 14 to 20 | yes |
+| sf_hot_high | sf, 1.26 V, 125 C, typical passives | 485 to 763 | 258.7 | 1.64 | 12.0 (3) | 7.6 (30) | 157.4 | 16.1 | 13 to 20 | yes |
+| fs_cold_low | fs, 1.14 V, -40 C, typical passives | 487 to 672 | 264.4 | 1.70 | 11.1 (2) | 7.7 (4) | 155.6 | 12.8 | 13 to 19 | yes |
+| fs_cold_high | fs, 1.26 V, -40 C, bcs passives | 516 to 746 | 245.9 | 1.58 | 10.8 (2) | 7.3 (4) | 155.4 | 15.3 | 14 to 21 | yes |
+| fs_hot_low | fs, 1.14 V, 125 C, wcs passives | 403 to 601 | 287.3 | 1.73 | 12.4 (3) | 8.4 (4) | 165.8 | 14.8 | 13 to 19 | yes |
+| fs_hot_high | fs, 1.26 V, 125 C, typical passives | 425 to 664 | 271.1 | 1.77 | 11.9 (3) | 8.1 (4) | 153.3 | 15.2 | 12 to 18 | yes |
 
-Nine of the thirteen corners miss. In the cold the range collapses at low
-supply and at sf, down to 79.8 ps at ss_cold, where VFINE spans 307 to
-549 mV against 385 to 633 mV at ss and the lowest codes barely move the delay
-(0.2 to 1.5 ps from code 0 to 1). At fs_cold_low the steps still grow from
-3.3 ps at code 0 to 10.5 ps at the top, so calibration finds ratios from 12 to
-23 and a swap misses by 62.3 ps. In the heat the curve bends the other way.
-The first step reaches 22.7 ps at ff_hot_low and 31.0 ps at fs_hot_low against
-about 10 ps above code 20, so calibration finds ratios from 5 to 16 at
-fs_hot_low and a swap lands up to 97.2 ps off. Only tt, ss, ff and
-fs_cold_high meet every figure.
+Every corner meets every figure. The fine range runs from 223.5 ps
+(sf_cold_high) to 287.3 ps (fs_hot_low), and the largest step is 12.6 ps. The
+largest steps sit at codes 2 and 3, where the four graded codes carry half a
+unit more current, and the smallest at code 4, just past them. From code 4
+up the steps of a corner lie within 0.4 to 2.4 ps of each other (2.4 ps at
+ss_cold), so calibration finds ratios within 6 to 8 of each other and the
+worst swap jump is 19.0 ps (ff). VFINE at code 0 follows the switch's threshold, from 403 mV at
+fs_hot_low to 549 mV at sf_cold_high. The delay at code 31 is at most 705 ps
+(ss), within T/2 at 600 MHz (833 ps), at every corner.
+
+The previous DAC (an NMOS follower on a string from VDD, commit 89f7cbd, same
+command) missed at nine of the thirteen corners. Its range fell to 79.8 ps at
+ss_cold, and its swap jumps reached 97.2 ps at fs_hot_low, because VFINE's
+ends did not follow the switch's threshold (Design failures, VFINE's ends
+stand still while the switch's threshold rises in the cold).
 
 Steps in ps, by code:
 
 | Code | tt | ss | ss_cold | ff | ff_hot_low | sf_cold_low | sf_cold_high | sf_hot_low | sf_hot_high | fs_cold_low | fs_cold_high | fs_hot_low | fs_hot_high |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 to 1 | 7.3 | 12.3 | 0.2 | 6.0 | 22.7 | 0.5 | 1.5 | 12.1 | 15.4 | 3.3 | 6.0 | 31.0 | 30.8 |
-| 1 to 2 | 7.4 | 12.1 | 0.3 | 6.7 | 19.1 | 0.7 | 1.7 | 11.6 | 14.3 | 3.9 | 6.3 | 26.7 | 25.2 |
-| 2 to 3 | 7.6 | 11.8 | 0.3 | 6.6 | 16.2 | 0.8 | 2.1 | 10.9 | 13.0 | 4.2 | 6.7 | 22.9 | 21.2 |
-| 3 to 4 | 7.7 | 11.4 | 0.4 | 6.5 | 14.3 | 0.9 | 2.2 | 10.3 | 11.9 | 4.4 | 7.0 | 20.0 | 18.2 |
-| 4 to 5 | 7.8 | 11.3 | 0.5 | 6.9 | 12.7 | 1.0 | 2.3 | 9.9 | 11.2 | 4.8 | 7.2 | 18.1 | 16.3 |
-| 5 to 6 | 7.7 | 11.0 | 0.6 | 6.8 | 11.5 | 1.2 | 2.3 | 9.5 | 10.4 | 4.9 | 7.3 | 16.3 | 14.7 |
-| 6 to 7 | 7.9 | 11.0 | 0.7 | 6.7 | 10.8 | 1.4 | 2.6 | 9.3 | 9.9 | 5.3 | 7.8 | 15.2 | 13.7 |
-| 7 to 8 | 8.3 | 11.1 | 0.8 | 7.2 | 10.4 | 1.5 | 2.9 | 9.2 | 9.7 | 5.6 | 8.1 | 14.6 | 13.1 |
-| 8 to 9 | 8.9 | 11.8 | 1.1 | 7.6 | 10.4 | 1.7 | 3.1 | 9.6 | 9.8 | 6.3 | 8.7 | 14.6 | 13.1 |
-| 9 to 10 | 8.6 | 11.2 | 1.2 | 7.2 | 9.5 | 1.7 | 3.1 | 9.0 | 9.0 | 6.4 | 8.6 | 13.3 | 12.0 |
-| 10 to 11 | 8.4 | 10.9 | 1.3 | 7.0 | 8.9 | 1.7 | 3.5 | 8.6 | 8.5 | 6.4 | 8.5 | 12.5 | 11.2 |
-| 11 to 12 | 8.6 | 10.9 | 1.5 | 7.3 | 8.8 | 1.9 | 3.5 | 8.6 | 8.4 | 6.9 | 8.7 | 12.2 | 11.0 |
-| 12 to 13 | 8.4 | 10.7 | 1.6 | 7.0 | 8.4 | 2.1 | 3.6 | 8.3 | 8.0 | 7.1 | 8.7 | 11.5 | 10.4 |
-| 13 to 14 | 8.5 | 10.5 | 1.7 | 6.8 | 8.1 | 2.2 | 4.0 | 8.1 | 7.7 | 7.3 | 8.8 | 11.4 | 10.2 |
-| 14 to 15 | 8.8 | 10.7 | 1.9 | 7.2 | 8.1 | 2.3 | 4.0 | 8.2 | 7.7 | 7.8 | 9.0 | 11.4 | 10.2 |
-| 15 to 16 | 8.8 | 10.7 | 2.2 | 7.2 | 7.9 | 2.4 | 4.5 | 8.1 | 7.7 | 8.2 | 9.0 | 11.1 | 10.1 |
-| 16 to 17 | 8.7 | 10.5 | 2.3 | 6.9 | 7.8 | 2.7 | 4.4 | 8.0 | 7.5 | 8.4 | 8.9 | 10.8 | 9.8 |
-| 17 to 18 | 9.0 | 10.8 | 2.6 | 7.1 | 8.1 | 3.0 | 4.9 | 8.2 | 7.7 | 8.9 | 9.2 | 11.1 | 10.1 |
-| 18 to 19 | 8.6 | 10.5 | 2.7 | 7.0 | 7.7 | 2.9 | 4.9 | 7.9 | 7.2 | 8.8 | 8.9 | 10.7 | 9.6 |
-| 19 to 20 | 8.9 | 10.7 | 3.1 | 7.1 | 7.8 | 3.3 | 5.3 | 8.0 | 7.6 | 9.3 | 9.1 | 10.9 | 9.8 |
-| 20 to 21 | 8.7 | 10.5 | 3.3 | 6.8 | 7.6 | 3.5 | 5.3 | 7.9 | 7.4 | 9.4 | 8.9 | 10.5 | 9.6 |
-| 21 to 22 | 9.1 | 10.9 | 3.6 | 7.3 | 8.0 | 3.8 | 5.9 | 8.3 | 7.6 | 10.0 | 9.3 | 11.0 | 9.9 |
-| 22 to 23 | 9.2 | 10.9 | 4.1 | 7.3 | 8.0 | 4.2 | 5.8 | 8.3 | 7.6 | 10.2 | 9.4 | 11.1 | 10.1 |
-| 23 to 24 | 8.0 | 9.5 | 3.7 | 6.2 | 6.9 | 3.8 | 5.6 | 7.1 | 6.7 | 9.0 | 8.3 | 9.6 | 8.7 |
-| 24 to 25 | 9.0 | 10.8 | 4.6 | 7.2 | 7.7 | 4.4 | 6.2 | 8.0 | 7.5 | 10.2 | 9.2 | 10.7 | 9.8 |
-| 25 to 26 | 8.9 | 10.6 | 4.9 | 7.1 | 7.8 | 4.8 | 6.3 | 8.0 | 7.4 | 10.2 | 9.1 | 10.7 | 9.7 |
-| 26 to 27 | 8.5 | 10.1 | 5.0 | 6.7 | 7.4 | 4.6 | 6.3 | 7.7 | 7.0 | 9.8 | 8.7 | 10.1 | 9.3 |
-| 27 to 28 | 8.9 | 10.6 | 5.6 | 7.1 | 7.7 | 5.3 | 6.5 | 8.0 | 7.5 | 10.3 | 9.2 | 10.7 | 9.8 |
-| 28 to 29 | 8.7 | 10.5 | 5.8 | 7.0 | 7.5 | 5.3 | 6.6 | 7.8 | 7.3 | 10.2 | 9.0 | 10.6 | 9.6 |
-| 29 to 30 | 8.2 | 9.7 | 5.7 | 6.5 | 7.2 | 5.3 | 6.3 | 7.3 | 6.8 | 9.6 | 8.4 | 9.9 | 8.9 |
-| 30 to 31 | 9.0 | 10.7 | 6.7 | 7.1 | 7.9 | 5.9 | 6.7 | 8.1 | 7.5 | 10.5 | 9.2 | 10.8 | 9.7 |
+| 0 to 1 | 10.8 | 9.4 | 7.1 | 10.2 | 9.7 | 7.3 | 8.0 | 10.3 | 9.9 | 10.2 | 10.0 | 11.4 | 11.0 |
+| 1 to 2 | 11.3 | 9.8 | 7.3 | 10.8 | 10.4 | 8.0 | 8.7 | 11.5 | 11.0 | 10.2 | 10.1 | 11.7 | 11.3 |
+| 2 to 3 | 11.8 | 10.1 | 8.0 | 11.0 | 10.4 | 8.2 | 8.8 | 11.2 | 10.7 | 11.1 | 10.8 | 12.2 | 11.7 |
+| 3 to 4 | 12.3 | 10.6 | 8.2 | 11.6 | 11.2 | 9.2 | 9.8 | 12.6 | 12.0 | 11.0 | 10.8 | 12.4 | 11.9 |
+| 4 to 5 | 8.2 | 7.1 | 5.7 | 7.6 | 7.3 | 6.1 | 6.4 | 8.0 | 7.7 | 7.7 | 7.3 | 8.4 | 8.1 |
+| 5 to 6 | 8.4 | 7.3 | 6.0 | 7.8 | 7.5 | 6.6 | 6.8 | 8.4 | 8.0 | 7.8 | 7.6 | 8.6 | 8.2 |
+| 6 to 7 | 8.5 | 7.3 | 6.1 | 7.6 | 7.5 | 6.4 | 6.5 | 8.2 | 7.7 | 7.9 | 7.5 | 8.6 | 8.2 |
+| 7 to 8 | 8.7 | 7.5 | 6.3 | 8.0 | 7.8 | 6.9 | 7.0 | 8.7 | 8.1 | 8.1 | 7.6 | 8.7 | 8.3 |
+| 8 to 9 | 8.6 | 7.6 | 6.5 | 7.7 | 7.6 | 6.9 | 6.8 | 8.5 | 8.0 | 8.2 | 7.5 | 8.8 | 8.3 |
+| 9 to 10 | 8.7 | 7.7 | 6.6 | 7.9 | 7.7 | 7.3 | 7.1 | 8.8 | 8.2 | 8.2 | 7.8 | 8.9 | 8.5 |
+| 10 to 11 | 8.6 | 7.8 | 6.7 | 7.5 | 7.6 | 7.1 | 6.9 | 8.5 | 8.0 | 8.2 | 7.7 | 8.9 | 8.4 |
+| 11 to 12 | 8.7 | 8.0 | 7.0 | 8.0 | 7.9 | 7.6 | 7.3 | 8.8 | 8.2 | 8.2 | 7.7 | 9.0 | 8.5 |
+| 12 to 13 | 8.6 | 7.8 | 7.0 | 7.7 | 7.7 | 7.4 | 6.9 | 8.6 | 7.9 | 8.3 | 7.5 | 8.9 | 8.4 |
+| 13 to 14 | 8.8 | 8.0 | 7.2 | 7.9 | 7.8 | 7.7 | 7.1 | 8.8 | 8.3 | 8.4 | 7.8 | 9.0 | 8.4 |
+| 14 to 15 | 8.7 | 7.9 | 7.4 | 7.5 | 7.6 | 7.5 | 7.1 | 8.6 | 8.0 | 8.4 | 7.7 | 8.9 | 8.3 |
+| 15 to 16 | 8.8 | 8.1 | 7.5 | 7.8 | 7.9 | 8.0 | 7.3 | 8.9 | 8.2 | 8.4 | 7.7 | 9.0 | 8.5 |
+| 16 to 17 | 8.6 | 7.9 | 7.5 | 7.7 | 7.7 | 7.7 | 6.9 | 8.6 | 7.9 | 8.3 | 7.5 | 8.9 | 8.4 |
+| 17 to 18 | 8.7 | 8.1 | 7.6 | 7.8 | 7.8 | 8.0 | 7.2 | 8.8 | 8.1 | 8.3 | 7.7 | 9.0 | 8.5 |
+| 18 to 19 | 8.5 | 8.0 | 7.7 | 7.5 | 7.6 | 7.7 | 7.0 | 8.6 | 8.0 | 8.3 | 7.6 | 9.0 | 8.3 |
+| 19 to 20 | 8.7 | 8.2 | 7.8 | 7.6 | 7.8 | 8.0 | 7.2 | 8.8 | 8.2 | 8.4 | 7.6 | 9.0 | 8.4 |
+| 20 to 21 | 8.5 | 8.0 | 7.7 | 7.6 | 7.7 | 7.8 | 6.8 | 8.5 | 7.9 | 8.3 | 7.4 | 8.9 | 8.3 |
+| 21 to 22 | 8.7 | 8.1 | 7.8 | 7.8 | 7.8 | 8.0 | 7.3 | 8.7 | 8.1 | 8.3 | 7.6 | 9.1 | 8.5 |
+| 22 to 23 | 8.5 | 8.0 | 7.9 | 7.4 | 7.6 | 7.7 | 6.9 | 8.5 | 7.8 | 8.2 | 7.6 | 8.9 | 8.3 |
+| 23 to 24 | 8.7 | 8.2 | 8.1 | 7.5 | 7.6 | 7.9 | 7.1 | 8.7 | 8.1 | 8.3 | 7.6 | 9.0 | 8.4 |
+| 24 to 25 | 8.4 | 8.0 | 7.9 | 7.5 | 7.6 | 7.7 | 6.9 | 8.5 | 7.9 | 8.2 | 7.4 | 8.8 | 8.3 |
+| 25 to 26 | 8.6 | 8.1 | 8.0 | 7.6 | 7.7 | 8.0 | 7.2 | 8.5 | 8.0 | 8.3 | 7.6 | 8.9 | 8.4 |
+| 26 to 27 | 8.3 | 7.9 | 7.8 | 7.3 | 7.5 | 7.7 | 6.8 | 8.5 | 7.7 | 8.2 | 7.5 | 8.8 | 8.2 |
+| 27 to 28 | 8.6 | 8.2 | 7.9 | 7.4 | 7.5 | 7.9 | 7.1 | 8.6 | 7.8 | 8.2 | 7.6 | 8.9 | 8.4 |
+| 28 to 29 | 8.4 | 7.9 | 7.8 | 7.4 | 7.5 | 7.6 | 6.9 | 8.3 | 7.8 | 8.3 | 7.3 | 8.8 | 8.3 |
+| 29 to 30 | 8.5 | 8.1 | 8.0 | 7.4 | 7.6 | 7.9 | 7.0 | 8.4 | 7.9 | 8.3 | 7.5 | 9.0 | 8.4 |
+| 30 to 31 | 8.3 | 8.0 | 7.8 | 7.1 | 7.4 | 7.6 | 6.7 | 8.3 | 7.6 | 8.1 | 7.5 | 8.7 | 8.2 |
 
 ## DAC settling across the mid-scale carry
 
-`build/venv/bin/python -m burtap.blocks dac_settle -j 3` on 2026-12-22, commit
-0bf4200, schematic of every block. The deck changes all five code bits 380 ps
-ahead of a tap edge and reads the first CLK360 edge after the change against
-the settled delay, in ps. The plan asks 2 ps.
+`build/venv/bin/python -m burtap.blocks dac_settle`, at tt and ss with `-j 2`
+and at ff alone, on 2026-12-23 at commit fa462c8 (the current-steering DAC
+with its 2 pF on PB), schematic of every block. The deck changes all five
+code bits 380 ps ahead of a tap edge and reads the first CLK360 edge after
+the change against the settled delay, in ps. The plan asks 2 ps.
 
 | Change | tt | ss | ff |
 | --- | --- | --- | --- |
-| 0 to 31 | 0.76 | 2.06 | 0.20 |
-| 31 to 0 | 0.06 | 0.53 | 0.18 |
-| 15 to 16 | 9.37 | 15.56 | 4.63 |
-| 16 to 15 | 1.36 | 2.09 | 1.07 |
-| DAC power (mW) | 0.231 | 0.172 | 0.307 |
+| 0 to 31 | 0.25 | 0.05 | 0.44 |
+| 31 to 0 | 0.16 | 0.02 | 0.32 |
+| 15 to 16 | 0.01 | 0.00 | 0.02 |
+| 16 to 15 | 0.02 | 0.04 | 0.01 |
+| DAC power (mW) | 0.286 | 0.162 | 0.440 |
 
-The carry up misses at every corner. The DAC's own bit buffers are sized to
-their loads and differ in delay, so for a moment the tree selects a code far
-from both ends of the change, and VFINE has to come back from it. The miss stands in
-`signoff/pending`.
+Every change settles within the plan's 2 ps at all three corners. The bits
+reach the cells through alike buffers and every cell moves at once, so the
+carry no longer passes a far code. The previous DAC (commit 0bf4200) missed
+the carry up by 9.37, 15.56 and 4.63 ps, since its bit buffers switched at
+different times and its tree passed a far tap on the way.
