@@ -224,7 +224,10 @@ at code 0 grew from 496.6 to 578.8 ps at tt, 731.8 to 821.0 ps at ss and
 355.6 to 420.3 ps at ff (line bench, commits ebe4f40 and 38d02cc), and the
 model bench's coarse search window margin is 19.3 % of T at tt and 2.9 % at ss
 (16.6 and 8.2 % before). Every other line and model row that was met at tt
-and ss is still met there.
+and ss is still met there, and the loop bench at tt locks with a static phase
+error of 7.48 ps and a recovery of 139 cycles in transistors and in the model
+(commit 38d02cc). The rise less fall row, unmet before, grew to 396 ps at tt,
+since only the rising edge sees the higher code 0.
 
 **Slow bias line in the current-steering DAC.** Without a capacitor on
 the cells' common gate PB, the `dac_settle` deck read 2.83 ps at tt and
@@ -238,13 +241,13 @@ into that much gate. A cascoded variant with the DAC's nodes written out, not
 kept, still showed PB about 1 mV off two cycles after the change and took
 only 0.3 ps off at tt. A 2 pF capacitor from PB to VDD now holds PB, and the
 deck reads 0.25, 0.05 and 0.44 ps at tt, ss and ff on the change from 0 to
-31 and at most 0.32 ps on the others (commit fa462c8). The ripple bench at ss, 1.14 V
-and -40 °C moved from 46.95 to 47.41 ps with it, against 45, probably because
-the cells' current now follows the supply less at 50 MHz. With the
-capacitor the model bench at ff gets past its fine sweep but stops in its
-latency deck, which sat 231 ps from lock on both of its attempts at ff and at
-ff and -40 °C (working copy equal to commit fa462c8). Its cause was not
-found, so the model rows at ff have no figure on this DAC.
+31 and at most 0.32 ps on the others (commit fa462c8). The ripple bench at
+ss, 1.14 V and -40 °C moved from 46.95 to 47.41 ps with it, against 45,
+probably because the cells' current now follows the supply less at 50 MHz.
+With the capacitor the model bench at ff gets past its fine sweep but stops
+in its latency deck, which sat 231 ps from lock on both of its attempts at ff
+and at ff and -40 °C (working copy equal to commit fa462c8). Its cause was
+not found, so the model rows at ff have no figure on this DAC.
 
 **Only the rising edge is tuned.** The fine cell's switched load acts on the
 rising edge of CLK360 alone, so the falling edge stays put and the high time
