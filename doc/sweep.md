@@ -315,6 +315,14 @@ worst swap jump is 19.0 ps (ff). VFINE at code 0 follows the switch's threshold,
 fs_hot_low to 549 mV at sf_cold_high. The delay at code 31 is at most 705 ps
 (ss), within T/2 at 600 MHz (833 ps), at every corner.
 
+Commit fa462c8 then added a 2 pF capacitor on the cells' bias line (Design
+failures, Slow bias line in the current-steering DAC). The same script at tt,
+ss and ff on commit 12d9851 (`-j 3 --corner tt --corner ss --corner ff`,
+8.4 minutes) read fine ranges of 278.6, 253.1 and 250.2 ps, largest steps of
+12.35, 10.62 and 11.62 ps and swap jumps of 12.1, 11.5 and 19.1 ps, within
+1 ps of the table above, and met at all three. The other ten corners were not
+run again.
+
 The previous DAC (an NMOS follower on a string from VDD, commit 89f7cbd, same
 command) missed at nine of the thirteen corners. Its range fell to 79.8 ps at
 ss_cold, and its swap jumps reached 97.2 ps at fs_hot_low, because VFINE's
