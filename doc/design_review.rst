@@ -275,13 +275,17 @@ means the part that carries the fix does not exist yet, and its item stands in
        the model never locks, because VFINE's ends stand still while the fine
        switch's threshold rises in the cold.
      - High
-     - Not built yet. The string's ends must follow a replica of the switch
-       through an output device whose ceiling does not fall with the NMOS
-       threshold. One such DAC was tried and not kept (Design failures,
-       Multiplexer, fine cell and DAC).
+     - The DAC steers binary-weighted PMOS cells into a resistor on a foot
+       held at the Vgs of a copy of the fine switch, with a span from a copy
+       of the tuned pull-up's on current, so code 0 sits 9 to 108 mV above
+       the switch's threshold at every corner and the cells' ceiling does not
+       fall with the NMOS threshold (0.169 V of headroom at ss, 1.14 V and
+       -40 °C, ``dac_ends`` block deck). The replica-referenced string DAC
+       tried first was not kept (Design failures, Multiplexer, fine cell and
+       DAC).
      - Rows ``fine_range_slow_cold``, ``lock_time_slow_cold`` and
-       ``lock_time_fast_hot_low`` on the model bench; the first two stand in
-       ``signoff/pending``.
+       ``lock_time_fast_hot_low`` on the model bench: 217.5 ps, 524 and 564
+       cycles by ``signoff sim`` on commit ebe4f40, mux16 and fine extracted.
    * - M2
      - At ss below about 60 °C the whole-core decks found no operating point
        without ``itl1`` or ``rshunt``. div4's TSPC nodes and retime's stall
@@ -305,11 +309,14 @@ means the part that carries the fix does not exist yet, and its item stands in
      - At the process skews the fine steps bend, so calibration's ratio
        depends on the code it is measured at and a swap lands far off.
      - High
-     - Not built yet, with M1's DAC. The string's grading is to come from the
-       step tables' last-edge reading at all thirteen corners.
-     - ``python -m benches.blocks.fine_steps`` in ``make sweep``, whose
-       tables are in Sweeps beyond CI, Fine steps at the process skews; the
-       misses stand in ``signoff/pending``.
+     - With the current-steering DAC the cell's delay per volt and the span
+       follow the same PMOS current, and three half-unit cells lift the first
+       four codes, where the delay still rises slowly above the threshold.
+     - ``python -m benches.blocks.fine_steps`` in ``make sweep``: every step
+       under 20 ps and every swap jump within 25 ps at all thirteen corners
+       (Sweeps beyond CI, Fine steps at the process skews, commit ebe4f40,
+       schematic), and ``dac_settle`` within 0.44 ps on the full-scale and
+       mid-scale changes at tt, ss and ff (commit fa462c8).
    * - M8
      - With the drawn multiplexer the swap down at ss and 600 MHz left retime's
        select 6.4 ps inside the end of its window.
