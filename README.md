@@ -5,7 +5,7 @@ interface of an SG13G2 1.2 V controller. It places CLK360 exactly one reference
 period after the receiver output, from 480 to 600 MHz, at 1.2 V ±5% and -40 to
 125 °C. A 3-bit band sets the delay of a sixteen-stage line, a Gray-coded
 multiplexer picks one of its edges, and a fine cell after the multiplexer,
-tuned by a resistor-string DAC, covers a little more than one coarse step.
+tuned by a current-steering DAC, covers about one and a half coarse steps.
 When the fine code pins at either end, the loop swaps to the neighbouring edge
 and re-seeds the fine code from the measured ratio of coarse step to fine
 step, so that CLK360 does not move (closest-edge selection). The circuits are
