@@ -246,8 +246,13 @@ ss, 1.14 V and -40 °C moved from 46.95 to 47.41 ps with it, against 45,
 probably because the cells' current now follows the supply less at 50 MHz.
 With the capacitor the model bench at ff gets past its fine sweep but stops
 in its latency deck, which sat 231 ps from lock on both of its attempts at ff
-and at ff and -40 °C (working copy equal to commit fa462c8). Its cause was
-not found, so the model rows at ff have no figure on this DAC.
+and at ff and -40 °C (working copy equal to commit fa462c8). Its first codes
+were 9, and the deck lost its first toggle as described under Benches
+(Latency deck lost its first toggle), which that copy did not yet have. With
+the later toggle the model bench at ff reads a lock in 596 cycles, a static
+phase error of 10.93 ps and a search window margin of 13.0 % (`signoff sim
+signoff/burtap.toml model --corner ff --samples 0`, commit 743f8a6, mux16
+and fine extracted).
 
 **Only the rising edge is tuned.** The fine cell's switched load acts on the
 rising edge of CLK360 alone, so the falling edge stays put and the high time
