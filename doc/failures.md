@@ -247,9 +247,10 @@ probably because the cells' current now follows the supply less at 50 MHz.
 With the capacitor the model bench at ff gets past its fine sweep but stops
 in its latency deck, which sat 231 ps from lock on both of its attempts at ff
 and at ff and -40 °C (working copy equal to commit fa462c8). Its first codes
-were 9, and the deck lost its first toggle as described under Benches
-(Latency deck lost its first toggle), which that copy did not yet have. With
-the later toggle the model bench at ff reads a lock in 596 cycles, a static
+were 9, and that copy did not yet have the later first toggle (Benches,
+Latency deck lost its first toggle). We take the lost toggle for the cause,
+but that run's waves were not read again before they were deleted. With the
+later toggle the model bench at ff reads a lock in 596 cycles, a static
 phase error of 10.93 ps and a search window margin of 13.0 % (`signoff sim
 signoff/burtap.toml model --corner ff --samples 0`, commit 743f8a6, mux16
 and fine extracted).
