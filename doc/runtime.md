@@ -72,3 +72,29 @@ idle, the same command read 0.82 and 0.83. The circuit changes cost about 2%,
 and the rest is the machine, which ran the 1ed1064 sign-off at about half these
 times. The run time of a `.ci/run` here should therefore be read with a
 reference, such as one spacing sample, from the same hour.
+
+## The run of commit ab3e2a6
+
+The clean-clone `.ci/run` of commit ab3e2a6 on 2026-12-23, with an empty HOME,
+took 51.9 minutes and 339.3 CPU-minutes (user 338.1, system 1.3). The spec
+rows took 44.2 minutes of it and the planted faults 6.5. Since the run of
+7d12ab0 the loop bench at ff runs to its end again (Design failures, Benches,
+Latency deck lost its first toggle), the latency deck runs 20 cycles instead
+of 18, and the DAC steers current.
+
+| Bench | Runs | CPU minutes in all | Each |
+| --- | --- | --- | --- |
+| loop | 3 | 94.4 | 30.4, 31.6 and 32.5 at tt, ss and ff, of which the transistor deck 25.3, 22.6 and 27.1 |
+| model | 5 nominal and 20 samples | 92.4 | 6.1 to 9.2 a corner, 2.8 a sample |
+| swap | 3 | about 41 (wall) | 14.2, 11.9 and 14.9 minutes |
+| line | 3 | 30.0 | |
+| spacing | 20 samples | 22.7 | 1.1 a sample |
+| retime | 3 | 20.0 | |
+| faults | 4 model runs | 17.6 | |
+| ripple | 3 | 15.6 | |
+
+Work is what limits the run, not its longest bench: 339 CPU-minutes over
+eight cores take at least 42 minutes, and each loop bench ends well inside the
+spec rows' 44. At the machine's speed of the run of 1ed1064 the same work
+would take about half as long. The run misses its 40 minutes at today's speed,
+and nothing was cut for it here.
