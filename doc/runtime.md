@@ -90,7 +90,7 @@ of 18, and the DAC steers current.
 | line | 3 | 30.0 | |
 | spacing | 20 samples | 22.7 | 1.1 a sample |
 | retime | 3 | 20.0 | |
-| faults | 4 model runs | 17.6 | |
+| faults | 3 model runs and a logic run | 17.6 for the model runs | |
 | ripple | 3 | 15.6 | |
 
 Work is what limits the run, not its longest bench: 339 CPU-minutes over
