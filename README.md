@@ -130,14 +130,13 @@ make loop       # the closed loop on transistors at tt, as CI runs it
 
 `make setup` takes about a minute. `make loop` runs the loop bench through
 `signoff sim` on the extracted mux16 and fine and the schematic of the other
-blocks, exactly as CI does. It measures the model's tables (about 4 minutes),
+blocks, exactly as CI does. It measures the model's tables,
 runs the model's recovery on them, and then simulates the whole transistor
-deck with the logic in ngspice's d_cosim for 70 logic cycles (about 13
-minutes at tt under CI's load and 17 for the whole bench; from a clean clone of
-commit eedc1a5, on a machine running nine other simulations, `make setup`
-took 32 seconds and `make loop` 27.7 minutes). It prints the bench's figures and the rows they
-meet, and should print `locked = 1`, `spe_ps` near 3.6,
-`recovery_cycles = 139`, `model_recovery_cycles = 139` and
+deck with the logic in ngspice's d_cosim for 70 logic cycles (in the
+clean-clone `.ci/run` of commit ab3e2a6 the tables took 5.8 minutes at tt, the
+deck 25.3 and the whole bench 31.1, on a loaded machine). It prints the
+bench's figures and the rows they meet, and should print `locked = 1`,
+`spe_ps` near 7.4, `recovery_cycles = 139`, `model_recovery_cycles = 139` and
 `recovery_error_pct = 0`, as in the results table. The plot of
 CLK360 against RX_CLK through the recovery and the dither, with the model's
 prediction, the lock flag and the ±20 ps limit, goes to
