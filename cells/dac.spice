@@ -2,9 +2,9 @@
 .subckt dac F0 F1 F2 F3 F4 VFINE VDD VSS
 
 * code buffers, both polarities
-* Every bit drives the same two switch gates, so the five buffers are alike and the bits reach the
-* cells together, which keeps the mid-scale carry free of a far code.
-XBN0 F0B F0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; two small switch gates a bit
+* The five buffers are alike, so the bits reach the cells close together at the mid-scale carry,
+* although bit 4's switches are eight times as wide as bit 0's and F0 and F1 also drive the grading gates.
+XBN0 F0B F0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; at most 4 um of switch gate on each polarity
 XBP0 F0B F0 VDD VDD sg13_lv_pmos w=1u l=0.13u ; 2:1
 XCN0 F0T F0B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XCP0 F0T F0B VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -81,7 +81,7 @@ XWE2 FOOT LOWT SE2 VDD sg13_lv_pmos w=0.5u l=0.13u
 XUE1 SE1 PB VDD VDD sg13_lv_pmos w=1u l=1u ; 1 unit at codes 2 and 3
 XVE1 VFINE E1B SE1 VDD sg13_lv_pmos w=0.5u l=0.13u
 XWE1 FOOT E1T SE1 VDD sg13_lv_pmos w=0.5u l=0.13u
-XUE0 SE0 PB VDD VDD sg13_lv_pmos w=1u l=2u ; half a unit at codes 1 and 3
+XUE0 SE0 PB VDD VDD sg13_lv_pmos w=1u l=2u ; about half a unit at codes 1 and 3, 2.2 uA at tt
 XVE0 VFINE E0B SE0 VDD sg13_lv_pmos w=0.5u l=0.13u
 XWE0 FOOT E0T SE0 VDD sg13_lv_pmos w=0.5u l=0.13u
 XRL VFINE FOOT VSS rppd w=2u l=13.5u b=0 ; 1.75 kohm, 0.24 V over 33 units at tt, as low as the power allows
@@ -96,6 +96,6 @@ XD2 G G H VSS sg13_lv_nmos w=2.7u l=0.13u ; copy of XM1 at about its density and
 XD1 H H VSS VSS sg13_lv_nmos w=1.7u l=0.13u ; copy of the fine switch XS0, same length
 XI1 X PB VDD VDD sg13_lv_pmos w=8.7u l=1u ; 31 uA at tt, so X slews fast enough after a full-scale step
 XM1 X G FOOT VSS sg13_lv_nmos w=8u l=0.13u
-XM2 FOOT X VSS VSS sg13_lv_nmos w=3u l=0.13u ; Vgs about 0.2 V over the foot, so XM1 stays saturated
+XM2 FOOT X VSS VSS sg13_lv_nmos w=3u l=0.13u ; its gate X sits 0.22 V over the foot at tt, so XM1 stays saturated
 XCG G VSS cap_cmim w=18u l=18u ; 0.5 pF, holds G while XM1's gate couples the foot's dip onto it
 .ends dac

@@ -315,7 +315,8 @@ means the part that carries the fix does not exist yet, and its item stands in
      - ``python -m benches.blocks.fine_steps`` in ``make sweep``: every step
        under 20 ps and every swap jump within 25 ps at all thirteen corners
        (Sweeps beyond CI, Fine steps at the process skews, commit ebe4f40,
-       schematic), and ``dac_settle`` within 0.44 ps on the full-scale and
+       schematic, before the bias line's 2 pF, with tt, ss and ff run again
+       on it within 1 ps), and ``dac_settle`` within 0.44 ps on the full-scale and
        mid-scale changes at tt, ss and ff (commit fa462c8).
    * - M8
      - With the drawn multiplexer the swap down at ss and 600 MHz left retime's

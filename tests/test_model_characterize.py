@@ -479,17 +479,22 @@ def gap_sweep():
                               0.0, 0, np.zeros(0), 0, 1876.0)
 
 
-def test_gap_between_slid_ramps_is_filled(monkeypatch):
-    # the ramp slid upward lands 0.6 ps late, 1.1 ps from the first one's last skew, across the turn
-    ramp, names = aimed_ramps(-100.2, {"model_offset_dense": 0.0})
-    first = []
+def slid_late(ramp):
+    """The ramp stand-in with every dense ramp after the first landing 0.6 ps late, 1.1 ps from the first
+    one's last skew, across the turn."""
+    names = []
 
     def aimed(setting, name, wanted, sweep, frequency):
-        error = 0.6 if name == "model_offset_dense" and first else 0.0
-        first.append(name)
+        error = 0.6 if name == "model_offset_dense" and names else 0.0
+        names.append(name)
         return ramp(setting, name, np.asarray(wanted) + error, sweep, frequency)
 
-    monkeypatch.setattr(characterize, "_ramp", aimed)
+    return aimed
+
+
+def test_gap_between_slid_ramps_is_filled(monkeypatch):
+    ramp, names = aimed_ramps(-100.2, {})
+    monkeypatch.setattr(characterize, "_ramp", slid_late(ramp))
     offset, metastable = characterize.measure_offset(None, gap_sweep())
     assert names == ["model_offset_dense", "model_offset_dense", "model_offset_fill"]
     assert abs(offset - -100.2) <= 0.5 and metastable == 0.0
@@ -528,18 +533,10 @@ def test_fill_aimed_by_where_the_last_one_landed(monkeypatch):
     # as in the slid-ramp case the gap is 1.1 ps, but every fill lands 1.6 ps late, so the first one misses it
     # and the second is aimed back by 1.6 ps at half the step
     ramp, names = aimed_ramps(-100.2, {"model_offset_fill": 1.6, "model_offset_fill2": 1.6})
-    slid = []
-
-    def aimed(setting, name, wanted, sweep, frequency):
-        error = 0.6 if name == "model_offset_dense" and slid else 0.0
-        slid.append(name)
-        return ramp(setting, name, np.asarray(wanted) + error, sweep, frequency)
-
-    monkeypatch.setattr(characterize, "_ramp", aimed)
+    monkeypatch.setattr(characterize, "_ramp", slid_late(ramp))
     offset, metastable = characterize.measure_offset(None, gap_sweep())
     assert names == ["model_offset_dense", "model_offset_dense", "model_offset_fill", "model_offset_fill2"]
     assert abs(offset - -100.2) <= 0.25 and metastable == 0.0
-
 
 
 @pytest.mark.parametrize("table_jump, message", [(20.0, "moved the path by 60.0"), (-60.0, "moved the path by 60.0"),

@@ -100,13 +100,16 @@ fast, and Run time (`doc/runtime.md`) gives each bench's minutes and how we
 measured the machine's own speed.
 
 Runs outside CI, with the command that makes each (`make sweep`, `make
-cells`), on the schematic alone:
+cells`), on the schematic alone. All four ran on the string DAC, before the
+current-steering DAC, and have not been run again since. The fine step tables
+at thirteen corners on the current DAC are in Sweeps beyond CI, Fine steps at
+the process skews (`doc/plots/fine_steps.png`).
 
 | Run | Date | Result |
 | --- | --- | --- |
 | `python -m benches.loop ss --frequency 600` | 2026-12-21 | locked 1, static phase error -4.11 ps over two codes, dither 13.8 ps peak to peak, 16.3 minutes |
 | `python -m benches.swap ss --frequency 600` | 2026-12-21 | 13.0 ps peak to peak, no runts, missing or extra edges, 14.1 minutes |
-| `python -m benches.ripple tt --clean-vfine` | 2026-12-22 | 38.56 ps with the string DAC on a clean supply (the CI figure of that time, 29.97 ps, had the DAC on the rippled supply and the extracted blocks); not run again with the current-steering DAC |
+| `python -m benches.ripple tt --clean-vfine` | 2026-12-22 | 38.56 ps with the DAC on a clean supply (the CI figure of that time, 29.97 ps, had the DAC on the rippled supply and the extracted blocks) |
 | `retime_*` block decks, 480 and 600 MHz | 2026-12-21 | t_s 577 ps at ss and 295 ps at ff, with at least 58 ps to either end of its window for a swap up and a swap down |
 
 The rows for power, the monitor and the flow have no bench yet. They stand in

@@ -396,7 +396,7 @@ Run on 2026-12-22 from 22:18 to 23:17 UTC at commit ebe4f40, with the
 current-steering DAC of that commit, by `python -m benches.blocks.fine_steps
 -j 2`, schematic of every block. The working copy differed from the commit
 only in a comment of `dac_settle.sp`. It took 58.9 minutes and 113.8
-CPU-minutes on a machine shared with two other workers' runs. The step's code
+CPU-minutes on a machine running other simulations beside it. The step's code
 is the lower of its two codes, so 0 is the step from code 0 to code 1.
 
 | Corner | Process, supply, temperature, passives | VFINE code 0 to 31 (mV) | Fine range (ps) | Range over coarse step | Largest step (ps, code) | Smallest step (ps, code) | Coarse step (ps) | Swap jump (ps) | Ratios | Met |
