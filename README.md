@@ -113,8 +113,9 @@ the process skews (`doc/plots/fine_steps.png`).
 | `retime_*` block decks, 480 and 600 MHz | 2026-12-21 | t_s 577 ps at ss and 295 ps at ff, with at least 58 ps to either end of its window for a swap up and a swap down |
 
 The rows for power, the monitor and the flow have no bench yet. They stand in
-`signoff/pending`. The lock transient at tt
-(`doc/plots/lock_transient_tt.png`) and the tuning curves at ff
+`signoff/pending`. The monitor as built fails its row, because its XOR also
+reads CLK360's falling edge, which the fine cell does not tune. The lock
+transient at tt (`doc/plots/lock_transient_tt.png`) and the tuning curves at ff
 (`doc/plots/tuning_ff.png`) were drawn on 2026-12-20 from the schematic alone,
 before the loop bench carried the phase step; `make plots` redraws them with
 the commit and source in their titles. The layouts are in

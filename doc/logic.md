@@ -87,12 +87,17 @@ A monitor read raises MON_EN, waits 16 cycles for the averager, and then
 finds the highest ladder code at which the comparator still reads high, one
 bit at a time from the top, four cycles a bit. mon_start runs one read at the
 present codes while the loop keeps tracking, and MONITOR.mon_code holds the
-result in ladder steps of T/256.
+result in ladder steps of T/256. The monitor's XOR compares RX_CLK with CLK360
+on both edges, so the reading counts the rising- and falling-edge differences
+together, not the rising-edge phase error alone.
 
 BIST waits for lock, holds the fine code and the filter, and reads the
 monitor with the tap moved up one and then down one. For a static error m
 smaller than the coarse step tau the two readings are tau + m and tau - m, so
-their sum is twice the coarse step whatever the error. One coarse step is 17
+their sum is twice the coarse step whatever the error. That holds only while
+CLK360's falling edge follows its rising edge. The fine cell tunes the rising
+edge alone (row rise_fall), so as built each reading also carries the
+falling-edge difference, and BIST can fail a good part. One coarse step is 17
 to 21 ladder codes for a line between 1.05T and 1.3T, and we widen that by
 30 ps, which we take as 4 codes (7.3 ps a code at 533 MHz), so BIST passes for
 a sum of 26 to 50. At 480 MHz 30 ps is 3.7 codes and at 600 MHz 4.6 codes. A
