@@ -116,7 +116,9 @@ edge after reset. The cocotb cases (`benches/logic_cases.py`) run the RTL in
 Icarus closed around the model's plant (`model/plant.py`) on the typical
 tables in `tests/cases/model_tables_tt.json`. Each CLK_LOGIC edge runs four
 reference cycles of the plant with the logic's outputs, and the next edge
-reads the decision of the last of them.
+reads the decision of the last of them. The plant's monitor reads the
+averaged rising-edge error alone, so the BIST cases below do not see the
+falling-edge difference that the built XOR also reads (Monitor and BIST).
 
 | Case | Pass condition |
 | --- | --- |
